@@ -1,0 +1,101 @@
+# ngspice wrdata reader
+
+namespace eval wrdata {}
+
+# Read a file written with wr_singlescale and wr_vecnames set; return a dict of column name to list of values
+proc wrdata::read {path} {
+    if {![file exists $path]} {
+        error "wrdata: no file $path"
+    }
+    set chan [open $path r]
+    set text [::read $chan]
+    close $chan
+    set lines [split [string trim $text] "\n"]
+    if {[llength $lines] < 2} {
+        error "wrdata: $path holds no data"
+    }
+
+    # take column names from the header
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] < 2} {
+        error "wrdata: $path has no header of vector names"
+    }
+    # name the imaginary column of a complex vector NAME.imag
+    set unique {}
+    foreach name $names {
+        if {$name in $unique} {
+            set name $name.imag
+        }
+        if {$name in $unique} {
+            error "wrdata: $path repeats the column $name"
+        }
+        lappend unique $name
+    }
+    set names $unique
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+
+    # check every data row for its width and its numbers
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "wrdata: $path line $row has [llength $fields] fields, expected [llength $names]"
+        }
+        foreach name $names field $fields {
+            if {![string is double -strict $field]} {
+                error "wrdata: $path line $row: '$field' is not a number"
+            }
+            dict lappend columns $name $field
+        }
+    }
+    return $columns
+}
+
+# Return one column, failing when it is missing
+proc wrdata::column {columns name} {
+    if {![dict exists $columns $name]} {
+        error "wrdata: no column '$name' (have [dict keys $columns])"
+    }
+    return [dict get $columns $name]
+}
+
+# Interpolate column y at x on an increasing scale
+proc wrdata::at {xs ys x} {
+    set count [llength $xs]
+    if {$count == 0} {
+        error "wrdata: empty waveform"
+    }
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "wrdata: $x lies outside [lindex $xs 0] to [lindex $xs end]"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set mid [expr {($low + $high) / 2}]
+        if {[lindex $xs $mid] <= $x} {
+            set low $mid
+        } else {
+            set high $mid
+        }
+    }
+    set x0 [lindex $xs $low]
+    set x1 [lindex $xs $high]
+    set y0 [lindex $ys $low]
+    set y1 [lindex $ys $high]
+    if {$x1 == $x0} {
+        return $y0
+    }
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# Print a figure as signoff reads it
+proc wrdata::figure {name value} {
+    if {![string is double -strict $value] || $value != $value} {
+        error "figure $name has no numeric value ($value)"
+    }
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,28 @@
+# wrdata reader tests
+
+source tcl/wrdata.tcl
+
+# Read a small table with a known answer
+set path [file join $::scratch wrdata_ramp.txt]
+write_table $path {time v(out)} {{0 0} {1e-9 0.5} {2e-9 1.0}}
+set data [wrdata::read $path]
+check "ramp has three samples" {[llength [wrdata::column $data time]] == 3}
+check_near "ramp interpolates at 1.5 ns" [wrdata::at [wrdata::column $data time] [wrdata::column $data v(out)] 1.5e-9] 0.75 1e-9
+
+# Refuse a missing file, a garbled value, a short row and a missing column
+check_error "missing file fails" {wrdata::read [file join $::scratch no_such_file.txt]} "*no file*"
+set path [file join $::scratch wrdata_garbled.txt]
+write_table $path {time v(out)} {{0 0} {1e-9 abc}}
+check_error "garbled value fails" {wrdata::read $path} "*not a number*"
+write_table $path {time v(out)} {{0 0} {1e-9}}
+check_error "short row fails" {wrdata::read $path} "*fields*"
+check_error "missing column fails" {wrdata::column $data v(none)} "*no column*"
+check_error "point outside the waveform fails" {wrdata::at {0 1} {0 1} 2} "*outside*"
+check_error "nan figure fails" {wrdata::figure x nan} "*no numeric value*"
+
+# Split a complex vector into its real and imaginary columns
+set path [file join $::scratch wrdata_complex.txt]
+write_table $path {frequency v(x) v(x)} {{1e3 1.0 -2.0} {1e4 0.5 -0.25}}
+set data [wrdata::read $path]
+check "real part kept" {[lindex [wrdata::column $data v(x)] 1] == 0.5}
+check "imaginary part kept" {[lindex [wrdata::column $data v(x).imag] 0] == -2.0}
