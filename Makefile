@@ -4,7 +4,7 @@ CELLS := ota sre cmfb bias tgate clkbuf capunit
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists symbols test signoff clean
+.PHONY: all netlists symbols main test signoff clean
 
 all: netlists
 
@@ -28,6 +28,11 @@ symbols:
 		xschem -q -x -n --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 			--command 'xschem make_symbol; xschem exit closewindow force' xschem/$$cell.sch > /dev/null 2>&1 || exit 1; \
 	done
+
+# Run the settle and function benches at typical
+main: netlists
+	signoff sim signoff/mikrosettle.toml settle --corner tt
+	signoff sim signoff/mikrosettle.toml function --corner tt
 
 test: netlists
 	tclsh tests/run.tcl
