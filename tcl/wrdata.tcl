@@ -16,7 +16,7 @@ proc wrdata::read {path} {
     }
 
     # take column names from the header
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set names [regexp -all -inline {\S+} [string tolower [lindex $lines 0]]]
     if {[llength $names] < 2} {
         error "wrdata: $path has no header of vector names"
     }
@@ -55,8 +55,9 @@ proc wrdata::read {path} {
     return $columns
 }
 
-# Return one column, failing when it is missing
+# Return one column, failing when it is missing; names are matched without regard to case
 proc wrdata::column {columns name} {
+    set name [string tolower $name]
     if {![dict exists $columns $name]} {
         error "wrdata: no column '$name' (have [dict keys $columns])"
     }

@@ -26,3 +26,10 @@ write_table $path {frequency v(x) v(x)} {{1e3 1.0 -2.0} {1e4 0.5 -0.25}}
 set data [wrdata::read $path]
 check "real part kept" {[lindex [wrdata::column $data v(x)] 1] == 0.5}
 check "imaginary part kept" {[lindex [wrdata::column $data v(x).imag] 0] == -2.0}
+
+# Match column names without regard to case, as ngspice keeps the deck's case
+set path [file join $::scratch wrdata_case.txt]
+write_table $path {time v(OUTP)} {{0 0.25} {1e-9 0.5}}
+set data [wrdata::read $path]
+check "upper-case column found" {[lindex [wrdata::column $data v(outp)] 1] == 0.5}
+check "lower-case request found" {[lindex [wrdata::column $data V(OutP)] 0] == 0.25}
