@@ -28,8 +28,8 @@ bt1 TRIM1 0 v='{t1}*v(VDD)'
 bt0 TRIM0 0 v='{t0}*v(VDD)'
 
 * phases at the supply's level, through 50 ohm
-vp1u p1_unit 0 pulse(0 1 0 200p 200p 96.8n 200n)
-vp1du p1d_unit 0 pulse(0 1 0 200p 200p 97.8n 200n)
+vp1u p1_unit 0 pulse(1 0 97n 200p 200p 102.8n 200n)
+vp1du p1d_unit 0 pulse(1 0 98n 200p 200p 101.8n 200n)
 vp2u p2_unit 0 pulse(0 1 100n 200p 200p 96.8n 200n)
 bp1 p1_src 0 v='v(VDD)*v(p1_unit)'
 rp1 p1_src P1 50
