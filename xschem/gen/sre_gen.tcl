@@ -1,10 +1,6 @@
 source [file join [file dirname [info script]] schgen.tcl]
 
 set path [lindex $argv 0]
-set pairW 1.5
-set pairM 8
-set pairL 0.7
-set bigW [expr {$pairW * $pairM}]
 
 set ports {
     {iopin VDD} {iopin VSS} {iopin VDDX} {iopin VSSX} {ipin INP} {ipin INN}
@@ -15,62 +11,34 @@ set devices {}
 proc dev {args} { lappend ::devices $args }
 
 # bias from ISRE
-dev pfet_01v8_lvt MDIODE {L 0.35 W 8 nf 4} {D ISRE G ISRE S VDD B VDD} "ISRE diode, 10 uA in 4 fingers of W=2"
-dev pfet_01v8_lvt MTAILP {L 0.35 W 1 nf 1} {D TP G ISRE S VDD B VDD} "pair tail, 5 uA"
-dev pfet_01v8_lvt MTAILN {L 0.35 W 1 nf 1} {D TN G ISRE S VDD B VDD} ""
-dev pfet_01v8_lvt MFEED {L 0.35 W 2 nf 1} {D VBX G ISRE S VDD B VDD} "5 uA into the NMOS reference"
-dev nfet_01v8 MNDIODE {L 1 W 3 nf 1} {D VBX G VBX S VSS B VSS} "NMOS reference, also the cascode gate: F sits a Vt difference above VSS"
+dev pfet_01v8_lvt MDIODE {L 1 W 8 nf 4} {D ISRE G ISRE S VDD B VDD} "ISRE diode, 10 uA; L=1 keeps the copies accurate"
+dev pfet_01v8_lvt MTAILP {L 1 W 16 nf 8} {D TPS G ISRE S VDD B VDD} "pair tail, 20 uA: the rectifier nodes need the current for speed"
+dev pfet_01v8 MENP {L 0.15 W 1 nf 1} {D TP G ENB S TPS B VDD} "tail switch: the pairs run in p2 only"
+dev pfet_01v8_lvt MTAILN {L 1 W 16 nf 8} {D TNS G ISRE S VDD B VDD} "as MTAILP"
+dev pfet_01v8 MENN {L 0.15 W 1 nf 1} {D TN G ENB S TNS B VDD} "as MENP"
+dev pfet_01v8_lvt MFEED {L 1 W 4 nf 2} {D VR G ISRE S VDD B VDD} "5 uA into the NMOS reference"
+dev nfet_01v8_lvt MNREF {L 0.25 W 4 nf 1} {D VR G VR S VSS B VSS} "NMOS reference for the pull-side dead zone"
 
-# positive threshold pair, fires when INP - INN is above threshold
-dev pfet_01v8_lvt MAP [list L $pairL W $bigW nf $pairM] {D FAP G INP S TP B TP} "wide side: the pair balances at the threshold"
-dev pfet_01v8_lvt MBP [list L $pairL W $pairW nf 1] {D FP1 G INN S TP B TP} "narrow side, 1/8 of the wide side: about 100 mV threshold at tt"
-dev nfet_01v8 MSINKP {L 1 W 3 nf 1} {D FP1 G VBX S VSS B VSS} "folding sink"
-dev nfet_01v8_lvt MCASP {L 0.15 W 2 nf 1} {D OP G VBX S FP1 B VSS} "folding cascode"
-dev nfet_01v8 MSKAP {L 1 W 3 nf 1} {D FAP G VBX S VSS B VSS} "folding sink, same as MSINKP so the sinks cancel"
-dev nfet_01v8_lvt MCAAP {L 0.15 W 2 nf 1} {D OAP G VBX S FAP B VSS} "folding cascode of the wide side"
-dev pfet_01v8_lvt MLDAP {L 1 W 2 nf 1} {D OAP G OAP S VDD B VDD} "mirror compares the two folded branches"
-dev pfet_01v8_lvt MLOADP {L 1 W 2 nf 1} {D OP G OAP S VDD B VDD} "L=1 limits the mirror error from DIBL"
+# threshold pairs and rectifiers, P fires for INP - INN above threshold, N for the other sign
+foreach side {P N} wide {INP INN} narrow {INN INP} push {OUTP OUTN} pull {OUTN OUTP} {
+    dev pfet_01v8_lvt MA$side {L 0.5 W 8 nf 2} [list D DW$side G $wide S T$side B T$side] "wide side, twice the narrow: about 100 mV threshold at tt with the dead zone"
+    dev pfet_01v8_lvt MB$side {L 0.5 W 4 nf 1} [list D X$side G $narrow S T$side B T$side] "narrow side drives the rectifier node directly"
+    dev nfet_01v8_lvt MDW$side {L 0.35 W 4 nf 1} [list D DW$side G DW$side S VSS B VSS] "low-voltage diode, keeps the pair saturated at a 0.3 V input"
+    dev nfet_01v8_lvt MMW$side {L 0.35 W 4 nf 1} [list D X$side G DW$side S VSS B VSS] "subtracts the wide current, and pulls X down below balance"
+    dev nfet_01v8_lvt MDX$side {L 0.35 W 4 nf 1} [list D X$side G X$side S VSS B VSS] "carries the rectified difference only"
+    dev nfet_01v8 MHX$side {L 0.15 W 0.42 nf 1} [list D X$side G ENB S VSS B VSS] "holds the rectifier off in p1"
 
-# negative threshold pair, fires when INN - INP is above threshold
-dev pfet_01v8_lvt MAN [list L $pairL W $bigW nf $pairM] {D FAN G INN S TN B TN} "mirror of the positive pair"
-dev pfet_01v8_lvt MBN [list L $pairL W $pairW nf 1] {D FN1 G INP S TN B TN} "mirror of the positive pair"
-dev nfet_01v8 MSINKN {L 1 W 3 nf 1} {D FN1 G VBX S VSS B VSS} "as MSINKP"
-dev nfet_01v8_lvt MCASN {L 0.15 W 2 nf 1} {D ON G VBX S FN1 B VSS} "as MCASP"
-dev nfet_01v8 MSKAN {L 1 W 3 nf 1} {D FAN G VBX S VSS B VSS} "as MSKAP"
-dev nfet_01v8_lvt MCAAN {L 0.15 W 2 nf 1} {D OAN G VBX S FAN B VSS} "as MCAAP"
-dev pfet_01v8_lvt MLDAN {L 1 W 2 nf 1} {D OAN G OAN S VDD B VDD} "as MLDAP"
-dev pfet_01v8_lvt MLOADN {L 1 W 2 nf 1} {D ON G OAN S VDD B VDD} "as MLOADP"
+    # push stage with a dead zone
+    dev nfet_01v8_lvt MK1$side {L 0.35 W 16 nf 4} [list D PP$side G X$side S VSS B VSS] "four times the rectified current"
+    dev pfet_01v8_lvt MR1$side {L 1 W 12 nf 6} [list D PP$side G ISRE S VDD B VDD] "15 uA against MK1: PP is driven up, not left to its diode, when the input falls"
+    dev pfet_01v8 MDP$side {L 0.15 W 8 nf 4} [list D PP$side G PP$side S VDD B VDD] "minimum L keeps the node small"
+    dev pfet_01v8 MPUSH$side {L 0.15 W 32 nf 16} [list D $push G PP$side S VDDX B VDD] "four times MDP, 0.3 mA at tt; well on VDD so VDDX carries channel current only"
 
-# enable gating, positive firing
-dev pfet_01v8 MIAP1 {L 0.15 W 2 nf 1} {D OPB G OP S VDD B VDD} "strong PMOS: trip point high, so the falling OP releases early"
-dev nfet_01v8 MIAP2 {L 0.15 W 0.42 nf 1} {D OPB G OP S VSS B VSS} "minimum NMOS"
-dev pfet_01v8 MORP1 {L 0.15 W 2 nf 1} {D ORP G ENB S VDD B VDD} "NOR of OPB and ENB: enabled in p2 only"
-dev pfet_01v8 MORP2 {L 0.15 W 2 nf 1} {D GP G OPB S ORP B VDD} ""
-dev nfet_01v8 MORP3 {L 0.15 W 1 nf 1} {D GP G OPB S VSS B VSS} ""
-dev nfet_01v8 MORP4 {L 0.15 W 1 nf 1} {D GP G ENB S VSS B VSS} ""
-dev pfet_01v8 MIBP1 {L 0.15 W 2 nf 1} {D GPB G GP S VDD B VDD} "drives the push switch gate"
-dev nfet_01v8 MIBP2 {L 0.15 W 1 nf 1} {D GPB G GP S VSS B VSS} ""
-
-# enable gating, negative firing
-dev pfet_01v8 MIAN1 {L 0.15 W 2 nf 1} {D ONB G ON S VDD B VDD} "as MIAP1"
-dev nfet_01v8 MIAN2 {L 0.15 W 0.42 nf 1} {D ONB G ON S VSS B VSS} "as MIAP2"
-dev pfet_01v8 MORN1 {L 0.15 W 2 nf 1} {D ORN G ENB S VDD B VDD} "as MORP1"
-dev pfet_01v8 MORN2 {L 0.15 W 2 nf 1} {D GN G ONB S ORN B VDD} ""
-dev nfet_01v8 MORN3 {L 0.15 W 1 nf 1} {D GN G ONB S VSS B VSS} ""
-dev nfet_01v8 MORN4 {L 0.15 W 1 nf 1} {D GN G ENB S VSS B VSS} ""
-dev pfet_01v8 MIBN1 {L 0.15 W 2 nf 1} {D GNB G GN S VDD B VDD} "as MIBP1"
-dev nfet_01v8 MIBN2 {L 0.15 W 1 nf 1} {D GNB G GN S VSS B VSS} ""
-
-# push OUTP and pull OUTN on positive firing
-dev pfet_01v8_lvt MPUSHP {L 0.35 W 240 nf 120} {D XPP G ISRE S VDDX B VDDX} "30 times ISRE, 0.3 mA"
-dev pfet_01v8 MSWPP {L 0.15 W 10 nf 2} {D OUTP G GPB S XPP B VDDX} "series switch: no current when open, W=10 drops about 50 mV"
-dev nfet_01v8 MPULLN {L 0.5 W 120 nf 60} {D XNN G VBX S VSSX B VSS} "60 times the 5 uA reference"
-dev nfet_01v8 MSWNN {L 0.15 W 5 nf 1} {D OUTN G GP S XNN B VSS} "series switch, W=5 keeps the drop near 60 mV at 0.3 mA"
-
-# push OUTN and pull OUTP on negative firing
-dev pfet_01v8_lvt MPUSHN {L 0.35 W 240 nf 120} {D XPN G ISRE S VDDX B VDDX} "as MPUSHP"
-dev pfet_01v8 MSWPN {L 0.15 W 10 nf 2} {D OUTN G GNB S XPN B VDDX} "as MSWPP"
-dev nfet_01v8 MPULLP {L 0.5 W 120 nf 60} {D XNP G VBX S VSSX B VSS} "as MPULLN"
-dev nfet_01v8 MSWNP {L 0.15 W 5 nf 1} {D OUTP G GN S XNP B VSS} "as MSWNN"
+    # pull stage with a dead zone
+    dev pfet_01v8 MK3$side {L 0.15 W 8 nf 4} [list D NN$side G PP$side S VDD B VDD] "copy of the push diode current"
+    dev nfet_01v8_lvt MR2$side {L 0.25 W 8 nf 2} [list D NN$side G VR S VSS B VSS] "10 uA against MK3, drives NN down on release"
+    dev nfet_01v8_lvt MDN$side {L 0.25 W 8 nf 2} [list D NN$side G NN$side S VSS B VSS] ""
+    dev nfet_01v8_lvt MPULL$side {L 0.25 W 32 nf 8} [list D $pull G NN$side S VSSX B VSS] "four times MDN, 0.3 mA at tt"
+}
 
 schgen::write $path $ports $devices [list "Generated by xschem/gen/sre_gen.tcl from its device table; edit that script, not this file."]
