@@ -1,0 +1,192 @@
+# trim bench
+
+set projectRoot [file dirname [file dirname [file normalize [info script]]]]
+source [file join $projectRoot tcl trim.tcl]
+source [file join $projectRoot tcl wrdata.tcl]
+
+# Design target: the quiescent VDD current at code 6, IREF 10 uA, tt, 27 C and 1.8 V. It was measured
+# on the schematic by this script with the argument "target", run as the trim bench at corner tt, and
+# must be measured again whenever the stage's bias currents change.
+set target 490.996e-6
+
+# Reference currents, as shares of nominal
+set scales {0.8 1.0 1.2}
+
+# Run length, and the window that the current is averaged over
+set stop 300e-9
+set window {150e-9 300e-9}
+
+# Inline a netlist whose own includes are relative to the project root
+proc inline {path} {
+    set chan [open [file join $::projectRoot $path] r]
+    set lines [split [read $chan] "\n"]
+    close $chan
+    set text {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> included]} {
+            append text [inline $included]
+        } else {
+            append text $line "\n"
+        }
+    }
+    return $text
+}
+
+# Write and run one deck, returning the mean VDD current over the window
+#
+# The phases are stopped in p1, so the clock buffers draw no switching current and the output short
+# and summing-node switches hold every node of the stage at DC. The search decks set 27 C and 1.8 V
+# after the header, and the held decks keep the corner's own.
+proc quiescent {scale held code} {
+    set bits [list [expr {($code >> 3) & 1}] [expr {($code >> 2) & 1}] [expr {($code >> 1) & 1}] [expr {$code & 1}]]
+    set name [format "quiescent_%s_%02d_%s" [string map {. p} $scale] $code [expr {$held ? "held" : "trim"}]]
+    set deck $name.sp
+    set data $name.txt
+    file delete -force $data
+
+    set chan [open $deck w]
+    puts $chan "* trim bench, quiescent current at code $code"
+    puts $chan ".include $::env(SIGNOFF_HEADER)"
+    if {!$held} {
+        puts $chan ".temp 27"
+        puts $chan ".param vdd=1.8"
+    }
+    puts $chan ".include $::env(SIGNOFF_NETLIST)"
+    puts $chan ".param iref_scale=$scale t3=[lindex $bits 0] t2=[lindex $bits 1] t1=[lindex $bits 2] t0=[lindex $bits 3]"
+    puts $chan ".include stage_inlined.spice"
+    puts $chan ""
+    puts $chan "* phases stopped in p1"
+    puts $chan "vp1 p1_src 0 {vdd}"
+    puts $chan "rp1 p1_src P1 50"
+    puts $chan "vp1d p1d_src 0 {vdd}"
+    puts $chan "rp1d p1d_src P1D 50"
+    puts $chan "vp2 p2_src 0 0"
+    puts $chan "rp2 p2_src P2 50"
+    puts $chan "vp2n p2n_src 0 {vdd}"
+    puts $chan "rp2n p2n_src P2B 50"
+    puts $chan ""
+    puts $chan "* inputs at mid-supply"
+    puts $chan "vinp inp_src 0 {vdd/2}"
+    puts $chan "rinp inp_src INP 100"
+    puts $chan "vinn inn_src 0 {vdd/2}"
+    puts $chan "rinn inn_src INN 100"
+    puts $chan ""
+    puts $chan ".control"
+    puts $chan "set num_threads=1"
+    puts $chan "set wr_singlescale"
+    puts $chan "set wr_vecnames"
+    puts $chan "save vvdd#branch"
+    puts $chan "tran 1n $::stop"
+    puts $chan "wrdata $data i(vvdd)"
+    puts $chan "quit 0"
+    puts $chan ".endc"
+    puts $chan ".end"
+    close $chan
+
+    if {[catch {exec ngspice -b $deck > $name.log 2>@1} message]} {
+        error "trim bench: ngspice failed on $deck: $message"
+    }
+    set chan [open $name.log r]
+    set log [read $chan]
+    close $chan
+    if {[regexp -line -nocase {^.*(error|aborted|timestep too small).*$} $log problem]} {
+        error "trim bench: $deck: $problem"
+    }
+
+    set columns [wrdata::read $data]
+    set current [supply_mean [wrdata::column $columns time] [wrdata::column $columns i(vvdd)] {*}$::window]
+    if {$held} {
+        puts "trim bench: IREF [format %.2f $scale] code $code held at the corner, [format %.3f [expr {$current * 1e6}]] uA"
+    }
+    return $current
+}
+
+# Average the current drawn from a supply over a window, failing when it has not settled
+#
+# The current is an ngspice source current, negative while the supply delivers it. The two halves of
+# the window must agree within 0.2%.
+proc supply_mean {times currents start stop} {
+    set middle [expr {($start + $stop) / 2.0}]
+    set halves {}
+    foreach {from to} [list $start $middle $middle $stop] {
+        set area 0.0
+        set previousTime $from
+        set previousValue [wrdata::at $times $currents $from]
+        foreach time $times value $currents {
+            if {$time <= $from} {
+                continue
+            }
+            if {$time >= $to} {
+                break
+            }
+            set area [expr {$area + ($time - $previousTime) * ($value + $previousValue) / 2.0}]
+            set previousTime $time
+            set previousValue $value
+        }
+        set value [wrdata::at $times $currents $to]
+        set area [expr {$area + ($to - $previousTime) * ($value + $previousValue) / 2.0}]
+        lappend halves [expr {-$area / ($to - $from)}]
+    }
+    lassign $halves first second
+    set mean [expr {($first + $second) / 2.0}]
+    if {$mean <= 0} {
+        error "trim bench: the supply draws no current ($mean A)"
+    }
+    if {abs($first - $second) > 0.002 * $mean} {
+        error "trim bench: the supply current has not settled ($first A, then $second A)"
+    }
+    return $mean
+}
+
+# Trim at each reference current, hold each code at the corner and print the worst error
+proc main {arguments} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "trim bench: $name is not set"
+        }
+    }
+    cd $::env(SIGNOFF_DIR)
+
+    # gather the stage and the fixture into one file
+    set chan [open stage_inlined.spice w]
+    puts -nonewline $chan [inline spice/stage.spice]
+    foreach fixture {supplies nextstage dut warm} {
+        puts -nonewline $chan [inline benches/fixture/$fixture.spice]
+    }
+    close $chan
+
+    # measure the design value when asked for it
+    if {[lindex $arguments 0] eq "target"} {
+        wrdata::figure quiescent_target_ua [expr {[quiescent 1.0 0 6] * 1e6}]
+        return
+    }
+    if {![trim::finite $::target]} {
+        error "trim bench: no design target is set"
+    }
+
+    # search at 27 C and 1.8 V, then hold at the corner
+    set codes {}
+    set held {}
+    foreach scale $::scales {
+        puts "trim bench: search at IREF [format %.2f $scale] of nominal"
+        set code [dict get [trim::search [list quiescent $scale 0] $::target] code]
+        lappend codes $code
+        lappend held [quiescent $scale 1 $code]
+    }
+
+    # report the codes, the held currents and the worst error
+    foreach scale $::scales code $codes current $held {
+        set percent [expr {round($scale * 100)}]
+        wrdata::figure code_iref_$percent $code
+        wrdata::figure held_ua_iref_$percent [expr {$current * 1e6}]
+    }
+    wrdata::figure bias_error_pct [trim::worst_error_pct $::target $held]
+}
+
+# Run only when started as a script, so that the tests can load the procedures
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,84 @@
+# production trim tests
+
+source tcl/trim.tcl
+
+# Run the search on a table, counting each code that it measures
+proc table_trim {name target} {
+    set ::calls {}
+    set table [trim::read_table [file join tests cases trim_$name.txt]]
+    return [trim::search [list counted_current $table] $target]
+}
+
+proc counted_current {table code} {
+    lappend ::calls $code
+    return [trim::table_current $table $code]
+}
+
+proc measured_once {} {
+    return [expr {[llength $::calls] == [llength [lsort -unique $::calls]]}]
+}
+
+# Find the known answer at the nominal reference
+puts "trim: nominal table"
+set result [table_trim nominal 450]
+check "nominal reference gives code 6" {[dict get $result code] == 6}
+check_near "nominal current is the target" [dict get $result current] 450 1e-9
+check "nominal search measures four codes" {[llength $::calls] == 4}
+check "nominal search measures each code once" {[measured_once]}
+
+# Keep the nearer of two unequal currents, whichever comes first
+puts "trim: nearer code above"
+set result [table_trim above 450]
+check "code above kept when nearer" {[dict get $result code] == 4}
+check_near "code above current" [dict get $result current] 453.6 1e-9
+check "search measures each code once" {[measured_once]}
+
+puts "trim: nearer code below"
+set result [table_trim below 450]
+check "code found kept when nearer" {[dict get $result code] == 3}
+check_near "code found current" [dict get $result current] 445.5 1e-9
+
+# Reach both end codes
+puts "trim: end codes"
+set result [table_trim zero 450]
+check "high reference gives code 0" {[dict get $result code] == 0}
+check "code 0 measured after the bit decisions" {[lindex $::calls end] == 0}
+check "code 0 search measures each code once" {[measured_once]}
+set result [table_trim fifteen 450]
+check "low reference gives code 15" {[dict get $result code] == 15}
+check "no code above 15 measured" {[lsearch $::calls 16] < 0}
+
+# Refuse a missing table, a garbled table and a measurement that is missing or not a number
+puts "trim: bad inputs"
+check_error "missing table fails" {table_trim no_such_table 450} "*no table*"
+check_error "garbled table fails" {table_trim garbled 450} "*line 6 is not a code and a current*"
+check_error "code missing from the table fails" {table_trim gap 450} "*code 4 returned nothing*"
+check_error "empty measurement fails" {trim::search {return -level 0 ""} 450} "*returned nothing*"
+check_error "text measurement fails" {trim::search {apply {{code} {return "timeout"}}} 450} "*'timeout', not a number*"
+check_error "nan measurement fails" {trim::search {apply {{code} {return nan}}} 450} "*not a number*"
+check_error "garbled target fails" {trim::search {apply {{code} {return 1}}} 4x0} "*target*"
+
+# Pick the worst bias error, whichever order the currents come in
+puts "trim: bias error"
+check_near "worst error, low current last" [trim::worst_error_pct 450 {459 441 423}] 6.0 1e-9
+check_near "worst error, low current first" [trim::worst_error_pct 450 {423 441 459}] 6.0 1e-9
+check_near "worst error, high current last" [trim::worst_error_pct 450 {441 450 477}] 6.0 1e-9
+check_near "worst error, high current first" [trim::worst_error_pct 450 {477 450 441}] 6.0 1e-9
+check_near "error of a single current" [trim::worst_error_pct 10e-6 {10.2e-6}] 2.0 1e-9
+check_error "garbled current fails" {trim::worst_error_pct 450 {441 4S0}} "*not a number*"
+check_error "no currents fail" {trim::worst_error_pct 450 {}} "*no currents*"
+check_error "zero target fails" {trim::worst_error_pct 0 {441}} "*target*"
+
+# Average the supply current over the bench's window
+puts "trim: supply current"
+source tcl/trim_bench.tcl
+set times {0 100e-9 149e-9 150e-9 180e-9 181e-9 240e-9 300e-9}
+set currents {-1e-3 -1e-3 -1e-3 -450e-6 -450e-6 -450e-6 -450e-6 -450e-6}
+check_near "start-up current left out of the window" [supply_mean $times $currents 150e-9 300e-9] 450e-6 1e-9
+set currents {-1e-3 -1e-3 -1e-3 -449.9e-6 -450.1e-6 -449.9e-6 -450.1e-6 -449.9e-6}
+check_near "small ripple averaged" [supply_mean $times $currents 150e-9 300e-9] 450e-6 1e-3
+set currents {1e-3 1e-3 1e-3 450e-6 450e-6 450e-6 450e-6 450e-6}
+check_error "absorbing supply fails" {supply_mean $times $currents 150e-9 300e-9} "*draws no current*"
+set currents {-1e-3 -1e-3 -1e-3 -440e-6 -444e-6 -444e-6 -452e-6 -460e-6}
+check_error "drifting current fails" {supply_mean $times $currents 150e-9 300e-9} "*not settled*"
+check_error "window past the run fails" {supply_mean $times $currents 150e-9 400e-9} "*outside*"
