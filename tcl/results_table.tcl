@@ -1,0 +1,126 @@
+# results table for the README
+
+namespace eval results {
+    variable corners {tt ss_cold ss_hot ff_cold}
+}
+
+# Read the rows of the configuration and its includes: name, bound, limit and unit
+proc results::rows {config} {
+    set rows {}
+    set chan [open $config r]
+    set text [read $chan]
+    close $chan
+    if {[regexp {(?n)^include\s*=\s*"([^"]+)"} $text -> included]} {
+        set rows [results::rows $included]
+    }
+    foreach block [lrange [split [regsub -all {\[\[spec\]\]} $text "\x01"] "\x01"] 1 end] {
+        set block [lindex [split [regsub -all {\n\[} $block "\x02"] "\x02"] 0]
+        if {![regexp {(?n)^name\s*=\s*"([^"]+)"} $block -> name]} {
+            error "results: a row in $config has no name"
+        }
+        set unit ""
+        regexp {(?n)^unit\s*=\s*"([^"]*)"} $block -> unit
+        set stretch [regexp {(?n)^stretch\s*=\s*true} $block]
+        if {[regexp {(?n)^max\s*=\s*([-0-9.eE+]+)} $block -> limit]} {
+            set bound max
+        } elseif {[regexp {(?n)^min\s*=\s*([-0-9.eE+]+)} $block -> limit]} {
+            set bound min
+        } else {
+            error "results: row $name has no bound"
+        }
+        lappend rows [dict create name $name bound $bound limit $limit unit $unit stretch $stretch]
+    }
+    return $rows
+}
+
+# Read values.csv into a dict of row name to a dict of corner to the list of values
+proc results::values {path} {
+    if {![file exists $path]} {
+        error "results: no file $path"
+    }
+    set chan [open $path r]
+    set lines [split [string trim [read $chan]] "\n"]
+    close $chan
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "results: $path does not start with the header of values.csv"
+    }
+    set values [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ","]
+        if {[llength $fields] != 5} {
+            error "results: $path line $number has [llength $fields] fields"
+        }
+        lassign $fields row where value unit netlist
+        if {![string is double -strict $value]} {
+            error "results: $path line $number: '$value' is not a number"
+        }
+        set corner [lindex [split $where] 0]
+        dict lappend values $row [list $corner $value $netlist]
+    }
+    return $values
+}
+
+# Return the worst of a list of values against a bound
+proc results::worst {bound values} {
+    if {[llength $values] == 0} {
+        error "results: no values"
+    }
+    if {$bound eq "max"} {
+        return [tcl::mathfunc::max {*}$values]
+    }
+    return [tcl::mathfunc::min {*}$values]
+}
+
+# Print the table in Markdown, one line a row, worst over supplies, temperatures and samples at each corner
+proc results::table {config path run} {
+    variable corners
+    set values [results::values $path]
+    set lines {}
+    lappend lines "| row | limit | [join $corners { | }] | view | run |"
+    lappend lines "|[string repeat {---|} [expr {[llength $corners] + 4}]]"
+    foreach row [results::rows $config] {
+        set name [dict get $row name]
+        set bound [dict get $row bound]
+        set limit "[expr {$bound eq {max} ? {at most} : {at least}}] [dict get $row limit] [dict get $row unit]"
+        if {[dict get $row stretch]} {
+            append limit " (stretch)"
+        }
+        set cells {}
+        set views {}
+        foreach corner $corners {
+            set found {}
+            if {[dict exists $values $name]} {
+                foreach entry [dict get $values $name] {
+                    lassign $entry where value netlist
+                    if {$where eq $corner} {
+                        lappend found $value
+                        lappend views $netlist
+                    }
+                }
+            }
+            if {[llength $found] == 0} {
+                lappend cells "-"
+            } else {
+                lappend cells [format %.4g [results::worst $bound $found]]
+            }
+        }
+        set view [expr {[llength $views] ? [join [lsort -unique $views] ", "] : "not built"}]
+        set where [expr {[llength $views] ? $run : "-"}]
+        lappend lines "| $name | [string trim $limit] | [join $cells { | }] | $view | $where |"
+    }
+    return [join $lines "\n"]
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "results_table.tcl"} {
+    lassign $::argv config path run
+    if {$run eq ""} {
+        puts stderr "usage: tclsh tcl/results_table.tcl CONFIG VALUES_CSV RUN"
+        exit 1
+    }
+    if {[catch {puts [results::table $config $path $run]} message]} {
+        puts stderr "results_table: $message"
+        exit 1
+    }
+}
