@@ -1,0 +1,127 @@
+# noise estimate figures
+
+source [file join [file dirname [info script]] wrdata.tcl]
+source [file join [file dirname [info script]] measure_loop.tcl]
+
+namespace eval noiseest {
+    variable cm_limit_mv 10.0
+}
+
+# Read the name = value lines that ngspice's print writes
+proc noiseest::read_print {path} {
+    if {![file exists $path]} {
+        error "noise: no file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
+            error "noise: unparsed line in $path: $line"
+        }
+        dict set values [string tolower $name] $value
+    }
+    if {![dict exists $values onoise_total]} {
+        error "noise: $path holds no onoise_total"
+    }
+    return $values
+}
+
+# Split one integrated output noise into flicker, the bottom-plate short and the rest, in V rms
+proc noiseest::components {values} {
+    set flicker 0.0
+    set bottom 0.0
+    dict for {name value} $values {
+        if {[string match onoise_total.*.1overf $name] || [string match onoise_total_*_1overf $name]} {
+            set flicker [expr {$flicker + $value * $value}]
+        }
+    }
+    dict for {name value} $values {
+        if {[regexp {^onoise_total\.m\.xsb[0-9]+\.[^.]+\.[^.]+$} $name]} {
+            set own_flicker 0.0
+            if {[dict exists $values $name.1overf]} {
+                set own_flicker [dict get $values $name.1overf]
+            }
+            set bottom [expr {$bottom + $value * $value - $own_flicker * $own_flicker}]
+        }
+    }
+    set total [dict get $values onoise_total]
+    set rest [expr {$total * $total - $flicker - $bottom}]
+    return [list $total [expr {sqrt(max($rest, 0.0))}] [expr {sqrt(max($bottom, 0.0))}] [expr {sqrt($flicker)}]]
+}
+
+# Input-referred parts in uV rms from one run folder
+proc noiseest::parts {folder} {
+    set caps [wrdata::read [file join $folder noise_caps.txt]]
+    set cs [lindex [wrdata::column $caps cs] 0]
+    set cf [lindex [wrdata::column $caps cf] 0]
+    set cnode [lindex [wrdata::column [wrdata::read [file join $folder noise_node.txt]] cnode] 0]
+    if {$cs <= 0 || $cf <= 0 || $cnode < $cs + $cf} {
+        error "noise: capacitances out of order (Cs $cs, Cf $cf, node $cnode)"
+    }
+
+    # p1: charge frozen on the summing nodes and on Cf
+    set sum [dict get [read_print [file join $folder noise_p1_sum.txt]] onoise_total]
+    set short [dict get [read_print [file join $folder noise_p1_out.txt]] onoise_total]
+    set ktc [expr {$sum * $cnode / $cs}]
+    set short [expr {$short * $cf / $cs}]
+
+    # p2: closed-loop output noise over the stage's gain Cs/Cf
+    lassign [components [read_print [file join $folder noise_p2.txt]]] total amplifier bottom flicker
+    set gain [expr {$cs / $cf}]
+    set total [expr {sqrt($ktc ** 2 + $short ** 2 + ($total / $gain) ** 2)}]
+    set result [dict create]
+    foreach name {ktc short amplifier bottom flicker total} {
+        set value [set $name]
+        if {$name ne "ktc" && $name ne "short" && $name ne "total"} {
+            set value [expr {$value / $gain}]
+        }
+        dict set result $name [expr {$value * 1e6}]
+    }
+    return $result
+}
+
+# Print the figures of one run folder; fail on a bad operating point
+proc noiseest::main {folder} {
+    variable cm_limit_mv
+    puts "noise: reading $folder, an estimate from .noise of each phase"
+
+    lassign [loopgain::operating_point [file join $folder noise_op.txt]] cm sat device
+    wrdata::figure cm_op_mv $cm
+    wrdata::figure sat_margin_mv $sat
+    puts "noise: least margin in [string range $device 4 end]"
+
+    set parts [parts $folder]
+    wrdata::figure ktc_uv [dict get $parts ktc]
+    wrdata::figure short_uv [dict get $parts short]
+    wrdata::figure amplifier_uv [dict get $parts amplifier]
+    wrdata::figure bottom_uv [dict get $parts bottom]
+    wrdata::figure flicker_uv [dict get $parts flicker]
+    wrdata::figure in_uvrms [dict get $parts total]
+
+    set problems {}
+    if {$cm > $cm_limit_mv} {
+        lappend problems "output common mode off by [format %.1f $cm] mV"
+    }
+    if {$sat < 0} {
+        lappend problems "[string range $device 4 end] out of saturation"
+    }
+    if {[llength $problems] > 0} {
+        error "noise: operating point [join $problems {, }]"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {![info exists env(SIGNOFF_DIR)]} {
+        puts stderr "noise: SIGNOFF_DIR is not set"
+        exit 1
+    }
+    if {[catch {noiseest::main $env(SIGNOFF_DIR)} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,68 @@
+# noise measurement tests
+
+source tcl/measure_noise.tcl
+
+# Write one integrated-noise print file
+proc write_print {path pairs} {
+    set channel [open $path w]
+    foreach {name value} $pairs {
+        puts $channel "$name = $value"
+    }
+    close $channel
+}
+
+# Write a complete run folder with Cs 2 pF, Cf 1 pF and a summing node of 3.5 pF
+proc write_run {folder p2_total p2_amplifier_flicker} {
+    file mkdir $folder
+    write_table [file join $folder noise_caps.txt] {frequency cs cf} {{1e6 2e-12 1e-12}}
+    write_table [file join $folder noise_node.txt] {frequency cnode} {{1e6 3.5e-12}}
+    write_table [file join $folder noise_op.txt] {vocm vsum sat_m1 sat_m2} {{0.002 0.3 0.050 0.040}}
+    write_print [file join $folder noise_p1_sum.txt] {inoise_total 1.0 onoise_total 40e-6}
+    write_print [file join $folder noise_p1_out.txt] {inoise_total 1.0 onoise_total 60e-6}
+    write_print [file join $folder noise_p2.txt] [list inoise_total 1.0 onoise_total $p2_total \
+        onoise_total.m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt 100e-6 \
+        onoise_total.m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt.1overf $p2_amplifier_flicker \
+        onoise_total.m.xsb1.xm1.msky130_fd_pr__nfet_01v8_lvt 30e-6 \
+        onoise_total.m.xsb1.xm1.msky130_fd_pr__nfet_01v8_lvt.id 30e-6 \
+        onoise_total_rinp 0 onoise_total_rinp_1overf 0]
+}
+
+# Known answer: kT/C part 40 uV x 3.5/2, short 60 uV x 1/2, p2 parts over a gain of 2
+set folder [file join $::scratch noise_run]
+write_run $folder 130e-6 50e-6
+set parts [noiseest::parts $folder]
+check_near "summing-node part scaled by Cnode/Cs" [dict get $parts ktc] 70.0 1e-6
+check_near "output-short part scaled by Cf/Cs" [dict get $parts short] 30.0 1e-6
+check_near "flicker over the gain" [dict get $parts flicker] 25.0 1e-6
+check_near "bottom-plate short over the gain" [dict get $parts bottom] 15.0 1e-6
+check_near "rest of p2 over the gain" [dict get $parts amplifier] [expr {sqrt(130.0**2 - 50**2 - 30**2) / 2}] 1e-6
+check_near "parts add in power" [dict get $parts total] [expr {sqrt(70.0**2 + 30**2 + 65**2)}] 1e-6
+
+# A larger flicker share must move only the split, not the total
+write_run $folder 130e-6 80e-6
+set other [noiseest::parts $folder]
+check_near "total unchanged by the split" [dict get $other total] [dict get $parts total] 1e-9
+check "flicker grows, amplifier shrinks" {[dict get $other flicker] > [dict get $parts flicker] && [dict get $other amplifier] < [dict get $parts amplifier]}
+
+# Operating point: the least margin in either order, and failures
+write_run $folder 130e-6 50e-6
+check "clean run passes" {[catch {noiseest::main $folder}] == 0}
+write_table [file join $folder noise_op.txt] {vocm vsum sat_m1 sat_m2} {{0.002 0.3 0.040 0.050}}
+check "least margin, first listed" {[lindex [loopgain::operating_point [file join $folder noise_op.txt]] 2] eq "sat_m1"}
+write_table [file join $folder noise_op.txt] {vocm vsum sat_m1 sat_m2} {{0.002 0.3 0.050 -0.010}}
+check_error "device out of saturation fails" {noiseest::main $folder} "*out of saturation*"
+write_table [file join $folder noise_op.txt] {vocm vsum sat_m1 sat_m2} {{0.011 0.3 0.050 0.040}}
+check_error "common-mode error above 10 mV fails" {noiseest::main $folder} "*common mode*"
+
+# Missing and garbled inputs fail
+write_run $folder 130e-6 50e-6
+file delete [file join $folder noise_p1_out.txt]
+check_error "missing p1 run fails" {noiseest::parts $folder} "*no file*"
+write_run $folder 130e-6 50e-6
+write_print [file join $folder noise_p2.txt] {inoise_total 1.0 onoise_total abc}
+check_error "garbled value fails" {noiseest::parts $folder} "*unparsed*"
+write_print [file join $folder noise_p2.txt] {inoise_total 1.0}
+check_error "no total fails" {noiseest::parts $folder} "*no onoise_total*"
+write_run $folder 130e-6 50e-6
+write_table [file join $folder noise_node.txt] {frequency cnode} {{1e6 1e-12}}
+check_error "summing node smaller than Cs plus Cf fails" {noiseest::parts $folder} "*out of order*"
