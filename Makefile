@@ -4,7 +4,7 @@ CELLS := ota sre cmfb bias tgate clkbuf capunit
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists symbols main test signoff clean
+.PHONY: all netlists symbols main plots test signoff clean
 
 all: netlists
 
@@ -33,6 +33,11 @@ symbols:
 main: netlists
 	signoff sim signoff/mikrosettle.toml settle --corner tt
 	signoff sim signoff/mikrosettle.toml function --corner tt
+
+# Draw the datasheet's settling plots from a settle run at typical
+plots: netlists
+	signoff sim signoff/mikrosettle.toml settle --corner tt --samples 0
+	gnuplot -e "run='build/signoff/mikrosettle.sim.settle/spec/settle/tt'; out='doc/plots'" doc/plots/settle.gp
 
 test: netlists
 	tclsh tests/run.tcl

@@ -21,12 +21,13 @@ rinn inn_src INN 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(OUTP) v(OUTN) v(VCMO) i(vvddx) i(vvssx)
+save v(OUTP) v(OUTN) v(VCMO) i(vvddx) i(vvssx) v(xdut.xcore.xota.fp) v(xdut.xcore.xota.fn)
 tran 0.1n 1000n 0 0.1n
 let vod = v(OUTP) - v(OUTN)
 let vocm = (v(OUTP) + v(OUTN)) / 2 - v(VCMO)
 let ipush = -i(vvddx)
 let ipull = i(vvssx)
 wrdata settle.txt vod vocm ipush ipull
+wrdata settle_nodes.txt v(xdut.xcore.xota.fp) v(xdut.xcore.xota.fn)
 .endc
 .end
