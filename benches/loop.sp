@@ -134,10 +134,10 @@ let sat_m7 = abs(@m.xcore.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x
 let sat_m8 = abs(@m.xcore.xota.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sat_m9 = @m.xcore.xota.xm9.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]
 let sat_m10 = @m.xcore.xota.xm10.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_m11 = @m.xcore.xota.xm11_0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xota.xm11_0.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_m12 = @m.xcore.xota.xm12_0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xota.xm12_0.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_m13 = @m.xcore.xota.xm13_0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xota.xm13_0.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_m14 = @m.xcore.xota.xm14_0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xota.xm14_0.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_m11 = @m.xcore.xota.xm11_0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xota.xm11_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sat_m12 = @m.xcore.xota.xm12_0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xota.xm12_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sat_m13 = @m.xcore.xota.xm13_0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xota.xm13_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sat_m14 = @m.xcore.xota.xm14_0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xota.xm14_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 wrdata loop_op.txt vocm vsum sat_m1 sat_m2 sat_m3 sat_m4 sat_m5 sat_m6 sat_m7 sat_m8 sat_m9 sat_m10 sat_m11 sat_m12 sat_m13 sat_m14
 
 * differential loop, voltage then current injection

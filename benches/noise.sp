@@ -3,9 +3,12 @@ mikrosettle input-referred noise, an estimate from .noise
 * as a static .noise and the frozen and transferred parts are added by tcl/measure_noise.tcl.
 
 .param iref_scale=1 t3=0 t2=1 t1=1 t0=0
-.param p1on=0 nac=1
-.include benches/fixture/supplies.spice
+.param p1on=0 nac=1 probe=0
+.param cnode=3.5p csample=2p cfeed=1p
+.include spice/stage.spice
 .include benches/fixture/nextstage.spice
+.include benches/fixture/supplies.spice
+.include benches/fixture/dut.spice
 
 * static phases, p1 or p2 asserted
 vp1 p1_src 0 {p1on*vdd}
@@ -23,83 +26,16 @@ rinp inp_src INP 100
 vinn inn_src 0 {vdd/2}
 rinn inn_src INN 100
 
-* bias and clocks
-xbias VDD VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VBP VBPC VBN VBNC VBCM ISRE bias
-xclk VDD VSS P1 P1D P2 C1 C1B C1D C1DB C2 C2B clkbuf
-
-* core with its CMFB control node brought out
-.subckt noisecore VDD VSS VDDX VSSX SP SN OUTP OUTN CMC VCMO VBP VBPC VBN VBNC VBCM ISRE C1 C1B C2 C2B
-xota VDD VSS SP SN OUTP OUTN CMC VBP VBPC VBN VBNC ota
-xsre VDD VSS VDDX VSSX SP SN OUTP OUTN C2 C2B ISRE sre
-xcmfb VDD VSS OUTP OUTN CMC VCMO VBCM C1 C1B C2 C2B cmfb
-.include spice/core_wires.spice
-.ends noisecore
-xcore VDD VSS VDDX VSSX SP SN OUTP OUTN CMC VCMO VBP VBPC VBN VBNC VBCM ISRE C1 C1B C2 C2B noisecore
-
-* bottom-plate switches, p1d
-xsip1 INP BP C1D C1DB VDD VSS tgate
-xsip2 INP BP C1D C1DB VDD VSS tgate
-xsin1 INN BN C1D C1DB VDD VSS tgate
-xsin2 INN BN C1D C1DB VDD VSS tgate
-
-* sampling capacitors
-xcsp1 SP BP capunit
-xcsp2 SP BP capunit
-xcsp3 SP BP capunit
-xcsp4 SP BP capunit
-xcsp5 SP BP capunit
-xcsp6 SP BP capunit
-xcsp7 SP BP capunit
-xcsp8 SP BP capunit
-xcsn1 SN BN capunit
-xcsn2 SN BN capunit
-xcsn3 SN BN capunit
-xcsn4 SN BN capunit
-xcsn5 SN BN capunit
-xcsn6 SN BN capunit
-xcsn7 SN BN capunit
-xcsn8 SN BN capunit
-
-* feedback capacitors
-xcfp1 SP OUTN capunit
-xcfp2 SP OUTN capunit
-xcfp3 SP OUTN capunit
-xcfp4 SP OUTN capunit
-xcfn1 SN OUTP capunit
-xcfn2 SN OUTP capunit
-xcfn3 SN OUTP capunit
-xcfn4 SN OUTP capunit
-
-* summing-node switches, p1
-xstp1 SP VCMI C1 C1B VDD VSS tgate
-xstp2 SP VCMI C1 C1B VDD VSS tgate
-xstn1 SN VCMI C1 C1B VDD VSS tgate
-xstn2 SN VCMI C1 C1B VDD VSS tgate
-
-* bottom-plate short, p2
-xsb1 BP BN C2 C2B VDD VSS tgate
-xsb2 BP BN C2 C2B VDD VSS tgate
-
-* output short, p1
-xso1 OUTP OUTN C1 C1B VDD VSS tgate
-xso2 OUTP OUTN C1 C1B VDD VSS tgate
-xso3 OUTP OUTN C1 C1B VDD VSS tgate
-xso4 OUTP OUTN C1 C1B VDD VSS tgate
-.include spice/stage_wires.spice
-
-* next-stage loads
-xloadp OUTP VCMI P2 P2B VDD VSS nextstage
-xloadn OUTN VCMI P2 P2B VDD VSS nextstage
-
-* Hold each DC-floating node at its p2 value through 1 GH, open from a few hertz up, as the loop bench does.
+* Hold each DC-floating node at its p2 value through 1 TH. The inductors must stay open down to the 1 Hz
+* end of the sweep, where the summing node's own 3.5 pF is 45 Gohm.
 vsumdc sum_dc 0 0.3
-lsp SP sum_dc 1G
-lsn SN sum_dc 1G
+lsp xdut.sp sum_dc 1T
+lsn xdut.sn sum_dc 1T
 vbotdc bot_dc 0 {vdd/2}
-lbp BP bot_dc 1G
-lbn BN bot_dc 1G
-ecmdc cm_dc 0 vol='v(VBCM) + (v(OUTP) + v(OUTN))/2 - v(VCMO)'
-lcm CMC cm_dc 1G
+lbp xdut.bp bot_dc 1T
+lbn xdut.bn bot_dc 1T
+ecmdc cm_dc 0 vol='v(xdut.vbcm) + (v(OUTP) + v(OUTN))/2 - v(VCMO)'
+lcm xdut.xcore.cmc cm_dc 1T
 
 * Size Cs and Cf from their own units at this corner's capacitance, beside the stage
 vcs cs_top 0 dc 0 ac 1
@@ -118,9 +54,13 @@ xcf3 cf_top 0 capunit
 xcf4 cf_top 0 capunit
 
 * differential probe current into the summing nodes, for their capacitance in p1
-.param probe=0
-iprp 0 SP dc 0 ac {probe/2}
-iprn 0 SN dc 0 ac {-probe/2}
+iprp 0 xdut.sp dc 0 ac {probe/2}
+iprn 0 xdut.sn dc 0 ac {-probe/2}
+
+* Charge on the summing nodes over Cs, the differential input that p2 transfers. SP carries Cs from BN and
+* Cf from OUTN, SN carries Cs from BP and Cf from OUTP. The bottom plates and outputs are counted because
+* their noise moves the charge without moving the summing nodes.
+bcharge charge 0 v = (cnode*(v(xdut.sp) - v(xdut.sn)) - csample*(v(xdut.bn) - v(xdut.bp)) - cfeed*(v(OUTN) - v(OUTP))) / csample
 
 .control
 set num_threads=1
@@ -132,25 +72,32 @@ echo "noise: an estimate from .noise of each phase"
 * operating point in p2: output common mode and saturation margins
 op
 let vocm = (v(OUTP) + v(OUTN))/2 - v(VCMO)
-let vsum = (v(SP) + v(SN))/2
-let sat_m1 = abs(@m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_m2 = abs(@m.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_m3 = abs(@m.xcore.xota.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_m4 = abs(@m.xcore.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_m5 = abs(@m.xcore.xota.xm5_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xm5_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_m6 = abs(@m.xcore.xota.xm6_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xm6_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_m7 = abs(@m.xcore.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_m8 = abs(@m.xcore.xota.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_m9 = @m.xcore.xota.xm9.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_m10 = @m.xcore.xota.xm10.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_m11 = @m.xcore.xota.xm11_0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xota.xm11_0.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_m12 = @m.xcore.xota.xm12_0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xota.xm12_0.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_m13 = @m.xcore.xota.xm13_0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xota.xm13_0.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_m14 = @m.xcore.xota.xm14_0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xota.xm14_0.msky130_fd_pr__nfet_01v8[vdsat]
+let vsum = (v(xdut.sp) + v(xdut.sn))/2
+let sat_m1 = abs(@m.xdut.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_m2 = abs(@m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_m3 = abs(@m.xdut.xcore.xota.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_m4 = abs(@m.xdut.xcore.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_m5 = abs(@m.xdut.xcore.xota.xm5_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xm5_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_m6 = abs(@m.xdut.xcore.xota.xm6_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xm6_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_m7 = abs(@m.xdut.xcore.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_m8 = abs(@m.xdut.xcore.xota.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_m9 = @m.xdut.xcore.xota.xm9.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_m10 = @m.xdut.xcore.xota.xm10.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_m11 = @m.xdut.xcore.xota.xm11_0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xota.xm11_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sat_m12 = @m.xdut.xcore.xota.xm12_0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xota.xm12_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sat_m13 = @m.xdut.xcore.xota.xm13_0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xota.xm13_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sat_m14 = @m.xdut.xcore.xota.xm14_0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xota.xm14_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 wrdata noise_op.txt vocm vsum sat_m1 sat_m2 sat_m3 sat_m4 sat_m5 sat_m6 sat_m7 sat_m8 sat_m9 sat_m10 sat_m11 sat_m12 sat_m13 sat_m14
 
+* Integrate from 1 Hz to 10 GHz. The next stage samples the whole output noise spectrum, which the closed
+* loop ends near 100 MHz, so the top is far enough. The bottom is 1 Hz, a record of one second, because the
+* p1 reset ties the summing nodes to VCMI rather than to the amplifier's input, so nothing cancels the
+* amplifier's own low-frequency noise and its flicker part grows with the record as ln(f_loop/f_low).
+* The open p1 switches' noise current on the floating summing nodes also rises below 100 Hz. The p1 reset
+* clears that charge every cycle, so this part is overstated, by about 16 uV at the input at tt.
+
 * p2: closed-loop output noise, split by source afterwards
-noise v(OUTP,OUTN) vinp dec 20 1k 10g 1
+noise v(OUTP,OUTN) vinp dec 20 1 10g 1
 echo $curplot
 print all > noise_p2.txt
 
@@ -161,22 +108,30 @@ ac lin 1 1meg 1meg
 let cs = imag(-i(vcs)) / (2 * pi * 1e6)
 let cf = imag(-i(vcf)) / (2 * pi * 1e6)
 wrdata noise_caps.txt cs cf
+let cs_value = cs
+let cf_value = cf
+set cs_value = "$&cs_value"
+set cf_value = "$&cf_value"
 
-* p1: summing-node capacitance, then the noise on the summing nodes and on the shorted outputs
+* p1: summing-node capacitance
 alterparam p1on=1
 alterparam probe=1
 reset
 ac lin 1 1meg 1meg
-let cnode = imag(1 / (v(SP) - v(SN))) / (2 * pi * 1e6)
+let cnode = imag(1 / (v(xdut.sp) - v(xdut.sn))) / (2 * pi * 1e6)
 wrdata noise_node.txt cnode
+let cnode_value = cnode
+set cnode_value = "$&cnode_value"
+
+* p1: noise of the charge that opening the p1 switches freezes
 alterparam probe=0
 alterparam nac=1
+alterparam cnode = $cnode_value
+alterparam csample = $cs_value
+alterparam cfeed = $cf_value
 reset
-noise v(SP,SN) vinp dec 20 1k 10g 1
+noise v(charge) vinp dec 20 1 10g 1
 echo $curplot
-print all > noise_p1_sum.txt
-noise v(OUTP,OUTN) vinp dec 20 1k 10g 1
-echo $curplot
-print all > noise_p1_out.txt
+print all > noise_p1.txt
 .endc
 .end

@@ -31,27 +31,41 @@ proc noiseest::read_print {path} {
     return $values
 }
 
+# Sum in power the device totals whose names match a pattern, without their own flicker
+proc noiseest::share {values pattern} {
+    set power 0.0
+    dict for {name value} $values {
+        if {[regexp $pattern $name]} {
+            set own_flicker 0.0
+            if {[dict exists $values $name.1overf]} {
+                set own_flicker [dict get $values $name.1overf]
+            }
+            set power [expr {$power + $value * $value - $own_flicker * $own_flicker}]
+        }
+    }
+    return $power
+}
+
 # Split one integrated output noise into flicker, the bottom-plate short and the rest, in V rms
 proc noiseest::components {values} {
     set flicker 0.0
-    set bottom 0.0
     dict for {name value} $values {
         if {[string match onoise_total.*.1overf $name] || [string match onoise_total_*_1overf $name]} {
             set flicker [expr {$flicker + $value * $value}]
         }
     }
-    dict for {name value} $values {
-        if {[regexp {^onoise_total\.m\.xsb[0-9]+\.[^.]+\.[^.]+$} $name]} {
-            set own_flicker 0.0
-            if {[dict exists $values $name.1overf]} {
-                set own_flicker [dict get $values $name.1overf]
-            }
-            set bottom [expr {$bottom + $value * $value - $own_flicker * $own_flicker}]
-        }
-    }
+    set bottom [share $values {^onoise_total\.m\.xdut\.xsb[0-9]+\..*\.msky130_fd_pr__[a-z0-9_]+$}]
     set total [dict get $values onoise_total]
     set rest [expr {$total * $total - $flicker - $bottom}]
     return [list $total [expr {sqrt(max($rest, 0.0))}] [expr {sqrt(max($bottom, 0.0))}] [expr {sqrt($flicker)}]]
+}
+
+# Split the frozen charge into the amplifier's part through the output short and the switches' kT/C
+proc noiseest::frozen {values} {
+    set total [dict get $values onoise_total]
+    set short [share $values {^onoise_total\.m\.xdut\.(xso[0-9]+|xcore)\..*\.msky130_fd_pr__[a-z0-9_]+$}]
+    set short [expr {min(max($short, 0.0), $total * $total)}]
+    return [list [expr {sqrt($total * $total - $short)}] [expr {sqrt($short)}]]
 }
 
 # Input-referred parts in uV rms from one run folder
@@ -64,11 +78,8 @@ proc noiseest::parts {folder} {
         error "noise: capacitances out of order (Cs $cs, Cf $cf, node $cnode)"
     }
 
-    # p1: charge frozen on the summing nodes and on Cf
-    set sum [dict get [read_print [file join $folder noise_p1_sum.txt]] onoise_total]
-    set short [dict get [read_print [file join $folder noise_p1_out.txt]] onoise_total]
-    set ktc [expr {$sum * $cnode / $cs}]
-    set short [expr {$short * $cf / $cs}]
+    # p1: the deck prints the frozen charge over Cs, already at the input
+    lassign [frozen [read_print [file join $folder noise_p1.txt]]] ktc short
 
     # p2: closed-loop output noise over the stage's gain Cs/Cf
     lassign [components [read_print [file join $folder noise_p2.txt]]] total amplifier bottom flicker

@@ -17,26 +17,35 @@ proc write_run {folder p2_total p2_amplifier_flicker} {
     write_table [file join $folder noise_caps.txt] {frequency cs cf} {{1e6 2e-12 1e-12}}
     write_table [file join $folder noise_node.txt] {frequency cnode} {{1e6 3.5e-12}}
     write_table [file join $folder noise_op.txt] {vocm vsum sat_m1 sat_m2} {{0.002 0.3 0.050 0.040}}
-    write_print [file join $folder noise_p1_sum.txt] {inoise_total 1.0 onoise_total 40e-6}
-    write_print [file join $folder noise_p1_out.txt] {inoise_total 1.0 onoise_total 60e-6}
+    write_print [file join $folder noise_p1.txt] {inoise_total 1.0 onoise_total 50e-6 \
+        onoise_total.m.xdut.xstp1.xm1.msky130_fd_pr__nfet_01v8_lvt 40e-6 \
+        onoise_total.m.xdut.xso1.xm1.msky130_fd_pr__nfet_01v8_lvt 24e-6 \
+        onoise_total.m.xdut.xso1.xm1.msky130_fd_pr__nfet_01v8_lvt.id 24e-6 \
+        onoise_total.m.xdut.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt 18e-6}
     write_print [file join $folder noise_p2.txt] [list inoise_total 1.0 onoise_total $p2_total \
-        onoise_total.m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt 100e-6 \
-        onoise_total.m.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt.1overf $p2_amplifier_flicker \
-        onoise_total.m.xsb1.xm1.msky130_fd_pr__nfet_01v8_lvt 30e-6 \
-        onoise_total.m.xsb1.xm1.msky130_fd_pr__nfet_01v8_lvt.id 30e-6 \
+        onoise_total.m.xdut.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt 100e-6 \
+        onoise_total.m.xdut.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt.1overf $p2_amplifier_flicker \
+        onoise_total.m.xdut.xsb1.xm1.msky130_fd_pr__nfet_01v8_lvt 30e-6 \
+        onoise_total.m.xdut.xsb1.xm1.msky130_fd_pr__nfet_01v8_lvt.id 30e-6 \
         onoise_total_rinp 0 onoise_total_rinp_1overf 0]
 }
 
-# Known answer: kT/C part 40 uV x 3.5/2, short 60 uV x 1/2, p2 parts over a gain of 2
+# Known answer: frozen charge 50 uV at the input, of which the short and the core give 30 uV
 set folder [file join $::scratch noise_run]
 write_run $folder 130e-6 50e-6
 set parts [noiseest::parts $folder]
-check_near "summing-node part scaled by Cnode/Cs" [dict get $parts ktc] 70.0 1e-6
-check_near "output-short part scaled by Cf/Cs" [dict get $parts short] 30.0 1e-6
+check_near "frozen charge less the short's part" [dict get $parts ktc] 40.0 1e-6
+check_near "short and core part of the frozen charge" [dict get $parts short] 30.0 1e-6
 check_near "flicker over the gain" [dict get $parts flicker] 25.0 1e-6
 check_near "bottom-plate short over the gain" [dict get $parts bottom] 15.0 1e-6
 check_near "rest of p2 over the gain" [dict get $parts amplifier] [expr {sqrt(130.0**2 - 50**2 - 30**2) / 2}] 1e-6
-check_near "parts add in power" [dict get $parts total] [expr {sqrt(70.0**2 + 30**2 + 65**2)}] 1e-6
+check_near "parts add in power" [dict get $parts total] [expr {sqrt(50.0**2 + 65**2)}] 1e-6
+
+# A gain of 4 halves the p2 parts and leaves p1 alone
+write_table [file join $folder noise_caps.txt] {frequency cs cf} {{1e6 2e-12 0.5e-12}}
+set quarter [noiseest::parts $folder]
+check_near "p2 parts over a gain of 4" [dict get $quarter flicker] 12.5 1e-6
+check_near "p1 parts unchanged by the gain" [dict get $quarter ktc] 40.0 1e-6
 
 # A larger flicker share must move only the split, not the total
 write_run $folder 130e-6 80e-6
@@ -56,7 +65,7 @@ check_error "common-mode error above 10 mV fails" {noiseest::main $folder} "*com
 
 # Missing and garbled inputs fail
 write_run $folder 130e-6 50e-6
-file delete [file join $folder noise_p1_out.txt]
+file delete [file join $folder noise_p1.txt]
 check_error "missing p1 run fails" {noiseest::parts $folder} "*no file*"
 write_run $folder 130e-6 50e-6
 write_print [file join $folder noise_p2.txt] {inoise_total 1.0 onoise_total abc}

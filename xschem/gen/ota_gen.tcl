@@ -35,10 +35,10 @@ dev pfet_01v8_lvt M7 {L 1 W 160 nf 16} {D OUTP G VBPC S LP B VDD} "PMOS cascode,
 dev pfet_01v8_lvt M8 {L 1 W 160 nf 16} {D OUTN G VBPC S LN B VDD} "PMOS cascode"
 
 # NMOS sinks
-units M11 12 nfet_01v8 {L 1 W 6.667 nf 1} {D FP G VBN S VSS B VSS} "fixed sink 120 uA, 1.5 uA per um"
-units M12 12 nfet_01v8 {L 1 W 6.667 nf 1} {D FN G VBN S VSS B VSS} "fixed sink 120 uA"
-units M13 8 nfet_01v8 {L 1 W 6.667 nf 1} {D FP G CMC S VSS B VSS} "CMFB sink 80 uA, same units"
-units M14 8 nfet_01v8 {L 1 W 6.667 nf 1} {D FN G CMC S VSS B VSS} "CMFB sink 80 uA"
+units M11 12 nfet_01v8_lvt {L 1 W 6.667 nf 1} {D FP G VBN S VSS B VSS} "fixed sink 120 uA, 1.5 uA per um"
+units M12 12 nfet_01v8_lvt {L 1 W 6.667 nf 1} {D FN G VBN S VSS B VSS} "fixed sink 120 uA"
+units M13 8 nfet_01v8_lvt {L 1 W 6.667 nf 1} {D FP G CMC S VSS B VSS} "CMFB sink 80 uA, same units"
+units M14 8 nfet_01v8_lvt {L 1 W 6.667 nf 1} {D FN G CMC S VSS B VSS} "CMFB sink 80 uA"
 
 # NMOS cascodes, gates driven by the boosters
 dev nfet_01v8 M9 {L 0.3 W 20 nf 8} {D OUTP G GP S FP B VSS} "NMOS cascode 80 uA, short for the folding pole"
@@ -46,10 +46,13 @@ dev nfet_01v8 M10 {L 0.3 W 20 nf 8} {D OUTN G GN S FN B VSS} "NMOS cascode"
 
 # Boost the NMOS cascodes, because the pair's own gds loads the folding node. The amplifier's Vgs less
 # the diode's holds the folding node near 0.16 V, and both are NMOS so the level tracks the sinks.
+# The booster's input noise reaches the output as a current through the folding-node conductance, so
+# its NMOS devices are lvt for their lower flicker noise. They stay small and at 2 to 3 uA, because a
+# larger or slower booster peaks in its own loop and raises the thermal part.
 foreach side {P N} {
     dev pfet_01v8_lvt MBS$side {L 2 W 12 nf 1} [list D Q$side G VBP S VDD B VDD] "diode bias, 2 uA into the folding node"
-    dev nfet_01v8 MBD$side {L 0.5 W 4 nf 1} [list D Q$side G Q$side S F$side B VSS] "level-shift diode at low density"
-    dev nfet_01v8 MBA$side {L 1 W 0.5 nf 1} [list D G$side G Q$side S VSS B VSS] "booster amplifier at 12 times the diode's density"
+    dev nfet_01v8_lvt MBD$side {L 0.5 W 4 nf 1} [list D Q$side G Q$side S F$side B VSS] "level-shift diode at low density"
+    dev nfet_01v8_lvt MBA$side {L 1 W 0.5 nf 1} [list D G$side G Q$side S VSS B VSS] "booster amplifier at 12 times the diode's density"
     dev pfet_01v8_lvt MBL$side $third [list D Y$side G VBP S VDD B VDD] "booster load, 3 uA"
     dev pfet_01v8_lvt MBC$side {L 0.5 W 3 nf 1} [list D G$side G VBPC S Y$side B VDD] "load cascode keeps the booster gain near 80"
 }
