@@ -133,27 +133,18 @@ proc loopgain::operating_point {path} {
     return [list $cm $least $worst]
 }
 
-# Print the figures of one run folder; fail on a bad operating point
-proc loopgain::main {folder} {
+# Return the figures of one run folder and the operating-point problems
+#
+# The operating-point figures are always returned. On a bad operating point the small-signal figures are
+# withheld, because they would be read on a circuit in triode, so their rows fail for want of a value.
+proc loopgain::figures {folder} {
     variable gain_hz
     variable cm_limit_mv
     puts "loop: reading $folder"
 
     lassign [operating_point [file join $folder loop_op.txt]] cm sat device
-    wrdata::figure cm_op_mv $cm
-    wrdata::figure sat_margin_mv $sat
+    set figures [dict create cm_op_mv $cm sat_margin_mv $sat]
     puts "loop: least margin in [string range $device 4 end]"
-
-    lassign [from_files [file join $folder loop_dm_v.txt] [file join $folder loop_dm_i.txt]] freqs values vdata
-    lassign [margin $freqs $values] pm crossing
-    wrdata::figure pm_deg $pm
-    wrdata::figure crossover_mhz [expr {$crossing / 1e6}]
-    wrdata::figure gain_db [gain_db $freqs [complex $vdata vo] [complex $vdata vb] $gain_hz]
-
-    lassign [from_files [file join $folder loop_cm_v.txt] [file join $folder loop_cm_i.txt]] freqs values
-    lassign [margin $freqs $values] pm crossing
-    wrdata::figure cm_pm_deg $pm
-    wrdata::figure cm_crossover_mhz [expr {$crossing / 1e6}]
 
     set problems {}
     if {$cm > $cm_limit_mv} {
@@ -163,8 +154,32 @@ proc loopgain::main {folder} {
         lappend problems "[string range $device 4 end] out of saturation"
     }
     if {[llength $problems] > 0} {
-        error "loop: operating point [join $problems {, }]"
+        return [list $figures $problems]
     }
+
+    lassign [from_files [file join $folder loop_dm_v.txt] [file join $folder loop_dm_i.txt]] freqs values vdata
+    lassign [margin $freqs $values] pm crossing
+    dict set figures pm_deg $pm
+    dict set figures crossover_mhz [expr {$crossing / 1e6}]
+    dict set figures gain_db [gain_db $freqs [complex $vdata vo] [complex $vdata vb] $gain_hz]
+
+    lassign [from_files [file join $folder loop_cm_v.txt] [file join $folder loop_cm_i.txt]] freqs values
+    lassign [margin $freqs $values] pm crossing
+    dict set figures cm_pm_deg $pm
+    dict set figures cm_crossover_mhz [expr {$crossing / 1e6}]
+    return [list $figures $problems]
+}
+
+# Print the figures of one run folder and report a bad operating point
+proc loopgain::main {folder} {
+    lassign [figures $folder] figures problems
+    dict for {name value} $figures {
+        wrdata::figure $name $value
+    }
+    if {[llength $problems] > 0} {
+        puts stderr "loop: operating point [join $problems {, }]; small-signal figures withheld"
+    }
+    return $problems
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -96,23 +96,14 @@ proc noiseest::parts {folder} {
     return $result
 }
 
-# Print the figures of one run folder; fail on a bad operating point
-proc noiseest::main {folder} {
+# Return the figures of one run folder and the operating-point problems; a bad operating point withholds the noise figures
+proc noiseest::figures {folder} {
     variable cm_limit_mv
     puts "noise: reading $folder, an estimate from .noise of each phase"
 
     lassign [loopgain::operating_point [file join $folder noise_op.txt]] cm sat device
-    wrdata::figure cm_op_mv $cm
-    wrdata::figure sat_margin_mv $sat
+    set figures [dict create cm_op_mv $cm sat_margin_mv $sat]
     puts "noise: least margin in [string range $device 4 end]"
-
-    set parts [parts $folder]
-    wrdata::figure ktc_uv [dict get $parts ktc]
-    wrdata::figure short_uv [dict get $parts short]
-    wrdata::figure amplifier_uv [dict get $parts amplifier]
-    wrdata::figure bottom_uv [dict get $parts bottom]
-    wrdata::figure flicker_uv [dict get $parts flicker]
-    wrdata::figure in_uvrms [dict get $parts total]
 
     set problems {}
     if {$cm > $cm_limit_mv} {
@@ -122,8 +113,26 @@ proc noiseest::main {folder} {
         lappend problems "[string range $device 4 end] out of saturation"
     }
     if {[llength $problems] > 0} {
-        error "noise: operating point [join $problems {, }]"
+        return [list $figures $problems]
     }
+
+    set parts [parts $folder]
+    foreach {figure part} {ktc_uv ktc short_uv short amplifier_uv amplifier bottom_uv bottom flicker_uv flicker in_uvrms total} {
+        dict set figures $figure [dict get $parts $part]
+    }
+    return [list $figures $problems]
+}
+
+# Print the figures of one run folder and report a bad operating point
+proc noiseest::main {folder} {
+    lassign [figures $folder] figures problems
+    dict for {name value} $figures {
+        wrdata::figure $name $value
+    }
+    if {[llength $problems] > 0} {
+        puts stderr "noise: operating point [join $problems {, }]; noise figures withheld"
+    }
+    return $problems
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

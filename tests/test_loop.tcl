@@ -67,11 +67,18 @@ file mkdir $folder
 write_injections [file join $folder loop_dm] 300.0 1e5 60e6 0.3
 write_injections [file join $folder loop_cm] 100.0 1e5 60e6 1.0
 write_table [file join $folder loop_op.txt] {vdd vocm sat_m1} {{1.8 0.002 0.030}}
-check "clean run passes" {[catch {loopgain::main $folder}] == 0}
+lassign [loopgain::figures $folder] figures problems
+check "clean run has no problem" {[llength $problems] == 0}
+check "clean run gives every figure" {[dict keys $figures] eq {cm_op_mv sat_margin_mv pm_deg crossover_mhz gain_db cm_pm_deg cm_crossover_mhz}}
 write_table [file join $folder loop_op.txt] {vdd vocm sat_m1} {{1.8 0.002 -0.010}}
-check_error "device out of saturation fails" {loopgain::main $folder} "*out of saturation*"
+lassign [loopgain::figures $folder] figures problems
+check "device out of saturation reported" {[string match "*out of saturation*" $problems]}
+check "device out of saturation withholds the small-signal figures" {[dict keys $figures] eq {cm_op_mv sat_margin_mv}}
+check_near "device out of saturation prints its margin" [dict get $figures sat_margin_mv] -10.0 1e-9
 write_table [file join $folder loop_op.txt] {vdd vocm sat_m1} {{1.8 0.012 0.030}}
-check_error "common-mode error above 10 mV fails" {loopgain::main $folder} "*common mode*"
+lassign [loopgain::figures $folder] figures problems
+check "common-mode error above 10 mV reported" {[string match "*common mode*" $problems]}
+check "common-mode error withholds the small-signal figures" {[dict keys $figures] eq {cm_op_mv sat_margin_mv}}
 
 # Missing and garbled inputs fail
 write_table [file join $folder loop_op.txt] {vdd vocm sat_m1} {{1.8 0.002 0.030}}

@@ -55,13 +55,19 @@ check "flicker grows, amplifier shrinks" {[dict get $other flicker] > [dict get 
 
 # Operating point: the least margin in either order, and failures
 write_run $folder 130e-6 50e-6
-check "clean run passes" {[catch {noiseest::main $folder}] == 0}
+lassign [noiseest::figures $folder] figures problems
+check "clean run has no problem" {[llength $problems] == 0}
+check "clean run gives the total" {[dict exists $figures in_uvrms]}
 write_table [file join $folder noise_op.txt] {vocm vsum sat_m1 sat_m2} {{0.002 0.3 0.040 0.050}}
 check "least margin, first listed" {[lindex [loopgain::operating_point [file join $folder noise_op.txt]] 2] eq "sat_m1"}
 write_table [file join $folder noise_op.txt] {vocm vsum sat_m1 sat_m2} {{0.002 0.3 0.050 -0.010}}
-check_error "device out of saturation fails" {noiseest::main $folder} "*out of saturation*"
+lassign [noiseest::figures $folder] figures problems
+check "device out of saturation reported" {[string match "*out of saturation*" $problems]}
+check "device out of saturation withholds the noise figures" {[dict keys $figures] eq {cm_op_mv sat_margin_mv}}
 write_table [file join $folder noise_op.txt] {vocm vsum sat_m1 sat_m2} {{0.011 0.3 0.050 0.040}}
-check_error "common-mode error above 10 mV fails" {noiseest::main $folder} "*common mode*"
+lassign [noiseest::figures $folder] figures problems
+check "common-mode error above 10 mV reported" {[string match "*common mode*" $problems]}
+check "common-mode error withholds the noise figures" {[dict keys $figures] eq {cm_op_mv sat_margin_mv}}
 
 # Missing and garbled inputs fail
 write_run $folder 130e-6 50e-6
