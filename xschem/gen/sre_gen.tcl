@@ -1,3 +1,4 @@
+# Enhancer schematic generator
 source [file join [file dirname [info script]] schgen.tcl]
 
 set path [lindex $argv 0]
@@ -10,35 +11,60 @@ set ports {
 set devices {}
 proc dev {args} { lappend ::devices $args }
 
-# bias from ISRE
-dev pfet_01v8_lvt MDIODE {L 1 W 8 nf 4} {D ISRE G ISRE S VDD B VDD} "ISRE diode, 10 uA; L=1 keeps the copies accurate"
-dev pfet_01v8_lvt MTAILP {L 1 W 16 nf 8} {D TPS G ISRE S VDD B VDD} "pair tail, 20 uA: the rectifier nodes need the current for speed"
-dev pfet_01v8 MENP {L 0.15 W 1 nf 1} {D TP G ENB S TPS B VDD} "tail switch: the pairs run in p2 only"
-dev pfet_01v8_lvt MTAILN {L 1 W 16 nf 8} {D TNS G ISRE S VDD B VDD} "as MTAILP"
-dev pfet_01v8 MENN {L 0.15 W 1 nf 1} {D TN G ENB S TNS B VDD} "as MENP"
-dev pfet_01v8_lvt MFEED {L 1 W 4 nf 2} {D VR G ISRE S VDD B VDD} "5 uA into the NMOS reference"
-dev nfet_01v8_lvt MNREF {L 0.25 W 4 nf 1} {D VR G VR S VSS B VSS} "NMOS reference for the pull-side dead zone"
+# Place count identical devices named base1, base2 and so on. Ratios are made
+# of whole units because the kit bins its models by total width.
+proc units {count model base params pins note} {
+    for {set index 1} {$index <= $count} {incr index} {
+        dev $model $base$index $params $pins [expr {$index == 1 ? $note : "as ${base}1"}]
+    }
+}
 
-# threshold pairs and rectifiers, P fires for INP - INN above threshold, N for the other sign
+set bias_unit {L 1 W 2 nf 1}
+set rectifier_unit {L 0.35 W 4 nf 1}
+set push_unit {L 0.15 W 4 nf 2}
+set pull_unit {L 0.25 W 4 nf 1}
+
+# bias from ISRE
+units 4 pfet_01v8_lvt MDIODE $bias_unit {D ISRE G ISRE S VDD B VDD} "ISRE diode, four units of 2.5 uA; L=1 keeps every copy accurate"
+units 2 pfet_01v8_lvt MFEED $bias_unit {D VR G ISRE S VDD B VDD} "5 uA into the NMOS reference"
+units 2 nfet_01v8_lvt MNREF $pull_unit {D VR G VR S VSS B VSS} "NMOS reference, 2.5 uA per unit, for the pull-side dead zone"
+
+# slow gate drive for the output clamps
+# The clamp gates slew through long limiters, so the clamps neither kick their gate nodes
+# nor release before the next stage's load has settled. The limiters sit next to the output
+# so that the input devices' overlap and stored charge never reach HN and HP.
+foreach hold {HN HP} in {EN ENB} {
+    dev pfet_01v8 MSP$hold {L 0.15 W 0.42 nf 1} [list D SU$hold G $in S VDD B VDD] "switch at the rail, away from the output"
+    dev pfet_01v8 MSU$hold {L 1 W 0.42 nf 1} [list D $hold G VSS S SU$hold B VDD] "limiter, about 1 ns edges on the clamp gates"
+    dev nfet_01v8 MSD$hold {L 1 W 0.42 nf 1} [list D $hold G VDD S SD$hold B VSS] "as MSU$hold"
+    dev nfet_01v8 MSN$hold {L 0.15 W 0.42 nf 1} [list D SD$hold G $in S VSS B VSS] "as MSP$hold"
+}
+
+# threshold pairs, rectifiers and output mirrors
+# P fires for INP - INN above the threshold, N for the other sign.
 foreach side {P N} wide {INP INN} narrow {INN INP} push {OUTP OUTN} pull {OUTN OUTP} {
-    dev pfet_01v8_lvt MA$side {L 0.5 W 8 nf 2} [list D DW$side G $wide S T$side B T$side] "wide side, twice the narrow: about 100 mV threshold at tt with the dead zone"
+    units 8 pfet_01v8_lvt MTAIL$side $bias_unit [list D TS$side G ISRE S VDD B VDD] "pair tail, 20 uA: the rectifier node needs the current for speed"
+    dev pfet_01v8 MEN$side {L 0.15 W 1 nf 1} [list D T$side G ENB S TS$side B VDD] "tail switch, the pair runs in p2 only"
+    dev pfet_01v8_lvt MA$side {L 0.5 W 8 nf 2} [list D DW$side G $wide S T$side B T$side] "wide side, twice the narrow: about 100 mV threshold at tt with the dead zones"
     dev pfet_01v8_lvt MB$side {L 0.5 W 4 nf 1} [list D X$side G $narrow S T$side B T$side] "narrow side drives the rectifier node directly"
-    dev nfet_01v8_lvt MDW$side {L 0.35 W 4 nf 1} [list D DW$side G DW$side S VSS B VSS] "low-voltage diode, keeps the pair saturated at a 0.3 V input"
-    dev nfet_01v8_lvt MMW$side {L 0.35 W 4 nf 1} [list D X$side G DW$side S VSS B VSS] "subtracts the wide current, and pulls X down below balance"
-    dev nfet_01v8_lvt MDX$side {L 0.35 W 4 nf 1} [list D X$side G X$side S VSS B VSS] "carries the rectified difference only"
+    dev nfet_01v8_lvt MDW$side $rectifier_unit [list D DW$side G DW$side S VSS B VSS] "low-voltage diode, keeps the pair saturated at a 0.3 V input"
+    dev nfet_01v8_lvt MMW$side $rectifier_unit [list D X$side G DW$side S VSS B VSS] "subtracts the wide current and pulls X below balance"
+    dev nfet_01v8_lvt MDX$side $rectifier_unit [list D X$side G X$side S VSS B VSS] "carries the rectified difference only"
     dev nfet_01v8 MHX$side {L 0.15 W 0.42 nf 1} [list D X$side G ENB S VSS B VSS] "holds the rectifier off in p1"
 
     # push stage with a dead zone
-    dev nfet_01v8_lvt MK1$side {L 0.35 W 16 nf 4} [list D PP$side G X$side S VSS B VSS] "four times the rectified current"
-    dev pfet_01v8_lvt MR1$side {L 1 W 12 nf 6} [list D PP$side G ISRE S VDD B VDD] "15 uA against MK1: PP is driven up, not left to its diode, when the input falls"
-    dev pfet_01v8 MDP$side {L 0.15 W 8 nf 4} [list D PP$side G PP$side S VDD B VDD] "minimum L keeps the node small"
-    dev pfet_01v8 MPUSH$side {L 0.15 W 32 nf 16} [list D $push G PP$side S VDDX B VDD] "four times MDP, 0.3 mA at tt; well on VDD so VDDX carries channel current only"
+    units 4 nfet_01v8_lvt MK1$side $rectifier_unit [list D PP$side G X$side S VSS B VSS] "four times the rectified current"
+    units 5 pfet_01v8_lvt MR1$side $bias_unit [list D PP$side G ISRE S VDD B VDD] "12.5 uA against MK1, drives PP up when the input falls; sets the threshold with the pair ratio"
+    dev pfet_01v8 MDP$side $push_unit [list D PP$side G PP$side S VDD B VDD] "minimum L keeps the node small"
+    units 4 pfet_01v8 MPUSH$side $push_unit [list D $push G PP$side S VDDX B VDD] "four units of MDP, 0.25 mA at tt; small W keeps the gate coupling low; well on VDD so VDDX carries channel current only"
+    dev pfet_01v8 MCP$side {L 0.15 W 2 nf 1} [list D PP$side G HP S VDD B VDD] "holds PP at VDD in p1 against the output reset"
 
     # pull stage with a dead zone
-    dev pfet_01v8 MK3$side {L 0.15 W 8 nf 4} [list D NN$side G PP$side S VDD B VDD] "copy of the push diode current"
-    dev nfet_01v8_lvt MR2$side {L 0.25 W 8 nf 2} [list D NN$side G VR S VSS B VSS] "10 uA against MK3, drives NN down on release"
-    dev nfet_01v8_lvt MDN$side {L 0.25 W 8 nf 2} [list D NN$side G NN$side S VSS B VSS] ""
-    dev nfet_01v8_lvt MPULL$side {L 0.25 W 32 nf 8} [list D $pull G NN$side S VSSX B VSS] "four times MDN, 0.3 mA at tt"
+    units 2 pfet_01v8 MK3$side $push_unit [list D NN$side G PP$side S VDD B VDD] "twice the push diode current, so the second dead zone costs little threshold"
+    units 3 nfet_01v8_lvt MR2$side $pull_unit [list D NN$side G VR S VSS B VSS] "7.5 uA against MK3, drives NN down on release; more raises the pull threshold at ss_hot"
+    dev nfet_01v8_lvt MDN$side $pull_unit [list D NN$side G NN$side S VSS B VSS] "one unit, so NN stays small"
+    units 2 nfet_01v8_lvt MPULL$side $pull_unit [list D $pull G NN$side S VSSX B VSS] "two units of MDN, 0.25 mA at tt; small W keeps the gate coupling low"
+    dev nfet_01v8 MCN$side {L 0.15 W 2 nf 1} [list D NN$side G HN S VSS B VSS] "holds NN at VSS in p1 against the output reset"
 }
 
 schgen::write $path $ports $devices [list "Generated by xschem/gen/sre_gen.tcl from its device table; edit that script, not this file."]
