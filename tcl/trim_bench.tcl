@@ -7,7 +7,7 @@ source [file join $projectRoot tcl wrdata.tcl]
 # Design target: the quiescent VDD current at code 6, IREF 10 uA, tt, 27 C and 1.8 V. It was measured
 # on the schematic by this script with the argument "target", run as the trim bench at corner tt, and
 # must be measured again whenever the stage's bias currents change.
-set target 490.996e-6
+set target 478.083e-6
 
 # Reference currents, as shares of nominal
 set scales {0.8 1.0 1.2}
