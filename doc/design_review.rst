@@ -16,7 +16,7 @@ The architecture was reviewed before design work by reviewers who had only the s
      - At ss_hot with high caps the effective load is 3.6 pF. With the enhancer threshold rising to 160 mV and the bias 5% low after trim, the first plan settled in 79 to 84 ns.
      - serious
      - Input pair at 120 uA a side, enhancer threshold held at or below 130 mV at ss_hot, budget redone at ss_hot with high caps and the bias 5% low.
-     - ``settling`` row at ss_hot in CI; settle bench at ss_hot with the reference current 5% low, outside CI
+     - ``settling`` row at ss_hot in CI; settle bench at ss_hot with the reference current 5% low, outside CI (77.6 ns on the schematic)
    * - DR2 AC operating point
      - In an AC bench the summing nodes float to VDD/2 through gmin and the outputs sit at a rail, so phase margin, gain and noise are read on a circuit in triode.
      - serious
@@ -51,7 +51,7 @@ The architecture was reviewed before design work by reviewers who had only the s
      - A full step steers the whole tail into one side, whose cascode then carries nothing and whose folding node floats.
      - minor
      - Folding-node clamp.
-     - folding-node waveforms of the settle bench, plotted in the datasheet figures
+     - folding-node waveforms of the settle bench at tt, plotted by ``make plots``; read there, the clamp does not hold the folding node within 0.1 V (see below)
    * - DR9 trim end codes
      - A successive-approximation search that keeps only the codes it tried can never return 0.
      - minor
@@ -72,3 +72,31 @@ The architecture was reviewed before design work by reviewers who had only the s
      - minor
      - Budgets redone with 0.4 pF and the release point.
      - none beyond DR1
+
+Departures found in simulation
+------------------------------
+
+The schematic runs contradicted the plan in the places below. Each has a design-failure note under doc/failures with its cause and its fix, named here by its title. The figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 46 32
+
+   * - Plan
+     - Simulation
+     - Note
+   * - Input pair at gm/Id 20, 2.4 mS, with 0.4 pF on the summing nodes
+     - pfet_01v8_lvt reaches gm/Id 20 only near 2000 um and 1.5 pF a side. The pair was set at W = 480 um, L = 0.35 um, for 1.9 mS.
+     - Input pair cannot reach gm/Id 20 at a usable width
+   * - Open-loop gain near 68 dB from a plain folded cascode
+     - 43 dB, then 49 dB with longer devices. Gain-boosted NMOS cascodes reach 68.6 to 70.3 dB.
+     - OTA DC gain far below the plan
+   * - Input-referred noise of 131 uV at ff, 125 C and low caps, with flicker at 10 uV
+     - 219 to 432 uV over the noise row's conditions. The boosters' thermal and flicker noise dominates, and flicker is counted down to 1 Hz because the reset does not sample the amplifier's offset. The noise row stays open.
+     - Booster noise through the folding node; Noise bench method
+   * - Folding-node clamp holding the node within 0.1 V
+     - The node rises by 0.32 V and dips by 0.1 V in a full-scale step, and the slow boosters leave a tail that brings ss_hot settling to 76.5 ns.
+     - Folding-node recovery after a full-scale step
+   * - Enhancer turn-off below 0.9 ns at ff_cold, 20 uA at rest, 0.3 mA peak at every corner
+     - Pull turn-off 1.2 ns at ff_cold (0.11 pC after the threshold, inside the 0.37 pC bound), 55 uA while enabled, peak 0.17 to 0.33 mA. One firing per full-scale step at every corner.
+     - Enhancer turn-off delay
