@@ -89,7 +89,8 @@ proc quiescent {scale held code} {
     set chan [open $name.log r]
     set log [read $chan]
     close $chan
-    if {[regexp -line -nocase {^.*(error|aborted|timestep too small).*$} $log problem]} {
+    # A failed operating point falls back to a transient one, which can start the stage in a wrong state
+    if {[regexp -line -nocase {^.*(error|aborted|timestep too small|stepping failed).*$} $log problem]} {
         error "trim bench: $deck: $problem"
     }
 
