@@ -45,12 +45,5 @@ proc function::report {folder} {
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq "measure_function.tcl"} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        puts stderr "measure_function: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {function::report $::env(SIGNOFF_DIR)} message]} {
-        puts stderr "measure_function: $message"
-        exit 1
-    }
+    wrdata::post function function::report
 }

@@ -133,19 +133,9 @@ proc loopgain::operating_point {path} {
     return [list $cm $least $worst]
 }
 
-# Return the figures of one run folder and the operating-point problems
-#
-# The operating-point figures are always returned. On a bad operating point the small-signal figures are
-# withheld, because they would be read on a circuit in triode, so their rows fail for want of a value.
-proc loopgain::figures {folder} {
-    variable gain_hz
+# Return the operating-point problems: a common-mode error above the limit, a device out of saturation
+proc loopgain::op_problems {cm sat device} {
     variable cm_limit_mv
-    puts "loop: reading $folder"
-
-    lassign [operating_point [file join $folder loop_op.txt]] cm sat device
-    set figures [dict create cm_op_mv $cm sat_margin_mv $sat]
-    puts "loop: least margin in [string range $device 4 end]"
-
     set problems {}
     if {$cm > $cm_limit_mv} {
         lappend problems "output common mode off by [format %.1f $cm] mV"
@@ -153,6 +143,33 @@ proc loopgain::figures {folder} {
     if {$sat < 0} {
         lappend problems "[string range $device 4 end] out of saturation"
     }
+    return $problems
+}
+
+# Print figures, then report the operating-point problems that withheld the rest
+proc loopgain::report {bench figures problems} {
+    dict for {name value} $figures {
+        wrdata::figure $name $value
+    }
+    if {[llength $problems] > 0} {
+        puts stderr "$bench: operating point [join $problems {, }]; the figures read at the operating point are withheld"
+    }
+    return $problems
+}
+
+# Return the figures of one run folder and the operating-point problems
+#
+# The operating-point figures are always returned. On a bad operating point the small-signal figures are
+# withheld, because they would be read on a circuit in triode, so their rows fail for want of a value.
+proc loopgain::figures {folder} {
+    variable gain_hz
+    puts "loop: reading $folder"
+
+    lassign [operating_point [file join $folder loop_op.txt]] cm sat device
+    set figures [dict create cm_op_mv $cm sat_margin_mv $sat]
+    puts "loop: least margin in [string range $device 4 end]"
+
+    set problems [op_problems $cm $sat $device]
     if {[llength $problems] > 0} {
         return [list $figures $problems]
     }
@@ -172,23 +189,9 @@ proc loopgain::figures {folder} {
 
 # Print the figures of one run folder and report a bad operating point
 proc loopgain::main {folder} {
-    lassign [figures $folder] figures problems
-    dict for {name value} $figures {
-        wrdata::figure $name $value
-    }
-    if {[llength $problems] > 0} {
-        puts stderr "loop: operating point [join $problems {, }]; small-signal figures withheld"
-    }
-    return $problems
+    return [report loop {*}[figures $folder]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "loop: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {loopgain::main $env(SIGNOFF_DIR)} message]} {
-        puts stderr $message
-        exit 1
-    }
+    wrdata::post loop loopgain::main
 }

@@ -3,9 +3,7 @@
 source [file join [file dirname [info script]] wrdata.tcl]
 source [file join [file dirname [info script]] measure_loop.tcl]
 
-namespace eval noiseest {
-    variable cm_limit_mv 10.0
-}
+namespace eval noiseest {}
 
 # Read the name = value lines that ngspice's print writes
 proc noiseest::read_print {path} {
@@ -98,20 +96,13 @@ proc noiseest::parts {folder} {
 
 # Return the figures of one run folder and the operating-point problems; a bad operating point withholds the noise figures
 proc noiseest::figures {folder} {
-    variable cm_limit_mv
     puts "noise: reading $folder, an estimate from .noise of each phase"
 
     lassign [loopgain::operating_point [file join $folder noise_op.txt]] cm sat device
     set figures [dict create cm_op_mv $cm sat_margin_mv $sat]
     puts "noise: least margin in [string range $device 4 end]"
 
-    set problems {}
-    if {$cm > $cm_limit_mv} {
-        lappend problems "output common mode off by [format %.1f $cm] mV"
-    }
-    if {$sat < 0} {
-        lappend problems "[string range $device 4 end] out of saturation"
-    }
+    set problems [loopgain::op_problems $cm $sat $device]
     if {[llength $problems] > 0} {
         return [list $figures $problems]
     }
@@ -125,23 +116,9 @@ proc noiseest::figures {folder} {
 
 # Print the figures of one run folder and report a bad operating point
 proc noiseest::main {folder} {
-    lassign [figures $folder] figures problems
-    dict for {name value} $figures {
-        wrdata::figure $name $value
-    }
-    if {[llength $problems] > 0} {
-        puts stderr "noise: operating point [join $problems {, }]; noise figures withheld"
-    }
-    return $problems
+    return [loopgain::report noise {*}[figures $folder]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "noise: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {noiseest::main $env(SIGNOFF_DIR)} message]} {
-        puts stderr $message
-        exit 1
-    }
+    wrdata::post noise noiseest::main
 }

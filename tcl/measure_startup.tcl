@@ -28,12 +28,5 @@ proc startup::report {folder} {
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq "measure_startup.tcl"} {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        puts stderr "measure_startup: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {startup::report $::env(SIGNOFF_DIR)} message]} {
-        puts stderr "measure_startup: $message"
-        exit 1
-    }
+    wrdata::post startup startup::report
 }

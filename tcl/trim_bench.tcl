@@ -110,23 +110,7 @@ proc supply_mean {times currents start stop} {
     set middle [expr {($start + $stop) / 2.0}]
     set halves {}
     foreach {from to} [list $start $middle $middle $stop] {
-        set area 0.0
-        set previousTime $from
-        set previousValue [wrdata::at $times $currents $from]
-        foreach time $times value $currents {
-            if {$time <= $from} {
-                continue
-            }
-            if {$time >= $to} {
-                break
-            }
-            set area [expr {$area + ($time - $previousTime) * ($value + $previousValue) / 2.0}]
-            set previousTime $time
-            set previousValue $value
-        }
-        set value [wrdata::at $times $currents $to]
-        set area [expr {$area + ($to - $previousTime) * ($value + $previousValue) / 2.0}]
-        lappend halves [expr {-$area / ($to - $from)}]
+        lappend halves [expr {-[wrdata::mean $times $currents $from $to]}]
     }
     lassign $halves first second
     set mean [expr {($first + $second) / 2.0}]

@@ -100,3 +100,39 @@ proc wrdata::figure {name value} {
     }
     puts [format "%s = %.6g" $name $value]
 }
+
+# Return the mean of a waveform over a window, integrating it piecewise-linearly
+proc wrdata::mean {times values start stop} {
+    if {$stop <= $start} {
+        error "wrdata: empty window $start to $stop"
+    }
+    set area 0.0
+    set previous_time $start
+    set previous_value [wrdata::at $times $values $start]
+    foreach time $times value $values {
+        if {$time <= $start} {
+            continue
+        }
+        if {$time >= $stop} {
+            break
+        }
+        set area [expr {$area + ($time - $previous_time) * ($value + $previous_value) / 2.0}]
+        set previous_time $time
+        set previous_value $value
+    }
+    set last [wrdata::at $times $values $stop]
+    set area [expr {$area + ($stop - $previous_time) * ($last + $previous_value) / 2.0}]
+    return [expr {$area / ($stop - $start)}]
+}
+
+# Run a bench's post script on the run folder that signoff names, and exit non-zero on any failure
+proc wrdata::post {bench script} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        puts stderr "$bench: SIGNOFF_DIR is not set"
+        exit 1
+    }
+    if {[catch {uplevel #0 [list {*}$script $::env(SIGNOFF_DIR)]} message]} {
+        puts stderr "$bench: $message"
+        exit 1
+    }
+}

@@ -33,3 +33,18 @@ write_table $path {time v(OUTP)} {{0 0.25} {1e-9 0.5}}
 set data [wrdata::read $path]
 check "upper-case column found" {[lindex [wrdata::column $data v(outp)] 1] == 0.5}
 check "lower-case request found" {[lindex [wrdata::column $data V(OutP)] 0] == 0.25}
+
+# Average a ramp and a step over windows with a known answer
+check_near "mean of a ramp" [wrdata::mean {0 1 2} {0 1 2} 0.5 1.5] 1.0 1e-12
+check_near "mean across a step" [wrdata::mean {0 1 1.000001 2} {0 0 4 4} 0 2] 2.0 1e-5
+check_error "empty window fails" {wrdata::mean {0 1} {0 1} 0.5 0.5} "*empty window*"
+
+# Make a post script fail without its run folder, or with an empty one
+set empty [file join $::scratch empty_run]
+file mkdir $empty
+foreach script {measure_function measure_power measure_startup measure_settle measure_loop measure_noise} {
+    set code [catch {exec env -u SIGNOFF_DIR tclsh tcl/$script.tcl 2>@1} message]
+    check "$script fails without a run folder" {$code != 0}
+    set code [catch {exec env SIGNOFF_DIR=$empty tclsh tcl/$script.tcl 2>@1} message]
+    check "$script fails on an empty run folder" {$code != 0}
+}
