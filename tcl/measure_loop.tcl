@@ -7,7 +7,7 @@ namespace eval loopgain {
     variable cm_limit_mv 10.0
 }
 
-# complex helpers on {re im} pairs
+# complex arithmetic on {re im} pairs
 proc loopgain::mul {a b} {
     lassign $a ar ai
     lassign $b br bi
