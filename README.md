@@ -121,7 +121,7 @@ Run the tests of the project's own measurements and trim procedure:
 
 | folder | holds |
 |---|---|
-| xschem/ | one schematic and symbol for each leaf cell: ota, sre, cmfb, bias, tgate, clkbuf, capunit |
+| xschem/ | one schematic and symbol for each leaf cell: ota, sre, cmfb, bias, tgate, clkbuf, capunit; xschem/gen holds the Tcl device tables that write five of them, and a test checks that each schematic matches its table |
 | spice/ | the core (ota, sre and cmfb) and the stage above the leaf cells, and their estimated wire loads |
 | benches/ | one ngspice deck for each bench, and the fixtures that they share |
 | tcl/ | the production trim, the trim bench and the measurement scripts |
