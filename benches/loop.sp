@@ -54,23 +54,23 @@ xsip2 INP BP C1D C1DB VDD VSS tgate
 xsin1 INN BN C1D C1DB VDD VSS tgate
 xsin2 INN BN C1D C1DB VDD VSS tgate
 
-* sampling capacitors
-xcsp1 SP BP capunit
-xcsp2 SP BP capunit
-xcsp3 SP BP capunit
-xcsp4 SP BP capunit
-xcsp5 SP BP capunit
-xcsp6 SP BP capunit
-xcsp7 SP BP capunit
-xcsp8 SP BP capunit
-xcsn1 SN BN capunit
-xcsn2 SN BN capunit
-xcsn3 SN BN capunit
-xcsn4 SN BN capunit
-xcsn5 SN BN capunit
-xcsn6 SN BN capunit
-xcsn7 SN BN capunit
-xcsn8 SN BN capunit
+* sampling capacitors, wired as in the stage
+xcsp1 SN BP capunit
+xcsp2 SN BP capunit
+xcsp3 SN BP capunit
+xcsp4 SN BP capunit
+xcsp5 SN BP capunit
+xcsp6 SN BP capunit
+xcsp7 SN BP capunit
+xcsp8 SN BP capunit
+xcsn1 SP BN capunit
+xcsn2 SP BN capunit
+xcsn3 SP BN capunit
+xcsn4 SP BN capunit
+xcsn5 SP BN capunit
+xcsn6 SP BN capunit
+xcsn7 SP BN capunit
+xcsn8 SP BN capunit
 
 * feedback capacitors
 xcfp1 SP OUTN capunit
