@@ -12,7 +12,7 @@ parasitics in the plan.
 | 400 um | 15.5 | 1.86 mS | 0.32 pF |
 | 800 um | 17.5 | 2.10 mS | 0.62 pF |
 
-Figures are from a DC sweep of single devices at tt, 27 C (schematic, run folder of the OTA sizing).
+Figures are from a DC sweep of single devices at tt, 27 C (schematic, a sizing sweep of single devices outside the benches).
 The closed-loop time constant (load, feedback factor and gm together) is flat within 4% from 400 to
 1200 um, and the sampled kT/C noise grows with the gate capacitance, so the pair is set to 480 um
 (gm/Id 15.4, 1.89 mS at tt). The settling and noise budgets must be redone with 1.9 mS and about
