@@ -7,14 +7,9 @@ set ports {
     {opin VBP} {opin VBPC} {opin VBN} {opin VBNC} {opin VBCM} {iopin ISRE}
 }
 set devices {}
-proc dev {args} { lappend ::devices $args }
+interp alias {} dev {} schgen::dev
+interp alias {} units {} schgen::units
 
-# Repeat a unit device, because the kit bins a device by its total width
-proc units {prefix count model params pins note} {
-    for {set k 0} {$k < $count} {incr k} {
-        dev $model ${prefix}_$k $params $pins [expr {$k == 0 ? $note : ""}]
-    }
-}
 
 # Add one cascoded NMOS mirror leg of count units with its switch
 proc leg {tag count switch drain} {

@@ -6,7 +6,7 @@ set ports {
     {ipin C1} {ipin C1B} {ipin C2} {ipin C2B}
 }
 set devices {}
-proc dev {args} { lappend ::devices $args }
+interp alias {} dev {} schgen::dev
 
 # sense capacitors
 dev cap_mim_m3_1 CSP {W 8.51 L 8.51} {c0 OUTP c1 CMC} "150 fF sense"

@@ -7,14 +7,9 @@ set ports {
     {ipin CMC} {ipin VBP} {ipin VBPC} {ipin VBN} {ipin VBNC}
 }
 set devices {}
-proc dev {args} { lappend ::devices $args }
+interp alias {} dev {} schgen::dev
+interp alias {} units {} schgen::units
 
-# Repeat a unit device, because the kit bins a device by its total width
-proc units {prefix count model params pins note} {
-    for {set k 0} {$k < $count} {incr k} {
-        dev $model ${prefix}_$k $params $pins [expr {$k == 0 ? $note : ""}]
-    }
-}
 
 # PMOS current unit, the bias replica at 10 uA
 set unit {L 2 W 60 nf 1}

@@ -5,6 +5,18 @@
 
 namespace eval schgen {}
 
+# Collect one device for schgen::write: model, name, parameters, pin-net pairs and the reason for its size
+proc schgen::dev {args} {
+    lappend ::devices $args
+}
+
+# Repeat a unit device, because the kit bins its models by total width, so ratios are made of whole units
+proc schgen::units {prefix count model params pins note} {
+    for {set index 0} {$index < $count} {incr index} {
+        schgen::dev $model ${prefix}_$index $params $pins [expr {$index == 0 ? $note : "as ${prefix}_0"}]
+    }
+}
+
 set schgen::offsets(nfet) {D {20 -30} G {-20 0} S {20 30} B {20 0}}
 set schgen::offsets(pfet) {D {20 30} G {-20 0} S {20 -30} B {20 0}}
 set schgen::offsets(cap) {c0 {0 -30} c1 {0 30}}

@@ -9,15 +9,9 @@ set ports {
 }
 
 set devices {}
-proc dev {args} { lappend ::devices $args }
+interp alias {} dev {} schgen::dev
+interp alias {} units {} schgen::units
 
-# Place count identical devices named base1, base2 and so on. Ratios are made
-# of whole units because the kit bins its models by total width.
-proc units {count model base params pins note} {
-    for {set index 1} {$index <= $count} {incr index} {
-        dev $model $base$index $params $pins [expr {$index == 1 ? $note : "as ${base}1"}]
-    }
-}
 
 set bias_unit {L 1 W 2 nf 1}
 set rectifier_unit {L 0.35 W 4 nf 1}
@@ -25,9 +19,9 @@ set push_unit {L 0.15 W 4 nf 2}
 set pull_unit {L 0.25 W 4 nf 1}
 
 # bias from ISRE
-units 4 pfet_01v8_lvt MDIODE $bias_unit {D ISRE G ISRE S VDD B VDD} "ISRE diode, four units of 2.5 uA; L=1 keeps every copy accurate"
-units 2 pfet_01v8_lvt MFEED $bias_unit {D VR G ISRE S VDD B VDD} "5 uA into the NMOS reference"
-units 2 nfet_01v8_lvt MNREF $pull_unit {D VR G VR S VSS B VSS} "NMOS reference, 2.5 uA per unit, for the pull-side dead zone"
+units MDIODE 4 pfet_01v8_lvt $bias_unit {D ISRE G ISRE S VDD B VDD} "ISRE diode, four units of 2.5 uA; L=1 keeps every copy accurate"
+units MFEED 2 pfet_01v8_lvt $bias_unit {D VR G ISRE S VDD B VDD} "5 uA into the NMOS reference"
+units MNREF 2 nfet_01v8_lvt $pull_unit {D VR G VR S VSS B VSS} "NMOS reference, 2.5 uA per unit, for the pull-side dead zone"
 
 # slow gate drive for the output clamps
 # The clamp gates slew through long limiters, so the clamps neither kick their gate nodes
@@ -43,7 +37,7 @@ foreach hold {HN HP} in {EN ENB} {
 # threshold pairs, rectifiers and output mirrors
 # P fires for INP - INN above the threshold, N for the other sign.
 foreach side {P N} wide {INP INN} narrow {INN INP} push {OUTP OUTN} pull {OUTN OUTP} {
-    units 8 pfet_01v8_lvt MTAIL$side $bias_unit [list D TS$side G ISRE S VDD B VDD] "pair tail, 20 uA: the rectifier node needs the current for speed"
+    units MTAIL$side 8 pfet_01v8_lvt $bias_unit [list D TS$side G ISRE S VDD B VDD] "pair tail, 20 uA: the rectifier node needs the current for speed"
     dev pfet_01v8 MEN$side {L 0.15 W 1 nf 1} [list D T$side G ENB S TS$side B VDD] "tail switch, the pair runs in p2 only"
     dev pfet_01v8_lvt MA$side {L 0.5 W 8 nf 2} [list D DW$side G $wide S T$side B T$side] "wide side, twice the narrow: about 100 mV threshold at tt with the dead zones"
     dev pfet_01v8_lvt MB$side {L 0.5 W 4 nf 1} [list D X$side G $narrow S T$side B T$side] "narrow side drives the rectifier node directly"
@@ -53,17 +47,17 @@ foreach side {P N} wide {INP INN} narrow {INN INP} push {OUTP OUTN} pull {OUTN O
     dev nfet_01v8 MHX$side {L 0.15 W 0.42 nf 1} [list D X$side G ENB S VSS B VSS] "holds the rectifier off in p1"
 
     # push stage with a dead zone
-    units 4 nfet_01v8_lvt MK1$side $rectifier_unit [list D PP$side G X$side S VSS B VSS] "four times the rectified current"
-    units 5 pfet_01v8_lvt MR1$side $bias_unit [list D PP$side G ISRE S VDD B VDD] "12.5 uA against MK1, drives PP up when the input falls; sets the threshold with the pair ratio"
+    units MK1$side 4 nfet_01v8_lvt $rectifier_unit [list D PP$side G X$side S VSS B VSS] "four times the rectified current"
+    units MR1$side 5 pfet_01v8_lvt $bias_unit [list D PP$side G ISRE S VDD B VDD] "12.5 uA against MK1, drives PP up when the input falls; sets the threshold with the pair ratio"
     dev pfet_01v8 MDP$side $push_unit [list D PP$side G PP$side S VDD B VDD] "minimum L keeps the node small"
-    units 4 pfet_01v8 MPUSH$side $push_unit [list D $push G PP$side S VDDX B VDD] "four units of MDP, 0.25 mA at tt; small W keeps the gate coupling low; well on VDD so VDDX carries channel current only"
+    units MPUSH$side 4 pfet_01v8 $push_unit [list D $push G PP$side S VDDX B VDD] "four units of MDP, 0.25 mA at tt; small W keeps the gate coupling low; well on VDD so VDDX carries channel current only"
     dev pfet_01v8 MCP$side {L 0.15 W 2 nf 1} [list D PP$side G HP S VDD B VDD] "holds PP at VDD in p1 against the output reset"
 
     # pull stage with a dead zone
-    units 2 pfet_01v8 MK3$side $push_unit [list D NN$side G PP$side S VDD B VDD] "twice the push diode current, so the second dead zone costs little threshold"
-    units 3 nfet_01v8_lvt MR2$side $pull_unit [list D NN$side G VR S VSS B VSS] "7.5 uA against MK3, drives NN down on release; more raises the pull threshold at ss_hot"
+    units MK3$side 2 pfet_01v8 $push_unit [list D NN$side G PP$side S VDD B VDD] "twice the push diode current, so the second dead zone costs little threshold"
+    units MR2$side 3 nfet_01v8_lvt $pull_unit [list D NN$side G VR S VSS B VSS] "7.5 uA against MK3, drives NN down on release; more raises the pull threshold at ss_hot"
     dev nfet_01v8_lvt MDN$side $pull_unit [list D NN$side G NN$side S VSS B VSS] "one unit, so NN stays small"
-    units 2 nfet_01v8_lvt MPULL$side $pull_unit [list D $pull G NN$side S VSSX B VSS] "two units of MDN, 0.25 mA at tt; small W keeps the gate coupling low"
+    units MPULL$side 2 nfet_01v8_lvt $pull_unit [list D $pull G NN$side S VSSX B VSS] "two units of MDN, 0.25 mA at tt; small W keeps the gate coupling low"
     dev nfet_01v8 MCN$side {L 0.15 W 2 nf 1} [list D NN$side G HN S VSS B VSS] "holds NN at VSS in p1 against the output reset"
 }
 

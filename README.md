@@ -72,6 +72,8 @@ The bias mirrors IREF through a cascoded diode of 30 units into a fixed mirror o
 
 The switches are lvt transmission gates built from one unit of at most 524 ohm over the signal range at ss_cold and 1.62 V, repeated four times for the output short, twice for each other switch. The clock buffers make both polarities of P1, P1D and P2 with their edges aligned within 45 ps, and the sampling capacitors (2 pF) and feedback capacitors (1 pF) are arrays of separate 250 fF cap_mim_m3_1 units.
 
+Every figure in this section is from the schematic. The gain comes from the loop bench in CI, the quiescent current from the trim bench's target run at tt, and the switch resistance and clock alignment from sweeps of the single cells outside the benches.
+
 The settle bench's main curves at tt follow (`make plots`, schematic). The enhancer fires once at the start of each full-scale p2 and lets go within about 10 ns, and the folding node of the side that takes the whole tail swings by 0.32 V before it recovers.
 
 ![Full-scale settling at tt](doc/plots/settle_tt.png)
@@ -87,7 +89,7 @@ These runs were made outside CI, on the schematic:
 
 ## Known limits
 
-The noise row is not met. The estimate is 219 to 433 uV against 150 uV, worst at ff and 125 C, because the small gain-boosting amplifiers on the NMOS cascodes add thermal and flicker noise through the folding-node conductance. The folding-node clamp does not hold its node within 0.1 V in a full-scale step, and the slow boosters leave a settling tail that brings ss_hot to 76.5 ns. The enhancer's pull path turns off in 1.2 ns at ff_cold, over the 0.9 ns that the design budget allows, although the charge that it delivers stays inside the overshoot bound and it fires once per step at every corner. The stretch row for 70 dB of open-loop gain is met only at ff_cold. Each of these has a design-failure note under doc/failures, and doc/design_review.rst lists where the schematic departs from the plan.
+The noise row is not met. The estimate is 219 to 433 uV against 150 uV, worst at ff and 125 C, because the small gain-boosting amplifiers on the NMOS cascodes add thermal and flicker noise through the folding-node conductance. The folding-node clamp does not hold its node within 0.1 V in a full-scale step, and the slow boosters leave a settling tail that brings ss_hot to 76.5 ns. The enhancer's pull path turns off in 1.2 ns at ff_cold, over the 0.9 ns that the design budget allows, although the charge that it delivers stays inside the overshoot bound and it fires once per step at every corner. The stretch row for 70 dB of open-loop gain is met only at ff_cold. These figures are from the schematic, from the CI run except the enhancer's turn-off, which comes from a run of the enhancer alone. Each of these has a design-failure note under doc/failures, and doc/design_review.rst lists where the schematic departs from the plan.
 
 ## Ports
 
