@@ -1,0 +1,180 @@
+# enhancer figures
+
+source [file join [file dirname [info script]] wrdata.tcl]
+
+namespace eval sre {
+    # ramp start, ramp end, hold start, fall start and window end of each polarity, in s
+    variable windows {
+        positive {30e-9 230e-9 231e-9 240e-9 260e-9}
+        negative {260e-9 460e-9 461e-9 470e-9 490e-9}
+    }
+    variable fire_share 0.01
+    variable off_share 0.1
+    variable swing 0.6
+
+    # The OTA's own current in the DR6 charge bound: one side of the input pair.
+    variable ota_current 0.12e-3
+}
+
+# Return the time at which a waveform first rises through a level in a window
+proc sre::first_rise {times values level from to} {
+    set previous_time {}
+    foreach time $times value $values {
+        if {$time < $from} {
+            continue
+        }
+        if {$time > $to} {
+            break
+        }
+        if {$value > $level} {
+            if {$previous_time eq ""} {
+                return $time
+            }
+            return [expr {$previous_time + ($time - $previous_time) * ($level - $previous_value) / ($value - $previous_value)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return {}
+}
+
+# Return the time after which a waveform stays at or below a level until the end of a window
+#
+# Nothing is returned when the waveform ends above the level or never falls through it.
+proc sre::last_fall {times values level from to} {
+    set crossing {}
+    set previous_time {}
+    foreach time $times value $values {
+        if {$time < $from} {
+            continue
+        }
+        if {$time > $to} {
+            break
+        }
+        if {$previous_time ne "" && $previous_value > $level && $value <= $level} {
+            set crossing [expr {$previous_time + ($time - $previous_time) * ($previous_value - $level) / ($previous_value - $value)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    if {$previous_time eq "" || $previous_value > $level} {
+        return {}
+    }
+    return $crossing
+}
+
+# Return the largest value of a waveform in a window
+proc sre::largest {times values from to} {
+    set largest {}
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to && ($largest eq "" || $value > $largest)} {
+            set largest $value
+        }
+    }
+    if {$largest eq ""} {
+        error "sre: no waveform between [format %.4g $from] and [format %.4g $to] s"
+    }
+    return $largest
+}
+
+# Measure one output current in one polarity: threshold, peak, turn-off delay and charge after release
+#
+# The enhancer fires when its current passes a share of its peak on the slow ramp. The turn-off delay runs
+# from the falling input crossing that threshold to the current falling for good below a tenth of the peak.
+proc sre::polarity {times input current window} {
+    variable fire_share
+    variable off_share
+    lassign $window start ramp_end hold fall stop
+
+    set peak [sre::largest $times $current $hold $fall]
+    if {$peak < 1e-6} {
+        error "sre: the enhancer never fired at full input (peak [format %.3g $peak] A)"
+    }
+
+    # threshold on the rising ramp
+    set level [expr {$fire_share * $peak}]
+    if {[wrdata::at $times $current $start] > $level} {
+        error "sre: the current is above [format %.3g $level] A at rest, before the ramp"
+    }
+    set fired [sre::first_rise $times $current $level $start $ramp_end]
+    if {$fired eq ""} {
+        error "sre: no firing on the ramp between [format %.4g $start] and [format %.4g $ramp_end] s"
+    }
+    set threshold [wrdata::at $times $input $fired]
+
+    # turn-off after the falling input crosses the threshold
+    set crossed [sre::first_rise $times [lmap value $input {expr {-$value}}] [expr {-$threshold}] $fall $stop]
+    if {$crossed eq ""} {
+        error "sre: the input never fell below its threshold after [format %.4g $fall] s"
+    }
+    set off [sre::last_fall $times $current [expr {$off_share * $peak}] $fall $stop]
+    if {$off eq ""} {
+        error "sre: the current does not fall for good below a tenth of its peak between [format %.4g $fall] and [format %.4g $stop] s"
+    }
+    set charge [expr {[wrdata::mean $times $current $crossed $stop] * ($stop - $crossed)}]
+
+    return [dict create threshold $threshold peak $peak delay [expr {$off - $crossed}] charge $charge]
+}
+
+# Compute every figure from the columns of the bench
+proc sre::figures {data} {
+    variable windows
+    variable ota_current
+    variable swing
+
+    set times [wrdata::column $data time]
+    set sp [wrdata::column $data v(sp)]
+    set sn [wrdata::column $data v(sn)]
+    set push [lmap value [wrdata::column $data i(vvddx)] {expr {-$value}}]
+    set pull [wrdata::column $data i(vvssx)]
+
+    # outputs must stay within the signal swing, or the peak is read on devices out of saturation
+    set vcmo [wrdata::column $data v(vcmo)]
+    set excursion 0.0
+    foreach outp [wrdata::column $data v(outp)] outn [wrdata::column $data v(outn)] reference $vcmo {
+        set excursion [expr {max($excursion, abs($outp - $reference), abs($outn - $reference))}]
+    }
+    if {$excursion > $swing} {
+        error "sre: an output moved [format %.3f $excursion] V from VCMO, beyond the swing"
+    }
+
+    set results {}
+    foreach {name window} $windows {
+        set sign [expr {$name eq "positive" ? 1.0 : -1.0}]
+        set input [lmap p $sp n $sn {expr {$sign * ($p - $n)}}]
+        foreach {device current} [list push $push pull $pull] {
+            set result [sre::polarity $times $input $current $window]
+            puts [format "sre: %s %s threshold %.1f mV, peak %.3f mA, turn-off %.3f ns, charge after release %.4f pC" \
+                $name $device [expr {1e3 * [dict get $result threshold]}] [expr {1e3 * [dict get $result peak]}] \
+                [expr {1e9 * [dict get $result delay]}] [expr {1e12 * [dict get $result charge]}]]
+            lappend results $result
+        }
+    }
+
+    set thresholds [lmap result $results {dict get $result threshold}]
+    set peaks [lmap result $results {dict get $result peak}]
+    set delays [lmap result $results {dict get $result delay}]
+    set charges [lmap result $results {dict get $result charge}]
+    set bounds [lmap result $results {expr {([dict get $result peak] + $ota_current) * [dict get $result delay]}}]
+    return [dict create \
+        threshold_min_mv [expr {1e3 * [tcl::mathfunc::min {*}$thresholds]}] \
+        threshold_max_mv [expr {1e3 * [tcl::mathfunc::max {*}$thresholds]}] \
+        peak_min_ma [expr {1e3 * [tcl::mathfunc::min {*}$peaks]}] \
+        peak_max_ma [expr {1e3 * [tcl::mathfunc::max {*}$peaks]}] \
+        turnoff_ns [expr {1e9 * [tcl::mathfunc::max {*}$delays]}] \
+        charge_bound_pc [expr {1e12 * [tcl::mathfunc::max {*}$bounds]}] \
+        charge_after_pc [expr {1e12 * [tcl::mathfunc::max {*}$charges]}] \
+        output_excursion_mv [expr {1e3 * $excursion}]]
+}
+
+# Print the figures of one run
+proc sre::report {folder} {
+    set figures [sre::figures [wrdata::read [file join $folder sre.txt]]]
+    dict for {name value} $figures {
+        wrdata::figure $name $value
+    }
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "measure_sre.tcl"} {
+    wrdata::post sre sre::report
+}

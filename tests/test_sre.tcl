@@ -1,0 +1,125 @@
+# enhancer measurement tests
+
+source tcl/measure_sre.tcl
+
+# Return the bench's differential summing-node voltage at a time in ns
+proc sre_input {t} {
+    set points {0 0 30 0 230 0.2 231 0.4 240 0.4 246.06 0 260 0 460 -0.2 461 -0.4 470 -0.4 476.06 0 490 0}
+    set times {}
+    set values {}
+    foreach {time value} $points {
+        lappend times $time
+        lappend values $value
+    }
+    return [wrdata::at $times $values [expr {max(0.0, min(490.0, $t))}]]
+}
+
+# Return the current of a model enhancer: proportional to the input above its threshold, delayed, and full at 0.4 V
+proc sre_model {input threshold peak} {
+    return [expr {$peak * max(0.0, min(1.0, ($input - $threshold) / (0.4 - $threshold)))}]
+}
+
+# Write a run in which each polarity and output has its own threshold, peak and delay in ns
+proc sre_run {path models {options {}}} {
+    set rows {}
+    for {set i 0} {$i <= 9800} {incr i} {
+        set t [expr {$i * 0.05}]
+        set input [sre_input $t]
+        set currents {}
+        foreach polarity {positive negative} sign {1.0 -1.0} {
+            foreach device {push pull} {
+                lassign [dict get $models $polarity $device] threshold peak delay
+                dict set currents $polarity $device [sre_model [expr {$sign * [sre_input [expr {$t - $delay}]]}] $threshold $peak]
+            }
+        }
+        set push [expr {[dict get $currents positive push] + [dict get $currents negative push]}]
+        set pull [expr {[dict get $currents positive pull] + [dict get $currents negative pull]}]
+        if {[dict exists $options rest] && $t >= 20} {
+            set push [expr {$push + [dict get $options rest]}]
+        }
+        if {[dict exists $options reversed]} {
+            set push [expr {-$push}]
+        }
+        set outp [expr {0.9 + 500.0 * ($push - $pull) / 2}]
+        if {[dict exists $options excursion] && $i == 4700} {
+            set outp 1.6
+        }
+        lappend rows [list [expr {$t * 1e-9}] [expr {0.3 + $input / 2}] [expr {0.3 - $input / 2}] $outp [expr {1.8 - $outp}] 0.9 [expr {-$push}] $pull]
+    }
+    write_table $path {time v(sp) v(sn) v(outp) v(outn) v(vcmo) i(vvddx) i(vvssx)} $rows
+}
+
+# Return the known figures of one model: threshold, delay and charge after release in V, ns and C
+proc sre_expected {threshold peak delay} {
+    set measured [expr {$threshold + 0.01 * (0.4 - $threshold) + 0.001 * $delay}]
+    set off_level [expr {$threshold + 0.1 * (0.4 - $threshold)}]
+    set turnoff [expr {$delay - ($off_level - $measured) / 0.066}]
+    set excess [expr {$measured + 0.066 * $delay - $threshold}]
+    set charge [expr {$peak * $excess / (0.4 - $threshold) * ($excess / 0.066 * 1e-9) / 2}]
+    return [list $measured $turnoff $charge]
+}
+
+set models {
+    positive {push {0.100 0.25e-3 1.0} pull {0.110 0.30e-3 1.2}}
+    negative {push {0.095 0.20e-3 0.8} pull {0.120 0.28e-3 1.5}}
+}
+set swapped [dict create positive [dict get $models negative] negative [dict get $models positive]]
+set path [file join $::scratch sre.txt]
+
+# Work out the answers of the models
+set thresholds {}
+set delays {}
+set charges {}
+set bounds {}
+foreach polarity {positive negative} {
+    foreach device {push pull} {
+        lassign [dict get $models $polarity $device] threshold peak delay
+        lassign [sre_expected $threshold $peak $delay] measured turnoff charge
+        lappend thresholds $measured
+        lappend delays $turnoff
+        lappend charges $charge
+        lappend bounds [expr {($peak + 0.12e-3) * $turnoff * 1e-9}]
+    }
+}
+
+# Measure the known models in both orders of the polarities
+foreach {name case} [list "as given" $models "polarities swapped" $swapped] {
+    puts "sre: models, $name"
+    sre_run $path $case
+    set figures [sre::figures [wrdata::read $path]]
+    check_near "lowest threshold, $name" [dict get $figures threshold_min_mv] [expr {1e3 * [tcl::mathfunc::min {*}$thresholds]}] 2e-3
+    check_near "highest threshold, $name" [dict get $figures threshold_max_mv] [expr {1e3 * [tcl::mathfunc::max {*}$thresholds]}] 2e-3
+    check_near "largest peak, $name" [dict get $figures peak_max_ma] 0.30 1e-6
+    check_near "smallest peak, $name" [dict get $figures peak_min_ma] 0.20 1e-6
+    check_near "slowest turn-off, $name" [dict get $figures turnoff_ns] [tcl::mathfunc::max {*}$delays] 0.02
+    check_near "charge bound, $name" [dict get $figures charge_bound_pc] [expr {1e12 * [tcl::mathfunc::max {*}$bounds]}] 0.02
+    check_near "charge after release, $name" [dict get $figures charge_after_pc] [expr {1e12 * [tcl::mathfunc::max {*}$charges]}] 0.05
+}
+
+# Refuse an enhancer that fires at rest or never fires, a reversed ammeter and an output beyond the swing
+puts "sre: bad inputs"
+sre_run $path $models {rest 5e-6}
+check_error "current at rest fails" {sre::figures [wrdata::read $path]} "*at rest*"
+set silent {
+    positive {push {0.1 0 1.0} pull {0.1 0 1.0}}
+    negative {push {0.1 0 1.0} pull {0.1 0 1.0}}
+}
+sre_run $path $silent
+check_error "silent enhancer fails" {sre::figures [wrdata::read $path]} "*never fired*"
+sre_run $path $models {reversed 1}
+check_error "reversed push ammeter fails" {sre::figures [wrdata::read $path]} "*never fired*"
+sre_run $path $models {excursion 1}
+check_error "output beyond the swing fails" {sre::figures [wrdata::read $path]} "*beyond the swing*"
+set late {
+    positive {push {0.100 0.25e-3 25.0} pull {0.110 0.30e-3 1.2}}
+    negative {push {0.095 0.20e-3 0.8} pull {0.120 0.28e-3 1.5}}
+}
+sre_run $path $late
+check_error "current still on at the end of the window fails" {sre::figures [wrdata::read $path]} "*does not fall*"
+write_table $path {time v(sp) v(sn)} {{0 0.3 0.3} {1e-9 0.3 0.3}}
+check_error "missing ammeter fails" {sre::figures [wrdata::read $path]} "*no column*"
+check_error "missing run fails" {sre::report [file join $::scratch no_run]} "*no file*"
+set code [catch {exec env -u SIGNOFF_DIR tclsh tcl/measure_sre.tcl 2>@1}]
+check "script fails without a run folder" {$code != 0}
+set code [catch {exec env SIGNOFF_DIR=[file join $::scratch no_run] tclsh tcl/measure_sre.tcl 2>@1}]
+check "script fails on an empty run folder" {$code != 0}
