@@ -47,3 +47,10 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# Give xschem a home of its own where HOME is empty or unwritable
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+else ifneq ($(shell test -w '$(HOME)' && echo yes),yes)
+export HOME := $(CURDIR)/build/home
+endif
