@@ -54,3 +54,48 @@ export HOME := $(CURDIR)/build/home
 else ifneq ($(shell test -w '$(HOME)' && echo yes),yes)
 export HOME := $(CURDIR)/build/home
 endif
+
+# Runs outside CI, from their own configuration
+OUTSIDE := benches/outside.toml
+CELL_BENCHES := tgate clkbuf sre ota
+CELL_CORNERS := tt ss_cold ss_hot ff_cold
+CROSSINGS := ss_cold ff_hot_lowvdd ss_hot_lowrc ff_cold_highrc
+CROSSING_BENCHES := settle function $(CELL_BENCHES)
+CORNERS ?= tt,ss_cold,ss_hot,ff_cold
+CELLS_TABLE = tclsh tcl/crossings_table.tcl $(OUTSIDE) doc/crossings.md cells $(CELL_CORNERS:%=build/cells/%)
+CROSSINGS_TABLE = tclsh tcl/crossings_table.tcl $(OUTSIDE) doc/crossings.md crossings $(CROSSINGS:%=build/crossings/%) build/crossings/ss_hot_lowbias
+
+.PHONY: cells cells-table $(CELL_BENCHES:%=cell-%) crossings crossings-table
+
+# Run every leaf-cell bench at each CI corner, then write their table
+cells: netlists
+	@status=0; \
+	for corner in $(CELL_CORNERS); do \
+		echo "== leaf cells at $$corner"; \
+		signoff sim $(OUTSIDE) $(CELL_BENCHES) --corner $$corner --samples 0 -j 2 --out build/cells/$$corner || status=1; \
+	done; \
+	$(CELLS_TABLE) || status=1; \
+	exit $$status
+
+# Run one leaf-cell bench at CORNERS
+$(CELL_BENCHES:%=cell-%): cell-%: netlists
+	signoff sim $(OUTSIDE) $* --corner $(CORNERS) --samples 0 -j 2 --out build/cells/$*
+
+# Run the shortest benches at each crossing and the settle bench with the bias 5% low, then write their table
+crossings: netlists
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+		echo "== crossing $$corner"; \
+		signoff sim $(OUTSIDE) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 --out build/crossings/$$corner || status=1; \
+	done; \
+	echo "== crossing ss_hot_lowbias"; \
+	signoff sim $(OUTSIDE) settle --corner ss_hot_lowbias --samples 0 -j 2 --out build/crossings/ss_hot_lowbias || status=1; \
+	$(CROSSINGS_TABLE) || status=1; \
+	exit $$status
+
+# Write the tables again from the runs left under build
+cells-table:
+	$(CELLS_TABLE)
+
+crossings-table:
+	$(CROSSINGS_TABLE)
