@@ -5,11 +5,6 @@ namespace eval trim {
     variable codes 16
 }
 
-# Return the bias ratio that a code selects
-proc trim::ratio {code} {
-    return [expr {(24.0 + $code) / 30.0}]
-}
-
 # Tell whether a value is a finite number
 proc trim::finite {value} {
     return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
