@@ -44,9 +44,18 @@ set result [table_trim zero 450]
 check "high reference gives code 0" {[dict get $result code] == 0}
 check "code 0 measured after the bit decisions" {[lindex $::calls end] == 0}
 check "code 0 search measures each code once" {[measured_once]}
+
+# Answer every code, 16 and above too, so that a measurement above 15 is seen rather than refused
+proc any_code_current {code} {
+    lappend ::calls $code
+    return [expr {360.0 + 15.0 * $code}]
+}
+set ::calls {}
+set result [trim::search any_code_current 600]
+check "target above the range gives code 15" {[dict get $result code] == 15}
+check "no code above 15 measured" {[tcl::mathfunc::max {*}$::calls] <= 15}
 set result [table_trim fifteen 450]
 check "low reference gives code 15" {[dict get $result code] == 15}
-check "no code above 15 measured" {[lsearch $::calls 16] < 0}
 
 # Refuse a missing table, a garbled table and a measurement that is missing or not a number
 puts "trim: bad inputs"
