@@ -3,40 +3,65 @@
 set ::passed 0
 set ::failed 0
 set ::misses {}
+set ::listed [dict create]
+
+# List a failing case as a known miss, with the reason that it stays
+proc known_miss {name reason} {
+    dict set ::listed $name [dict create reason $reason seen 0]
+}
+
+# Count one case, holding a listed case to its listing
+proc record {name ok detail} {
+    set suffix [expr {$detail eq "" ? "" : " ($detail)"}]
+    if {[dict exists $::listed $name]} {
+        dict set ::listed $name seen 1
+        if {$ok} {
+            incr ::failed
+            puts "  FAIL  $name passes but is listed as a known miss$suffix"
+        } else {
+            lappend ::misses "$name: [dict get $::listed $name reason]"
+            puts "  miss  $name$suffix"
+        }
+        return
+    }
+    if {$ok} {
+        incr ::passed
+        puts "  pass  $name$suffix"
+    } else {
+        incr ::failed
+        puts "  FAIL  $name$suffix"
+    }
+}
+
+# Fail every listed miss that no test ran
+proc unseen_misses {} {
+    dict for {name entry} $::listed {
+        if {![dict get $entry seen]} {
+            incr ::failed
+            puts "  FAIL  $name is listed as a known miss but never ran"
+        }
+    }
+}
 
 # Check a condition and report it
 proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "  pass  $name"
-    } else {
-        incr ::failed
-        puts "  FAIL  $name"
-    }
+    record $name [uplevel 1 [list expr $condition]] ""
 }
 
 # Check that a script fails with a message that matches a pattern
 proc check_error {name script pattern} {
     set code [catch {uplevel 1 $script} message]
     if {$code == 1 && [string match -nocase $pattern $message]} {
-        incr ::passed
-        puts "  pass  $name ($message)"
+        record $name 1 $message
     } else {
-        incr ::failed
-        puts "  FAIL  $name (code $code: $message)"
+        record $name 0 "code $code: $message"
     }
 }
 
 # Check that two numbers agree within a relative tolerance
 proc check_near {name value expected tolerance} {
     set ok [expr {abs($value - $expected) <= $tolerance * max(abs($expected), 1e-30)}]
-    if {$ok} {
-        incr ::passed
-        puts "  pass  $name ($value)"
-    } else {
-        incr ::failed
-        puts "  FAIL  $name ($value, expected $expected)"
-    }
+    record $name $ok [expr {$ok ? $value : "$value, expected $expected"}]
 }
 
 # Write a wrdata-style file from a list of names and a list of rows
