@@ -1,8 +1,8 @@
 mikrosettle enhancer threshold, peak current and turn-off
 * The enhancer alone, biased by the bias cell's ISRE and enabled through the clock buffer. Each output carries
 * the stage's own parts on that node (Cf to the opposite summing node, the next stage sampling, the output
-* short). The amplifier is left out, so each output returns to VCMO through 1 kohm, which keeps it within
-* 0.3 V of VCMO at the peak current.
+* short). The amplifier is left out, so each output returns to VCMO through 1 kohm, which keeps it well inside
+* the signal swing at the peak current.
 * The enable stays on through both polarities, longer than one p2, so the threshold can be read on a slow ramp.
 
 .param iref_scale=1 t3=0 t2=1 t1=1 t0=0
