@@ -6,7 +6,7 @@ namespace eval ota {
     variable dc_below 10.0
     variable spots {1khz 1e3 1mhz 1e6}
 
-    # Integrate up to the differential loop's crossover at its fastest (The OTA after the first stage).
+    # Integrate up to the loop's fastest crossover (architecture, The OTA after the first stage).
     variable band {1.0 20e6}
 }
 

@@ -1,6 +1,6 @@
 # Leaf cells and crossings
 
-CI signs the stage off at four corners, each of which pairs a transistor corner with the supply, temperature and passive corner that stress it most (tt, ss_cold, ss_hot and ff_cold). The specification's ranges allow other combinations, so each block's shortest bench is also run once at the crossings of those ranges. These runs take too long for CI and are made by `make cells` and `make crossings` instead. Their configuration is benches/outside.toml, which includes the sign-off configuration, so the stage's benches and rows are exactly those of CI. The leaf-cell rows in it are design budgets of the project's own and are not rows of the specification.
+CI signs the stage off at four corners, each of which pairs a transistor corner with the supply, temperature and passive corner that stress it most (tt, ss_cold, ss_hot and ff_cold). The specification's ranges allow other combinations, so each block's shortest bench is also run once at the crossings of those ranges. These runs take too long for CI and are made by `make cells` and `make crossings` instead. Their configuration is benches/outside.toml, which includes the sign-off configuration, so the stage's benches and rows are exactly those of CI. The leaf-cell rows in it hold the design budgets and the quoted figures of the project's own, and are not rows of the specification.
 
 Every figure in this document is from the schematic, with estimated wire loads, and with mismatch left out (`--samples 0`).
 
