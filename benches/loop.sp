@@ -4,6 +4,7 @@ mikrosettle loop gain, amplification phase
 
 .param iref_scale=1 t3=0 t2=1 t1=1 t0=0
 .param dv=0 di=0 cv=0 ci=0
+.include spice/core.spice
 .include benches/fixture/supplies.spice
 .include benches/fixture/nextstage.spice
 
@@ -27,16 +28,8 @@ rinn inn_src INN 100
 xbias VDD VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VBP VBPC VBN VBNC VBCM ISRE bias
 xclk VDD VSS P1 P1D P2 C1 C1B C1D C1DB C2 C2B clkbuf
 
-* core with its CMFB loop open between CMC and CMCX
-.subckt loopcore VDD VSS VDDX VSSX SP SN OUTP OUTN CMC CMCX VCMO VBP VBPC VBN VBNC VBCM ISRE C1 C1B C2 C2B
-xota VDD VSS SP SN OUTP OUTN CMC VBP VBPC VBN VBNC ota
-xsre VDD VSS VDDX VSSX SP SN OUTP OUTN C2 C2B ISRE sre
-xcmfb VDD VSS OUTP OUTN CMCX VCMO VBCM C1 C1B C2 C2B cmfb
-.include spice/core_wires.spice
-.ends loopcore
-
 * SPO, SNO and CMC are on the amplifier side of the breaks
-xcore VDD VSS VDDX VSSX SPO SNO OUTP OUTN CMC CMCX VCMO VBP VBPC VBN VBNC VBCM ISRE C1 C1B C2 C2B loopcore
+xcore VDD VSS VDDX VSSX SPO SNO OUTP OUTN CMC CMCX VCMO VBP VBPC VBN VBNC VBCM ISRE C1 C1B C2 C2B core
 
 * differential injection
 vinjp SPO SP dc 0 ac {dv/2}

@@ -35,7 +35,7 @@ vbotdc bot_dc 0 {vdd/2}
 lbp xdut.bp bot_dc 1T
 lbn xdut.bn bot_dc 1T
 ecmdc cm_dc 0 vol='v(xdut.vbcm) + (v(OUTP) + v(OUTN))/2 - v(VCMO)'
-lcm xdut.xcore.cmc cm_dc 1T
+lcm xdut.cmc cm_dc 1T
 
 * Size Cs and Cf from their own units at this corner's capacitance, beside the stage
 vcs cs_top 0 dc 0 ac 1

@@ -1,5 +1,5 @@
 * mikrosettle core
-.subckt core VDD VSS VDDX VSSX SP SN OUTP OUTN VCMO VBP VBPC VBN VBNC VBCM ISRE C1 C1B C2 C2B
+.subckt core VDD VSS VDDX VSSX SP SN OUTP OUTN CMC CMCO VCMO VBP VBPC VBN VBNC VBCM ISRE C1 C1B C2 C2B
 
 * amplifier
 xota VDD VSS SP SN OUTP OUTN CMC VBP VBPC VBN VBNC ota
@@ -7,8 +7,9 @@ xota VDD VSS SP SN OUTP OUTN CMC VBP VBPC VBN VBNC ota
 * slew-rate enhancer, enabled in p2
 xsre VDD VSS VDDX VSSX SP SN OUTP OUTN C2 C2B ISRE sre
 
-* common-mode feedback, refreshed in p1
-xcmfb VDD VSS OUTP OUTN CMC VCMO VBCM C1 C1B C2 C2B cmfb
+* Common-mode feedback, refreshed in p1. Its output CMCO is joined to the amplifier's CMC one level up, so
+* that a loop bench can break the common-mode loop at the core's ports.
+xcmfb VDD VSS OUTP OUTN CMCO VCMO VBCM C1 C1B C2 C2B cmfb
 
 * wiring estimate, dropped with the drawn core
 .include spice/core_wires.spice
