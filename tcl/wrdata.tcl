@@ -55,6 +55,35 @@ proc wrdata::read {path} {
     return $columns
 }
 
+# Read the name = value lines that ngspice's print writes for scalar vectors; return a dict keyed by lower-case name
+proc wrdata::read_print {path} {
+    if {![file exists $path]} {
+        error "wrdata: no file $path"
+    }
+    set chan [open $path r]
+    set text [::read $chan]
+    close $chan
+    set values [dict create]
+    set row 0
+    foreach line [split $text "\n"] {
+        incr row
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
+            error "wrdata: unparsed line $row in $path: $line"
+        }
+        if {$value != $value || abs($value) > 1e300} {
+            error "wrdata: $path line $row: '$value' is not a finite number"
+        }
+        dict set values [string tolower $name] $value
+    }
+    if {[dict size $values] == 0} {
+        error "wrdata: $path holds no values"
+    }
+    return $values
+}
+
 # Return one column, failing when it is missing; names are matched without regard to case
 proc wrdata::column {columns name} {
     set name [string tolower $name]

@@ -48,3 +48,29 @@ foreach script {measure_function measure_power measure_startup measure_settle me
     set code [catch {exec env SIGNOFF_DIR=$empty tclsh tcl/$script.tcl 2>@1} message]
     check "$script fails on an empty run folder" {$code != 0}
 }
+
+# Read the name = value lines of ngspice's print
+puts "wrdata: print files"
+set path [file join $::scratch wrdata_print.txt]
+set channel [open $path w]
+puts $channel "OUTP = 9.006e-01"
+puts $channel "xdut.xcore.xota.fp = 1.62e-01"
+puts $channel ""
+puts $channel "vvdd#branch = -4.78e-04"
+close $channel
+set values [wrdata::read_print $path]
+check_near "print value read" [dict get $values xdut.xcore.xota.fp] 0.162 1e-12
+check "print names kept in lower case" {[dict exists $values outp] && [dict exists $values vvdd#branch]}
+check_error "missing print file fails" {wrdata::read_print [file join $::scratch no_print.txt]} "*no file*"
+set channel [open $path w]
+puts $channel "outp = 0.9"
+puts $channel "outn 0.9"
+close $channel
+check_error "print line without its sign fails" {wrdata::read_print $path} "*unparsed line 2*"
+set channel [open $path w]
+puts $channel "outp = inf"
+close $channel
+check_error "infinite print value fails" {wrdata::read_print $path} "*not a finite number*"
+set channel [open $path w]
+close $channel
+check_error "empty print file fails" {wrdata::read_print $path} "*holds no values*"
