@@ -37,6 +37,9 @@ lbn xdut.bn bot_dc 1T
 ecmdc cm_dc 0 vol='v(xdut.vbcm) + (v(OUTP) + v(OUTN))/2 - v(VCMO)'
 lcm xdut.cmc cm_dc 1T
 
+* temperature as a node voltage, for the saturation limits
+btemp temperature 0 v=temper
+
 * Size Cs and Cf from their own units at this corner's capacitance, beside the stage
 vcs cs_top 0 dc 0 ac 1
 xcs1 cs_top 0 capunit
@@ -69,25 +72,9 @@ set wr_vecnames
 option klu=0
 echo "noise: an estimate from .noise of each phase"
 
-* operating point in p2: output common mode and saturation margins
+* operating point in p2, every node for the checks of tcl/measure_loop.tcl
 op
-let vocm = (v(OUTP) + v(OUTN))/2 - v(VCMO)
-let vsum = (v(xdut.sp) + v(xdut.sn))/2
-let sat_m1 = abs(@m.xdut.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_m2 = abs(@m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_m3 = abs(@m.xdut.xcore.xota.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xm3_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_m4 = abs(@m.xdut.xcore.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_m5 = abs(@m.xdut.xcore.xota.xm5_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xm5_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_m6 = abs(@m.xdut.xcore.xota.xm6_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xm6_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_m7 = abs(@m.xdut.xcore.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_m8 = abs(@m.xdut.xcore.xota.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xota.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_m9 = @m.xdut.xcore.xota.xm9.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_m10 = @m.xdut.xcore.xota.xm10.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_m11 = @m.xdut.xcore.xota.xm11_0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xota.xm11_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let sat_m12 = @m.xdut.xcore.xota.xm12_0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xota.xm12_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let sat_m13 = @m.xdut.xcore.xota.xm13_0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xota.xm13_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let sat_m14 = @m.xdut.xcore.xota.xm14_0.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xota.xm14_0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-wrdata noise_op.txt vocm vsum sat_m1 sat_m2 sat_m3 sat_m4 sat_m5 sat_m6 sat_m7 sat_m8 sat_m9 sat_m10 sat_m11 sat_m12 sat_m13 sat_m14
+print all > noise_op.txt
 
 * Integrate from 1 Hz to 10 GHz. The next stage samples the whole output noise spectrum, which the closed
 * loop ends near 100 MHz, so the top is far enough. The bottom is 1 Hz, a record of one second, because the

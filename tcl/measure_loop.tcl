@@ -2,9 +2,39 @@
 
 source [file join [file dirname [info script]] wrdata.tcl]
 
+# ---- OTA table: rewrite this block, and only this block, when the OTA changes ----
+#
+# Each saturation row names a device (its schematic instances), the OTA nets at its drain and source with
+# the higher first, and its least drain-source voltage in thermal voltages. The limits scale with kT/q
+# because the bias of the sinks and loads tracks temperature. Each is the largest vdsat/(kT/q) that the
+# schematic showed in the loop bench over the four CI corners, rounded up. OTA ports that are also nets of
+# the benches' top level under the same name are listed in top_level. The settle bench watches the
+# folding nodes.
+namespace eval ota {
+    variable top_level {VDD VSS OUTP OUTN}
+    variable saturation {
+        tail            M3          VDD   TC    6
+        tail_cascode    M4          TC    TAIL  5
+        pair_p          M2          TAIL  FP    3
+        pair_n          M1          TAIL  FN    3
+        load_p          M5          VDD   LP    6
+        load_n          M6          VDD   LN    6
+        pcascode_p      M7          LP    OUTP  6
+        pcascode_n      M8          LN    OUTN  6
+        ncascode_p      M9          OUTP  FP    4
+        ncascode_n      M10         OUTN  FN    4
+        sink_p          M11,M13     FP    VSS   4.5
+        sink_n          M12,M14     FN    VSS   4.5
+    }
+    variable folding {FP FN}
+}
+# ---- end of the OTA table ----
+
 namespace eval loopgain {
     variable gain_hz 1e3
     variable cm_limit_mv 10.0
+    variable ota_path xcore.xota
+    variable boltzmann_over_q 8.617333e-5
 }
 
 # complex arithmetic on {re im} pairs
@@ -113,24 +143,65 @@ proc loopgain::from_files {vpath ipath} {
     return [list $freqs $values $vdata]
 }
 
-# Operating-point errors: output common mode in mV and the least saturation margin in mV
-proc loopgain::operating_point {path} {
-    set data [wrdata::read $path]
-    set cm [expr {abs([lindex [wrdata::column $data vocm] 0]) * 1000.0}]
-    set names [lsearch -all -inline -glob [dict keys $data] sat_*]
-    if {[llength $names] == 0} {
-        error "loopgain: $path holds no saturation margins"
+# Return the voltage of one OTA net from an operating-point print
+proc loopgain::node {nodes path net} {
+    set name [string tolower [expr {$net in $ota::top_level ? $net : "$path.$net"}]]
+    if {![dict exists $nodes $name]} {
+        error "loopgain: the operating point holds no node $name"
     }
-    set least {}
-    set worst {}
-    foreach name $names {
-        set value [expr {[lindex [wrdata::column $data $name] 0] * 1000.0}]
-        if {$least eq "" || $value < $least} {
-            set least $value
-            set worst $name
+    return [dict get $nodes $name]
+}
+
+# Return each device's saturation margin in mV, in the order of the OTA table
+proc loopgain::margins {nodes path} {
+    variable boltzmann_over_q
+    if {![dict exists $nodes temperature]} {
+        error "loopgain: the operating point holds no temperature"
+    }
+    set thermal [expr {$boltzmann_over_q * ([dict get $nodes temperature] + 273.15)}]
+    if {$thermal <= 0} {
+        error "loopgain: temperature [dict get $nodes temperature] C is below absolute zero"
+    }
+    set result {}
+    foreach {device instances high low least} $ota::saturation {
+        set vds [expr {[node $nodes $path $high] - [node $nodes $path $low]}]
+        lappend result $device [expr {($vds - $least * $thermal) * 1000.0}]
+    }
+    return $result
+}
+
+# Operating-point errors: output common mode in mV, the least saturation margin in mV and its device
+proc loopgain::operating_point {file path} {
+    set nodes [wrdata::read_print $file]
+    foreach name {outp outn vcmo} {
+        if {![dict exists $nodes $name]} {
+            error "loopgain: the operating point holds no node $name"
         }
     }
-    return [list $cm $least $worst]
+    set cm [expr {abs(([dict get $nodes outp] + [dict get $nodes outn]) / 2.0 - [dict get $nodes vcmo]) * 1000.0}]
+    set margins [margins $nodes $path]
+    set least {}
+    set worst {}
+    foreach {device margin} $margins {
+        if {$least eq "" || $margin < $least} {
+            set least $margin
+            set worst $device
+        }
+    }
+    return [list $cm $least $worst $margins]
+}
+
+# Print each device's margin to the log, with its schematic instances
+proc loopgain::print_margins {bench margins} {
+    set instances [dict create]
+    foreach {device names high low least} $ota::saturation {
+        dict set instances $device $names
+    }
+    set words {}
+    foreach {device margin} $margins {
+        lappend words "$device ([dict get $instances $device]) [format %.1f $margin]"
+    }
+    puts "$bench: saturation margins in mV: [join $words {, }]"
 }
 
 # Return the operating-point problems: a common-mode error above the limit, a device out of saturation
@@ -141,7 +212,7 @@ proc loopgain::op_problems {cm sat device} {
         lappend problems "output common mode off by [format %.1f $cm] mV"
     }
     if {$sat < 0} {
-        lappend problems "[string range $device 4 end] out of saturation"
+        lappend problems "$device out of saturation"
     }
     return $problems
 }
@@ -163,11 +234,13 @@ proc loopgain::report {bench figures problems} {
 # withheld, because they would be read on a circuit in triode, so their rows fail for want of a value.
 proc loopgain::figures {folder} {
     variable gain_hz
+    variable ota_path
     puts "loop: reading $folder"
 
-    lassign [operating_point [file join $folder loop_op.txt]] cm sat device
+    lassign [operating_point [file join $folder loop_op.txt] $ota_path] cm sat device margins
     set figures [dict create cm_op_mv $cm sat_margin_mv $sat]
-    puts "loop: least margin in [string range $device 4 end]"
+    print_margins loop $margins
+    puts "loop: least margin in $device"
 
     set problems [op_problems $cm $sat $device]
     if {[llength $problems] > 0} {

@@ -3,26 +3,13 @@
 source [file join [file dirname [info script]] wrdata.tcl]
 source [file join [file dirname [info script]] measure_loop.tcl]
 
-namespace eval noiseest {}
+namespace eval noiseest {
+    variable ota_path xdut.xcore.xota
+}
 
-# Read the name = value lines that ngspice's print writes
+# Read the integrated noise that ngspice's print writes, which must hold the total
 proc noiseest::read_print {path} {
-    if {![file exists $path]} {
-        error "noise: no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
-            error "noise: unparsed line in $path: $line"
-        }
-        dict set values [string tolower $name] $value
-    }
+    set values [wrdata::read_print $path]
     if {![dict exists $values onoise_total]} {
         error "noise: $path holds no onoise_total"
     }
@@ -96,11 +83,13 @@ proc noiseest::parts {folder} {
 
 # Return the figures of one run folder and the operating-point problems; a bad operating point withholds the noise figures
 proc noiseest::figures {folder} {
+    variable ota_path
     puts "noise: reading $folder, an estimate from .noise of each phase"
 
-    lassign [loopgain::operating_point [file join $folder noise_op.txt]] cm sat device
+    lassign [loopgain::operating_point [file join $folder noise_op.txt] $ota_path] cm sat device margins
     set figures [dict create cm_op_mv $cm sat_margin_mv $sat]
-    puts "noise: least margin in [string range $device 4 end]"
+    loopgain::print_margins noise $margins
+    puts "noise: least margin in $device"
 
     set problems [loopgain::op_problems $cm $sat $device]
     if {[llength $problems] > 0} {

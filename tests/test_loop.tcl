@@ -55,40 +55,123 @@ file copy -force ${prefix}_i.txt ${prefix}_swap_v.txt
 file copy -force ${prefix}_v.txt ${prefix}_swap_i.txt
 check_error "swapped runs have no matching columns" {loopgain::from_files ${prefix}_swap_v.txt ${prefix}_swap_i.txt} "*no column*"
 
-# Operating point: worst margin is picked in either order, and a device out of saturation fails
-set path [file join $::scratch loop_op.txt]
-write_table $path {vdd vocm sat_m1 sat_m2} {{1.8 -0.004 0.050 0.020}}
-check "least margin, second listed" {[lrange [loopgain::operating_point $path] 0 2] eq {4.0 20.0 sat_m2}}
-write_table $path {vdd vocm sat_m1 sat_m2} {{1.8 0.004 0.020 0.050}}
-check "least margin, first listed" {[lrange [loopgain::operating_point $path] 0 2] eq {4.0 20.0 sat_m1}}
+# Write an operating-point print with the nets of a small OTA table at known voltages
+proc write_op {path values} {
+    set nodes [dict create vdd 1.8 vss 0 outp 0.901 outn 0.903 vcmo 0.9 temperature 27 \
+        xcore.xota.tc 1.5 xcore.xota.tail 0.6 xcore.xota.dp 0.4 xcore.xota.fp 0.16 xcore.xota.fn 0.16]
+    foreach {name value} $values {
+        if {$value eq "absent"} {
+            dict unset nodes $name
+        } else {
+            dict set nodes $name $value
+        }
+    }
+    set channel [open $path w]
+    dict for {name value} $nodes {
+        puts $channel "$name = $value"
+    }
+    puts $channel "v1#branch = -5.00000e-04"
+    close $channel
+}
 
+# Margin in mV of a drain-source voltage against a number of thermal voltages at a temperature in C
+proc expected_margin_mv {vds thermal celsius} {
+    return [expr {1000.0 * ($vds - $thermal * 8.617333e-5 * ($celsius + 273.15))}]
+}
+
+# Hold the checks to a small table in the shape of the OTA's, first and last rows unequal
+puts "loop: operating point from node voltages"
+set real_table $ota::saturation
+set ota::saturation {
+    tail     M3   VDD   TC    6
+    pair_p   M2   TAIL  DP    3
+    sink_p   M11  FP    VSS   4.5
+    sink_n   M12  FN    VSS   4.5
+}
+set path [file join $::scratch loop_op.txt]
+
+# Known margins at 27 C: the sinks give 160 mV less 4.5 kT/q
+write_op $path {}
+lassign [loopgain::operating_point $path xcore.xota] cm least worst margins
+check_near "output common mode from the nodes" $cm 2.0 1e-6
+check_near "tail margin from VDD less TC" [dict get $margins tail] [expected_margin_mv 0.3 6 27] 1e-6
+check_near "pair margin from TAIL less DP" [dict get $margins pair_p] [expected_margin_mv 0.2 3 27] 1e-6
+check_near "sink margin from FP" [dict get $margins sink_p] [expected_margin_mv 0.16 4.5 27] 1e-6
+check "equal sinks give the first as the worst" {$worst eq "sink_p"}
+
+# The limits follow temperature
+write_op $path {temperature 125}
+lassign [loopgain::operating_point $path xcore.xota] cm least worst
+check_near "sink margin at 125 C" $least [expected_margin_mv 0.16 4.5 125] 1e-6
+write_op $path {temperature -40}
+lassign [loopgain::operating_point $path xcore.xota] cm least worst
+check_near "sink margin at -40 C" $least [expected_margin_mv 0.16 4.5 -40] 1e-6
+
+# The worst device in either order, first row or last
+write_op $path {xcore.xota.fp 0.16 xcore.xota.fn 0.15}
+lassign [loopgain::operating_point $path xcore.xota] cm least worst
+check "low FN makes the last row the worst" {$worst eq "sink_n"}
+check_near "last row's margin" $least [expected_margin_mv 0.15 4.5 27] 1e-6
+write_op $path {xcore.xota.fp 0.15 xcore.xota.fn 0.16}
+lassign [loopgain::operating_point $path xcore.xota] cm least worst
+check "low FP makes the sink before it the worst" {$worst eq "sink_p"}
+write_op $path {xcore.xota.tc 1.7}
+lassign [loopgain::operating_point $path xcore.xota] cm least worst
+check "high TC makes the first row the worst" {$worst eq "tail"}
+check_near "tail out of saturation reads negative" $least [expected_margin_mv 0.1 6 27] 1e-6
+check "negative margin is below zero" {$least < 0}
+
+# A figure run reads the right bench path and withholds on a bad point
 set folder [file join $::scratch loop_run]
 file mkdir $folder
 write_injections [file join $folder loop_dm] 300.0 1e5 60e6 0.3
 write_injections [file join $folder loop_cm] 100.0 1e5 60e6 1.0
-write_table [file join $folder loop_op.txt] {vdd vocm sat_m1} {{1.8 0.002 0.030}}
+write_op [file join $folder loop_op.txt] {}
 lassign [loopgain::figures $folder] figures problems
 check "clean run has no problem" {[llength $problems] == 0}
 check "clean run gives every figure" {[dict keys $figures] eq {cm_op_mv sat_margin_mv pm_deg crossover_mhz gain_db cm_pm_deg cm_crossover_mhz}}
-write_table [file join $folder loop_op.txt] {vdd vocm sat_m1} {{1.8 0.002 -0.010}}
+write_op [file join $folder loop_op.txt] {xcore.xota.fn 0.05}
 lassign [loopgain::figures $folder] figures problems
-check "device out of saturation reported" {[string match "*out of saturation*" $problems]}
+check "device out of saturation reported" {[string match "*sink_n out of saturation*" $problems]}
 check "device out of saturation withholds the small-signal figures" {[dict keys $figures] eq {cm_op_mv sat_margin_mv}}
-check_near "device out of saturation prints its margin" [dict get $figures sat_margin_mv] -10.0 1e-9
-write_table [file join $folder loop_op.txt] {vdd vocm sat_m1} {{1.8 0.012 0.030}}
+check_near "device out of saturation prints its margin" [dict get $figures sat_margin_mv] [expected_margin_mv 0.05 4.5 27] 1e-6
+write_op [file join $folder loop_op.txt] {outp 0.92}
 lassign [loopgain::figures $folder] figures problems
 check "common-mode error above 10 mV reported" {[string match "*common mode*" $problems]}
 check "common-mode error withholds the small-signal figures" {[dict keys $figures] eq {cm_op_mv sat_margin_mv}}
 
 # Missing and garbled inputs fail
-write_table [file join $folder loop_op.txt] {vdd vocm sat_m1} {{1.8 0.002 0.030}}
+write_op [file join $folder loop_op.txt] {}
 file delete [file join $folder loop_cm_i.txt]
 check_error "missing current run fails" {loopgain::main $folder} "*no file*"
-write_table [file join $folder loop_op.txt] {vdd vocm} {{1.8 0.002}}
-check_error "no saturation margins fails" {loopgain::main $folder} "*no saturation*"
-write_table [file join $folder loop_op.txt] {vdd vocm sat_m1} {{1.8 abc 0.030}}
-check_error "garbled operating point fails" {loopgain::main $folder} "*not a number*"
+write_injections [file join $folder loop_cm] 100.0 1e5 60e6 1.0
+write_op [file join $folder loop_op.txt] {xcore.xota.tc absent}
+check_error "missing OTA net fails" {loopgain::main $folder} "*no node xcore.xota.tc*"
+write_op [file join $folder loop_op.txt] {vcmo absent}
+check_error "missing VCMO fails" {loopgain::main $folder} "*no node vcmo*"
+write_op [file join $folder loop_op.txt] {temperature absent}
+check_error "missing temperature fails" {loopgain::main $folder} "*no temperature*"
+write_op [file join $folder loop_op.txt] {xcore.xota.fp abc}
+check_error "garbled operating point fails" {loopgain::main $folder} "*unparsed*"
+write_op [file join $folder loop_op.txt] {xcore.xota.fp nan}
+check_error "operating point of nan fails" {loopgain::main $folder} "*not a finite number*"
+check_error "operating point read under another path fails" {loopgain::operating_point $path xdut.xcore.xota} "*no node xdut.xcore.xota.*"
 write_table ${prefix}_flat_v.txt {frequency va va vb vb vo vo} {{1e3 -0.5 0 1 0 1 0} {1e6 -0.4 0 1 0 1 0}}
 write_table ${prefix}_flat_i.txt {frequency ia ia ib ib} {{1e3 0.5 0 1 0} {1e6 0.4 0 1 0}}
 lassign [loopgain::from_files ${prefix}_flat_v.txt ${prefix}_flat_i.txt] freqs values
 check_error "loop gain below unity fails" {loopgain::margin $freqs $values} "*never crosses*"
+set ota::saturation $real_table
+
+# Check that the OTA's own table is whole: five fields a row, distinct devices and a positive limit
+puts "loop: the OTA table"
+set devices {}
+set whole 1
+foreach {device instances high low least} $ota::saturation {
+    lappend devices $device
+    if {$least eq "" || ![string is double -strict $least] || $least <= 0 || $high eq $low} {
+        set whole 0
+    }
+}
+check "every row of the OTA table is whole" {$whole && [llength $ota::saturation] % 5 == 0}
+check "every device of the OTA table is named once" {[llength $devices] == [llength [lsort -unique $devices]]}
+check "the OTA table names the folding nodes" {[llength $ota::folding] > 0}

@@ -11,12 +11,22 @@ proc write_print {path pairs} {
     close $channel
 }
 
+# Write a print file of node voltages in the shape of the OTA table below
+proc write_op {path {values {}}} {
+    set nodes [dict create vdd 1.8 vss 0 outp 0.901 outn 0.903 vcmo 0.9 temperature 125 \
+        xdut.xcore.xota.tc 1.5 xdut.xcore.xota.fp 0.2 xdut.xcore.xota.fn 0.2]
+    foreach {name value} $values {
+        dict set nodes $name $value
+    }
+    write_print $path [dict get $nodes]
+}
+
 # Write a complete run folder with Cs 2 pF, Cf 1 pF and a summing node of 3.5 pF
 proc write_run {folder p2_total p2_amplifier_flicker} {
     file mkdir $folder
     write_table [file join $folder noise_caps.txt] {frequency cs cf} {{1e6 2e-12 1e-12}}
     write_table [file join $folder noise_node.txt] {frequency cnode} {{1e6 3.5e-12}}
-    write_table [file join $folder noise_op.txt] {vocm vsum sat_m1 sat_m2} {{0.002 0.3 0.050 0.040}}
+    write_op [file join $folder noise_op.txt]
     write_print [file join $folder noise_p1.txt] {inoise_total 1.0 onoise_total 50e-6 \
         onoise_total.m.xdut.xstp1.xm1.msky130_fd_pr__nfet_01v8_lvt 40e-6 \
         onoise_total.m.xdut.xso1.xm1.msky130_fd_pr__nfet_01v8_lvt 24e-6 \
@@ -28,6 +38,14 @@ proc write_run {folder p2_total p2_amplifier_flicker} {
         onoise_total.m.xdut.xsb1.xm1.msky130_fd_pr__nfet_01v8_lvt 30e-6 \
         onoise_total.m.xdut.xsb1.xm1.msky130_fd_pr__nfet_01v8_lvt.id 30e-6 \
         onoise_total_rinp 0 onoise_total_rinp_1overf 0]
+}
+
+# Hold the operating point to a small table, so that these cases do not follow the OTA
+set real_table $ota::saturation
+set ota::saturation {
+    tail     M3   VDD   TC    6
+    sink_p   M11  FP    VSS   4.5
+    sink_n   M12  FN    VSS   4.5
 }
 
 # Known answer: frozen charge 50 uV at the input, of which the short and the core give 30 uV
@@ -53,21 +71,22 @@ set other [noiseest::parts $folder]
 check_near "total unchanged by the split" [dict get $other total] [dict get $parts total] 1e-9
 check "flicker grows, amplifier shrinks" {[dict get $other flicker] > [dict get $parts flicker] && [dict get $other amplifier] < [dict get $parts amplifier]}
 
-# Operating point: the least margin in either order, and failures
+# Operating point and failures
 write_run $folder 130e-6 50e-6
 lassign [noiseest::figures $folder] figures problems
 check "clean run has no problem" {[llength $problems] == 0}
 check "clean run gives the total" {[dict exists $figures in_uvrms]}
-write_table [file join $folder noise_op.txt] {vocm vsum sat_m1 sat_m2} {{0.002 0.3 0.040 0.050}}
-check "least margin, first listed" {[lindex [loopgain::operating_point [file join $folder noise_op.txt]] 2] eq "sat_m1"}
-write_table [file join $folder noise_op.txt] {vocm vsum sat_m1 sat_m2} {{0.002 0.3 0.050 -0.010}}
+check_near "least margin at 125 C" [dict get $figures sat_margin_mv] [expr {1000 * (0.2 - 4.5 * 8.617333e-5 * 398.15)}] 1e-6
+write_op [file join $folder noise_op.txt] {xdut.xcore.xota.fn 0.12}
 lassign [noiseest::figures $folder] figures problems
-check "device out of saturation reported" {[string match "*out of saturation*" $problems]}
+check "device out of saturation reported" {[string match "*sink_n out of saturation*" $problems]}
 check "device out of saturation withholds the noise figures" {[dict keys $figures] eq {cm_op_mv sat_margin_mv}}
-write_table [file join $folder noise_op.txt] {vocm vsum sat_m1 sat_m2} {{0.011 0.3 0.050 0.040}}
+write_op [file join $folder noise_op.txt] {outp 0.925}
 lassign [noiseest::figures $folder] figures problems
 check "common-mode error above 10 mV reported" {[string match "*common mode*" $problems]}
 check "common-mode error withholds the noise figures" {[dict keys $figures] eq {cm_op_mv sat_margin_mv}}
+write_op [file join $folder noise_op.txt] {xdut.xcore.xota.fp abc}
+check_error "garbled operating point fails" {noiseest::figures $folder} "*unparsed*"
 
 # Missing and garbled inputs fail
 write_run $folder 130e-6 50e-6
@@ -81,3 +100,4 @@ check_error "no total fails" {noiseest::parts $folder} "*no onoise_total*"
 write_run $folder 130e-6 50e-6
 write_table [file join $folder noise_node.txt] {frequency cnode} {{1e6 1e-12}}
 check_error "summing node smaller than Cs plus Cf fails" {noiseest::parts $folder} "*out of order*"
+set ota::saturation $real_table
