@@ -80,13 +80,26 @@ print all > noise_op.txt
 * loop ends near 100 MHz, so the top is far enough. The bottom is 1 Hz, a record of one second, because the
 * p1 reset ties the summing nodes to VCMI rather than to the amplifier's input, so nothing cancels the
 * amplifier's own low-frequency noise and its flicker part grows with the record as ln(f_loop/f_low).
-* The open p1 switches' noise current on the floating summing nodes also rises below 100 Hz. The p1 reset
-* clears that charge every cycle, so this part is overstated, by about 16 uV at the input at tt.
+* The open p1 switches' noise current on the floating summing nodes rises below 100 Hz here, although the
+* p1 reset clears that charge every cycle. Their density is therefore written as well and counted again
+* over one p2 afterwards.
 
 * p2: closed-loop output noise, split by source afterwards
 noise v(OUTP,OUTN) vinp dec 20 1 10g 1
 echo $curplot
 print all > noise_p2.txt
+
+* p2: output-noise density of the open p1 switches, total and flicker
+setplot noise1
+wrdata noise_p2_reset.txt
++ onoise.m.xdut.xstp1.xm1.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xstp1.xm1.msky130_fd_pr__nfet_01v8_lvt.1overf
++ onoise.m.xdut.xstp1.xm2.msky130_fd_pr__pfet_01v8_lvt onoise.m.xdut.xstp1.xm2.msky130_fd_pr__pfet_01v8_lvt.1overf
++ onoise.m.xdut.xstp2.xm1.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xstp2.xm1.msky130_fd_pr__nfet_01v8_lvt.1overf
++ onoise.m.xdut.xstp2.xm2.msky130_fd_pr__pfet_01v8_lvt onoise.m.xdut.xstp2.xm2.msky130_fd_pr__pfet_01v8_lvt.1overf
++ onoise.m.xdut.xstn1.xm1.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xstn1.xm1.msky130_fd_pr__nfet_01v8_lvt.1overf
++ onoise.m.xdut.xstn1.xm2.msky130_fd_pr__pfet_01v8_lvt onoise.m.xdut.xstn1.xm2.msky130_fd_pr__pfet_01v8_lvt.1overf
++ onoise.m.xdut.xstn2.xm1.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xstn2.xm1.msky130_fd_pr__nfet_01v8_lvt.1overf
++ onoise.m.xdut.xstn2.xm2.msky130_fd_pr__pfet_01v8_lvt onoise.m.xdut.xstn2.xm2.msky130_fd_pr__pfet_01v8_lvt.1overf
 
 * capacitor sizes at 1 MHz, with the input's AC drive off
 alterparam nac=0
