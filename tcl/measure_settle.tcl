@@ -1,6 +1,7 @@
 # settle bench measurement
 
 source [file join [file dirname [info script]] wrdata.tcl]
+source [file join [file dirname [info script]] measure_loop.tcl]
 
 namespace eval settle {
     variable period 200e-9
@@ -10,6 +11,7 @@ namespace eval settle {
     variable p2_end 196.5e-9
     variable tolerance 1e-3
     variable firing_share 0.1
+    variable ota_path xdut.xcore.xota
 }
 
 # Return the start of cycle k; the lead-in cycle is 0 and samples are 1 to 4
@@ -179,10 +181,37 @@ proc settle::figures {data} {
         aux_peak_ma [expr {1000.0 * $peak}]]
 }
 
+# Return the largest excursion in mV of any folding node from its value at the start of a full-scale p2
+proc settle::fold_excursion {data} {
+    variable samples
+    variable p2_window
+    variable ota_path
+    set times [wrdata::column $data time]
+    set largest 0.0
+    foreach node $ota::folding {
+        set values [wrdata::column $data v([string tolower $ota_path.$node])]
+        set k 0
+        foreach sample $samples {
+            incr k
+            if {abs($sample) < 0.3} {
+                continue
+            }
+            set from [expr {[settle::cycle_start $k] + [lindex $p2_window 0]}]
+            set to [expr {[settle::cycle_start $k] + [lindex $p2_window 1]}]
+            set before [wrdata::at $times $values $from]
+            foreach index [settle::window $times $from $to] {
+                set largest [expr {max($largest, abs([lindex $values $index] - $before))}]
+            }
+        }
+    }
+    return [expr {$largest * 1000.0}]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
     if {[catch {
         set figures [settle::figures [wrdata::read [file join $folder settle.txt]]]
+        dict set figures fold_excursion_mv [settle::fold_excursion [wrdata::read [file join $folder settle_nodes.txt]]]
         dict for {name value} $figures {
             wrdata::figure $name $value
         }

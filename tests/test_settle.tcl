@@ -78,3 +78,44 @@ check_error "no firing fails" {settle::figures [wrdata::read $path]} "*never fir
 write_table $path {time vod vocm ipush ipull} [lrange $rows 0 1000]
 check_error "short run fails" {settle::figures [wrdata::read $path]} "*no waveform*"
 check "script exits non-zero without its file" {[catch {exec env SIGNOFF_DIR=$::scratch/none tclsh tcl/measure_settle.tcl}] == 1}
+
+# Build folding-node waveforms: a base level in each cycle, and triangular bumps of a given height in chosen windows
+proc folding_table {path bumps} {
+    set rows {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        set t [expr {$i * 0.5e-9}]
+        set k [expr {int($t / 200e-9)}]
+        set local [expr {$t - $k * 200e-9}]
+        set levels [dict create fp [expr {0.16 + 0.01 * $k}] fn [expr {0.17 - 0.01 * $k}]]
+        foreach {node cycle from to height} $bumps {
+            if {$k == $cycle && $local >= $from && $local <= $to} {
+                set middle [expr {($from + $to) / 2.0}]
+                set share [expr {1.0 - abs($local - $middle) / (($to - $from) / 2.0)}]
+                dict set levels $node [expr {[dict get $levels $node] + $height * $share}]
+            }
+        }
+        lappend rows [list $t [dict get $levels fp] [dict get $levels fn]]
+    }
+    write_table $path {time v(xdut.xcore.xota.fp) v(xdut.xcore.xota.fn)} $rows
+}
+
+# Take the largest excursion of either folding node in the full-scale steps only
+puts "folding-node excursion"
+set path [file join $::scratch settle_nodes.txt]
+folding_table $path {fp 1 102e-9 130e-9 0.30 fn 2 102e-9 130e-9 0.32 fn 1 110e-9 150e-9 -0.09 fp 2 110e-9 150e-9 -0.10}
+check_near "largest rise, second node in the second step" [settle::fold_excursion [wrdata::read $path]] 320.0 1e-6
+folding_table $path {fp 1 102e-9 130e-9 0.32 fn 2 102e-9 130e-9 0.30}
+check_near "largest rise, first node in the first step" [settle::fold_excursion [wrdata::read $path]] 320.0 1e-6
+folding_table $path {fp 1 102e-9 130e-9 0.30 fn 2 120e-9 160e-9 -0.35}
+check_near "largest fall counts as well" [settle::fold_excursion [wrdata::read $path]] 350.0 1e-6
+folding_table $path {fp 1 102e-9 130e-9 0.30 fp 3 102e-9 130e-9 0.5 fn 4 102e-9 130e-9 -0.5 fn 1 20e-9 60e-9 0.45}
+check_near "small steps and the sampling phase left out" [settle::fold_excursion [wrdata::read $path]] 300.0 1e-6
+folding_table $path {}
+check_near "a level that differs between cycles is no excursion" [settle::fold_excursion [wrdata::read $path]] 0.0 1e-6
+set rows {}
+for {set i 0} {$i <= 2000} {incr i} {
+    lappend rows [list [expr {$i * 0.5e-9}] 0.16]
+}
+write_table $path {time v(xdut.xcore.xota.fp)} $rows
+check_error "missing folding node fails" {settle::fold_excursion [wrdata::read $path]} "*no column*fn*"
+check_error "missing node file fails" {settle::fold_excursion [wrdata::read [file join $::scratch settle_no_nodes.txt]]} "*no file*"
