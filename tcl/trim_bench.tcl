@@ -6,11 +6,16 @@ source [file join $projectRoot tcl wrdata.tcl]
 
 # Design target: the quiescent VDD current at code 6, IREF 10 uA, tt, 27 C and 1.8 V. It was measured
 # on the schematic by this script with the argument "target", run as the trim bench at corner tt, and
-# must be measured again whenever the stage's bias currents change.
+# must be measured again whenever the stage's bias currents change. At tt the bench fails when the
+# current at code 6 has moved more than target_tolerance_pct from it.
 set target 478.083e-6
+set target_tolerance_pct 1.0
 
 # Reference currents, as shares of nominal
 set scales {0.8 1.0 1.2}
+
+# Currents already measured in this run, by deck name
+set measured [dict create]
 
 # Run length, and the window that the current is averaged over
 set stop 300e-9
@@ -32,6 +37,22 @@ proc inline {path} {
     return $text
 }
 
+# Fail when the quiescent current at code 6 and nominal IREF is too far from the design target
+proc check_target {current target} {
+    if {![trim::finite $current] || $current <= 0} {
+        error "trim bench: the quiescent current at code 6, '$current', is not a positive number"
+    }
+    if {![trim::finite $target] || $target <= 0} {
+        error "trim bench: the design target, '$target', is not a positive number"
+    }
+    set error_pct [expr {abs($current - $target) / $target * 100.0}]
+    if {$error_pct > $::target_tolerance_pct} {
+        error [format "trim bench: the quiescent current at code 6 and nominal IREF is %.3f uA, %.2f%% from the design target of %.3f uA (at most %.1f%%); measure the target again with the argument target" \
+            [expr {$current * 1e6}] $error_pct [expr {$target * 1e6}] $::target_tolerance_pct]
+    }
+    return $error_pct
+}
+
 # Write and run one deck, returning the mean VDD current over the window
 #
 # The phases are stopped in p1, so the clock buffers draw no switching current and the output short
@@ -40,6 +61,9 @@ proc inline {path} {
 proc quiescent {scale held code} {
     set bits [list [expr {($code >> 3) & 1}] [expr {($code >> 2) & 1}] [expr {($code >> 1) & 1}] [expr {$code & 1}]]
     set name [format "quiescent_%s_%02d_%s" [string map {. p} $scale] $code [expr {$held ? "held" : "trim"}]]
+    if {[dict exists $::measured $name]} {
+        return [dict get $::measured $name]
+    }
     set deck $name.sp
     set data $name.txt
     file delete -force $data
@@ -99,6 +123,7 @@ proc quiescent {scale held code} {
     if {$held} {
         puts "trim bench: IREF [format %.2f $scale] code $code held at the corner, [format %.3f [expr {$current * 1e6}]] uA"
     }
+    dict set ::measured $name $current
     return $current
 }
 
@@ -125,7 +150,7 @@ proc supply_mean {times currents start stop} {
 
 # Trim at each reference current, hold each code at the corner and print the worst error
 proc main {arguments} {
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "trim bench: $name is not set"
         }
@@ -147,6 +172,15 @@ proc main {arguments} {
     }
     if {![trim::finite $::target]} {
         error "trim bench: no design target is set"
+    }
+
+    # check the design target at tt, where it was measured
+    if {$::env(SIGNOFF_CORNER) eq "tt"} {
+        set current [quiescent 1.0 0 6]
+        set error_pct [check_target $current $::target]
+        puts "trim bench: code 6 at nominal IREF draws [format %.3f [expr {$current * 1e6}]] uA, [format %.2f $error_pct]% from the design target"
+    } else {
+        puts "trim bench: the design target is checked at tt only, not at $::env(SIGNOFF_CORNER)"
     }
 
     # search at 27 C and 1.8 V, then hold at the corner

@@ -91,3 +91,16 @@ check_error "absorbing supply fails" {supply_mean $times $currents 150e-9 300e-9
 set currents {-1e-3 -1e-3 -1e-3 -440e-6 -444e-6 -444e-6 -452e-6 -460e-6}
 check_error "drifting current fails" {supply_mean $times $currents 150e-9 300e-9} "*not settled*"
 check_error "window past the run fails" {supply_mean $times $currents 150e-9 400e-9} "*outside*"
+
+# Hold the design target to the current at code 6 within 1%, above and below
+puts "trim: design target"
+check_near "current on the target" [check_target 478e-6 478e-6] 0.0 1e-9
+check_near "current 0.5% above passes" [check_target 480.39e-6 478e-6] 0.5 1e-6
+check_near "current 0.5% below passes" [check_target 475.61e-6 478e-6] 0.5 1e-6
+check_error "current 1.5% above fails with both numbers" {check_target 485.17e-6 478e-6} "*485.170 uA, 1.50% from the design target of 478.000 uA*"
+check_error "current 1.5% below fails with both numbers" {check_target 470.83e-6 478e-6} "*470.830 uA, 1.50% from the design target of 478.000 uA*"
+check_error "current twice the target fails" {check_target 956e-6 478e-6} "*100.00% from the design target*"
+check_error "garbled current fails" {check_target 4x8e-6 478e-6} "*not a positive number*"
+check_error "missing current fails" {check_target "" 478e-6} "*not a positive number*"
+check_error "zero target fails" {check_target 478e-6 0} "*design target*not a positive number*"
+check "the bench's own target is set" {[trim::finite $::target] && $::target > 0}
