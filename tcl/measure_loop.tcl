@@ -2,14 +2,14 @@
 
 source [file join [file dirname [info script]] wrdata.tcl]
 
-# ---- OTA table: rewrite this block, and only this block, when the OTA changes ----
+# ---- OTA table, rewritten when the OTA changes ----
 #
 # Each saturation row names a device (its schematic instances), the OTA nets at its drain and source with
 # the higher first, and its least drain-source voltage in thermal voltages. The limits scale with kT/q
 # because the bias of the sinks and loads tracks temperature. Each is the largest vdsat/(kT/q) that the
-# schematic showed in the loop bench over the four CI corners, rounded up. OTA ports that are also nets of
-# the benches' top level under the same name are listed in top_level. The settle bench watches the
-# folding nodes.
+# schematic showed in the loop bench over the four CI corners, rounded up to the next half. OTA ports
+# that are also nets of the benches' top level under the same name are listed in top_level. The settle
+# bench watches the folding nodes, and its deck saves them under these names.
 namespace eval ota {
     variable top_level {VDD VSS OUTP OUTN}
     variable saturation {

@@ -11,3 +11,5 @@ The loop and noise scripts exited non-zero on a bad operating point. signoff voi
 ## Fix
 
 The scripts now always print the operating-point figures. On a bad operating point they print the problem and withhold only the figures read at that operating point, whose rows then fail for want of a value. The fault is caught by loop_saturation in CI.
+
+The saturation margins now come from node voltages (see Saturation limits from node voltages), and the same fault reads -117.8 mV at tt on the schematic.
