@@ -49,15 +49,15 @@ foreach side {P N} wide {INP INN} narrow {INN INP} push {OUTP OUTN} pull {OUTN O
     # push stage with a dead zone
     units MK1$side 4 nfet_01v8_lvt $rectifier_unit [list D PP$side G X$side S VSS B VSS] "four times the rectified current"
     units MR1$side 5 pfet_01v8_lvt $bias_unit [list D PP$side G ISRE S VDD B VDD] "12.5 uA against MK1, drives PP up when the input falls; sets the threshold with the pair ratio"
-    dev pfet_01v8 MDP$side $push_unit [list D PP$side G PP$side S VDD B VDD] "minimum L keeps the node small"
-    units MPUSH$side 4 pfet_01v8 $push_unit [list D $push G PP$side S VDDX B VDD] "four units of MDP, 0.25 mA at tt; small W keeps the gate coupling low; well on VDD so VDDX carries channel current only"
+    dev pfet_01v8_hvt MDP$side $push_unit [list D PP$side G PP$side S VDD B VDD] "hvt at minimum L: the node stays small, and the copies leak under 2 nA at ff, 125 C"
+    units MPUSH$side 4 pfet_01v8_hvt $push_unit [list D $push G PP$side S VDDX B VDD] "four units of MDP, 0.21 mA at tt; small W keeps the gate coupling low; well on VDD so VDDX carries channel current only"
     dev pfet_01v8 MCP$side {L 0.15 W 2 nf 1} [list D PP$side G HP S VDD B VDD] "holds PP at VDD in p1 against the output reset"
 
     # pull stage with a dead zone
-    units MK3$side 2 pfet_01v8 $push_unit [list D NN$side G PP$side S VDD B VDD] "twice the push diode current, so the second dead zone costs little threshold"
+    units MK3$side 2 pfet_01v8_hvt $push_unit [list D NN$side G PP$side S VDD B VDD] "twice the push diode current, so the second dead zone costs little threshold"
     units MR2$side 3 nfet_01v8_lvt $pull_unit [list D NN$side G VR S VSS B VSS] "7.5 uA against MK3, drives NN down on release; more raises the pull threshold at ss_hot"
     dev nfet_01v8_lvt MDN$side $pull_unit [list D NN$side G NN$side S VSS B VSS] "one unit, so NN stays small"
-    units MPULL$side 2 nfet_01v8_lvt $pull_unit [list D $pull G NN$side S VSSX B VSS] "two units of MDN, 0.25 mA at tt; small W keeps the gate coupling low"
+    units MPULL$side 2 nfet_01v8_lvt $pull_unit [list D $pull G NN$side S VSSX B VSS] "two units of MDN, 0.2 mA at tt; small W keeps the gate coupling low"
     dev nfet_01v8 MCN$side {L 0.15 W 2 nf 1} [list D NN$side G HN S VSS B VSS] "holds NN at VSS in p1 against the output reset"
 }
 
