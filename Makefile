@@ -47,3 +47,11 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# Draw the enhancer and CMFB layout into build/layout, and the picture of it under doc/plots
+.PHONY: layout layout-plot
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py

@@ -1,0 +1,443 @@
+# mikrosettle core layout
+
+# Lengths are in um and painted on the 5 nm internal grid.
+units internal
+snap internal
+proc u {v} {return [expr {int(round($v * 200))}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+proc via1 {x y} {
+    foreach layer {m1 m2} {
+        rect $layer [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    }
+    rect v1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect m4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect v3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect v2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Devices
+
+# Make each device size once with the kit's generator and remember where its gate centre lies in the cell.
+array set devices {}
+proc device {model w l} {
+    set key $model/$w/$l
+    if {![info exists ::devices($key)]} {
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$model unit w $w l $l nf 1 guard 0 topc 1 botc 0
+        select cell unit
+        set cell [instance list celldef]
+        delete
+        load $cell
+        box values -100000 -100000 100000 100000
+        select area [dict get {nfet_01v8 nmos nfet_01v8_lvt nmoslvt pfet_01v8 pmos
+            pfet_01v8_lvt pmoslvt pfet_01v8_hvt pmoshvt} $model]
+        lassign [select bbox] x1 y1 x2 y2
+        select clear
+        load $::top
+        set ::devices($key) [list $cell [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+    }
+    return $::devices($key)
+}
+
+proc place {name model w l x y} {
+    lassign [device $model $w $l] cell gx gy
+    getcell $cell child $gx $gy parent [u $x] [u $y]
+    identify $name
+}
+
+# Tracks and columns
+
+# Metal2 tracks run along the channels between rows, one for each net, and metal3 columns join them.
+proc start {cell} {
+    set ::top $cell
+    load $cell
+    set ::y 0.0
+    array unset ::spans
+    array unset ::columns
+    array unset ::reach
+}
+
+# Allocate one track for each net, or for each group of nets that never overlap along the channel
+proc channel {nets} {
+    set tracks {}
+    foreach group $nets {
+        set ::y [expr {$::y + 0.5}]
+        foreach net $group {
+            dict set tracks $net $::y
+        }
+    }
+    set ::y [expr {$::y + 0.5}]
+    return $tracks
+}
+
+# Allocate the strip tracks below a row, its diffusion bottom and its gate tracks above
+proc band {below above width gap} {
+    set strips [channel $below]
+    set bottom [expr {$::y + 0.7}]
+    set ::y [expr {$bottom + $width + $gap + 0.215}]
+    return [list $strips $bottom [channel $above]]
+}
+
+proc touch {net y x} {
+    set key $net,$y
+    if {[info exists ::spans($key)]} {
+        lassign $::spans($key) x1 x2
+        set ::spans($key) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        set ::spans($key) [list $x $x]
+    }
+}
+
+proc stub {net x from tracks} {
+    set y [dict get $tracks $net]
+    rect m1 [expr {$x - 0.115}] [expr {min($from, $y) - 0.1}] [expr {$x + 0.115}] [expr {max($from, $y) + 0.1}]
+    via1 $x $y
+    touch $net $y $x
+}
+
+proc columns {x step nets} {
+    foreach net $nets {
+        set ::columns($net) $x
+        set x [expr {$x + $step}]
+    }
+}
+
+proc finish {ports {low {}}} {
+    # draw every track out to its net's column
+    foreach key [array names ::spans] {
+        lassign [split $key ,] net y
+        lassign $::spans($key) x1 x2
+        if {[info exists ::columns($net)]} {
+            set cx $::columns($net)
+            set x1 [expr {min($x1, $cx)}]
+            set x2 [expr {max($x2, $cx)}]
+            via2 $cx $y
+            if {[info exists ::reach($net)]} {
+                lassign $::reach($net) y1 y2
+                set ::reach($net) [list [expr {min($y1, $y)}] [expr {max($y2, $y)}]]
+            } else {
+                set ::reach($net) [list $y $y]
+            }
+        }
+        rect m2 [expr {$x1 - 0.16}] [expr {$y - 0.16}] [expr {$x2 + 0.16}] [expr {$y + 0.16}]
+    }
+
+    # draw the columns, ports up to the top edge
+    set top [expr {$::y + 1.0}]
+    foreach net [array names ::reach] {
+        lassign $::reach($net) y1 y2
+        if {$net in $ports && $net ni $low} {
+            set y2 $top
+        }
+        set x $::columns($net)
+        rect m3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
+    }
+
+    # label the ports on their columns, or at the end of their track where they have none
+    set number 0
+    foreach net $ports {
+        if {[info exists ::columns($net)]} {
+            set x $::columns($net)
+            set y [expr {$net in $low ? [lindex $::reach($net) 0] : $top}]
+            box values [u [expr {$x - 0.2}]] [u [expr {$y - 0.2}]] [u [expr {$x + 0.2}]] [u [expr {$y + 0.2}]]
+            label $net n m3
+        } else {
+            set key [lindex [array names ::spans $net,*] 0]
+            set y [lindex [split $key ,] 1]
+            set x [lindex $::spans($key) 1]
+            box values [u [expr {$x - 0.16}]] [u [expr {$y - 0.16}]] [u [expr {$x + 0.16}]] [u [expr {$y + 0.16}]]
+            label $net n m2
+        }
+        port make [incr number]
+        port class bidirectional
+        port use [expr {$net in {VDD VDDX} ? "power" : ($net in {VSS VSSX} ? "ground" : "signal")}]
+    }
+}
+
+# Rows and taps
+
+# Place a row of single-finger devices on one diffusion bottom. Each device is {left gate right} or
+# {left gate right model w l}, the nets of its left strip, gate and right strip. Strips are wired down
+# to the tracks below, gates up to the tracks above.
+proc row {x pitch model w l devs band} {
+    lassign $band below bottom above
+    foreach dev $devs {
+        lassign $dev left gate right dmodel dw dl
+        if {$dmodel eq ""} {
+            lassign [list $model $w $l] dmodel dw dl
+        }
+        place d[incr ::unit] $dmodel $dw $dl $x [expr {$bottom + $dw / 2.0}]
+        set side [expr {$dl / 2.0 + 0.145}]
+        stub $left [expr {$x - $side}] $bottom $below
+        stub $right [expr {$x + $side}] $bottom $below
+        if {$left eq $right} {
+            set y [dict get $below $left]
+            rect m1 [expr {$x - $side}] [expr {$y - 0.16}] [expr {$x + $side}] [expr {$y + 0.16}]
+        }
+        stub $gate $x [expr {$bottom + $dw + ([string match n* $dmodel] ? 0.275 : 0.32)}] $above
+        set x [expr {$x + $pitch}]
+    }
+}
+
+# Draw tap diffusion with its contact and local interconnect along a line, p for the substrate, n for a well
+proc tapline {type x1 y1 x2 y2} {
+    set half 0.085
+    if {$y1 == $y2} {
+        rect ${type}sd $x1 [expr {$y1 - $half}] $x2 [expr {$y1 + $half}]
+        rect li $x1 [expr {$y1 - $half}] $x2 [expr {$y1 + $half}]
+        rect ${type}sc [expr {$x1 + 0.5}] [expr {$y1 - $half}] [expr {$x2 - 0.5}] [expr {$y1 + $half}]
+    } else {
+        rect ${type}sd [expr {$x1 - $half}] $y1 [expr {$x1 + $half}] $y2
+        rect li [expr {$x1 - $half}] $y1 [expr {$x1 + $half}] $y2
+        rect ${type}sc [expr {$x1 - $half}] [expr {$y1 + 0.5}] [expr {$x1 + $half}] [expr {$y2 - 0.5}]
+    }
+}
+
+proc ring {type x1 y1 x2 y2} {
+    set half 0.085
+    tapline $type [expr {$x1 - $half}] $y1 [expr {$x2 + $half}] $y1
+    tapline $type [expr {$x1 - $half}] $y2 [expr {$x2 + $half}] $y2
+    tapline $type $x1 $y1 $x1 $y2
+    tapline $type $x2 $y1 $x2 $y2
+}
+
+# Join a tap line to the track of its net where the track crosses it
+proc tap {net x tracks} {
+    set y [dict get $tracks $net]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via1 $x $y
+    touch $net $y $x
+}
+
+# Enhancer
+
+proc sre {} {
+    start sre
+    set ::unit 0
+    # The outputs slew by volts in a nanosecond, so their columns lie outermost beside a supply and their
+    # tracks between supply tracks, away from the high-impedance gate nodes. VDDX and VSSX get no column
+    # and sit next to the rows behind a shield track, because the settle bench takes the enhancer's current
+    # from them and any wiring capacitance to a moving net would add to it.
+    columns -22.0 -0.8 {TP TSP VR HN EN ISRE INP VSS OUTP}
+    columns 22.0 0.8 {TN TSN HP ENB INN VDD OUTN}
+
+    # Run the push and pull gates and the rectifier nodes up over the rows, so their tracks stay short.
+    columns -10.0 -1.5 {PPP XP NNP DWP}
+    columns 10.0 1.5 {PPN XN NNN DWN}
+    set d {VSS VSS VSS}
+
+    # rectifiers and push-mirror sinks, each diode between its copies
+    set base $::y
+    set band [band {VSS DWP DWN XP XN PPP PPN} {DWP DWN XP XN VSS} 4 0.275]
+    tap VSS -14.5 [lindex $band 0]
+    tapline p -14.5 [expr {[lindex $band 1] - 0.45}] 14.5 [expr {[lindex $band 1] - 0.45}]
+    row -13.3 1.4 nfet_01v8_lvt 4 0.35 [list \
+        $d {DWP DWP VSS} {XP DWP VSS} $d {PPP XP VSS} {PPP XP VSS} {XP XP VSS} {PPP XP VSS} {PPP XP VSS} $d \
+        $d {VSS XN PPN} {VSS XN PPN} {VSS XN XN} {VSS XN PPN} {VSS XN PPN} $d {VSS DWN XN} {VSS DWN DWN} $d] $band
+
+    # pull devices and the pull dead-zone mirror
+    set band [band {OUTN OUTP VSS VR NNP NNN VSSX} {VSS VR NNP NNN} 4 0.275]
+    tapline p -14.5 [expr {[lindex $band 1] - 0.45}] 14.5 [expr {[lindex $band 1] - 0.45}]
+    row -12.35 1.3 nfet_01v8_lvt 4 0.25 [list \
+        $d {OUTN NNP VSSX} {NNP NNP VSS} {OUTN NNP VSSX} $d \
+        $d {NNP VR VSS} {NNN VR VSS} {VR VR VSS} {NNP VR VSS} {VSS VR NNN} {VSS VR VR} {VSS VR NNP} {VSS VR NNN} $d \
+        $d {VSSX NNN OUTP} {VSS NNN NNN} {VSSX NNN OUTP} $d] $band
+
+    # rectifier holds, pull clamps and clamp drivers
+    set band [band {VSS XP XN NNP NNN {SDHN SDHP} HN HP} {ENB HN VDD EN} 2 0.275]
+    tapline p -14.5 [expr {[lindex $band 1] - 0.45}] 14.5 [expr {[lindex $band 1] - 0.45}]
+    row -7.0 2.0 nfet_01v8 0.42 0.15 {
+        {XP ENB VSS} {NNP HN VSS nfet_01v8 2 0.15} {VSS EN SDHN} {SDHN VDD HN nfet_01v8 0.42 1}
+        {HP VDD SDHP nfet_01v8 0.42 1} {SDHP ENB VSS} {VSS HN NNN nfet_01v8 2 0.15} {VSS ENB XN}} $band
+    ring p -14.5 $base 14.5 $::y
+
+    # bias mirror, interdigitated in two rows, each side's dead-zone copies in its own half
+    set ::y [expr {$::y + 1.5}]
+    set well $::y
+    set d {VDD VDD VDD}
+    foreach order {
+        {PPP TSP TSN PPP ISRE TSP TSN PPP PPN TSN TSP VR ISRE PPN TSN TSP}
+        {PPP TSN TSP VR ISRE PPP TSN TSP PPN TSP TSN PPN ISRE TSP TSN PPN}
+    } first {1 0} {
+        set band [band {VDD ISRE VR TSP TSN PPP PPN} {VDD ISRE} 2 0.32]
+        if {$first} {
+            tap VDD 20.5 [lindex $band 0]
+        }
+        tapline n -20.5 [expr {[lindex $band 1] - 0.45}] 20.5 [expr {[lindex $band 1] - 0.45}]
+        set devs [list $d]
+        foreach net [lrange $order 0 7] {
+            lappend devs [list $net ISRE VDD]
+        }
+        foreach net [lrange $order 8 15] {
+            lappend devs [list VDD ISRE $net]
+        }
+        lappend devs $d
+        row -18.7 2.2 pfet_01v8_lvt 2 1 $devs $band
+    }
+
+    # push mirror: push fingers in pairs that share their VDDX side, pull-path copies and the diode
+    set band [band {PPP PPN NNP NNN VSS OUTN OUTP VDD VDDX} {VDD PPP PPN} 2 0.32]
+    tapline n -20.5 [expr {[lindex $band 1] - 0.45}] 20.5 [expr {[lindex $band 1] - 0.45}]
+    set u {OUTP PPP VDDX}
+    set v {VDDX PPP OUTP}
+    set k {NNP PPP VDD}
+    set p {PPP PPP VDD}
+    set devs [list $d $u $v $k $k $u $v $p $p $u $v $k $k $u $v $d]
+    set u {OUTN PPN VDDX}
+    set v {VDDX PPN OUTN}
+    set k {VDD PPN NNN}
+    set p {VDD PPN PPN}
+    lappend devs $d $u $v $k $k $u $v $p $p $u $v $k $k $u $v $d
+    row -17.05 1.1 pfet_01v8_hvt 2 0.15 $devs $band
+
+    # push clamps, tail switches and clamp drivers
+    set band [band {VDD PPP PPN TP TN TSP TSN {SUHN SUHP} HN HP} {HP ENB EN VSS} 2 0.32]
+    tapline n -20.5 [expr {[lindex $band 1] - 0.45}] 20.5 [expr {[lindex $band 1] - 0.45}]
+    row -7.0 2.0 pfet_01v8 0.42 0.15 {
+        {PPP HP VDD pfet_01v8 2 0.15} {TP ENB TSP pfet_01v8 1 0.15} {VDD EN SUHN} {SUHN VSS HN pfet_01v8 0.42 1}
+        {HP VSS SUHP pfet_01v8 0.42 1} {SUHP ENB VDD} {TSN ENB TN pfet_01v8 1 0.15} {VDD HP PPN pfet_01v8 2 0.15}} $band
+    ring n -20.5 $well 20.5 $::y
+    rect nwell -20.9 [expr {$well - 0.4}] 20.9 [expr {$::y + 0.4}]
+
+    # threshold pairs, common-centroid in wells of their own
+    set ::y [expr {$::y + 2.0}]
+    set base $::y
+    set ::y [expr {$::y + 0.9}]
+    set band [band {VSS TP TN DWP DWN XP XN} {TP TN INP INN} 4 0.32]
+    tap VSS -11.5 [lindex $band 0]
+    tap TP -10.0 [lindex $band 0]
+    tap TN 10.0 [lindex $band 0]
+    set bottom [lindex $band 1]
+    row -9.0 1.5 pfet_01v8_lvt 4 0.5 {{TP TP TP} {DWP INP TP} {XP INN TP} {TP INP DWP} {TP TP TP}} $band
+    row 3.0 1.5 pfet_01v8_lvt 4 0.5 {{TN TN TN} {DWN INN TN} {XN INP TN} {TN INN DWN} {TN TN TN}} $band
+    foreach x {-10.0 2.0} {
+        ring n $x [expr {$base + 0.9}] [expr {$x + 8.0}] [expr {$bottom + 4.9}]
+        rect nwell [expr {$x - 0.4}] [expr {$base + 0.5}] [expr {$x + 8.4}] [expr {$bottom + 5.3}]
+    }
+    ring p -11.5 $base 11.5 $::y
+
+    finish {VDD VSS VDDX VSSX INP INN OUTP OUTN EN ENB ISRE}
+}
+
+# Common-mode feedback
+
+# Place a MIM capacitor with its capacitor layer centred on x y, mirrored when flip is h
+proc capacitor {name side x y flip} {
+    set key cap/$side
+    if {![info exists ::devices($key)]} {
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit w $side l $side
+        select cell unit
+        set cell [instance list celldef]
+        delete
+        load $cell
+        box values -100000 -100000 100000 100000
+        select area mimcap
+        lassign [select bbox] x1 y1 x2 y2
+        select clear
+        load $::top
+        set ::devices($key) [list $cell [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+    }
+    lassign $::devices($key) cell gx gy
+    getcell $cell {*}$flip child $gx $gy parent [u $x] [u $y]
+    identify $name
+}
+
+# Bring a top plate down on metal4 past its bottom plate, then on metal3 to its track
+proc plate {net x from tracks} {
+    set y [dict get $tracks $net]
+    rect m4 [expr {$x - 0.25}] [expr {$::plates - 1.8}] [expr {$x + 0.25}] $from
+    via3 $x [expr {$::plates - 1.6}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$::plates - 1.6}]
+    via2 $x $y
+    touch $net $y $x
+}
+
+# Bring a bottom plate down on metal3 to its track
+proc bottom {net x tracks} {
+    set y [dict get $tracks $net]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $::plates
+    via2 $x $y
+    touch $net $y $x
+}
+
+proc cmfb {} {
+    start cmfb
+    set ::unit 0
+    columns -21.4 -0.8 {VSS C1 C2 VCMO OUTP RPT RPB}
+    columns 21.4 0.8 {VDD C1B C2B VBCM OUTN RNT RNB}
+    set ::columns(CMC) 0.0
+
+    # switches, each transmission gate a column of one nfet over one pfet
+    foreach tap {p n} model {nfet_01v8_lvt pfet_01v8_lvt} w {0.5 1} l {0.15 0.35} rail {VSS VDD} on {C1 C1B} off {C2 C2B} {
+        set base $::y
+        set band [band [list $rail VCMO VBCM {RPT RNT} {RPB RNB} {OUTP OUTN} CMC] [list $on $off] $w \
+            [expr {$tap eq "p" ? 0.275 : 0.32}]]
+        tap $rail [expr {$tap eq "p" ? -7.0 : 7.0}] [lindex $band 0]
+        set cmc [dict get [lindex $band 0] CMC]
+        row -5.25 1.5 $model $w $l [list \
+            [list VCMO $on RPT] [list RPT $off OUTP] [list VBCM $on RPB] [list RPB $off CMC] \
+            [list CMC $off RNB] [list RNB $on VBCM] [list OUTN $off RNT] [list RNT $on VCMO]] $band
+        ring $tap -7.0 $base 7.0 $::y
+        if {$tap eq "n"} {
+            rect nwell -7.4 [expr {$base - 0.4}] 7.4 [expr {$::y + 0.4}]
+        }
+        set ::y [expr {$::y + 1.0}]
+    }
+
+    # capacitors, sense pair back to back on CMC in the middle, refresh outside
+    set tracks [channel {{RPT RNT} {RPB RNB} {OUTP OUTN}}]
+    set ::plates [expr {$::y + 2.0}]
+    foreach name {CRP CSP CSN CRN} side {5.97 8.51 8.51 5.97} x {-16.515 -5.915 5.915 16.515} flip {{} {} h h} \
+            top {RPT OUTP OUTN RNT} low {RPB CMC CMC RNB} {
+        set half [expr {$side / 2.0}]
+        set y [expr {$::plates + 0.2 + $half}]
+        capacitor $name $side $x $y $flip
+        set outer [expr {$flip eq "h" ? 1.0 : -1.0}]
+        plate $top [expr {$x + $outer * ($half - 1.0)}] [expr {$y - $half + 1.0}] $tracks
+        if {$low ne "CMC"} {
+            bottom $low [expr {$x - $outer * ($half - 1.0)}] $tracks
+        }
+    }
+    rect m3 -0.2 $cmc 0.2 $::plates
+
+    # Bridge the two sense capacitors' bottom-plate straps, which face each other closer than metal4 spacing.
+    rect m4 -0.3 [expr {$::plates + 0.06}] 0.3 [expr {$::plates + 8.85}]
+    set ::y [expr {$::plates + 9.5}]
+
+    finish {VDD VSS OUTP OUTN CMC VCMO VBCM C1 C1B C2 C2B} {CMC}
+}
+
+# Draw the cells and write them into build/layout
+# Remove the cells of the last run first, because load would read them back and paint over them.
+file mkdir build/layout
+cd build/layout
+file delete {*}[glob -nocomplain *.mag *.gds]
+foreach cell {sre cmfb} {
+    puts "draw $cell"
+    $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts [format "%s: %.2f x %.2f um" $cell [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "$cell: [drc list count total] Magic DRC errors"
+    writeall force $cell {*}[cellname list children $cell]
+    gds write $cell
+}
+quit -noprompt
