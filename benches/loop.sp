@@ -25,7 +25,7 @@ vinn inn_src 0 {vdd/2}
 rinn inn_src INN 100
 
 * core with its summing-node and common-mode ports apart; SPO, SNO and CMC are on the amplifier side
-xcore VDD VSS VDDX VSSX SPO SNO OUTP OUTN CMC CMCO VCMO VBP VBPC VBN VBNC VBCM ISRE C1 C1B C2 C2B core
+xcore VDD VSS VDDX VSSX SPO SNO OUTP OUTN CMC CMCO VCMO VBP VBPC VBN VBB VBCM ISRE C1 C1B C2 C2B core
 
 * differential injection
 vinjp SPO SP dc 0 ac {dv/2}

@@ -1,8 +1,8 @@
 * mikrosettle core
-.subckt core VDD VSS VDDX VSSX SP SN OUTP OUTN CMC CMCO VCMO VBP VBPC VBN VBNC VBCM ISRE C1 C1B C2 C2B
+.subckt core VDD VSS VDDX VSSX SP SN OUTP OUTN CMC CMCO VCMO VBP VBPC VBN VBB VBCM ISRE C1 C1B C2 C2B
 
 * amplifier
-xota VDD VSS SP SN OUTP OUTN CMC VBP VBPC VBN VBNC ota
+xota VDD VSS SP SN OUTP OUTN CMC VBP VBPC VBN VBB ota
 
 * slew-rate enhancer, enabled in p2
 xsre VDD VSS VDDX VSSX SP SN OUTP OUTN C2 C2B ISRE sre

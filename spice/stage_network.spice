@@ -2,7 +2,7 @@
 * Included by the stage and by the loop bench, which places the core itself with its loops broken.
 
 * bias and clocks
-xbias VDD VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VBP VBPC VBN VBNC VBCM ISRE bias
+xbias VDD VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VBP VBPC VBN VBB VBCM ISRE bias
 xclk VDD VSS P1 P1D P2 C1 C1B C1D C1DB C2 C2B clkbuf
 
 * bottom-plate sampling switches, p1d

@@ -13,18 +13,22 @@ source [file join [file dirname [info script]] wrdata.tcl]
 namespace eval ota {
     variable top_level {VDD VSS OUTP OUTN}
     variable saturation {
-        tail            M3          VDD   TC    6
+        tail            M3,M3C      VDD   TC    5.5
         tail_cascode    M4          TC    TAIL  5
-        pair_p          M2          TAIL  FP    3
-        pair_n          M1          TAIL  FN    3
+        pair_p          M2          TAIL  DP    3
+        pair_n          M1          TAIL  DN    3
+        pcascode_pair_p M2C         DP    FP    3
+        pcascode_pair_n M1C         DN    FN    3
+        bleed_p         MKP         DP    VSS   8
+        bleed_n         MKN         DN    VSS   8
         load_p          M5          VDD   LP    6
         load_n          M6          VDD   LN    6
         pcascode_p      M7          LP    OUTP  6
         pcascode_n      M8          LN    OUTN  6
         ncascode_p      M9          OUTP  FP    4
         ncascode_n      M10         OUTN  FN    4
-        sink_p          M11,M13     FP    VSS   4.5
-        sink_n          M12,M14     FN    VSS   4.5
+        sink_p          M11         FP    VSS   4.5
+        sink_n          M12         FN    VSS   4.5
     }
     variable folding {FP FN}
 }

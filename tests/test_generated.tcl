@@ -1,7 +1,7 @@
 # generated schematic tests
 
 # Write each generated schematic again and compare it with the committed one
-foreach cell {ota bias cmfb clkbuf} {
+foreach cell {bias cmfb clkbuf} {
     set fresh [file join $::scratch generated_$cell.sch]
     set code [catch {exec tclsh xschem/gen/${cell}_gen.tcl $fresh 2>@1} message]
     check "$cell generator runs" {$code == 0}

@@ -36,9 +36,9 @@ T {VBPC} 125 -14 0 1 0.2 0.2 {}
 B 5 147.5 7.5 152.5 12.5 {name=VBN dir=out}
 L 4 130 10 150 10 {}
 T {VBN} 125 6 0 1 0.2 0.2 {}
-B 5 147.5 27.5 152.5 32.5 {name=VBNC dir=out}
+B 5 147.5 27.5 152.5 32.5 {name=VBB dir=out}
 L 4 130 30 150 30 {}
-T {VBNC} 125 26 0 1 0.2 0.2 {}
+T {VBB} 125 26 0 1 0.2 0.2 {}
 B 5 147.5 47.5 152.5 52.5 {name=VBCM dir=out}
 L 4 130 50 150 50 {}
 T {VBCM} 125 46 0 1 0.2 0.2 {}

@@ -36,6 +36,6 @@ T {VBPC} -125 16 0 0 0.2 0.2 {}
 B 5 -152.5 37.5 -147.5 42.5 {name=VBN dir=in}
 L 4 -150 40 -130 40 {}
 T {VBN} -125 36 0 0 0.2 0.2 {}
-B 5 -152.5 57.5 -147.5 62.5 {name=VBNC dir=in}
+B 5 -152.5 57.5 -147.5 62.5 {name=VBB dir=in}
 L 4 -150 60 -130 60 {}
-T {VBNC} -125 56 0 0 0.2 0.2 {}
+T {VBB} -125 56 0 0 0.2 0.2 {}

@@ -550,7 +550,7 @@ PPP stays small,
 and the eight copies
 leak 1.4 nA at
 ff, 125 C} 1870 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 2030 100 0 0 {name=MPUSHP[3:0]
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 2030 100 0 0 {name=MPUSHP[4:0]
 body=VDD
 L=0.15
 W=4
@@ -571,8 +571,10 @@ C {lab_pin.sym} 2100 30 0 1 {name=l122 sig_type=std_logic lab=VDDX}
 N 2050 130 2050 180 {lab=OUTP}
 N 2050 180 2100 180 {lab=OUTP}
 C {lab_pin.sym} 2100 180 0 1 {name=l124 sig_type=std_logic lab=OUTP}
-T {four units of MDPP,
-0.21 mA at tt; small W
+T {five units of MDPP,
+0.32 mA at tt with the pull;
+five, so the second OTA's
+ss_hot step settles; small W
 keeps the gate coupling
 low; well on VDD, so VDDX
 carries channel current
@@ -669,7 +671,7 @@ spiceprefix=X
 }
 N 2850 710 2850 800 {lab=VSS}
 T {one unit, so NNP stays small} 2720 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3130 680 0 0 {name=MPULLP[1:0]
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3130 680 0 0 {name=MPULLP[2:0]
 body=VSS
 L=0.25
 W=4
@@ -690,8 +692,9 @@ C {lab_pin.sym} 3200 600 0 1 {name=l133 sig_type=std_logic lab=OUTN}
 N 3150 710 3150 760 {lab=VSSX}
 N 3150 760 3200 760 {lab=VSSX}
 C {lab_pin.sym} 3200 760 0 1 {name=l134 sig_type=std_logic lab=VSSX}
-T {two units of MDNP,
-about 0.2 mA at tt;
+T {three units of MDNP,
+the pull's share of the
+0.32 mA peak at tt;
 small W keeps the gate
 coupling low} 3290 640 0 0 0.2 0.2 {}
 C {lab_wire.sym} 350 160 0 0 {name=l135 sig_type=std_logic lab=TSP}
@@ -953,7 +956,7 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 1750 1400 1750 1470 {lab=VDD}
-C {sky130_fd_pr/pfet3_01v8_hvt.sym} 2030 1500 0 0 {name=MPUSHN[3:0]
+C {sky130_fd_pr/pfet3_01v8_hvt.sym} 2030 1500 0 0 {name=MPUSHN[4:0]
 body=VDD
 L=0.15
 W=4
@@ -1057,7 +1060,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 N 2850 2110 2850 2200 {lab=VSS}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3130 2080 0 0 {name=MPULLN[1:0]
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3130 2080 0 0 {name=MPULLN[2:0]
 body=VSS
 L=0.25
 W=4

@@ -9,8 +9,8 @@ mikrosettle OTA open-loop gain and input-referred noise
 
 * OTA and its bias
 * These two lines hold the amplifier's port list and bias wiring. Adapt them when the ports change.
-xbias VDD VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VBP VBPC VBN VBNC VBCM ISRE bias
-xota VDD VSS SP SN OUTP OUTN CMC VBP VBPC VBN VBNC ota
+xbias VDD VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VBP VBPC VBN VBB VBCM ISRE bias
+xota VDD VSS SP SN OUTP OUTN CMC VBP VBPC VBN VBB ota
 
 * static phases, p2 asserted
 vp1 p1_src 0 0

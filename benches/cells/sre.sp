@@ -20,7 +20,7 @@ vp2n p2n_src 0 pwl(0 {vdd} 13n {vdd} 13.2n 0)
 rp2n p2n_src P2B 50
 
 * bias and clocks
-xbias VDD VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VBP VBPC VBN VBNC VBCM ISRE bias
+xbias VDD VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VBP VBPC VBN VBB VBCM ISRE bias
 xclk VDD VSS P1 P1D P2 C1 C1B C1D C1DB C2 C2B clkbuf
 
 * enhancer under test
