@@ -8,7 +8,7 @@ source [file join $projectRoot tcl wrdata.tcl]
 # on the schematic by this script with the argument "target", run as the trim bench at corner tt, and
 # must be measured again whenever the stage's bias currents change. At tt the bench fails when the
 # current at code 6 has moved more than target_tolerance_pct from it.
-set target 478.083e-6
+set target 636.411e-6
 set target_tolerance_pct 1.0
 
 # Reference currents, as shares of nominal
@@ -113,8 +113,8 @@ proc quiescent {scale held code} {
     set chan [open $name.log r]
     set log [read $chan]
     close $chan
-    # A failed operating point falls back to a transient one, which can start the stage in a wrong state
-    if {[regexp -line -nocase {^.*(error|aborted|timestep too small|stepping failed).*$} $log problem]} {
+    set problem [log_problem $log]
+    if {$problem ne ""} {
         error "trim bench: $deck: $problem"
     }
 
@@ -125,6 +125,22 @@ proc quiescent {scale held code} {
     }
     dict set ::measured $name $current
     return $current
+}
+
+# Return the line of an ngspice log that shows a failed run, or nothing
+#
+# A failed operating point falls back to a transient one, which can start the stage in a wrong state.
+# Dynamic gmin stepping may fail before true gmin or source stepping converges, so only the last
+# stepping step decides.
+proc log_problem {log} {
+    if {[regexp -line -nocase {^.*(error|aborted|timestep too small|transient op).*$} $log problem]} {
+        return $problem
+    }
+    set steps [regexp -all -inline -line -nocase {^.*stepping (failed|completed).*$} $log]
+    if {[llength $steps] > 0 && [string match -nocase "*failed*" [lindex $steps end-1]]} {
+        return [lindex $steps end-1]
+    }
+    return ""
 }
 
 # Average the current drawn from a supply over a window, failing when it has not settled

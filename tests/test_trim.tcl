@@ -104,3 +104,13 @@ check_error "garbled current fails" {check_target 4x8e-6 478e-6} "*not a positiv
 check_error "missing current fails" {check_target "" 478e-6} "*not a positive number*"
 check_error "zero target fails" {check_target 478e-6 0} "*design target*not a positive number*"
 check "the bench's own target is set" {[trim::finite $::target] && $::target > 0}
+
+# Tell a converged operating point from a failed one in the ngspice log
+puts "trim bench: operating-point log"
+set converged_log "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+check "gmin stepping that converges at its second try passes" {[log_problem $converged_log] eq ""}
+check "dynamic gmin stepping that completes passes" {[log_problem "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"] eq ""}
+set failing_log "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nWarning: source stepping failed\n"
+check "stepping that fails to the end fails" {[string match "*source stepping failed*" [log_problem $failing_log]]}
+check "transient fallback fails" {[string match -nocase "*transient op*" [log_problem "Note: Transient op started\nNote: Transient op finished successfully\n"]]}
+check "error line fails" {[string match "*Error*" [log_problem "Error: no such vector\n"]]}
