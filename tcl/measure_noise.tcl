@@ -212,7 +212,7 @@ proc noiseest::device_name {name} {
 
 # Return the largest p2 sources at the input, in uV, with their flicker part
 #
-# Units of a repeated device (xm13_0 to xm13_7) are summed as one device. The open p1 switches are taken
+# Units of a repeated device (xm13_0 to xm13_7, or xm13[7] to xm13[0] from an instance array) are summed as one device. The open p1 switches are taken
 # as counted over one p2.
 proc noiseest::contributors {values switches gain count} {
     set devices [dict create]
@@ -222,7 +222,7 @@ proc noiseest::contributors {values switches gain count} {
             lassign [dict get $switches $name] static power flicker
         }
         set path [split [device_name $name] .]
-        if {[regexp {^(x[^_]+)_[0-9]+$} [lindex $path end] -> base]} {
+        if {[regexp {^(x[^_\[]+)(?:_[0-9]+|\[[0-9]+\])$} [lindex $path end] -> base]} {
             set path [lreplace $path end end $base]
         }
         set device [join $path .]

@@ -188,6 +188,20 @@ foreach key [lreverse [dict keys $values]] {
 check "same ranking in the other order" {[noiseest::contributors $reversed $switches 2.0 3] eq $rows}
 check "never more than asked for" {[llength [noiseest::contributors $values $switches 2.0 10]] == 5}
 
+# Units of an instance array are summed like numbered units
+set arrayed [dict create onoise_total 1e-3]
+foreach {name total} {
+    m.xdut.xcore.xota.xm11[1].msky130_fd_pr__nfet_01v8_lvt 30e-6
+    m.xdut.xcore.xota.xm11[0].msky130_fd_pr__nfet_01v8_lvt 40e-6
+    m.xdut.xcore.xota.xm1.msky130_fd_pr__pfet_01v8_lvt 20e-6
+} {
+    dict set arrayed onoise_total.$name $total
+    dict set arrayed onoise_total.$name.1overf 0
+}
+set rows [noiseest::contributors $arrayed [dict create] 2.0 3]
+check "instance-array units summed as one device" {[lindex $rows 0 0] eq "xcore.xota.xm11" && [lindex $rows 0 3] == 2}
+check_near "instance-array units summed in power" [lindex $rows 0 1] 25.0 1e-9
+
 # Operating point and failures
 puts "noise: operating point"
 write_run $folder 50e-6
