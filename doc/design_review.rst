@@ -73,10 +73,140 @@ The architecture was reviewed before design work by reviewers who had only the s
      - Budgets redone with 0.4 pF and the release point.
      - none beyond DR1
 
+Review of the first whole stage
+-------------------------------
+
+The first stage was reviewed on its schematic. Its findings carry on the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 28 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13 booster noise
+     - At ff, 125 C and 1.98 V the first OTA read 433 uV, 400 uV of it from the gain boosters, whose input noise the pair's gds and drain capacitance turned into output current.
+     - serious
+     - Cascoded input pair, and boosters only on a folding node that carries neither the pair nor the CMFB sinks.
+     - ``noise`` row at every process and supply at 125 C; the ten largest sources before and after in the note on the noise of the first OTA and the second
+   * - DR14 folding-node tail
+     - A full-scale step lifted one folding node to 0.48 V and the slow boosters pulled it back in about 25 ns, so ss_hot settled in 76.5 ns.
+     - serious
+     - Cascoded pair, capped boosters and a clamp with its current mirrored back into the output. The clamp does not hold 0.1 V (DR29).
+     - ``settling`` and ``settling_mismatch`` rows; ``fold_excursion_mv`` printed by the settle bench
+   * - DR15 full-scale compression at low supply
+     - At 1.62 V each output reaches 0.21 V, where the sink and the NMOS cascode cannot both stay saturated at 125 C.
+     - serious
+     - Boosted NMOS cascodes that turn into switches at the rail while the sink keeps its Vds, and a folding node held at 0.12 to 0.19 V.
+     - ``function`` row at every corner (0.69% at ss_hot); the fast-hot-low crossing in the crossings table
+   * - DR16 unreviewed architecture change
+     - The boosters changed the OTA without a review or a noise budget.
+     - serious
+     - The second OTA was planned in the OTA plan and reviewed before its schematic was drawn (DR25 to DR29).
+     - this table
+   * - DR17 benches that will not run on the drawn core
+     - The loop bench had its own copy of the p2 network, and the loop and noise benches read device operating points.
+     - serious
+     - The stage's network is one included file that the loop bench shares, the common-mode loop is broken between the core ports CMC and CMCO, and the saturation margins come from node voltages.
+     - ``loop_saturation``, ``noise_saturation``, ``loop_cm_op`` and ``noise_cm_op`` rows on the extracted core
+   * - DR18 figures that cannot be made again
+     - The gate resistance, clock alignment, enhancer turn-off and pair gm/Id came from runs that were not committed.
+     - minor
+     - A bench for each leaf cell with a make target (``make cells``, ``make cell-NAME``) in a configuration outside CI.
+     - the leaf-cell table in the crossings document
+   * - DR19 stale trim target
+     - The trim bench's target was a constant that nothing checked.
+     - minor
+     - At tt the trim bench fails when code 6 at nominal IREF draws more than 1% from the target; the target was measured again on the second OTA (636.4 uA).
+     - ``trim`` row at tt; the trim bench's tests of a current 1.5% off
+   * - DR20 fast-hot-low crossing
+     - The enhancer's push devices leaked 0.64 uA at ff, 125 C with their gates clamped, so the quiet rows read 1.3%.
+     - serious
+     - Push devices and their mirror are pfet_01v8_hvt (1.4 nA at rest at the crossing).
+     - ``make crossings`` and its table
+
+Review of the revised OTA
+-------------------------
+
+The revised OTA of the architecture was reviewed by reading, and the noise bench's method against the variants' device-by-device noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 28 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR21 slewing on a lean load
+     - With 40 uA loads a steered pair cuts the NMOS cascode off and the output slews on its load alone.
+     - serious
+     - The clamp current is mirrored back into its own output above a 2 uA dead zone, off at rest.
+     - ``settling`` row at ss_hot
+   * - DR22 common-mode drop in a full-scale step
+     - Long CMFB sinks loaded CMC and put the common-mode crossover near 3.6 MHz.
+     - serious
+     - The CMFB acts on 60 uA of the tail through short devices, the next stage's sampled plates are warm-started at VCMO, and the CMFB switches are minimum size.
+     - ``cm_phase_margin`` row (common-mode crossover 8.8 to 14.7 MHz against 14.5 to 27.3 MHz differential); ``settle_cm_start`` row
+   * - DR23 stale stability figures
+     - The plan's crossover and folding-pole figures no longer held, and one loop run was at the wrong temperature.
+     - minor
+     - The loop bench reads each corner at its own temperature.
+     - ``phase_margin`` row at every corner
+   * - DR24 reset node counted as never reset
+     - A static .noise integrates the open p1 switches' current down to 1 Hz.
+     - serious
+     - The noise bench weights those switches' density by the window of one p2 and prints the static figure beside it.
+     - ``switch_uv`` beside ``switch_static_uv``; the test with a white current into Cf; ``noise`` row
+
+Review of the second OTA's plan
+-------------------------------
+
+The OTA plan was given with the specification to one reviewer with no part in the design, who worked the cases through by hand and with single-device runs of the kit. The findings below were folded into the design before its schematic was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 28 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR25 frozen noise understated
+     - The plan budgeted 93 uV for the charge frozen in p1, below the 96 uV that low caps at 125 C give with no parasitics at all, so its total could reach 150 uV at ff, 125 C and 1.62 V.
+     - serious
+     - The noise row is judged on the bench's own frozen term, which uses the summing-node capacitance that it measures at each corner (94.7 uV at ff, 125 C, 1.62 V), and the OTA part was cut until the total read 139.3 uV.
+     - ``noise`` row at ff, 125 C and 1.62, 1.8 and 1.98 V with low caps
+   * - DR26 fixed common-mode error
+     - The switched-capacitor CMFB has a DC gain of one, so any replica error becomes an output common-mode error; plain replicas gave 8 to 20 mV.
+     - serious
+     - Every replica matched in Vds, finger width and density to its device, and a replica each for the bleed and the CMFB tail (note on the common-mode replica error). No integrator was added.
+     - ``loop_cm_op``, ``noise_cm_op`` and ``settle_cm_start`` rows at every corner; the starting common mode of the 20 mismatch samples, printed by the settle bench
+   * - DR27 pair-drain headroom
+     - At ff, 125 C and 1.62 V the bleed sat in triode and the pair cascode 17 mV into saturation.
+     - minor
+     - Pair cascode narrowed to W = 60 um and the bleed widened to W/L = 1.5, which gives 86 to 100 mV of margin to both.
+     - ``noise_saturation`` row at ff, 125 C and 1.62 V; the settle bench with the bias 5% low in the crossings
+   * - DR28 booster crossover
+     - The cap device in the booster amplifier's source runs in triode at rest and degenerates it, so the booster crosses over near 12 to 17 MHz, not 35 to 40 MHz.
+     - minor
+     - Kept, because the settling rows hold with it (67.2 ns at ss_hot); each booster's own loop is measured.
+     - the booster loop bench at every corner; ``settling`` row
+   * - DR29 clamp excursion
+     - A follower-driven clamp that passes under 1 uA at rest cannot hold the folding node within 0.1 V of a 120 uA surplus.
+     - minor
+     - The plan's 0.1 V is not met: the folding node rises 0.42 to 0.67 V in a full-scale step. Its recovery charge is inside the settling figures and the enhancer fires once per step.
+     - ``fold_excursion_mv`` printed by the settle bench; ``sre_firings_min`` and ``sre_firings_max`` rows
+
 Departures found in simulation
 ------------------------------
 
-The schematic runs contradicted the plan in the places below. Each has a design-failure note under doc/failures with its cause and its fix, named here by its title. The figures are from the schematic.
+The schematic runs of the first OTA contradicted the first plan in the places below. Each has a design-failure note under doc/failures with its cause and its fix, named here by its title. The figures are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -100,3 +230,25 @@ The schematic runs contradicted the plan in the places below. Each has a design-
    * - Enhancer turn-off below 0.9 ns at ff_cold, 20 uA at rest, 0.3 mA peak at every corner
      - Pull turn-off 1.2 ns at ff_cold (0.11 pC after the threshold, inside the 0.37 pC bound), 55 uA while enabled, peak 0.17 to 0.33 mA. One firing per full-scale step at every corner.
      - Enhancer turn-off delay
+
+The second OTA's schematic departed from its plan in the places below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 46 32
+
+   * - Plan
+     - Simulation
+     - Note
+   * - Noise of 141 uV and settling of 64.4 ns at ss_hot, from draft runs
+     - The draft runs lacked the kit's compatibility mode. The committed schematic reads 139.3 uV and, with the enhancer of the DR20 fix, 74.5 ns.
+     - Draft runs without the kit's compatibility mode
+   * - Enhancer peak as in the first stage
+     - The high-threshold push devices of the DR20 fix cut the peak by about 23% and cost 7 ns at ss_hot. Five push and three pull units a side bring ss_hot to 67.2 ns.
+     - Push mirror leakage at the fast-hot-low crossing
+   * - Output common mode within a few mV with plain bias copies
+     - 10 to 25 mV until every replica was matched to its device.
+     - Output common mode off by the bias replicas
+   * - Folding node within 0.1 V of rest in a full-scale step
+     - It rises 0.42 to 0.67 V (DR29).
+     - none beyond DR29

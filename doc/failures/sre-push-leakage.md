@@ -27,3 +27,11 @@ Every row held one firing per full-scale step before the change as well.
 ## Open
 
 The hvt mirror needs more gate swing on PP, so the peak is up to 23% lower (unchanged at ss_cold) and the enhancer lets go a little earlier. Settling at ss_hot moved from 76.5 to 77.0 ns, and with the bias 5% low (`--corner ss_hot --at iref_scale=0.95`) from 77.6 to 78.1 ns, against 80 ns. At the crossing the quiet row is now set by the edge spikes of the output devices (0.6 to 0.8 uA). The enhancer's own threshold and turn-off figures were not measured again, because the enhancer has no committed bench of its own yet. The single firing per step at ff_cold is the check of the overshoot bound that stands.
+
+## Peak restored on the second OTA
+
+On the second OTA the lower peak cost settling time at ss_hot: 74.5 ns against 67.2 ns with the first
+enhancer (settle bench, schematic). The push devices went from four to five units a side and the pull
+devices from two to three, which raises the peak by about a third at every corner (0.23 mA at ss_hot,
+0.42 mA at ff_cold) and brings ss_hot back to 67.2 ns. The enhancer still fires once per full-scale step at
+every CI corner, and its quiet rows read 0.24 to 0.42%.
