@@ -107,3 +107,9 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py
+
+# Run one bench of the sign-off configuration at CORNERS, without mismatch, into build/check
+SIGNOFF_BENCHES := settle function noise loop booster power startup trim
+.PHONY: $(SIGNOFF_BENCHES:%=bench-%)
+$(SIGNOFF_BENCHES:%=bench-%): bench-%: netlists
+	signoff sim signoff/mikrosettle.toml $* --corner $(CORNERS) --samples 0 -j 2 --out build/check/$*
