@@ -51,13 +51,22 @@ Each is held to its analytic margin within 0.5% and to its peaking, 1/(2 zeta sq
 
 ## Results
 
-| run (schematic, `signoff sim signoff/mikrosettle.toml booster --corner C --samples 0`) | margin | crossover | peaking | loop gain at 1 kHz |
+The figures below are from the schematic, by `signoff sim signoff/mikrosettle.toml booster --corner C --samples 0` at the CI corners and by the same command on benches/outside.toml at the crossings. Both sides read alike within 0.1 degree.
+
+| corner | margin | crossover | peaking | loop gain at 1 kHz |
 |---|---|---|---|---|
 | tt | 81.5 deg | 16.9 MHz | 0.02 dB | 37.3 dB |
+| ss_cold | 82.3 deg | 17.3 MHz | 0 dB | 35.7 dB |
 | ss_hot | 83.7 deg | 12.1 MHz | 0 dB | 35.9 dB |
+| ff_cold | 78.1 deg | 23.2 MHz | 0.11 dB | 38.2 dB |
+| ff_hot_lowvdd | 81.3 deg | 15.7 MHz | 0.03 dB | 36.3 dB |
+| ss_hot_lowrc | 82.7 deg | 15.3 MHz | 0 dB | 35.9 dB |
+| ff_cold_highrc | 79.7 deg | 18.3 MHz | 0.09 dB | 38.2 dB |
+
+A peaking of 0 dB means that the closed loop never rises above its value at 1 kHz.
 
 A scratch run at tt that also held both summing nodes for AC, which opens the differential loop, gave 85.2 degrees at 15.5 MHz, so the differential loop changes the booster's margin little.
 
 ## Open
 
-The booster crosses over at 12 to 17 MHz, at or below the differential loop's crossover (19.8 MHz at tt in the loop bench), and not at 35 to 40 MHz as the OTA plan's table of loops expects. Its stability is not in question, but its doublet then sits inside the closed-loop bandwidth, where it can leave a slow settling tail. That is for the OTA's design to weigh against the booster's noise.
+The booster crosses over at 12 to 23 MHz, near the differential loop's crossover (19.8 MHz at tt in the loop bench), and not at 35 to 40 MHz as the OTA plan's table of loops expects. Its stability is not in question, but its doublet then sits inside the closed-loop bandwidth, where it can leave a slow settling tail. The large-signal side of the same booster, its capped slewing after a full step, sets the settling miss at the fast, hot and low-supply crossing (design-failure note Settling at the fast, hot and low-supply crossing). Both are for the OTA's design to weigh against the booster's noise.
