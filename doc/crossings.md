@@ -17,7 +17,7 @@ Each leaf cell has a plain ngspice deck of its own under benches/cells and a mea
 
 The OTA's port list and bias wiring are the two lines under the heading "OTA and its bias" in its deck, so you only need to change those when the amplifier's ports change. Its operating point holds the CMFB control node through a bench-only path that is open down to 1 Hz, and the bench reports the output common-mode error there. The noise of the OTA bench is an estimate from .noise, like every noise figure of the project.
 
-The enhancer's threshold is the differential summing-node voltage at which an output current passes 1% of its peak on a ramp of 1 mV/ns, which is the share that the quiet row allows. Its turn-off delay runs from the summing-node voltage falling back through that threshold at 66 mV/ns to the current falling for good below a tenth of its peak. The overshoot bound of design review finding DR6 multiplies that delay by the peak current plus the OTA's 0.12 mA, and is worked at ff_cold, where it is tightest, so the table gives no verdict on it at other corners.
+The enhancer's threshold is the differential summing-node voltage at which an output current passes 1% of its peak on a ramp of 1 mV/ns, which is the share that the quiet row allows. Its turn-off delay runs from the summing-node voltage falling back through that threshold at 66 mV/ns to the current falling for good below a tenth of its peak. The overshoot bound of design review finding DR6 multiplies that delay by the peak current plus the OTA's 0.12 mA. It is worked at ff_cold, where it is tightest, with the second OTA's output capacitor in the load (design-failure note Enhancer overshoot bound with the output capacitor), so the table gives no verdict on it at other corners.
 
 Run every leaf-cell bench at the CI corners and write the table below:
 
@@ -35,21 +35,21 @@ Run one bench, at the corners that you name:
 | tgate_short | at most 150 ohm | 42.61 | 139.5 | 67.2 | 26.66 | schematic |
 | tgate_switch | at most 500 ohm | 85.2 | 278.6 | 134.3 | 53.32 | schematic |
 | tgate_unit | no limit (ohm) | 170.3 | 556.2 | 268.6 | 106.6 | schematic |
-| clock_skew | at most 45 ps | 12.88 | 23.27 | 22.69 | 13.3 | schematic |
+| clock_skew | at most 45 ps | 13 | 23.65 | 23.02 | 13.47 | schematic |
 | clock_nonoverlap | at least 0 ns | 1.918 | 1.904 | 1.909 | 1.923 | schematic |
-| clock_p1d_delay | at least 0 ns | 0.9703 | 0.968 | 0.9613 | 0.9777 | schematic |
-| sre_threshold_low | at least 75 mV | 107.7 | 95.34 | 121.5 | 92.12 | schematic |
-| sre_threshold_high | at most 130 mV | 112 | 101.5 | 133.8 missed | 93.47 | schematic |
-| sre_turnoff | at most 0.9 ns, at ff_cold only | 1.009 | 0.7326 | 1.14 | 1.088 missed | schematic |
-| sre_charge | at most 0.37 pC, at ff_cold only | 0.3662 | 0.2047 | 0.35 | 0.4743 missed | schematic |
-| sre_peak_max | no limit (mA) | 0.2431 | 0.1648 | 0.193 | 0.3161 | schematic |
-| sre_peak_min | no limit (mA) | 0.2212 | 0.1594 | 0.1869 | 0.2433 | schematic |
-| sre_charge_after | no limit (pC) | 0.0591 | 0.02634 | 0.05146 | 0.09094 | schematic |
-| ota_gain | at least 70 dB (stretch) | 69.94 missed | 68.68 missed | 69.42 missed | 70.28 | schematic |
-| ota_noise | no limit (uV) | 66.13 | 54.72 | 89 | 53.74 | schematic |
-| ota_noise_1khz | no limit (nV/rtHz) | 183.9 | 172.2 | 238.8 | 152.6 | schematic |
-| ota_noise_1mhz | no limit (nV/rtHz) | 14.06 | 11.62 | 18.96 | 11.43 | schematic |
-| ota_cm_op | at most 10 mV | 0.6099 | 3.464 | 0.8953 | 0.3574 | schematic |
+| clock_p1d_delay | at least 0 ns | 0.9703 | 0.9679 | 0.9612 | 0.9777 | schematic |
+| sre_threshold_low | at least 75 mV | 111 | 97.55 | 128.7 | 94.74 | schematic |
+| sre_threshold_high | at most 130 mV | 119.4 | 107.6 | 143 missed | 99.96 | schematic |
+| sre_turnoff | at most 0.9 ns, at ff_cold only | 0.883 | 0.7851 | 1.118 | 0.7705 | schematic |
+| sre_charge | at most 0.49 pC, at ff_cold only | 0.3868 | 0.2729 | 0.4121 | 0.3887 | schematic |
+| sre_peak_max | no limit (mA) | 0.3181 | 0.2276 | 0.2484 | 0.3845 | schematic |
+| sre_peak_min | no limit (mA) | 0.2591 | 0.2033 | 0.2195 | 0.2862 | schematic |
+| sre_charge_after | no limit (pC) | 0.06443 | 0.04149 | 0.06656 | 0.06747 | schematic |
+| ota_gain | at least 70 dB (stretch) | 76.82 | 73.1 | 75.84 | 77.87 | schematic |
+| ota_noise | no limit (uV) | 30.66 | 24.73 | 39.31 | 24.35 | schematic |
+| ota_noise_1khz | no limit (nV/rtHz) | 52.11 | 56.24 | 52.76 | 49.09 | schematic |
+| ota_noise_1mhz | no limit (nV/rtHz) | 7.074 | 5.855 | 9.037 | 5.662 | schematic |
+| ota_cm_op | at most 10 mV | 5.973 | 4.698 | 2.039 | 7.868 | schematic |
 <!-- end of cells -->
 
 ## Crossings
@@ -62,7 +62,7 @@ Run one bench, at the corners that you name:
 | ff_cold_highrc | ff | 1.98 V | -40 C | high | fast transistors against high resistors and capacitors |
 | ss_hot_lowbias | ss | 1.62 V | 125 C | high | the settle bench with the reference current 5% low (`iref_scale` = 0.95) |
 
-At each of the first four the settle, function, tgate, clkbuf, sre and ota benches are run once. The last corner carries only the settle bench, and stands for a bias that the trim leaves 5% low.
+At each of the first four the settle, function, tgate, clkbuf, sre and ota benches are run once. The last corner carries only the settle bench, and stands for a bias that the trim leaves 5% low. The settle bench reads the enhancer's rows from its supply currents averaged over 2 ns (design-failure note Enhancer current averaged over 2 ns), and logs the raw figures beside them.
 
 Run them all and write the table below:
 
@@ -73,33 +73,33 @@ Run them all and write the table below:
 <!-- crossings: generated by tcl/crossings_table.tcl from spec/values.csv and spec/table.md of each run under build/crossings; do not edit by hand -->
 | row | limit | ss_cold | ff_hot_lowvdd | ss_hot_lowrc | ff_cold_highrc | ss_hot_lowbias | view |
 |---|---|---|---|---|---|---|---|
-| settling | at most 80 ns | 51.11 | 70.96 | 74.7 | 52.9 | 77.6 | schematic |
-| enhancer_quiet | at most 1 % | 0.2974 | 1.326 missed | 0.3343 | 0.4003 | 0.3039 | schematic |
-| function_typical | at most 0.5 %, at tt only | 0.3695 | 2.094 | 1.743 | 0.1217 | - | schematic |
-| function | at most 2 % | 0.3695 | 2.094 missed | 1.743 | 0.1217 | - | schematic |
-| settle_cm_start | at most 5 mV | 1.948 | 1.897 | 0.1224 | 0.6292 | 0.0513 | schematic |
-| function_cm_start | at most 5 mV | 0.03485 | 0.03254 | 0.01284 | 0.003153 | - | schematic |
+| settling | at most 80 ns | 56.4 | 89.15 missed | 71.73 | 55.94 | 63.95 | schematic |
+| enhancer_quiet | at most 1 % | 0.01464 | 0.02775 | 0.01748 | 0.01302 | 0.01631 | schematic |
+| function_typical | at most 0.5 %, at tt only | 0.1567 | 1.546 | 0.6795 | 0.0544 | - | schematic |
+| function | at most 2 % | 0.1567 | 1.546 | 0.6795 | 0.0544 | - | schematic |
+| settle_cm_start | at most 5 mV | 2.014 | 6.739 missed | 1.242 | 0.9038 | 0.6014 | schematic |
+| function_cm_start | at most 5 mV | 0.04696 | 0.147 | 0.01606 | 0.07829 | - | schematic |
 | sre_firings_min | at least 1 | 1 | 1 | 1 | 1 | 1 | schematic |
 | sre_firings_max | at most 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| aux_p1 | at most 1 % | 0.1323 | 1.353 missed | 0.1561 | 0.2511 | 0.1384 | schematic |
+| aux_p1 | at most 1 % | 0.003601 | 0.007901 | 0.004411 | 0.0008603 | 0.004115 | schematic |
 | tgate_short | at most 150 ohm | 139.5 | 44 | 67.2 | 26.66 | - | schematic |
 | tgate_switch | at most 500 ohm | 278.6 | 87.97 | 134.3 | 53.32 | - | schematic |
 | tgate_unit | no limit (ohm) | 556.2 | 175.9 | 268.6 | 106.6 | - | schematic |
-| clock_skew | at most 45 ps | 23.27 | 12.89 | 22.74 | 13.3 | - | schematic |
-| clock_nonoverlap | at least 0 ns | 1.904 | 1.909 | 1.909 | 1.923 | - | schematic |
-| clock_p1d_delay | at least 0 ns | 0.968 | 0.964 | 0.9613 | 0.9777 | - | schematic |
-| sre_threshold_low | at least 75 mV | 95.34 | 93.83 | 121.5 | 92.13 | - | schematic |
-| sre_threshold_high | at most 130 mV | 101.5 | 124.3 | 133.8 missed | 93.46 | - | schematic |
-| sre_turnoff | at most 0.9 ns, at ff_cold only | 0.7326 | 1.308 | 1.144 | 1.084 | - | schematic |
-| sre_charge | at most 0.37 pC, at ff_cold only | 0.2047 | 0.4077 | 0.3509 | 0.4735 | - | schematic |
-| sre_peak_max | no limit (mA) | 0.1648 | 0.1918 | 0.1923 | 0.3167 | - | schematic |
-| sre_peak_min | no limit (mA) | 0.1594 | 0.1811 | 0.1868 | 0.2448 | - | schematic |
-| sre_charge_after | no limit (pC) | 0.02634 | 0.06165 | 0.05173 | 0.09035 | - | schematic |
-| ota_gain | at least 70 dB (stretch) | 68.68 missed | 68.53 missed | 69.42 missed | 70.28 | - | schematic |
-| ota_noise | no limit (uV) | 54.72 | 129.9 | 89.08 | 53.72 | - | schematic |
-| ota_noise_1khz | no limit (nV/rtHz) | 172.2 | 336.1 | 238.8 | 152.6 | - | schematic |
-| ota_noise_1mhz | no limit (nV/rtHz) | 11.62 | 27.78 | 18.96 | 11.43 | - | schematic |
-| ota_cm_op | at most 10 mV | 3.464 | 2.58 | 0.8953 | 0.3574 | - | schematic |
+| clock_skew | at most 45 ps | 23.65 | 13.06 | 23.08 | 13.46 | - | schematic |
+| clock_nonoverlap | at least 0 ns | 1.904 | 1.91 | 1.909 | 1.923 | - | schematic |
+| clock_p1d_delay | at least 0 ns | 0.9679 | 0.9639 | 0.9611 | 0.9777 | - | schematic |
+| sre_threshold_low | at least 75 mV | 97.55 | 128.4 | 128.7 | 94.75 | - | schematic |
+| sre_threshold_high | at most 130 mV | 107.6 | 149.3 missed | 143 missed | 99.92 | - | schematic |
+| sre_turnoff | at most 0.9 ns, at ff_cold only | 0.7851 | 1.139 | 1.124 | 0.7628 | - | schematic |
+| sre_charge | at most 0.49 pC, at ff_cold only | 0.2729 | 0.3917 | 0.4137 | 0.3858 | - | schematic |
+| sre_peak_max | no limit (mA) | 0.2276 | 0.224 | 0.2482 | 0.3857 | - | schematic |
+| sre_peak_min | no limit (mA) | 0.2033 | 0.1888 | 0.219 | 0.2877 | - | schematic |
+| sre_charge_after | no limit (pC) | 0.04149 | 0.05946 | 0.06705 | 0.06659 | - | schematic |
+| ota_gain | at least 70 dB (stretch) | 73.1 | 74.86 | 75.84 | 77.87 | - | schematic |
+| ota_noise | no limit (uV) | 24.73 | 43.04 | 39.61 | 24.21 | - | schematic |
+| ota_noise_1khz | no limit (nV/rtHz) | 56.24 | 53.16 | 52.76 | 49.09 | - | schematic |
+| ota_noise_1mhz | no limit (nV/rtHz) | 5.855 | 9.851 | 9.038 | 5.662 | - | schematic |
+| ota_cm_op | at most 10 mV | 4.698 | 6.166 | 2.039 | 7.868 | - | schematic |
 <!-- end of crossings -->
 
 ## Reading the tables
@@ -108,8 +108,10 @@ A value followed by "missed" is one that signoff judged outside its limit. A row
 
 ## What the runs show
 
-The switches, the clock buffers and the OTA's operating point work at every corner and crossing. The four-unit output short reaches 139.5 ohm at ss_cold, inside its 150 ohm, and one unit 556 ohm there. The two polarities of each phase stay within 24 ps of each other, and p1d and p2 never come closer than 1.9 ns.
+The tables are from the second OTA (cascoded pair with bleeds, tail CMFB and capped boosters) and the enhancer with five push and three pull units, run on the schematic by `make cells` and `make crossings`.
 
-The stage settles within 80 ns at every crossing, with exactly one firing per full-scale step, and in 77.6 ns at ss_hot with the reference current 5% low. The crossing of fast transistors, 125 C and 1.62 V misses the function row and both of the enhancer's quiet rows. Its cause and status are in the design-failure note Fast, hot and low-supply crossing, and those three misses stay listed here until the crossing is run again on the reworked enhancer and the new OTA.
+The switches, the clock buffers and the OTA's operating point work at every corner and crossing. The four-unit output short reaches 139.5 ohm at ss_cold, inside its 150 ohm, and one unit 556 ohm there. The two polarities of each phase stay within 24 ps of each other, and p1d and p2 never come closer than 1.9 ns. The OTA alone gives 73.1 to 77.9 dB, so the 70 dB stretch figure is now reached everywhere.
 
-The enhancer misses the top of its threshold window at ss_hot and ss_hot_lowrc, and its turn-off delay and the DR6 product at ff_cold, all in the pull path (design-failure note Enhancer budgets on its own bench). The OTA alone gives 68.5 to 70.3 dB, so the 70 dB stretch figure is reached only at ff_cold, as in the loop bench.
+The stage settles within 80 ns at every crossing but one, with exactly one firing per full-scale step, and in 64.0 ns at ss_hot with the reference current 5% low. The crossing of fast transistors, 125 C and 1.62 V misses settling (89.1 ns) and the starting common mode (6.74 mV), for the reasons in the design-failure note Settling at the fast, hot and low-supply crossing. The three rows that missed there with the first OTA now hold: function reads 1.55%, and the quiet rows 0.028% and 0.008%, which are 0.62% and 0.55% even before the 2 ns average.
+
+The enhancer misses the top of its threshold window at ss_hot, ss_hot_lowrc and ff_hot_lowvdd (143 to 149 mV), all in the pull path (design-failure note Enhancer threshold after the output-stage rework). Its turn-off delay and the DR6 product now hold at ff_cold, at 0.77 ns and 0.389 pC. The product would have missed the bound of 0.37 pC that held before the output capacitor was counted.

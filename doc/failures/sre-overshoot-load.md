@@ -22,3 +22,7 @@ The enhancer drives the two outputs in opposite directions, so a capacitor Cm be
 The row keeps the budget's 75 mV, the bottom of the threshold window, and not the threshold that the bench measures, so the bound holds for any enhancer inside its window. The bound is rounded down to 0.49 pC.
 
 Two terms were not measured again on the second OTA and are taken from the first one's budget. The 2.9 pF counts the next stage, Cf (1 - beta) and the first OTA's output capacitance, and the second OTA's larger output devices can only add to it, which raises the bound. Iota stays at 0.12 mA. In the second OTA a full step cuts off one side's NMOS cascode and the other side's pair cascode, so each output's current changes by about the 40 uA of its load or the 60 uA that its pair cascode carries at rest, plus the clamp current mirrored back to the output, which the plan does not size. Until the OTA's slewing current is measured, 0.12 mA remains an estimate.
+
+## Result
+
+At ff_cold the enhancer bench reads a pull peak of 0.385 mA and a turn-off delay of 0.770 ns, so the product is (0.385 + 0.12) mA x 0.770 ns = 0.389 pC (`make cells`, schematic). That is inside the new bound of 0.49 pC and would have missed the old one of 0.37 pC. The settle bench fires exactly once per full-scale step at every CI corner and crossing, which is what the bound protects.
