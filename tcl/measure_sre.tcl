@@ -12,7 +12,8 @@ namespace eval sre {
     variable off_share 0.1
     variable swing 0.6
 
-    # The OTA's own current in the DR6 charge bound: one side of the input pair.
+    # The OTA's own current in the DR6 charge bound, kept from the first OTA's budget until the second OTA's
+    # slewing current is measured.
     variable ota_current 0.12e-3
 }
 
