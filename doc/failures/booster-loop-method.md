@@ -65,7 +65,7 @@ The figures below are from the schematic, by `signoff sim signoff/mikrosettle.to
 
 A peaking of 0 dB means that the closed loop never rises above its value at 1 kHz.
 
-A scratch run at tt that also held both summing nodes for AC, which opens the differential loop, gave 85.2 degrees at 15.5 MHz, so the differential loop changes the booster's margin little.
+A run at tt of an uncommitted copy of the deck that also held both summing nodes for AC, which opens the differential loop, gave 85.2 degrees at 15.5 MHz, so the differential loop changes the booster's margin little.
 
 ## Open
 

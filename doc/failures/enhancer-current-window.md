@@ -25,7 +25,7 @@ At 2 ns the window is 7 to 40 times as long as a spike lobe and about a fifth of
 
 ## Results
 
-To reproduce the wiring, the scratch runs below add the extracted capacitances of the note Enhancer layout parasitics between the supplies and the stage's outputs to the settle deck (4.0 fF from VDDX and 1.4 fF from VSSX to each output for the present layout, and 7.3, 8.3, 3.8 and 6.3 fF with 2.6 fF from VSSX to ENB for the first cut). Each figure is from `signoff sim ... --samples 0` on the schematic, and "raw" is the bench's previous reading.
+To reproduce the wiring, the scratch runs below add the extracted capacitances of the note Enhancer layout parasitics between the supplies and the stage's outputs to the settle deck (4.0 fF from VDDX and 1.4 fF from VSSX to each output for the present layout, and 7.3, 8.3, 3.8 and 6.3 fF with 2.6 fF from VSSX to ENB for the first cut). Those decks are not committed. Each figure is from `signoff sim ... --samples 0` on the schematic, and "raw" is the bench's previous reading.
 
 | run | peak raw / 2 ns | small steps raw / 2 ns | sampling phases raw / 2 ns | firings raw / 2 ns |
 |---|---|---|---|---|

@@ -6,7 +6,7 @@ With the second OTA and the reworked enhancer, the crossing of ff, 125 C, 1.62 V
 
 ## Cause
 
-The settling miss comes from the booster on the side whose output rises. The figures below are from a scratch copy of the settle deck that also saves the cascode gates, at the same corner and at tt (schematic).
+The settling miss comes from the booster on the side whose output rises. The figures below are from a copy of the settle deck that also saves the cascode gates, run at the same corner and at tt on the schematic. The copy is not committed.
 
 | | tt | ff_hot_lowvdd |
 |---|---|---|
