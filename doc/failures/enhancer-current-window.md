@@ -21,7 +21,7 @@ The window must be long against the edge events and short against the enhancer's
 | firing above a tenth of its peak | about 9 ns |
 | turn-off delay (enhancer bench, every corner) | 0.7 to 1.3 ns |
 
-At 2 ns the window is 7 to 40 times as long as a spike lobe and about a fifth of the firing. Averaging lowers the firing's peak by 7% at tt (0.2997 against 0.3225 mA) and by 6% at ss_hot (0.2127 against 0.2257 mA). A steady current keeps its mean, so every quiet share reads 6 to 7% higher than it would against the raw peak, and the change can never pass an enhancer that conducts for longer than the window. A conduction shorter than 2 ns would be read low by its length over 2 ns, but the enhancer cannot make one: its fastest firing rises in 0.3 ns and takes at least its turn-off delay to fall.
+At 2 ns the window is 7 to 40 times as long as a spike lobe and about a fifth of the firing. Averaging lowers the firing's peak by 7% at tt (0.2997 against 0.3225 mA) and by 6% at ss_hot (0.2127 against 0.2257 mA). A steady current keeps its mean, so every quiet share reads 6 to 7% higher than it would against the raw peak, and the change cannot pass an enhancer that conducts for longer than the window. A conduction shorter than 2 ns is read low by its length over 2 ns. The shortest firing that the enhancer can make rises in 0.3 ns and falls over at least its turn-off delay, so it would read at about half its height. A firing in the small steps needs 75 mV or more on the summing nodes, while the 100 mV step puts 32 mV there.
 
 ## Results
 
