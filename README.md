@@ -62,19 +62,19 @@ Each figure is the worst at that corner over supplies, temperatures and mismatch
 
 ## Design
 
-The OTA is a folded cascode with a pfet_01v8_lvt input pair (W = 480 um, L = 0.35 um, 120 uA a side) whose body sits on its own common source. The tail carries 240 uA and each folded branch 80 uA, so the sinks carry 200 uA a side, 80 uA of it under the control of the CMFB. The summing nodes sit at VCMI (0.30 V), which keeps the pair in saturation at 1.62 V. The NMOS cascodes are gain-boosted by small NMOS amplifiers that hold each folding node near 0.16 V, and the PMOS loads are L = 2 um devices with L = 1 um cascodes, which gives 68.6 to 70.3 dB of open-loop gain. A clamp on each folding node limits its excursion when the whole tail steers into one side.
+The OTA is a folded cascode with a pfet_01v8_lvt input pair (W = 480 um, L = 0.35 um, 160 uA a side, body on VDD) whose drains are cascoded by pfet_01v8_lvt devices with their gates at VSS, so the folding nodes carry neither the pair's gds nor its drain capacitance. The summing nodes sit at VCMI (0.30 V), which keeps the pair in saturation at 1.62 V. A bleed of 130 uA on each pair drain takes most of the pair's current to ground at 0.35 to 0.7 V, where an NMOS current source runs in strong inversion and is quiet, so the folding sinks carry only 110 uA at 0.12 to 0.19 V. The loads carry 40 uA. The NMOS cascodes are gain-boosted by NMOS amplifiers that hold each folding node through a level-shift diode, and each amplifier's current is capped 10 uA above its rest, so a steered pair cannot drive its cascode gate to ground. A clamp limits each folding node's rise while the pair is steered, and a copy of the clamp current is mirrored back into the same side's output. A 0.5 pF MIM capacitor between the outputs lowers the amplification-phase noise. The common-mode feedback acts on 60 of the tail's 320 uA through short PMOS devices, whose noise is common mode. The plan of this OTA, written before its schematic and reviewed, is doc/ota_plan.md, and the ten largest noise sources before and after it are in doc/failures/noise-second-ota.md.
 
-The slew-rate enhancer senses the summing nodes with two pfet_01v8_lvt threshold pairs, one for each sign, whose width ratio sets a threshold of about 100 mV at tt that rises with temperature. Above the threshold the rectified pair current is mirrored up to class-B push devices on VDDX and pull devices on VSSX, so the auxiliary current falls with the error and is zero at rest. The enhancer runs in p2 only, and its output gates are clamped to their rails in p1.
+The slew-rate enhancer senses the summing nodes with two pfet_01v8_lvt threshold pairs, one for each sign, whose width ratio sets a threshold of about 100 mV at tt that rises with temperature. Above the threshold the rectified pair current is mirrored up to class-B push devices on VDDX and pull devices on VSSX, so the auxiliary current falls with the error and is zero at rest. The push devices and their mirror are pfet_01v8_hvt, so they leak 1.4 nA instead of 0.64 uA at ff, 125 C with their gates clamped. The enhancer runs in p2 only, and its output gates are clamped to their rails in p1.
 
-The CMFB is switched-capacitor, with a 150 fF sense capacitor and a 75 fF refresh capacitor per side. The refresh capacitors are charged between VCMO and VBCM in p1 and placed across the sense capacitors in p2.
+The CMFB is switched-capacitor, with a 150 fF sense capacitor and a 75 fF refresh capacitor per side and minimum-size switches. The refresh capacitors are charged between VCMO and VBCM in p1 and placed across the sense capacitors in p2. Its DC gain is one, so the output common mode sits off VCMO by the difference between the CMFB device's gate at balance and VBCM, and every replica in the bias cell is matched in drain voltage and finger width to the device that it stands for.
 
-The bias mirrors IREF through a cascoded diode of 30 units into a fixed mirror of 24 units and binary-weighted mirrors of 1, 2, 4 and 8 units switched by TRIM3 to TRIM0, so the trimmed current is IREF (24 + code)/30, nominal at code 6. Every current of the stage is a copy of the trimmed current, so the quiescent supply current (478 uA at tt) is what the production trim sets. The production trim (tcl/trim.tcl) is a successive-approximation search that measures the supply current at each code it tries, then compares the code found with the code above it and keeps the nearer. It runs at 27 C and 1.8 V, and the code is then held.
+The bias mirrors IREF through a cascoded diode of 30 units into a fixed mirror of 24 units and binary-weighted mirrors of 1, 2, 4 and 8 units switched by TRIM3 to TRIM0, so the trimmed current is IREF (24 + code)/30, nominal at code 6. Every current of the stage is a copy of the trimmed current, so the quiescent supply current (636.4 uA at tt, code 6) is what the production trim sets. The production trim (tcl/trim.tcl) is a successive-approximation search that measures the supply current at each code it tries, then compares the code found with the code above it and keeps the nearer. It runs at 27 C and 1.8 V, and the code is then held.
 
-The switches are lvt transmission gates built from one unit of at most 524 ohm over the signal range at ss_cold and 1.62 V, repeated four times for the output short, twice for each other switch. The clock buffers make both polarities of P1, P1D and P2 with their edges aligned within 45 ps, and the sampling capacitors (2 pF) and feedback capacitors (1 pF) are arrays of separate 250 fF cap_mim_m3_1 units.
+The switches are lvt transmission gates built from one unit, repeated four times for the output short (at most 140 ohm over the signal range at ss_cold and 1.62 V) and twice for each other switch (at most 279 ohm). The clock buffers make both polarities of P1, P1D and P2 with their edges aligned within 23 ps, and the sampling capacitors (2 pF) and feedback capacitors (1 pF) are arrays of separate 250 fF cap_mim_m3_1 units.
 
-Every figure in this section is from the schematic. The gain comes from the loop bench in CI, the quiescent current from the trim bench's target run at tt, and the switch resistance and clock alignment from sweeps of the single cells outside the benches.
+The switch resistance, clock alignment, enhancer threshold and turn-off, and the OTA's own gain and noise come from the leaf-cell benches (`make cells`, schematic), whose table is in doc/crossings.md. The quiescent current comes from the trim bench at tt.
 
-The settle bench's main curves at tt follow (`make plots`, schematic). The enhancer fires once at the start of each full-scale p2 and lets go within about 10 ns, and the folding node of the side that takes the whole tail swings by 0.32 V before it recovers.
+The settle bench's main curves at tt follow (`make plots`). The enhancer fires once at the start of each full-scale p2 and lets go within about 10 ns.
 
 ![Full-scale settling at tt](doc/plots/settle_tt.png)
 
@@ -117,16 +117,27 @@ Run the tests of the project's own measurements and trim procedure:
 
     make test
 
+Run the leaf-cell benches at the CI corners, or the shortest benches at the crossings of the specification's ranges, outside CI (about 12 minutes on two cores each); both write their tables in doc/crossings.md:
+
+    make cells
+    make crossings
+
+Draw the core with Magic into build/layout, and plot it:
+
+    make layout
+    make layout-plot
+
 `make` builds the leaf-cell netlists from the xschem schematics into build/xschem, and `make signoff` runs the whole sign-off. CI runs .ci/run, which installs what it needs, builds, runs the tests, signs off each configuration in signoff/ and prints the pending list. The whole of .ci/run took 4.5 minutes on 8 cores (28.5 CPU minutes), and about half of that is the settle bench over 20 mismatch samples. Expect about 15 minutes on 2 cores.
 
 ## Files
 
 | folder | holds |
 |---|---|
-| xschem/ | one schematic and symbol for each leaf cell: ota, sre, cmfb, bias, tgate, clkbuf, capunit; xschem/gen holds the Tcl device tables that write five of them, and a test checks that each schematic matches its table |
-| spice/ | the core (ota, sre and cmfb) and the stage above the leaf cells, and their estimated wire loads |
-| benches/ | one ngspice deck for each bench, and the fixtures that they share |
-| tcl/ | the production trim, the trim bench and the measurement scripts |
+| xschem/ | one schematic and symbol for each leaf cell: ota, sre, cmfb, bias, tgate, clkbuf, capunit; the OTA and the enhancer are drawn by hand, and xschem/gen holds the Tcl device tables that write the bias, CMFB and clock-buffer schematics, with a test that each matches its table |
+| spice/ | the core (ota, sre and cmfb), the stage and its network above the leaf cells, and the stage's estimated wire loads |
+| layout/ | the Magic Tcl script that draws the core, and the script that plots it |
+| benches/ | one ngspice deck for each bench, the fixtures that they share, the leaf-cell decks in cells/, and outside.toml, the configuration of the runs outside CI (leaf cells and crossings) |
+| tcl/ | the production trim, the trim bench, the measurement scripts and the table writers |
 | tests/ | tests of the measurements and the trim, their inputs in cases/, and the planted faults in faults/ |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| doc/ | the design-review table and the design-failure notes |
+| signoff/ | the sign-off configurations of the stage and of the drawn core, the copy of the locked limits and the pending list |
+| doc/ | the OTA plan, the design-review table, the crossings and leaf-cell tables, the design-failure notes and the plots |
