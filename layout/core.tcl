@@ -31,13 +31,14 @@ proc via2 {x y} {
 
 # Devices
 
-# Make each device size once with the kit's generator and remember where its gate centre lies in the cell.
+# Make each device size once with the kit's generator and remember where its channel centre lies in the cell.
+# The generator's w is the width of one finger.
 array set devices {}
-proc device {model w l} {
-    set key $model/$w/$l
+proc device {model w l nf} {
+    set key $model/$w/$l/$nf
     if {![info exists ::devices($key)]} {
         box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__$model unit w $w l $l nf 1 guard 0 topc 1 botc 0
+        magic::gencell sky130::sky130_fd_pr__$model unit w $w l $l nf $nf guard 0 topc 1 botc 0
         select cell unit
         set cell [instance list celldef]
         delete
@@ -53,8 +54,8 @@ proc device {model w l} {
     return $::devices($key)
 }
 
-proc place {name model w l x y} {
-    lassign [device $model $w $l] cell gx gy
+proc place {name model w l nf x y} {
+    lassign [device $model $w $l $nf] cell gx gy
     getcell $cell child $gx $gy parent [u $x] [u $y]
     identify $name
 }
@@ -116,7 +117,45 @@ proc columns {x step nets} {
     }
 }
 
-proc finish {ports {low {}}} {
+# Stop on two nets that would share metal: tracks that overlap on one line, or columns closer than their pitch
+proc check_wiring {} {
+    set lines {}
+    foreach key [array names ::spans] {
+        lassign [split $key ,] net y
+        dict lappend lines $y [list $net {*}$::spans($key)]
+    }
+    dict for {y pieces} $lines {
+        set pieces [lsort -real -index 1 $pieces]
+        for {set i 1} {$i < [llength $pieces]} {incr i} {
+            lassign [lindex $pieces [expr {$i - 1}]] net1 - right
+            lassign [lindex $pieces $i] net2 left
+            if {$net1 ne $net2 && $left - $right < 0.6} {
+                error "$::top: tracks $net1 and $net2 meet at y $y"
+            }
+        }
+    }
+    set nets [array names ::reach]
+    foreach net1 $nets {
+        foreach net2 $nets {
+            if {[string compare $net1 $net2] >= 0} {
+                continue
+            }
+            lassign $::reach($net1) a1 b1
+            lassign $::reach($net2) a2 b2
+            if {abs($::columns($net1) - $::columns($net2)) < 0.79 && $a1 <= $b2 + 0.6 && $a2 <= $b1 + 0.6} {
+                error "$::top: columns $net1 and $net2 meet at x $::columns($net1)"
+            }
+        }
+    }
+    foreach key [array names ::spans] {
+        set net [lindex [split $key ,] 0]
+        if {[llength [array names ::spans $net,*]] > 1 && ![info exists ::columns($net)]} {
+            error "$::top: net $net has tracks in several channels and no column"
+        }
+    }
+}
+
+proc finish {ports} {
     # draw every track out to its net's column
     foreach key [array names ::spans] {
         lassign [split $key ,] net y
@@ -125,6 +164,7 @@ proc finish {ports {low {}}} {
             set cx $::columns($net)
             set x1 [expr {min($x1, $cx)}]
             set x2 [expr {max($x2, $cx)}]
+            set ::spans($key) [list $x1 $x2]
             via2 $cx $y
             if {[info exists ::reach($net)]} {
                 lassign $::reach($net) y1 y2
@@ -139,22 +179,26 @@ proc finish {ports {low {}}} {
     # draw the columns, ports up to the top edge
     set top [expr {$::y + 1.0}]
     foreach net [array names ::reach] {
-        lassign $::reach($net) y1 y2
-        if {$net in $ports && $net ni $low} {
-            set y2 $top
+        if {$net in $ports} {
+            lset ::reach($net) 1 $top
         }
+    }
+    check_wiring
+    foreach net [array names ::reach] {
+        lassign $::reach($net) y1 y2
         set x $::columns($net)
         rect m3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
     }
 
     # label the ports on their columns, or at the end of their track where they have none
     set number 0
+    set ::pins($::top) {}
     foreach net $ports {
         if {[info exists ::columns($net)]} {
             set x $::columns($net)
-            set y [expr {$net in $low ? [lindex $::reach($net) 0] : $top}]
-            box values [u [expr {$x - 0.2}]] [u [expr {$y - 0.2}]] [u [expr {$x + 0.2}]] [u [expr {$y + 0.2}]]
+            box values [u [expr {$x - 0.2}]] [u [expr {$top - 0.2}]] [u [expr {$x + 0.2}]] [u [expr {$top + 0.2}]]
             label $net n m3
+            dict set ::pins($::top) $net $x
         } else {
             set key [lindex [array names ::spans $net,*] 0]
             set y [lindex [split $key ,] 1]
@@ -166,29 +210,58 @@ proc finish {ports {low {}}} {
         port class bidirectional
         port use [expr {$net in {VDD VDDX} ? "power" : ($net in {VSS VSSX} ? "ground" : "signal")}]
     }
+    set ::edges($::top) $top
+
+    # name the inner nets where their first track ends
+    foreach key [lsort [array names ::spans]] {
+        lassign [split $key ,] net y
+        if {$net ni $ports && ![info exists named($net)]} {
+            set named($net) 1
+            set x [lindex $::spans($key) 0]
+            box values [u [expr {$x - 0.16}]] [u [expr {$y - 0.16}]] [u [expr {$x + 0.16}]] [u [expr {$y + 0.16}]]
+            label $net n m2
+        }
+    }
 }
 
 # Rows and taps
 
-# Place a row of single-finger devices on one diffusion bottom. Each device is {left gate right} or
-# {left gate right model w l}, the nets of its left strip, gate and right strip. Strips are wired down
-# to the tracks below, gates up to the tracks above.
+# Draw one device centred on x with its diffusion bottom at bottom. A device is {a gate b model w l nf}: its
+# strips alternate between nets a and b from the left, and are wired down to the tracks below, and its gates
+# are joined by a metal1 bar and wired up to the tracks above.
+proc unit {dev x bottom below above} {
+    lassign $dev a gate b model w l nf
+    place d[incr ::unit] $model $w $l $nf $x [expr {$bottom + $w / 2.0}]
+    set pitch [expr {$l + 0.29}]
+    set first [expr {$x - $nf / 2.0 * $pitch}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        stub [expr {$i % 2 ? $b : $a}] [expr {$first + $i * $pitch}] $bottom $below
+    }
+
+    # Join the strips of a dummy on its track, because their vias sit closer than metal1 spacing.
+    if {$a eq $b} {
+        set y [dict get $below $a]
+        rect m1 $first [expr {$y - 0.16}] [expr {$first + $nf * $pitch}] [expr {$y + 0.16}]
+    }
+
+    set pad [expr {$bottom + $w + ([string match n* $model] ? 0.275 : 0.32)}]
+    if {$nf > 1} {
+        set half [expr {($nf - 1) / 2.0 * $pitch}]
+        rect m1 [expr {$x - $half - 0.155}] [expr {$pad - 0.115}] [expr {$x + $half + 0.155}] [expr {$pad + 0.115}]
+    }
+    stub $gate $x $pad $above
+}
+
+# Place a row of devices at a fixed pitch. A device given as {a gate b} takes the row's model and size.
 proc row {x pitch model w l devs band} {
     lassign $band below bottom above
     foreach dev $devs {
-        lassign $dev left gate right dmodel dw dl
-        if {$dmodel eq ""} {
-            lassign [list $model $w $l] dmodel dw dl
+        if {[llength $dev] == 3} {
+            lappend dev $model $w $l 1
+        } elseif {[llength $dev] == 6} {
+            lappend dev 1
         }
-        place d[incr ::unit] $dmodel $dw $dl $x [expr {$bottom + $dw / 2.0}]
-        set side [expr {$dl / 2.0 + 0.145}]
-        stub $left [expr {$x - $side}] $bottom $below
-        stub $right [expr {$x + $side}] $bottom $below
-        if {$left eq $right} {
-            set y [dict get $below $left]
-            rect m1 [expr {$x - $side}] [expr {$y - 0.16}] [expr {$x + $side}] [expr {$y + 0.16}]
-        }
-        stub $gate $x [expr {$bottom + $dw + ([string match n* $dmodel] ? 0.275 : 0.32)}] $above
+        unit $dev $x $bottom $below $above
         set x [expr {$x + $pitch}]
     }
 }
@@ -223,17 +296,49 @@ proc tap {net x tracks} {
     touch $net $y $x
 }
 
+# Capacitors
+
+# Place a MIM capacitor with its capacitor layer centred on x y, mirrored when flip is h
+proc capacitor {name side x y flip} {
+    set key cap/$side
+    if {![info exists ::devices($key)]} {
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit w $side l $side
+        select cell unit
+        set cell [instance list celldef]
+        delete
+        load $cell
+        box values -100000 -100000 100000 100000
+        select area mimcap
+        lassign [select bbox] x1 y1 x2 y2
+        select clear
+        load $::top
+        set ::devices($key) [list $cell [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+    }
+    lassign $::devices($key) cell gx gy
+    getcell $cell {*}$flip child $gx $gy parent [u $x] [u $y]
+    identify $name
+}
 # Enhancer
 
 proc sre {} {
     start sre
     set ::unit 0
     # The outputs slew by volts in a nanosecond, so their columns lie outermost beside a supply and their
-    # tracks between supply tracks, away from the high-impedance gate nodes. VDDX and VSSX get no column
-    # and sit next to the rows behind a shield track, because the settle bench takes the enhancer's current
-    # from them and any wiring capacitance to a moving net would add to it.
-    columns -22.0 -0.8 {TP TSP VR HN EN ISRE INP VSS OUTP}
-    columns 22.0 0.8 {TN TSN HP ENB INN VDD OUTN}
+    # tracks between supply tracks, away from the high-impedance gate nodes. VDDX and VSSX sit next to the
+    # rows behind a shield track, and their columns run alone between the gate columns and the port columns,
+    # because the settle bench takes the enhancer's current from them and any wiring capacitance to a moving
+    # net would add to it.
+    columns -22.0 -0.8 {TP EN TSP VR ISRE INP VSS OUTP}
+    columns 22.0 0.8 {TN ENB TSN}
+    columns 25.2 0.8 {INN VDD OUTN}
+    columns -19.5 0 {VSSX}
+    columns 19.5 0 {VDDX}
+
+    # The clamp drivers must follow the enable within a nanosecond, so their columns run over the rows, away
+    # from the enable columns, whose edges would otherwise kick them the wrong way.
+    columns -16.0 0 {HN}
+    columns 16.0 0 {HP}
 
     # Run the push and pull gates and the rectifier nodes up over the rows, so their tracks stay short.
     columns -10.0 -1.5 {PPP XP NNP DWP}
@@ -252,13 +357,13 @@ proc sre {} {
     # pull devices and the pull dead-zone mirror
     set band [band {OUTN OUTP VSS VR NNP NNN VSSX} {VSS VR NNP NNN} 4 0.275]
     tapline p -14.5 [expr {[lindex $band 1] - 0.45}] 14.5 [expr {[lindex $band 1] - 0.45}]
-    row -12.35 1.3 nfet_01v8_lvt 4 0.25 [list \
-        $d {OUTN NNP VSSX} {NNP NNP VSS} {OUTN NNP VSSX} $d \
+    row -13.65 1.3 nfet_01v8_lvt 4 0.25 [list \
+        $d {OUTN NNP VSSX} {VSSX NNP OUTN} {OUTN NNP VSSX} {NNP NNP VSS} $d \
         $d {NNP VR VSS} {NNN VR VSS} {VR VR VSS} {NNP VR VSS} {VSS VR NNN} {VSS VR VR} {VSS VR NNP} {VSS VR NNN} $d \
-        $d {VSSX NNN OUTP} {VSS NNN NNN} {VSSX NNN OUTP} $d] $band
+        $d {VSS NNN NNN} {VSSX NNN OUTP} {OUTP NNN VSSX} {VSSX NNN OUTP} $d] $band
 
     # rectifier holds, pull clamps and clamp drivers
-    set band [band {VSS XP XN NNP NNN {SDHN SDHP} HN HP} {ENB HN VDD EN} 2 0.275]
+    set band [band {VSS XP XN NNP NNN {SDHN SDHP} HN HP} {HN VDD ENB EN} 2 0.275]
     tapline p -14.5 [expr {[lindex $band 1] - 0.45}] 14.5 [expr {[lindex $band 1] - 0.45}]
     row -7.0 2.0 nfet_01v8 0.42 0.15 {
         {XP ENB VSS} {NNP HN VSS nfet_01v8 2 0.15} {VSS EN SDHN} {SDHN VDD HN nfet_01v8 0.42 1}
@@ -289,23 +394,24 @@ proc sre {} {
         row -18.7 2.2 pfet_01v8_lvt 2 1 $devs $band
     }
 
-    # push mirror: push fingers in pairs that share their VDDX side, pull-path copies and the diode
+    # push mirror: push fingers in pairs that share their VDDX side, pull-path copies and the diode,
+    # symmetric about the middle push device
     set band [band {PPP PPN NNP NNN VSS OUTN OUTP VDD VDDX} {VDD PPP PPN} 2 0.32]
     tapline n -20.5 [expr {[lindex $band 1] - 0.45}] 20.5 [expr {[lindex $band 1] - 0.45}]
     set u {OUTP PPP VDDX}
     set v {VDDX PPP OUTP}
     set k {NNP PPP VDD}
     set p {PPP PPP VDD}
-    set devs [list $d $u $v $k $k $u $v $p $p $u $v $k $k $u $v $d]
+    set devs [list $d $u $v $k $u $v $k $p $u $v $p $k $u $v $k $u $v $d]
     set u {OUTN PPN VDDX}
     set v {VDDX PPN OUTN}
     set k {VDD PPN NNN}
     set p {VDD PPN PPN}
-    lappend devs $d $u $v $k $k $u $v $p $p $u $v $k $k $u $v $d
-    row -17.05 1.1 pfet_01v8_hvt 2 0.15 $devs $band
+    lappend devs $d $u $v $k $u $v $k $p $u $v $p $k $u $v $k $u $v $d
+    row -19.25 1.1 pfet_01v8_hvt 2 0.15 $devs $band
 
     # push clamps, tail switches and clamp drivers
-    set band [band {VDD PPP PPN TP TN TSP TSN {SUHN SUHP} HN HP} {HP ENB EN VSS} 2 0.32]
+    set band [band {VDD PPP PPN TP TN TSP TSN {SUHN SUHP} HN HP} {HP VSS ENB EN} 2 0.32]
     tapline n -20.5 [expr {[lindex $band 1] - 0.45}] 20.5 [expr {[lindex $band 1] - 0.45}]
     row -7.0 2.0 pfet_01v8 0.42 0.15 {
         {PPP HP VDD pfet_01v8 2 0.15} {TP ENB TSP pfet_01v8 1 0.15} {VDD EN SUHN} {SUHN VSS HN pfet_01v8 0.42 1}
@@ -335,28 +441,6 @@ proc sre {} {
 
 # Common-mode feedback
 
-# Place a MIM capacitor with its capacitor layer centred on x y, mirrored when flip is h
-proc capacitor {name side x y flip} {
-    set key cap/$side
-    if {![info exists ::devices($key)]} {
-        box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit w $side l $side
-        select cell unit
-        set cell [instance list celldef]
-        delete
-        load $cell
-        box values -100000 -100000 100000 100000
-        select area mimcap
-        lassign [select bbox] x1 y1 x2 y2
-        select clear
-        load $::top
-        set ::devices($key) [list $cell [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
-    }
-    lassign $::devices($key) cell gx gy
-    getcell $cell {*}$flip child $gx $gy parent [u $x] [u $y]
-    identify $name
-}
-
 # Bring a top plate down on metal4 past its bottom plate, then on metal3 to its track
 proc plate {net x from tracks} {
     set y [dict get $tracks $net]
@@ -383,7 +467,7 @@ proc cmfb {} {
     set ::columns(CMC) 0.0
 
     # switches, each transmission gate a column of one nfet over one pfet
-    foreach tap {p n} model {nfet_01v8_lvt pfet_01v8_lvt} w {0.5 1} l {0.15 0.35} rail {VSS VDD} on {C1 C1B} off {C2 C2B} {
+    foreach tap {p n} model {nfet_01v8_lvt pfet_01v8_lvt} w {0.42 0.42} l {0.15 0.35} rail {VSS VDD} on {C1 C1B} off {C2 C2B} {
         set base $::y
         set band [band [list $rail VCMO VBCM {RPT RNT} {RPB RNB} {OUTP OUTN} CMC] [list $on $off] $w \
             [expr {$tap eq "p" ? 0.275 : 0.32}]]
@@ -419,7 +503,7 @@ proc cmfb {} {
     rect m4 -0.3 [expr {$::plates + 0.06}] 0.3 [expr {$::plates + 8.85}]
     set ::y [expr {$::plates + 9.5}]
 
-    finish {VDD VSS OUTP OUTN CMC VCMO VBCM C1 C1B C2 C2B} {CMC}
+    finish {VDD VSS OUTP OUTN CMC VCMO VBCM C1 C1B C2 C2B}
 }
 
 # Draw the cells and write them into build/layout
@@ -431,8 +515,9 @@ foreach cell {sre cmfb} {
     puts "draw $cell"
     $cell
     select top cell
-    lassign [box values] x1 y1 x2 y2
-    puts [format "%s: %.2f x %.2f um" $cell [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+    set ::bbox($cell) [lmap value [box values] {expr {$value / 200.0}}]
+    lassign $::bbox($cell) x1 y1 x2 y2
+    puts [format "%s: %.2f x %.2f um" $cell [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
     drc style drc(full)
     drc check
     drc catchup
