@@ -60,6 +60,11 @@ proc place {name model w l nf x y} {
     identify $name
 }
 
+# Width of a device's diffusion, from the strip pitch of the generator
+proc width {l nf} {
+    return [expr {$nf * ($l + 0.29) + 0.29}]
+}
+
 # Tracks and columns
 
 # Metal2 tracks run along the channels between rows, one for each net, and metal3 columns join them.
@@ -266,6 +271,53 @@ proc row {x pitch model w l devs band} {
     }
 }
 
+# Place a line of devices centred on x with gap um of diffusion between neighbours; a number adds space
+proc line {centre gap devs band} {
+    lassign $band below bottom above
+    set total [expr {-$gap}]
+    foreach dev $devs {
+        if {[llength $dev] == 1} {
+            set total [expr {$total + $dev}]
+        } else {
+            lassign $dev - - - - - l nf
+            set total [expr {$total + [width $l $nf] + $gap}]
+        }
+    }
+    set x [expr {$centre - $total / 2.0}]
+    foreach dev $devs {
+        if {[llength $dev] == 1} {
+            set x [expr {$x + $dev}]
+            continue
+        }
+        lassign $dev - - - - - l nf
+        set size [width $l $nf]
+        unit $dev [expr {$x + $size / 2.0}] $bottom $below $above
+        set x [expr {$x + $size + $gap}]
+    }
+    return [expr {$total / 2.0}]
+}
+
+# Give the right half of a symmetric row: the left half mirrored, each net swapped for its partner
+proc mirror {devs} {
+    set right {}
+    foreach dev [lreverse $devs] {
+        if {[llength $dev] == 1} {
+            lappend right $dev
+            continue
+        }
+        lassign $dev a gate b model w l nf
+        if {$nf % 2} {
+            lassign [list $b $a] a b
+        }
+        lappend right [list [partner $a] [partner $gate] [partner $b] $model $w $l $nf]
+    }
+    return [concat $devs $right]
+}
+
+proc partner {net} {
+    return [expr {[dict exists $::partners $net] ? [dict get $::partners $net] : $net}]
+}
+
 # Draw tap diffusion with its contact and local interconnect along a line, p for the substrate, n for a well
 proc tapline {type x1 y1 x2 y2} {
     set half 0.085
@@ -294,6 +346,12 @@ proc tap {net x tracks} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     via1 $x $y
     touch $net $y $x
+}
+
+# Draw a row's tap line just below its diffusion, across the ring
+proc rowtap {type half band} {
+    set y [expr {[lindex $band 1] - 0.45}]
+    tapline $type -$half $y $half $y
 }
 
 # Capacitors
@@ -439,6 +497,187 @@ proc sre {} {
     finish {VDD VSS VDDX VSSX INP INN OUTP OUTN EN ENB ISRE}
 }
 
+# Amplifier
+
+proc ota {} {
+    start ota
+    set ::unit 0
+    set ::partners {}
+    foreach {p n} {FP FN OUTP OUTN GP GN QP QN BCP BCN KP KN MRP MRN YP YN XSP XSN LP LN DP DN INP INN} {
+        dict set ::partners $p $n
+        dict set ::partners $n $p
+    }
+
+    # Supplies and bias take columns at the sides. Every other net runs on a column over the rows next to
+    # its devices, the P side to the left of the centre line and the N side mirrored to the right.
+    columns -78.0 -0.8 {VSS VBN VBB}
+    columns 78.0 0.8 {VDD VBP VBPC TC}
+    foreach {net x} {INP -3.0 OUTP -11.5 FP -13.5 KP -16.0 DP -16.5 MRP -19.0 QP -21.5 BCP -24.0
+            LP -26.0 YP -27.0 XSP -28.0 GP -31.0} {
+        set ::columns($net) $x
+        set ::columns([partner $net]) [expr {-$x}]
+    }
+    set ::columns(TAIL) 0.0
+    set ::columns(CMC) 29.5
+
+    # tail, loads and booster sources: identical units in interdigitated rows, common-centroid in both axes
+    set half 76.5
+    set base $::y
+    set d {VDD VDD VDD pfet_01v8_lvt 10 2 1}
+    foreach name {t p n yp yn sp sn} net {TC LP LN YP YN XSP XSN} {
+        set $name [list VDD VBP $net pfet_01v8_lvt 10 2 6]
+    }
+    set a [list $d $t $p $t $yp $t $t $yn $t $n $t $d]
+    set b [list $d $t $n $t $yn $t $t $yp $t $p $t $d]
+    set e [list $d $t $t $t $t $sp $sn $t $t $t $t $d]
+    foreach devs [list $a $b $e $b $a] first {1 0 0 0 0} {
+        set drains {}
+        foreach dev $devs {
+            set net [lindex $dev 2]
+            if {$net ne "VDD" && $net ni $drains} {
+                lappend drains $net
+            }
+        }
+        set band [band [list VDD {*}$drains] {VBP VDD} 10 0.32]
+        if {$first} {
+            tap VDD $half [lindex $band 0]
+        }
+        rowtap n $half $band
+        line 0 0.5 $devs $band
+    }
+
+    # PMOS cascodes, booster cascodes and clamp mirrors
+    set left {
+        {VDD MRP MRP pfet_01v8 10 0.5 1} {VDD MRP OUTP pfet_01v8 10 0.5 1} 1.0
+        {VDD VBP MRP pfet_01v8_lvt 12 2 1} {VDD VBP KP pfet_01v8_lvt 18 2 1} {XSP VBPC QP pfet_01v8_lvt 20 1 1}
+        {YP VBPC GP pfet_01v8_lvt 10 0.5 2} {LP VBPC OUTP pfet_01v8_lvt 10 1 8}
+    }
+    set band [band {{KP KN} VDD {MRP MRN} {XSP XSN} {OUTP OUTN} {YP YN} {QP QN} {GP GN} {LP LN}} \
+        {VBP VBPC {MRP MRN}} 20 0.32]
+    rowtap n $half $band
+    line 0 0.5 [mirror $left] $band
+    ring n -$half $base $half $::y
+    rect nwell [expr {-$half - 0.4}] [expr {$base - 0.4}] [expr {$half + 0.4}] [expr {$::y + 0.4}]
+
+    # clamp followers in wells of their own, tied to their sources, with the output capacitor between them
+    set ::y [expr {$::y + 2.5}]
+    set base $::y
+    set band [band {VSS {KP KN}} {{FP FN}} 16 0.32]
+    lassign $band below bottom above
+    foreach x {-14.0 14.0} dev {{VSS FP KP pfet_01v8_lvt 10 0.35 1} {KN FN VSS pfet_01v8_lvt 10 0.35 1}} {
+        unit $dev $x $bottom $below $above
+        ring n [expr {$x - 1.3}] [expr {$bottom - 0.45}] [expr {$x + 1.3}] [expr {$bottom + 10.8}]
+        rect nwell [expr {$x - 1.7}] [expr {$bottom - 0.85}] [expr {$x + 1.7}] [expr {$bottom + 11.2}]
+
+        # Tie the ring to the source where the source strip's stub crosses it. These wells carry the
+        # clamp's slow node, so they are kept small.
+        set source [expr {$x < 0 ? $x + 0.32 : $x - 0.32}]
+        rect mcon [expr {$source - 0.085}] [expr {$bottom - 0.535}] [expr {$source + 0.085}] [expr {$bottom - 0.365}]
+    }
+    set middle [expr {$bottom + 8.0}]
+    set vss [dict get $below VSS]
+    capacitor XCO 15.8 0.0 $middle {}
+
+    # Bring the top plate out on metal4 to the OUTP column, and the bottom plate on metal3 to the OUTN column.
+    rect m4 $::columns(OUTP) [expr {$middle - 0.25}] -6.0 [expr {$middle + 0.25}]
+    via3 $::columns(OUTP) $middle
+    rect m3 9.0 [expr {$middle - 0.3}] $::columns(OUTN) [expr {$middle + 0.3}]
+
+    # booster capacitors beside the cascode rows, bottom plates down to the VSS track through their margins
+    foreach x {-47.0 47.0} net {GP GN} flip {h {}} {
+        capacitor [expr {$x < 0 ? "XCCP" : "XCCN"}] 27 $x $middle $flip
+        set inner [expr {$x < 0 ? 1.0 : -1.0}]
+        set column $::columns($net)
+        rect m4 [expr {min($column, $x + $inner * 11.0)}] [expr {$middle - 0.25}] \
+            [expr {max($column, $x + $inner * 11.0)}] [expr {$middle + 0.25}]
+        via3 $column $middle
+        set margin [expr {$x - $inner * 14.1}]
+        via2 $margin $vss
+        touch VSS $vss $margin
+    }
+
+    # NMOS cascodes, booster amplifiers, level shifters and clamps
+    set ::y [expr {$::y + 1.5}]
+    set base $::y
+    set nhalf 44.0
+    set left {
+        {VSS KP MRP nfet_01v8 10 0.15 1} {VSS KP FP nfet_01v8 10 0.15 1} 1.0
+        {FP QP QP nfet_01v8_lvt 6 1 2} {BCP QP GP nfet_01v8_lvt 10 2 2} 1.0
+        {FP GP OUTP nfet_01v8 5 0.3 4}
+    }
+    set band [band {VSS {MRP MRN} {FP FN} {QP QN} {BCP BCN} {GP GN} {OUTP OUTN}} {{KP KN} {QP QN} {GP GN}} 10 0.275]
+    tap VSS -$nhalf [lindex $band 0]
+    rowtap p $nhalf $band
+    line 0 0.5 [mirror $left] $band
+
+    # folding sinks and booster current caps, common-centroid, the caps nearest their amplifiers
+    set d {VSS VSS VSS nfet_01v8_lvt 10 4 1}
+    foreach pattern {{CP CN CP P N CN CP CN} {CP P CN N N CN P CP} {N P N P P N P N} {P N P N N P N P}} {
+        set devs [list $d]
+        set drains {}
+        foreach name $pattern {
+            set net [dict get {P FP N FN CP BCP CN BCN} $name]
+            lappend devs [list VSS VBN $net nfet_01v8_lvt 10 4 2]
+            if {$net ni $drains} {
+                lappend drains $net
+            }
+        }
+        lappend devs $d
+        set band [band [list VSS {*}[lsort $drains]] {VBN VSS} 10 0.275]
+        rowtap p $nhalf $band
+        line 0 0.5 $devs $band
+    }
+
+    # bleeds, interdigitated in two rows
+    set d {VSS VSS VSS nfet_01v8 6 4 1}
+    foreach first {DP DN} {
+        set devs [list $d]
+        set net $first
+        for {set i 0} {$i < 13} {incr i} {
+            lappend devs [list VSS VBB $net nfet_01v8 6 4 1]
+            set net [partner $net]
+        }
+        lappend devs $d
+        set band [band {VSS DP DN} {VBB VSS} 6 0.275]
+        rowtap p $nhalf $band
+        line 0 0.5 $devs $band
+    }
+    ring p -$nhalf $base $nhalf $::y
+
+    # pair cascodes, interdigitated
+    set ::y [expr {$::y + 2.5}]
+    set base $::y
+    set bhalf 32.0
+    set d {VDD VDD VDD pfet_01v8_lvt 15 0.35 1}
+    set p {DP VSS FP pfet_01v8_lvt 15 0.35 1}
+    set n {DN VSS FN pfet_01v8_lvt 15 0.35 1}
+    set band [band {VDD DN DP FN FP} {VSS VDD} 15 0.32]
+    tap VDD $bhalf [lindex $band 0]
+    rowtap n $bhalf $band
+    line 0 0.5 [list $d $n $p $p $n $n $p $p $n $d] $band
+
+    # tail cascode with the common-mode part of the tail on both sides
+    set d {VDD VDD VDD pfet_01v8_lvt 15 0.5 1}
+    set c {VDD CMC TC pfet_01v8_lvt 15 0.5 1}
+    set m {TC CMC VDD pfet_01v8_lvt 15 0.5 1}
+    set band [band {VDD TC TAIL} {VBPC CMC VDD} 20 0.32]
+    rowtap n $bhalf $band
+    line 0 0.5 [list $d $c $c $c {TC VBPC TAIL pfet_01v8_lvt 20 1 38} $m $m $m $d] $band
+
+    # input pair, common-centroid in two rows with dummies
+    set d {VDD VDD VDD pfet_01v8_lvt 20 0.35 1}
+    set n {TAIL INP DN pfet_01v8_lvt 20 0.35 6}
+    set p {TAIL INN DP pfet_01v8_lvt 20 0.35 6}
+    foreach devs [list [list $d $n $p $p $n $d] [list $d $p $n $n $p $d]] {
+        set band [band {VDD TAIL DN DP} {INP INN VDD} 20 0.32]
+        rowtap n $bhalf $band
+        line 0 0.5 $devs $band
+    }
+    ring n -$bhalf $base $bhalf $::y
+    rect nwell [expr {-$bhalf - 0.4}] [expr {$base - 0.4}] [expr {$bhalf + 0.4}] [expr {$::y + 0.4}]
+
+    finish {VDD VSS INP INN OUTP OUTN CMC VBP VBPC VBN VBB}
+}
 # Common-mode feedback
 
 # Bring a top plate down on metal4 past its bottom plate, then on metal3 to its track
@@ -511,7 +750,7 @@ proc cmfb {} {
 file mkdir build/layout
 cd build/layout
 file delete {*}[glob -nocomplain *.mag *.gds]
-foreach cell {sre cmfb} {
+foreach cell {ota sre cmfb} {
     puts "draw $cell"
     $cell
     select top cell
