@@ -100,10 +100,22 @@ cells-table:
 crossings-table:
 	$(CROSSINGS_TABLE)
 
-# Draw the enhancer and CMFB layout into build/layout, and the picture of it under doc/plots
-.PHONY: layout layout-plot
+# Draw the core and its cells into build/layout
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout-plot layout-signoff
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+	$(MAGIC) layout/core.tcl
 
-layout-plot: layout
+build/layout/core.gds: layout/core.tcl
+	$(MAGIC) layout/core.tcl
+
+# Every bench simulates the extracted core, so the core is drawn with the netlists.
+netlists: build/layout/core.gds
+
+# Draw the picture of the core under doc/plots
+layout-plot: build/layout/core.gds
 	$(PYTHON_EXE) layout/plot.py
+
+# Check the core's DRC and LVS and extract it, in its own configuration
+layout-signoff: netlists
+	signoff run signoff/core.toml

@@ -745,14 +745,82 @@ proc cmfb {} {
     finish {VDD VSS OUTP OUTN CMC VCMO VBCM C1 C1B C2 C2B}
 }
 
+# Core
+
+# Run a child's port column on metal3 from its edge to the net's track in the channel
+proc pin {net x edge tracks} {
+    set y [dict get $tracks $net]
+    rect m3 [expr {$x - 0.2}] [expr {min($edge, $y) - 0.2}] [expr {$x + 0.2}] [expr {max($edge, $y) + 0.2}]
+    via2 $x $y
+    touch $net $y $x
+    lappend ::risers [list $net $x [expr {min($edge, $y)}] [expr {max($edge, $y)}]]
+}
+
+# Give the core's name for a child's port
+proc rename_port {names port} {
+    return [expr {[dict exists $names $port] ? [dict get $names $port] : $port}]
+}
+
+proc core {} {
+    start core
+    set ::risers {}
+
+    # amplifier at the bottom, its ports on its top edge
+    box values 0 0 0 0
+    getcell ota child 0 0 parent 0 0
+    identify xota
+    set ::y [expr {$::edges(ota) + 0.5}]
+
+    # One channel joins the three cells. Nets of the amplifier alone lie lowest and nets of the enhancer and
+    # CMFB alone highest, so that no two risers from opposite sides overlap. VDDX and VSSX lie between quiet
+    # nets, away from the outputs, the summing nodes and the clocks.
+    set tracks [channel {VBPC VBP VBN VBB CMC SP SN VSS OUTP OUTN VDD VDDX ISRE VSSX VCMO CMCO VBCM C2 C2B C1 C1B}]
+    set edge [expr {$::y + 0.5}]
+
+    # enhancer above the amplifier and upside down, its threshold pairs next to the input pair
+    box values 0 0 0 0
+    getcell sre v child 0 [u $::edges(sre)] parent 0 [u $edge]
+    identify xsre
+
+    # CMFB beside the enhancer, upside down too
+    set x [expr {[lindex $::bbox(sre) 2] - [lindex $::bbox(cmfb) 0] + 3.0}]
+    box values 0 0 0 0
+    getcell cmfb v child 0 [u $::edges(cmfb)] parent [u $x] [u $edge]
+    identify xcmfb
+
+    # risers from every child port into the channel
+    dict for {port px} $::pins(ota) {
+        pin [rename_port {INP SP INN SN} $port] $px $::edges(ota) $tracks
+    }
+    dict for {port px} $::pins(sre) {
+        pin [rename_port {INP SP INN SN EN C2 ENB C2B} $port] $px $edge $tracks
+    }
+    dict for {port px} $::pins(cmfb) {
+        pin [rename_port {CMC CMCO} $port] [expr {$x + $px}] $edge $tracks
+    }
+    foreach first $::risers {
+        foreach second $::risers {
+            lassign $first net1 x1 a1 b1
+            lassign $second net2 x2 a2 b2
+            if {$net1 ne $net2 && abs($x1 - $x2) < 0.79 && $a1 <= $b2 + 0.6 && $a2 <= $b1 + 0.6} {
+                error "core: risers $net1 and $net2 meet at x $x1"
+            }
+        }
+    }
+
+    finish {VDD VSS VDDX VSSX SP SN OUTP OUTN CMC CMCO VCMO VBP VBPC VBN VBB VBCM ISRE C1 C1B C2 C2B}
+}
 # Draw the cells and write them into build/layout
 # Remove the cells of the last run first, because load would read them back and paint over them.
 file mkdir build/layout
 cd build/layout
 file delete {*}[glob -nocomplain *.mag *.gds]
-foreach cell {ota sre cmfb} {
+foreach cell {ota sre cmfb core} {
     puts "draw $cell"
-    $cell
+    if {[catch {$cell} message]} {
+        puts "layout: $message"
+        exit 1
+    }
     select top cell
     set ::bbox($cell) [lmap value [box values] {expr {$value / 200.0}}]
     lassign $::bbox($cell) x1 y1 x2 y2

@@ -1,11 +1,11 @@
-# Layout picture of the drawn cells
+# Layout picture of the drawn core
 import os
 import sys
 import klayout.db as db
 import klayout.lay as lay
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-cells = sys.argv[1:] or ["sre", "cmfb"]
+cells = sys.argv[1:] or ["core"]
 out = os.path.join(root, "doc", "plots", "layout.png")
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
@@ -32,5 +32,7 @@ view.show_layout(layout, False)
 view.load_layer_props(layers)
 view.max_hier()
 view.zoom_fit()
-view.save_image(out, 1200, 900)
+box = top.bbox()
+height = 1000
+view.save_image(out, int(height * box.width() / box.height()) + 40, height)
 print(f"wrote {os.path.relpath(out, root)}")
