@@ -11,6 +11,4 @@ xsre VDD VSS VDDX VSSX SP SN OUTP OUTN C2 C2B ISRE sre
 * that a loop bench can break the common-mode loop at the core's ports.
 xcmfb VDD VSS OUTP OUTN CMCO VCMO VBCM C1 C1B C2 C2B cmfb
 
-* wiring estimate, dropped with the drawn core
-.include spice/core_wires.spice
 .ends core
