@@ -547,9 +547,10 @@ proc ota {} {
     }
 
     # PMOS cascodes, booster cascodes and clamp mirrors
+    # The clamp's slow nodes (KP, MRP) face supply strips or strips of their own net.
     set left {
-        {VDD MRP MRP pfet_01v8 10 0.5 1} {VDD MRP OUTP pfet_01v8 10 0.5 1} 1.0
-        {VDD VBP MRP pfet_01v8_lvt 12 2 1} {VDD VBP KP pfet_01v8_lvt 18 2 1} {XSP VBPC QP pfet_01v8_lvt 20 1 1}
+        {OUTP MRP VDD pfet_01v8 10 0.5 1} {VDD MRP MRP pfet_01v8 10 0.5 1} 1.0
+        {MRP VBP VDD pfet_01v8_lvt 12 2 1} {KP VBP VDD pfet_01v8_lvt 18 2 1} {XSP VBPC QP pfet_01v8_lvt 20 1 1}
         {YP VBPC GP pfet_01v8_lvt 10 0.5 2} {LP VBPC OUTP pfet_01v8_lvt 10 1 8}
     }
     set band [band {{KP KN} VDD {MRP MRN} {XSP XSN} {OUTP OUTN} {YP YN} {QP QN} {GP GN} {LP LN}} \
@@ -566,8 +567,8 @@ proc ota {} {
     lassign $band below bottom above
     foreach x {-14.0 14.0} dev {{VSS FP KP pfet_01v8_lvt 10 0.35 1} {KN FN VSS pfet_01v8_lvt 10 0.35 1}} {
         unit $dev $x $bottom $below $above
-        ring n [expr {$x - 1.3}] [expr {$bottom - 0.45}] [expr {$x + 1.3}] [expr {$bottom + 10.8}]
-        rect nwell [expr {$x - 1.7}] [expr {$bottom - 0.85}] [expr {$x + 1.7}] [expr {$bottom + 11.2}]
+        ring n [expr {$x - 1.0}] [expr {$bottom - 0.45}] [expr {$x + 1.0}] [expr {$bottom + 10.8}]
+        rect nwell [expr {$x - 1.3}] [expr {$bottom - 0.75}] [expr {$x + 1.3}] [expr {$bottom + 11.1}]
 
         # Tie the ring to the source where the source strip's stub crosses it. These wells carry the
         # clamp's slow node, so they are kept small.
@@ -612,18 +613,20 @@ proc ota {} {
 
     # folding sinks and booster current caps, common-centroid, the caps nearest their amplifiers
     set d {VSS VSS VSS nfet_01v8_lvt 10 4 1}
+    # The VSS track runs between the two sides' tracks, which keeps FP and FN apart.
     foreach pattern {{CP CN CP P N CN CP CN} {CP P CN N N CN P CP} {N P N P P N P N} {P N P N N P N P}} {
         set devs [list $d]
-        set drains {}
         foreach name $pattern {
-            set net [dict get {P FP N FN CP BCP CN BCN} $name]
-            lappend devs [list VSS VBN $net nfet_01v8_lvt 10 4 2]
-            if {$net ni $drains} {
-                lappend drains $net
-            }
+            lappend devs [list VSS VBN [dict get {P FP N FN CP BCP CN BCN} $name] nfet_01v8_lvt 10 4 2]
         }
         lappend devs $d
-        set band [band [list VSS {*}[lsort $drains]] {VBN VSS} 10 0.275]
+        set below {}
+        foreach net {BCP FP VSS FN BCN} {
+            if {$net eq "VSS" || [lsearch -index 2 $devs $net] >= 0} {
+                lappend below $net
+            }
+        }
+        set band [band $below {VBN VSS} 10 0.275]
         rowtap p $nhalf $band
         line 0 0.5 $devs $band
     }
@@ -651,7 +654,7 @@ proc ota {} {
     set d {VDD VDD VDD pfet_01v8_lvt 15 0.35 1}
     set p {DP VSS FP pfet_01v8_lvt 15 0.35 1}
     set n {DN VSS FN pfet_01v8_lvt 15 0.35 1}
-    set band [band {VDD DN DP FN FP} {VSS VDD} 15 0.32]
+    set band [band {DP FP VDD FN DN} {VSS VDD} 15 0.32]
     tap VDD $bhalf [lindex $band 0]
     rowtap n $bhalf $band
     line 0 0.5 [list $d $n $p $p $n $n $p $p $n $d] $band
