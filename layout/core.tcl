@@ -31,13 +31,14 @@ proc via2 {x y} {
 
 # Devices
 
-# Make each device size once with the kit's generator and remember where its gate centre lies in the cell.
+# Make each device size once with the kit's generator and remember where its channel centre lies in the cell.
+# The generator's w is the width of one finger.
 array set devices {}
-proc device {model w l} {
-    set key $model/$w/$l
+proc device {model w l nf} {
+    set key $model/$w/$l/$nf
     if {![info exists ::devices($key)]} {
         box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__$model unit w $w l $l nf 1 guard 0 topc 1 botc 0
+        magic::gencell sky130::sky130_fd_pr__$model unit w $w l $l nf $nf guard 0 topc 1 botc 0
         select cell unit
         set cell [instance list celldef]
         delete
@@ -53,10 +54,15 @@ proc device {model w l} {
     return $::devices($key)
 }
 
-proc place {name model w l x y} {
-    lassign [device $model $w $l] cell gx gy
+proc place {name model w l nf x y} {
+    lassign [device $model $w $l $nf] cell gx gy
     getcell $cell child $gx $gy parent [u $x] [u $y]
     identify $name
+}
+
+# Width of a device's diffusion, from the strip pitch of the generator
+proc width {l nf} {
+    return [expr {$nf * ($l + 0.29) + 0.29}]
 }
 
 # Tracks and columns
@@ -116,7 +122,45 @@ proc columns {x step nets} {
     }
 }
 
-proc finish {ports {low {}}} {
+# Stop on two nets that would share metal: tracks that overlap on one line, or columns closer than their pitch
+proc check_wiring {} {
+    set lines {}
+    foreach key [array names ::spans] {
+        lassign [split $key ,] net y
+        dict lappend lines $y [list $net {*}$::spans($key)]
+    }
+    dict for {y pieces} $lines {
+        set pieces [lsort -real -index 1 $pieces]
+        for {set i 1} {$i < [llength $pieces]} {incr i} {
+            lassign [lindex $pieces [expr {$i - 1}]] net1 - right
+            lassign [lindex $pieces $i] net2 left
+            if {$net1 ne $net2 && $left - $right < 0.6} {
+                error "$::top: tracks $net1 and $net2 meet at y $y"
+            }
+        }
+    }
+    set nets [array names ::reach]
+    foreach net1 $nets {
+        foreach net2 $nets {
+            if {[string compare $net1 $net2] >= 0} {
+                continue
+            }
+            lassign $::reach($net1) a1 b1
+            lassign $::reach($net2) a2 b2
+            if {abs($::columns($net1) - $::columns($net2)) < 0.79 && $a1 <= $b2 + 0.6 && $a2 <= $b1 + 0.6} {
+                error "$::top: columns $net1 and $net2 meet at x $::columns($net1)"
+            }
+        }
+    }
+    foreach key [array names ::spans] {
+        set net [lindex [split $key ,] 0]
+        if {[llength [array names ::spans $net,*]] > 1 && ![info exists ::columns($net)]} {
+            error "$::top: net $net has tracks in several channels and no column"
+        }
+    }
+}
+
+proc finish {ports} {
     # draw every track out to its net's column
     foreach key [array names ::spans] {
         lassign [split $key ,] net y
@@ -125,6 +169,7 @@ proc finish {ports {low {}}} {
             set cx $::columns($net)
             set x1 [expr {min($x1, $cx)}]
             set x2 [expr {max($x2, $cx)}]
+            set ::spans($key) [list $x1 $x2]
             via2 $cx $y
             if {[info exists ::reach($net)]} {
                 lassign $::reach($net) y1 y2
@@ -139,22 +184,26 @@ proc finish {ports {low {}}} {
     # draw the columns, ports up to the top edge
     set top [expr {$::y + 1.0}]
     foreach net [array names ::reach] {
-        lassign $::reach($net) y1 y2
-        if {$net in $ports && $net ni $low} {
-            set y2 $top
+        if {$net in $ports} {
+            lset ::reach($net) 1 $top
         }
+    }
+    check_wiring
+    foreach net [array names ::reach] {
+        lassign $::reach($net) y1 y2
         set x $::columns($net)
         rect m3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
     }
 
     # label the ports on their columns, or at the end of their track where they have none
     set number 0
+    set ::pins($::top) {}
     foreach net $ports {
         if {[info exists ::columns($net)]} {
             set x $::columns($net)
-            set y [expr {$net in $low ? [lindex $::reach($net) 0] : $top}]
-            box values [u [expr {$x - 0.2}]] [u [expr {$y - 0.2}]] [u [expr {$x + 0.2}]] [u [expr {$y + 0.2}]]
+            box values [u [expr {$x - 0.2}]] [u [expr {$top - 0.2}]] [u [expr {$x + 0.2}]] [u [expr {$top + 0.2}]]
             label $net n m3
+            dict set ::pins($::top) $net $x
         } else {
             set key [lindex [array names ::spans $net,*] 0]
             set y [lindex [split $key ,] 1]
@@ -166,31 +215,107 @@ proc finish {ports {low {}}} {
         port class bidirectional
         port use [expr {$net in {VDD VDDX} ? "power" : ($net in {VSS VSSX} ? "ground" : "signal")}]
     }
+    set ::edges($::top) $top
+
+    # name the inner nets where their first track ends
+    foreach key [lsort [array names ::spans]] {
+        lassign [split $key ,] net y
+        if {$net ni $ports && ![info exists named($net)]} {
+            set named($net) 1
+            set x [lindex $::spans($key) 0]
+            box values [u [expr {$x - 0.16}]] [u [expr {$y - 0.16}]] [u [expr {$x + 0.16}]] [u [expr {$y + 0.16}]]
+            label $net n m2
+        }
+    }
 }
 
 # Rows and taps
 
-# Place a row of single-finger devices on one diffusion bottom. Each device is {left gate right} or
-# {left gate right model w l}, the nets of its left strip, gate and right strip. Strips are wired down
-# to the tracks below, gates up to the tracks above.
+# Draw one device centred on x with its diffusion bottom at bottom. A device is {a gate b model w l nf}: its
+# strips alternate between nets a and b from the left, and are wired down to the tracks below, and its gates
+# are joined by a metal1 bar and wired up to the tracks above.
+proc unit {dev x bottom below above} {
+    lassign $dev a gate b model w l nf
+    place d[incr ::unit] $model $w $l $nf $x [expr {$bottom + $w / 2.0}]
+    set pitch [expr {$l + 0.29}]
+    set first [expr {$x - $nf / 2.0 * $pitch}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        stub [expr {$i % 2 ? $b : $a}] [expr {$first + $i * $pitch}] $bottom $below
+    }
+
+    # Join the strips of a dummy on its track, because their vias sit closer than metal1 spacing.
+    if {$a eq $b} {
+        set y [dict get $below $a]
+        rect m1 $first [expr {$y - 0.16}] [expr {$first + $nf * $pitch}] [expr {$y + 0.16}]
+    }
+
+    set pad [expr {$bottom + $w + ([string match n* $model] ? 0.275 : 0.32)}]
+    if {$nf > 1} {
+        set half [expr {($nf - 1) / 2.0 * $pitch}]
+        rect m1 [expr {$x - $half - 0.155}] [expr {$pad - 0.115}] [expr {$x + $half + 0.155}] [expr {$pad + 0.115}]
+    }
+    stub $gate $x $pad $above
+}
+
+# Place a row of devices at a fixed pitch. A device given as {a gate b} takes the row's model and size.
 proc row {x pitch model w l devs band} {
     lassign $band below bottom above
     foreach dev $devs {
-        lassign $dev left gate right dmodel dw dl
-        if {$dmodel eq ""} {
-            lassign [list $model $w $l] dmodel dw dl
+        if {[llength $dev] == 3} {
+            lappend dev $model $w $l 1
+        } elseif {[llength $dev] == 6} {
+            lappend dev 1
         }
-        place d[incr ::unit] $dmodel $dw $dl $x [expr {$bottom + $dw / 2.0}]
-        set side [expr {$dl / 2.0 + 0.145}]
-        stub $left [expr {$x - $side}] $bottom $below
-        stub $right [expr {$x + $side}] $bottom $below
-        if {$left eq $right} {
-            set y [dict get $below $left]
-            rect m1 [expr {$x - $side}] [expr {$y - 0.16}] [expr {$x + $side}] [expr {$y + 0.16}]
-        }
-        stub $gate $x [expr {$bottom + $dw + ([string match n* $dmodel] ? 0.275 : 0.32)}] $above
+        unit $dev $x $bottom $below $above
         set x [expr {$x + $pitch}]
     }
+}
+
+# Place a line of devices centred on x with gap um of diffusion between neighbours; a number adds space
+proc line {centre gap devs band} {
+    lassign $band below bottom above
+    set total [expr {-$gap}]
+    foreach dev $devs {
+        if {[llength $dev] == 1} {
+            set total [expr {$total + $dev}]
+        } else {
+            lassign $dev - - - - - l nf
+            set total [expr {$total + [width $l $nf] + $gap}]
+        }
+    }
+    set x [expr {$centre - $total / 2.0}]
+    foreach dev $devs {
+        if {[llength $dev] == 1} {
+            set x [expr {$x + $dev}]
+            continue
+        }
+        lassign $dev - - - - - l nf
+        set size [width $l $nf]
+        unit $dev [expr {$x + $size / 2.0}] $bottom $below $above
+        set x [expr {$x + $size + $gap}]
+    }
+    return [expr {$total / 2.0}]
+}
+
+# Give the right half of a symmetric row: the left half mirrored, each net swapped for its partner
+proc mirror {devs} {
+    set right {}
+    foreach dev [lreverse $devs] {
+        if {[llength $dev] == 1} {
+            lappend right $dev
+            continue
+        }
+        lassign $dev a gate b model w l nf
+        if {$nf % 2} {
+            lassign [list $b $a] a b
+        }
+        lappend right [list [partner $a] [partner $gate] [partner $b] $model $w $l $nf]
+    }
+    return [concat $devs $right]
+}
+
+proc partner {net} {
+    return [expr {[dict exists $::partners $net] ? [dict get $::partners $net] : $net}]
 }
 
 # Draw tap diffusion with its contact and local interconnect along a line, p for the substrate, n for a well
@@ -223,17 +348,55 @@ proc tap {net x tracks} {
     touch $net $y $x
 }
 
+# Draw a row's tap line just below its diffusion, across the ring
+proc rowtap {type half band} {
+    set y [expr {[lindex $band 1] - 0.45}]
+    tapline $type -$half $y $half $y
+}
+
+# Capacitors
+
+# Place a MIM capacitor with its capacitor layer centred on x y, mirrored when flip is h
+proc capacitor {name side x y flip} {
+    set key cap/$side
+    if {![info exists ::devices($key)]} {
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit w $side l $side
+        select cell unit
+        set cell [instance list celldef]
+        delete
+        load $cell
+        box values -100000 -100000 100000 100000
+        select area mimcap
+        lassign [select bbox] x1 y1 x2 y2
+        select clear
+        load $::top
+        set ::devices($key) [list $cell [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+    }
+    lassign $::devices($key) cell gx gy
+    getcell $cell {*}$flip child $gx $gy parent [u $x] [u $y]
+    identify $name
+}
 # Enhancer
 
 proc sre {} {
     start sre
     set ::unit 0
     # The outputs slew by volts in a nanosecond, so their columns lie outermost beside a supply and their
-    # tracks between supply tracks, away from the high-impedance gate nodes. VDDX and VSSX get no column
-    # and sit next to the rows behind a shield track, because the settle bench takes the enhancer's current
-    # from them and any wiring capacitance to a moving net would add to it.
-    columns -22.0 -0.8 {TP TSP VR HN EN ISRE INP VSS OUTP}
-    columns 22.0 0.8 {TN TSN HP ENB INN VDD OUTN}
+    # tracks between supply tracks, away from the high-impedance gate nodes. VDDX and VSSX sit next to the
+    # rows behind a shield track, and their columns run alone between the gate columns and the port columns,
+    # because the settle bench takes the enhancer's current from them and any wiring capacitance to a moving
+    # net would add to it.
+    columns -22.0 -0.8 {TP EN TSP VR ISRE INP VSS OUTP}
+    columns 22.0 0.8 {TN ENB TSN}
+    columns 25.2 0.8 {INN VDD OUTN}
+    columns -19.5 0 {VSSX}
+    columns 19.5 0 {VDDX}
+
+    # The clamp drivers must follow the enable within a nanosecond, so their columns run over the rows, away
+    # from the enable columns, whose edges would otherwise kick them the wrong way.
+    columns -16.0 0 {HN}
+    columns 16.0 0 {HP}
 
     # Run the push and pull gates and the rectifier nodes up over the rows, so their tracks stay short.
     columns -10.0 -1.5 {PPP XP NNP DWP}
@@ -252,13 +415,13 @@ proc sre {} {
     # pull devices and the pull dead-zone mirror
     set band [band {OUTN OUTP VSS VR NNP NNN VSSX} {VSS VR NNP NNN} 4 0.275]
     tapline p -14.5 [expr {[lindex $band 1] - 0.45}] 14.5 [expr {[lindex $band 1] - 0.45}]
-    row -12.35 1.3 nfet_01v8_lvt 4 0.25 [list \
-        $d {OUTN NNP VSSX} {NNP NNP VSS} {OUTN NNP VSSX} $d \
+    row -13.65 1.3 nfet_01v8_lvt 4 0.25 [list \
+        $d {OUTN NNP VSSX} {VSSX NNP OUTN} {OUTN NNP VSSX} {NNP NNP VSS} $d \
         $d {NNP VR VSS} {NNN VR VSS} {VR VR VSS} {NNP VR VSS} {VSS VR NNN} {VSS VR VR} {VSS VR NNP} {VSS VR NNN} $d \
-        $d {VSSX NNN OUTP} {VSS NNN NNN} {VSSX NNN OUTP} $d] $band
+        $d {VSS NNN NNN} {VSSX NNN OUTP} {OUTP NNN VSSX} {VSSX NNN OUTP} $d] $band
 
     # rectifier holds, pull clamps and clamp drivers
-    set band [band {VSS XP XN NNP NNN {SDHN SDHP} HN HP} {ENB HN VDD EN} 2 0.275]
+    set band [band {VSS XP XN NNP NNN {SDHN SDHP} HN HP} {HN VDD ENB EN} 2 0.275]
     tapline p -14.5 [expr {[lindex $band 1] - 0.45}] 14.5 [expr {[lindex $band 1] - 0.45}]
     row -7.0 2.0 nfet_01v8 0.42 0.15 {
         {XP ENB VSS} {NNP HN VSS nfet_01v8 2 0.15} {VSS EN SDHN} {SDHN VDD HN nfet_01v8 0.42 1}
@@ -289,23 +452,24 @@ proc sre {} {
         row -18.7 2.2 pfet_01v8_lvt 2 1 $devs $band
     }
 
-    # push mirror: push fingers in pairs that share their VDDX side, pull-path copies and the diode
+    # push mirror: push fingers in pairs that share their VDDX side, pull-path copies and the diode,
+    # symmetric about the middle push device
     set band [band {PPP PPN NNP NNN VSS OUTN OUTP VDD VDDX} {VDD PPP PPN} 2 0.32]
     tapline n -20.5 [expr {[lindex $band 1] - 0.45}] 20.5 [expr {[lindex $band 1] - 0.45}]
     set u {OUTP PPP VDDX}
     set v {VDDX PPP OUTP}
     set k {NNP PPP VDD}
     set p {PPP PPP VDD}
-    set devs [list $d $u $v $k $k $u $v $p $p $u $v $k $k $u $v $d]
+    set devs [list $d $u $v $k $u $v $k $p $u $v $p $k $u $v $k $u $v $d]
     set u {OUTN PPN VDDX}
     set v {VDDX PPN OUTN}
     set k {VDD PPN NNN}
     set p {VDD PPN PPN}
-    lappend devs $d $u $v $k $k $u $v $p $p $u $v $k $k $u $v $d
-    row -17.05 1.1 pfet_01v8_hvt 2 0.15 $devs $band
+    lappend devs $d $u $v $k $u $v $k $p $u $v $p $k $u $v $k $u $v $d
+    row -19.25 1.1 pfet_01v8_hvt 2 0.15 $devs $band
 
     # push clamps, tail switches and clamp drivers
-    set band [band {VDD PPP PPN TP TN TSP TSN {SUHN SUHP} HN HP} {HP ENB EN VSS} 2 0.32]
+    set band [band {VDD PPP PPN TP TN TSP TSN {SUHN SUHP} HN HP} {HP VSS ENB EN} 2 0.32]
     tapline n -20.5 [expr {[lindex $band 1] - 0.45}] 20.5 [expr {[lindex $band 1] - 0.45}]
     row -7.0 2.0 pfet_01v8 0.42 0.15 {
         {PPP HP VDD pfet_01v8 2 0.15} {TP ENB TSP pfet_01v8 1 0.15} {VDD EN SUHN} {SUHN VSS HN pfet_01v8 0.42 1}
@@ -333,29 +497,191 @@ proc sre {} {
     finish {VDD VSS VDDX VSSX INP INN OUTP OUTN EN ENB ISRE}
 }
 
-# Common-mode feedback
+# Amplifier
 
-# Place a MIM capacitor with its capacitor layer centred on x y, mirrored when flip is h
-proc capacitor {name side x y flip} {
-    set key cap/$side
-    if {![info exists ::devices($key)]} {
-        box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit w $side l $side
-        select cell unit
-        set cell [instance list celldef]
-        delete
-        load $cell
-        box values -100000 -100000 100000 100000
-        select area mimcap
-        lassign [select bbox] x1 y1 x2 y2
-        select clear
-        load $::top
-        set ::devices($key) [list $cell [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+proc ota {} {
+    start ota
+    set ::unit 0
+    set ::partners {}
+    foreach {p n} {FP FN OUTP OUTN GP GN QP QN BCP BCN KP KN MRP MRN YP YN XSP XSN LP LN DP DN INP INN} {
+        dict set ::partners $p $n
+        dict set ::partners $n $p
     }
-    lassign $::devices($key) cell gx gy
-    getcell $cell {*}$flip child $gx $gy parent [u $x] [u $y]
-    identify $name
+
+    # Supplies and bias take columns at the sides. Every other net runs on a column over the rows next to
+    # its devices, the P side to the left of the centre line and the N side mirrored to the right.
+    columns -78.0 -0.8 {VSS VBN VBB}
+    columns 78.0 0.8 {VDD VBP VBPC TC}
+    foreach {net x} {INP -3.0 OUTP -11.5 FP -13.5 KP -16.0 DP -16.5 MRP -19.0 QP -21.5 BCP -24.0
+            LP -26.0 YP -27.0 XSP -28.0 GP -31.0} {
+        set ::columns($net) $x
+        set ::columns([partner $net]) [expr {-$x}]
+    }
+    set ::columns(TAIL) 0.0
+    set ::columns(CMC) 29.5
+
+    # tail, loads and booster sources: identical units in interdigitated rows, common-centroid in both axes
+    set half 76.5
+    set base $::y
+    set d {VDD VDD VDD pfet_01v8_lvt 10 2 1}
+    foreach name {t p n yp yn sp sn} net {TC LP LN YP YN XSP XSN} {
+        set $name [list VDD VBP $net pfet_01v8_lvt 10 2 6]
+    }
+    set a [list $d $t $p $t $yp $t $t $yn $t $n $t $d]
+    set b [list $d $t $n $t $yn $t $t $yp $t $p $t $d]
+    set e [list $d $t $t $t $t $sp $sn $t $t $t $t $d]
+    foreach devs [list $a $b $e $b $a] first {1 0 0 0 0} {
+        set drains {}
+        foreach dev $devs {
+            set net [lindex $dev 2]
+            if {$net ne "VDD" && $net ni $drains} {
+                lappend drains $net
+            }
+        }
+        set band [band [list VDD {*}$drains] {VBP VDD} 10 0.32]
+        if {$first} {
+            tap VDD $half [lindex $band 0]
+        }
+        rowtap n $half $band
+        line 0 0.5 $devs $band
+    }
+
+    # PMOS cascodes, booster cascodes and clamp mirrors
+    # The clamp's slow nodes (KP, MRP) face supply strips or strips of their own net.
+    set left {
+        {OUTP MRP VDD pfet_01v8 10 0.5 1} {VDD MRP MRP pfet_01v8 10 0.5 1} 1.0
+        {MRP VBP VDD pfet_01v8_lvt 12 2 1} {KP VBP VDD pfet_01v8_lvt 18 2 1} {XSP VBPC QP pfet_01v8_lvt 20 1 1}
+        {YP VBPC GP pfet_01v8_lvt 10 0.5 2} {LP VBPC OUTP pfet_01v8_lvt 10 1 8}
+    }
+    set band [band {{KP KN} VDD {MRP MRN} {XSP XSN} {OUTP OUTN} {YP YN} {QP QN} {GP GN} {LP LN}} \
+        {VBP VBPC {MRP MRN}} 20 0.32]
+    rowtap n $half $band
+    line 0 0.5 [mirror $left] $band
+    ring n -$half $base $half $::y
+    rect nwell [expr {-$half - 0.4}] [expr {$base - 0.4}] [expr {$half + 0.4}] [expr {$::y + 0.4}]
+
+    # clamp followers in wells of their own, tied to their sources, with the output capacitor between them
+    set ::y [expr {$::y + 2.5}]
+    set base $::y
+    set band [band {VSS {KP KN}} {{FP FN}} 16 0.32]
+    lassign $band below bottom above
+    foreach x {-14.0 14.0} dev {{VSS FP KP pfet_01v8_lvt 10 0.35 1} {KN FN VSS pfet_01v8_lvt 10 0.35 1}} {
+        unit $dev $x $bottom $below $above
+        ring n [expr {$x - 1.0}] [expr {$bottom - 0.45}] [expr {$x + 1.0}] [expr {$bottom + 10.8}]
+        rect nwell [expr {$x - 1.3}] [expr {$bottom - 0.75}] [expr {$x + 1.3}] [expr {$bottom + 11.1}]
+
+        # Tie the ring to the source where the source strip's stub crosses it. These wells carry the
+        # clamp's slow node, so they are kept small.
+        set source [expr {$x < 0 ? $x + 0.32 : $x - 0.32}]
+        rect mcon [expr {$source - 0.085}] [expr {$bottom - 0.535}] [expr {$source + 0.085}] [expr {$bottom - 0.365}]
+    }
+    set middle [expr {$bottom + 8.0}]
+    set vss [dict get $below VSS]
+    capacitor XCO 15.8 0.0 $middle {}
+
+    # Bring the top plate out on metal4 to the OUTP column, and the bottom plate on metal3 to the OUTN column.
+    rect m4 $::columns(OUTP) [expr {$middle - 0.25}] -6.0 [expr {$middle + 0.25}]
+    via3 $::columns(OUTP) $middle
+    rect m3 9.0 [expr {$middle - 0.3}] $::columns(OUTN) [expr {$middle + 0.3}]
+
+    # booster capacitors beside the cascode rows, bottom plates down to the VSS track through their margins
+    foreach x {-47.0 47.0} net {GP GN} flip {h {}} {
+        capacitor [expr {$x < 0 ? "XCCP" : "XCCN"}] 27 $x $middle $flip
+        set inner [expr {$x < 0 ? 1.0 : -1.0}]
+        set column $::columns($net)
+        rect m4 [expr {min($column, $x + $inner * 11.0)}] [expr {$middle - 0.25}] \
+            [expr {max($column, $x + $inner * 11.0)}] [expr {$middle + 0.25}]
+        via3 $column $middle
+        set margin [expr {$x - $inner * 14.1}]
+        via2 $margin $vss
+        touch VSS $vss $margin
+    }
+
+    # NMOS cascodes, booster amplifiers, level shifters and clamps
+    set ::y [expr {$::y + 1.5}]
+    set base $::y
+    set nhalf 44.0
+    set left {
+        {VSS KP MRP nfet_01v8 10 0.15 1} {VSS KP FP nfet_01v8 10 0.15 1} 1.0
+        {FP QP QP nfet_01v8_lvt 6 1 2} {BCP QP GP nfet_01v8_lvt 10 2 2} 1.0
+        {FP GP OUTP nfet_01v8 5 0.3 4}
+    }
+    set band [band {VSS {MRP MRN} {FP FN} {QP QN} {BCP BCN} {GP GN} {OUTP OUTN}} {{KP KN} {QP QN} {GP GN}} 10 0.275]
+    tap VSS -$nhalf [lindex $band 0]
+    rowtap p $nhalf $band
+    line 0 0.5 [mirror $left] $band
+
+    # folding sinks and booster current caps, common-centroid, the caps nearest their amplifiers
+    set d {VSS VSS VSS nfet_01v8_lvt 10 4 1}
+    # The VSS track runs between the two sides' tracks, which keeps FP and FN apart.
+    foreach pattern {{CP CN CP P N CN CP CN} {CP P CN N N CN P CP} {N P N P P N P N} {P N P N N P N P}} {
+        set devs [list $d]
+        foreach name $pattern {
+            lappend devs [list VSS VBN [dict get {P FP N FN CP BCP CN BCN} $name] nfet_01v8_lvt 10 4 2]
+        }
+        lappend devs $d
+        set below {}
+        foreach net {BCP FP VSS FN BCN} {
+            if {$net eq "VSS" || [lsearch -index 2 $devs $net] >= 0} {
+                lappend below $net
+            }
+        }
+        set band [band $below {VBN VSS} 10 0.275]
+        rowtap p $nhalf $band
+        line 0 0.5 $devs $band
+    }
+
+    # bleeds, interdigitated in two rows
+    set d {VSS VSS VSS nfet_01v8 6 4 1}
+    foreach first {DP DN} {
+        set devs [list $d]
+        set net $first
+        for {set i 0} {$i < 13} {incr i} {
+            lappend devs [list VSS VBB $net nfet_01v8 6 4 1]
+            set net [partner $net]
+        }
+        lappend devs $d
+        set band [band {VSS DP DN} {VBB VSS} 6 0.275]
+        rowtap p $nhalf $band
+        line 0 0.5 $devs $band
+    }
+    ring p -$nhalf $base $nhalf $::y
+
+    # pair cascodes, interdigitated
+    set ::y [expr {$::y + 2.5}]
+    set base $::y
+    set bhalf 32.0
+    set d {VDD VDD VDD pfet_01v8_lvt 15 0.35 1}
+    set p {DP VSS FP pfet_01v8_lvt 15 0.35 1}
+    set n {DN VSS FN pfet_01v8_lvt 15 0.35 1}
+    set band [band {DP FP VDD FN DN} {VSS VDD} 15 0.32]
+    tap VDD $bhalf [lindex $band 0]
+    rowtap n $bhalf $band
+    line 0 0.5 [list $d $n $p $p $n $n $p $p $n $d] $band
+
+    # tail cascode with the common-mode part of the tail on both sides
+    set d {VDD VDD VDD pfet_01v8_lvt 15 0.5 1}
+    set c {VDD CMC TC pfet_01v8_lvt 15 0.5 1}
+    set m {TC CMC VDD pfet_01v8_lvt 15 0.5 1}
+    set band [band {VDD TC TAIL} {VBPC CMC VDD} 20 0.32]
+    rowtap n $bhalf $band
+    line 0 0.5 [list $d $c $c $c {TC VBPC TAIL pfet_01v8_lvt 20 1 38} $m $m $m $d] $band
+
+    # input pair, common-centroid in two rows with dummies
+    set d {VDD VDD VDD pfet_01v8_lvt 20 0.35 1}
+    set n {TAIL INP DN pfet_01v8_lvt 20 0.35 6}
+    set p {TAIL INN DP pfet_01v8_lvt 20 0.35 6}
+    foreach devs [list [list $d $n $p $p $n $d] [list $d $p $n $n $p $d]] {
+        set band [band {VDD TAIL DN DP} {INP INN VDD} 20 0.32]
+        rowtap n $bhalf $band
+        line 0 0.5 $devs $band
+    }
+    ring n -$bhalf $base $bhalf $::y
+    rect nwell [expr {-$bhalf - 0.4}] [expr {$base - 0.4}] [expr {$bhalf + 0.4}] [expr {$::y + 0.4}]
+
+    finish {VDD VSS INP INN OUTP OUTN CMC VBP VBPC VBN VBB}
 }
+# Common-mode feedback
 
 # Bring a top plate down on metal4 past its bottom plate, then on metal3 to its track
 proc plate {net x from tracks} {
@@ -383,7 +709,7 @@ proc cmfb {} {
     set ::columns(CMC) 0.0
 
     # switches, each transmission gate a column of one nfet over one pfet
-    foreach tap {p n} model {nfet_01v8_lvt pfet_01v8_lvt} w {0.5 1} l {0.15 0.35} rail {VSS VDD} on {C1 C1B} off {C2 C2B} {
+    foreach tap {p n} model {nfet_01v8_lvt pfet_01v8_lvt} w {0.42 0.42} l {0.15 0.35} rail {VSS VDD} on {C1 C1B} off {C2 C2B} {
         set base $::y
         set band [band [list $rail VCMO VBCM {RPT RNT} {RPB RNB} {OUTP OUTN} CMC] [list $on $off] $w \
             [expr {$tap eq "p" ? 0.275 : 0.32}]]
@@ -419,20 +745,89 @@ proc cmfb {} {
     rect m4 -0.3 [expr {$::plates + 0.06}] 0.3 [expr {$::plates + 8.85}]
     set ::y [expr {$::plates + 9.5}]
 
-    finish {VDD VSS OUTP OUTN CMC VCMO VBCM C1 C1B C2 C2B} {CMC}
+    finish {VDD VSS OUTP OUTN CMC VCMO VBCM C1 C1B C2 C2B}
 }
 
+# Core
+
+# Run a child's port column on metal3 from its edge to the net's track in the channel
+proc pin {net x edge tracks} {
+    set y [dict get $tracks $net]
+    rect m3 [expr {$x - 0.2}] [expr {min($edge, $y) - 0.2}] [expr {$x + 0.2}] [expr {max($edge, $y) + 0.2}]
+    via2 $x $y
+    touch $net $y $x
+    lappend ::risers [list $net $x [expr {min($edge, $y)}] [expr {max($edge, $y)}]]
+}
+
+# Give the core's name for a child's port
+proc rename_port {names port} {
+    return [expr {[dict exists $names $port] ? [dict get $names $port] : $port}]
+}
+
+proc core {} {
+    start core
+    set ::risers {}
+
+    # amplifier at the bottom, its ports on its top edge
+    box values 0 0 0 0
+    getcell ota child 0 0 parent 0 0
+    identify xota
+    set ::y [expr {$::edges(ota) + 0.5}]
+
+    # One channel joins the three cells. Nets of the amplifier alone lie lowest and nets of the enhancer and
+    # CMFB alone highest, so that no two risers from opposite sides overlap. VDDX and VSSX lie between quiet
+    # nets, away from the outputs, the summing nodes and the clocks.
+    set tracks [channel {VBPC VBP VBN VBB CMC SP SN VSS OUTP OUTN VDD VDDX ISRE VSSX VCMO CMCO VBCM C2 C2B C1 C1B}]
+    set edge [expr {$::y + 0.5}]
+
+    # enhancer above the amplifier and upside down, its threshold pairs next to the input pair
+    box values 0 0 0 0
+    getcell sre v child 0 [u $::edges(sre)] parent 0 [u $edge]
+    identify xsre
+
+    # CMFB beside the enhancer, upside down too
+    set x [expr {[lindex $::bbox(sre) 2] - [lindex $::bbox(cmfb) 0] + 3.0}]
+    box values 0 0 0 0
+    getcell cmfb v child 0 [u $::edges(cmfb)] parent [u $x] [u $edge]
+    identify xcmfb
+
+    # risers from every child port into the channel
+    dict for {port px} $::pins(ota) {
+        pin [rename_port {INP SP INN SN} $port] $px $::edges(ota) $tracks
+    }
+    dict for {port px} $::pins(sre) {
+        pin [rename_port {INP SP INN SN EN C2 ENB C2B} $port] $px $edge $tracks
+    }
+    dict for {port px} $::pins(cmfb) {
+        pin [rename_port {CMC CMCO} $port] [expr {$x + $px}] $edge $tracks
+    }
+    foreach first $::risers {
+        foreach second $::risers {
+            lassign $first net1 x1 a1 b1
+            lassign $second net2 x2 a2 b2
+            if {$net1 ne $net2 && abs($x1 - $x2) < 0.79 && $a1 <= $b2 + 0.6 && $a2 <= $b1 + 0.6} {
+                error "core: risers $net1 and $net2 meet at x $x1"
+            }
+        }
+    }
+
+    finish {VDD VSS VDDX VSSX SP SN OUTP OUTN CMC CMCO VCMO VBP VBPC VBN VBB VBCM ISRE C1 C1B C2 C2B}
+}
 # Draw the cells and write them into build/layout
 # Remove the cells of the last run first, because load would read them back and paint over them.
 file mkdir build/layout
 cd build/layout
 file delete {*}[glob -nocomplain *.mag *.gds]
-foreach cell {sre cmfb} {
+foreach cell {ota sre cmfb core} {
     puts "draw $cell"
-    $cell
+    if {[catch {$cell} message]} {
+        puts "layout: $message"
+        exit 1
+    }
     select top cell
-    lassign [box values] x1 y1 x2 y2
-    puts [format "%s: %.2f x %.2f um" $cell [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+    set ::bbox($cell) [lmap value [box values] {expr {$value / 200.0}}]
+    lassign $::bbox($cell) x1 y1 x2 y2
+    puts [format "%s: %.2f x %.2f um" $cell [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
     drc style drc(full)
     drc check
     drc catchup
