@@ -5,9 +5,7 @@ mikrosettle settling and enhancer activity
 .include benches/fixture/supplies.spice
 .include benches/fixture/clocks.spice
 .include benches/fixture/nextstage.spice
-.include spice/stage.spice
-.include benches/fixture/dut.spice
-.include benches/fixture/warm.spice
+.include benches/fixture/dut_open.spice
 
 * input samples about vdd/2, changed between p2 and the next p1
 vinp inp_src 0 pwl(0 {vdd/2} 198n {vdd/2} 199n {vdd/2+0.3} 398n {vdd/2+0.3} 399n {vdd/2-0.3}
@@ -21,13 +19,13 @@ rinn inn_src INN 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(OUTP) v(OUTN) v(VCMO) i(vvddx) i(vvssx) v(xdut.xcore.xota.fp) v(xdut.xcore.xota.fn)
+save v(OUTP) v(OUTN) v(VCMO) i(vvddx) i(vvssx) v(xcore.xota.fp) v(xcore.xota.fn)
 tran 0.1n 1000n 0 0.1n
 let vod = v(OUTP) - v(OUTN)
 let vocm = (v(OUTP) + v(OUTN)) / 2 - v(VCMO)
 let ipush = -i(vvddx)
 let ipull = i(vvssx)
 wrdata settle.txt vod vocm ipush ipull
-wrdata settle_nodes.txt v(xdut.xcore.xota.fp) v(xdut.xcore.xota.fn)
+wrdata settle_nodes.txt v(xcore.xota.fp) v(xcore.xota.fn)
 .endc
 .end

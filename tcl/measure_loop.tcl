@@ -147,12 +147,31 @@ proc loopgain::from_files {vpath ipath} {
     return [list $freqs $values $vdata]
 }
 
+# Return the names under which ngspice may hold one OTA net: its schematic path, and on the extracted core,
+# where the OTA is flattened into the core and its nets are named xota_NET, the same path with the last dot
+# before the net made an underscore. Top-level nets have one name.
+proc ota::net_names {path net} {
+    if {$net in $ota::top_level} {
+        return [list [string tolower $net]]
+    }
+    return [list [string tolower "$path.$net"] [string tolower "${path}_$net"]]
+}
+
+# Return the one of names that a set of vectors holds, failing when it holds none or more than one
+proc ota::pick_name {held names what} {
+    set found [lmap name $names {expr {$name in $held ? $name : [continue]}}]
+    if {[llength $found] == 0} {
+        error "$what holds no node [lindex $names 0] (nor [join [lrange $names 1 end] {, }])"
+    }
+    if {[llength $found] > 1} {
+        error "$what holds the net under both [join $found { and }]"
+    }
+    return [lindex $found 0]
+}
+
 # Return the voltage of one OTA net from an operating-point print
 proc loopgain::node {nodes path net} {
-    set name [string tolower [expr {$net in $ota::top_level ? $net : "$path.$net"}]]
-    if {![dict exists $nodes $name]} {
-        error "loopgain: the operating point holds no node $name"
-    }
+    set name [ota::pick_name [dict keys $nodes] [ota::net_names $path $net] "loopgain: the operating point"]
     return [dict get $nodes $name]
 }
 

@@ -15,7 +15,7 @@ namespace eval settle {
     # The supply currents are averaged over 2 ns before every figure of the enhancer, so displacement current
     # through wiring on VDDX and VSSX cancels while the firing, about 10 ns long, keeps its charge.
     variable average_window 2e-9
-    variable ota_path xdut.xcore.xota
+    variable ota_path xcore.xota
 }
 
 # Return the start of cycle k; the lead-in cycle is 0 and samples are 1 to 4
@@ -260,7 +260,9 @@ proc settle::fold_excursion {data} {
     set times [wrdata::column $data time]
     set largest 0.0
     foreach node $ota::folding {
-        set values [wrdata::column $data v([string tolower $ota_path.$node])]
+        set held [lmap name [dict keys $data] {expr {[string match v(*) $name] ? [string range $name 2 end-1] : [continue]}}]
+        set name [ota::pick_name $held [ota::net_names $ota_path $node] "settle: the folding-node record"]
+        set values [wrdata::column $data v($name)]
         set k 0
         foreach sample $samples {
             incr k

@@ -121,6 +121,21 @@ check "high TC makes the first row the worst" {$worst eq "tail"}
 check_near "tail out of saturation reads negative" $least [expected_margin_mv 0.1 6 27] 1e-6
 check "negative margin is below zero" {$least < 0}
 
+# The extracted core names the OTA's nets xota_NET inside the core; the same margins read from those names
+set flat {}
+foreach {name value} {tc 1.5 tail 0.6 dp 0.4 fp 0.16 fn 0.15} {
+    lappend flat xcore.xota.$name absent xcore.xota_$name $value
+}
+write_op $path $flat
+lassign [loopgain::operating_point $path xcore.xota] cm least worst
+check "extracted names: low FN makes the last row the worst" {$worst eq "sink_n"}
+check_near "extracted names: last row's margin" $least [expected_margin_mv 0.15 4.5 27] 1e-6
+write_op $path [lreplace $flat end end 0.17]
+lassign [loopgain::operating_point $path xcore.xota] cm least worst
+check "extracted names: low FP makes the sink before it the worst" {$worst eq "sink_p"}
+write_op $path {xcore.xota_fp 0.12}
+check_error "a net under both names fails" {loopgain::operating_point $path xcore.xota} "*both xcore.xota.fp and xcore.xota_fp*"
+
 # A figure run reads the right bench path and withholds on a bad point
 set folder [file join $::scratch loop_run]
 file mkdir $folder

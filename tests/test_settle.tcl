@@ -202,7 +202,7 @@ write_table $path {time vod vocm ipush} $rows
 check_error "missing pull current fails" {settle::figures [wrdata::read $path]} "*no column*ipull*"
 
 # Build folding-node waveforms: a base level in each cycle, and triangular bumps of a given height in chosen windows
-proc folding_table {path bumps} {
+proc folding_table {path bumps {names {v(xcore.xota.fp) v(xcore.xota.fn)}}} {
     set rows {}
     for {set i 0} {$i <= 2000} {incr i} {
         set t [expr {$i * 0.5e-9}]
@@ -218,7 +218,7 @@ proc folding_table {path bumps} {
         }
         lappend rows [list $t [dict get $levels fp] [dict get $levels fn]]
     }
-    write_table $path {time v(xdut.xcore.xota.fp) v(xdut.xcore.xota.fn)} $rows
+    write_table $path [list time {*}$names] $rows
 }
 
 # Take the largest excursion of either folding node in the full-scale steps only
@@ -234,10 +234,18 @@ folding_table $path {fp 1 102e-9 130e-9 0.30 fp 3 102e-9 130e-9 0.5 fn 4 102e-9 
 check_near "small steps and the sampling phase left out" [settle::fold_excursion [wrdata::read $path]] 300.0 1e-6
 folding_table $path {}
 check_near "a level that differs between cycles is no excursion" [settle::fold_excursion [wrdata::read $path]] 0.0 1e-6
+
+# The extracted core names the folding nodes xota_fp and xota_fn inside the core
+folding_table $path {fp 1 102e-9 130e-9 0.30 fn 2 102e-9 130e-9 0.32} {v(xcore.xota_fp) v(xcore.xota_fn)}
+check_near "extracted names: largest rise, second node" [settle::fold_excursion [wrdata::read $path]] 320.0 1e-6
+folding_table $path {fp 1 102e-9 130e-9 0.34 fn 2 102e-9 130e-9 0.32} {v(xcore.xota_fp) v(xcore.xota_fn)}
+check_near "extracted names: largest rise, first node" [settle::fold_excursion [wrdata::read $path]] 340.0 1e-6
+folding_table $path {} {v(xcore.xota.fp) v(xcore.xota_fp)}
+check_error "a folding node under both names fails" {settle::fold_excursion [wrdata::read $path]} "*both*"
 set rows {}
 for {set i 0} {$i <= 2000} {incr i} {
     lappend rows [list [expr {$i * 0.5e-9}] 0.16]
 }
-write_table $path {time v(xdut.xcore.xota.fp)} $rows
-check_error "missing folding node fails" {settle::fold_excursion [wrdata::read $path]} "*no column*fn*"
+write_table $path {time v(xcore.xota.fp)} $rows
+check_error "missing folding node fails" {settle::fold_excursion [wrdata::read $path]} "*holds no node*fn*"
 check_error "missing node file fails" {settle::fold_excursion [wrdata::read [file join $::scratch settle_no_nodes.txt]]} "*no file*"
