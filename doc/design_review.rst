@@ -110,8 +110,8 @@ The first stage was reviewed on its schematic. Its findings carry on the numberi
    * - DR17 benches that will not run on the drawn core
      - The loop bench had its own copy of the p2 network, and the loop and noise benches read device operating points.
      - serious
-     - The stage's network is one included file that the loop bench shares, the common-mode loop is broken between the core ports CMC and CMCO, and the saturation margins come from node voltages.
-     - ``loop_saturation``, ``noise_saturation``, ``loop_cm_op`` and ``noise_cm_op`` rows on the extracted core
+     - The stage's network is one included file that the loop bench and the settle bench's fixture share around one core instance at their top level, the common-mode loop is broken between the core ports CMC and CMCO, and the saturation margins come from node voltages, read under the schematic or the extracted names (design-failure note Benches that stopped on the extracted core).
+     - ``loop_saturation``, ``noise_saturation``, ``loop_cm_op`` and ``noise_cm_op`` rows on the extracted core in ``make signoff``; the loop and settle measurement tests of both namings
    * - DR18 figures that cannot be made again
      - The gate resistance, clock alignment, enhancer turn-off and pair gm/Id came from runs that were not committed.
      - minor

@@ -1,5 +1,5 @@
 * stage network around the core
-* Included by the stage and by the loop bench, which places the core itself with its loops broken.
+* Included by the stage, and by the loop bench and the settle bench's fixture, which place the core at their own top level.
 
 * bias and clocks
 xbias VDD VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VBP VBPC VBN VBB VBCM ISRE bias

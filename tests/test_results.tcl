@@ -15,9 +15,29 @@ unit = "ns"
 name = "phase_margin"
 figure = "loop.pm_deg"
 min = 60
-unit = "deg"}
+unit = "deg"
+
+[[spec]]
+name = "peaking"
+figure = "loop.peaking_db"
+stretch = true
+unit = "dB"}
 close $chan
-set csv [file join $::scratch values.csv]
+# A spec folder as a run leaves it: values.csv and a folder for each bench's run with its cells.spice
+set spec [file join $::scratch results_spec]
+file delete -force $spec
+proc run_cells {spec bench corner lines} {
+    file mkdir [file join $spec $bench $corner]
+    set chan [open [file join $spec $bench $corner cells.spice] w]
+    puts $chan "* The cells of bench $bench"
+    foreach line $lines {
+        puts $chan $line
+    }
+    close $chan
+}
+run_cells $spec settle tt {{* core, extracted by Magic} {.subckt core A B} {.ends} {* bias}}
+run_cells $spec loop tt {{* bias}}
+set csv [file join $spec values.csv]
 
 # Write a values file from rows of row, where and value
 proc values_case {path rows} {
@@ -43,8 +63,24 @@ check "min row takes the smaller, first" {[string match "*| phase_margin | at le
 # Keep corners apart and mark a row with no value as not built
 values_case $csv {{settling tt 40} {settling ss_hot 70}}
 set table [results::table $config $csv ci]
-check "corners kept apart" {[string match "*| settling | at most 80 ns | 40 | - | 70 | - | schematic | ci |*" $table]}
+check "corners kept apart, view from the extracted cell" {[string match "*| settling | at most 80 ns | 40 | - | 70 | - | extracted core | ci |*" $table]}
 check "row with no value not built" {[string match "*| phase_margin | at least 60 deg | - | - | - | - | not built | - |*" $table]}
+
+# A bench whose runs extracted nothing keeps the netlist kind; a row without a limit shows its largest
+values_case $csv {{phase_margin tt 70} {peaking tt 0.5} {peaking ss_hot 0.2} {peaking {tt vdd=1.62} 1.5}}
+set table [results::table $config $csv ci]
+check "bench without an extracted cell keeps its netlist kind" {[string match "*| phase_margin | at least 60 deg | 70 | - | - | - | schematic | ci |*" $table]}
+check "row without a limit shows its largest" {[string match "*| peaking | no limit, largest shown (dB) | 1.5 | - | 0.2 | - | schematic | ci |*" $table]}
+values_case $csv {{peaking {tt vdd=1.62} 1.5} {peaking tt 0.5}}
+check "row without a limit shows its largest, first" {[string match "*| peaking | no limit, largest shown (dB) | 1.5 |*" [results::table $config $csv ci]]}
+
+# A bench without its run folder, or a run without its cells, fails
+file delete -force [file join $spec loop]
+values_case $csv {{phase_margin tt 70}}
+check_error "bench without a run folder fails" {results::table $config $csv ci} "*no run folder of bench loop*"
+file mkdir [file join $spec loop tt]
+check_error "run without cells.spice fails" {results::table $config $csv ci} "*no file*cells.spice*"
+run_cells $spec loop tt {{* bias}}
 
 # Refuse a garbled value, a wrong header and a missing file
 values_case $csv {{settling tt abc}}

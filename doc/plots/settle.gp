@@ -8,7 +8,7 @@ set grid
 # differential output and enhancer currents over the two full-scale samples
 set output out.'/settle_tt.png'
 set multiplot layout 2,1
-set title 'Full-scale samples at tt (schematic)'
+set title 'Full-scale samples at tt (extracted core)'
 set ylabel 'OUTP - OUTN (V)'
 set xrange [280:600]
 unset xlabel
@@ -22,7 +22,7 @@ unset multiplot
 
 # folding nodes through the same samples
 set output out.'/folding_tt.png'
-set title 'Folding nodes at tt (schematic)'
+set title 'Folding nodes at tt (extracted core)'
 set ylabel 'voltage (V)'
 set xrange [280:600]
 plot run.'/settle_nodes.txt' using ($1*1e9):2 with lines title 'FP', \

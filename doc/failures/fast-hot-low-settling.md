@@ -22,3 +22,7 @@ The common-mode miss comes from the edge between p1 and p2. In the lead-in cycle
 ## Fix
 
 None in this revision. Both are for the OTA's design. The settling tail would shrink with a clamp that holds the folding node nearer its rest (the architecture asks for 0.1 V, and the settle bench shows it moving 0.41 to 0.67 V over the corners and crossings) or a booster cap with more current, each against the noise budget. The crossing stays listed with these misses in the crossings table.
+
+## On the extracted core
+
+With the drawn core in every bench, the same crossing reads 91.5 ns and 8.0 mV, with the folding node rising 0.42 V and one firing per step (`signoff sim benches/outside.toml settle --corner ff_hot_lowvdd --samples 0`, extracted core). The crossing stays in signoff/pending.

@@ -46,3 +46,7 @@ The capacitances come from `signoff extract` on a scratch configuration of kind 
 Both quiet rows are unmet on the extracted enhancer. Most of the remaining 4 fF between VDDX and each output lies between the source and drain strips of the push fingers and where the output strips cross the VDDX track, so the layout alone is not expected to bring the rows under 1%. The bench needs a way to tell the enhancer's conduction from displacement current, for example the supply current averaged over a nanosecond, before the drawn core replaces its schematic in the settle bench.
 
 The PP and NN wiring still nearly halves the peak at ss_hot and costs 2 ns of settling there (79.1 ns against 80 ns). A second cut can move the dead-zone copies of the bias mirror next to the push row, which shortens PP further, at some cost in matching to the ISRE diode.
+
+## Since then
+
+The settle bench now averages the supply currents over 2 ns before every figure of the enhancer, so displacement current through the wiring on VDDX and VSSX cancels while the firing, about 10 ns long, keeps its charge. The enhancer is now drawn inside the core, beside the second OTA. On the extracted core the quiet row reads 0.29 to 0.48% and the sampling-phase row 0.08 to 0.14% over the four CI corners, 0.39% at worst over the 20 mismatch samples, settling 50.3 to 62.3 ns, with one firing per step (`make signoff`, extracted core). Both quiet rows and settling hold.
