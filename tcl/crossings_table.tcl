@@ -1,5 +1,7 @@
 # crossings table
 
+source [file join [file dirname [info script]] wrdata.tcl]
+
 namespace eval crossings {}
 
 # Return the markers around a generated section of a document
@@ -65,28 +67,10 @@ proc crossings::limit_text {row} {
 
 # Read one run's values.csv into a dict of row name to values, and return the run's one corner with it
 proc crossings::values {path} {
-    if {![file exists $path]} {
-        error "crossings: no file $path"
-    }
-    set chan [open $path r]
-    set lines [split [string trim [read $chan]] "\n"]
-    close $chan
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "crossings: $path does not start with the header of values.csv"
-    }
     set values [dict create]
     set corners {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [split $line ","]
-        if {[llength $fields] != 5} {
-            error "crossings: $path line $number has [llength $fields] fields"
-        }
-        lassign $fields name where value unit netlist
-        if {![string is double -strict $value]} {
-            error "crossings: $path line $number: '$value' is not a number"
-        }
+    foreach record [wrdata::values_csv $path crossings] {
+        lassign $record name where value unit netlist
         dict lappend values $name [list $value $netlist]
         lappend corners [lindex [split $where] 0]
     }

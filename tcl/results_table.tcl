@@ -1,5 +1,7 @@
 # results table for the README
 
+source [file join [file dirname [info script]] wrdata.tcl]
+
 namespace eval results {
     variable corners {tt ss_cold ss_hot ff_cold}
 }
@@ -42,27 +44,9 @@ proc results::rows {config} {
 
 # Read values.csv into a dict of row name to a dict of corner to the list of values
 proc results::values {path} {
-    if {![file exists $path]} {
-        error "results: no file $path"
-    }
-    set chan [open $path r]
-    set lines [split [string trim [read $chan]] "\n"]
-    close $chan
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "results: $path does not start with the header of values.csv"
-    }
     set values [dict create]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [split $line ","]
-        if {[llength $fields] != 5} {
-            error "results: $path line $number has [llength $fields] fields"
-        }
-        lassign $fields row where value unit netlist
-        if {![string is double -strict $value]} {
-            error "results: $path line $number: '$value' is not a number"
-        }
+    foreach record [wrdata::values_csv $path results] {
+        lassign $record row where value unit netlist
         set corner [lindex [split $where] 0]
         dict lappend values $row [list $corner $value $netlist]
     }

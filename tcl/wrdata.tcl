@@ -84,6 +84,35 @@ proc wrdata::read_print {path} {
     return $values
 }
 
+# Read a values.csv that signoff leaves in a run's spec folder; return its records, each a list of row,
+# where, value, unit and netlist, failing on a missing file, a wrong header, a short line or a value that
+# is not a number. Errors start with who.
+proc wrdata::values_csv {path who} {
+    if {![file exists $path]} {
+        error "$who: no file $path"
+    }
+    set chan [open $path r]
+    set lines [split [string trim [::read $chan]] "\n"]
+    close $chan
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$who: $path does not start with the header of values.csv"
+    }
+    set records {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ","]
+        if {[llength $fields] != 5} {
+            error "$who: $path line $number has [llength $fields] fields"
+        }
+        if {![string is double -strict [lindex $fields 2]]} {
+            error "$who: $path line $number: '[lindex $fields 2]' is not a number"
+        }
+        lappend records $fields
+    }
+    return $records
+}
+
 # Return one column, failing when it is missing; names are matched without regard to case
 proc wrdata::column {columns name} {
     set name [string tolower $name]
