@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case, and the fix was folded into the plan before any block was drawn. The last column names the test or run that covers the finding. Figures from those runs are in the README's results table.
+The architecture was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete case, and the fix was folded into the plan before any block was drawn. The last column names the test or run that covers the finding. Figures quoted in the tables come from the schematic, before the core was drawn, unless they say otherwise; the figures of the extracted core are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +186,7 @@ The OTA plan was given with the specification to one reviewer with no part in th
      - The switched-capacitor CMFB has a DC gain of one, so any replica error becomes an output common-mode error; plain replicas gave 8 to 20 mV.
      - serious
      - Every replica matched in Vds, finger width and density to its device, and a replica each for the bleed and the CMFB tail (note on the common-mode replica error). No integrator was added.
-     - ``loop_cm_op``, ``noise_cm_op`` and ``settle_cm_start`` rows at every corner. Over the 20 mismatch samples at tt the settle bench prints a starting common-mode error of 0.2 to 5.6 mV, so one sample is over the 5 mV of that row, which is judged at the nominal sample only
+     - ``loop_cm_op``, ``noise_cm_op`` and ``settle_cm_start`` rows at every corner. Over the 20 mismatch samples at tt the settle bench prints a starting common-mode error of 0.2 to 5.6 mV on the schematic, one sample over the 5 mV of that row, and 0.26 to 8.3 mV on the extracted core (``make signoff``), four samples over; the row is judged at the nominal sample only
    * - DR27 pair-drain headroom
      - At ff, 125 C and 1.62 V the bleed sat in triode and the pair cascode 17 mV into saturation.
      - minor
@@ -252,3 +252,6 @@ The second OTA's schematic departed from its plan in the places below.
    * - Folding node within 0.1 V of rest in a full-scale step
      - It rises 0.42 to 0.67 V (DR29).
      - none beyond DR29
+   * - Bleed of 100 uA a side, 10 units of W = 4 um
+     - The schematic has 13 units of W = 6 um, 130 uA a side (the text beside MKP and MKN). The wider unit is the fix of DR27; no run recorded in doc/ gives the reason for the larger current.
+     - none

@@ -50,8 +50,11 @@ proc crossings::rows {config} {
             set bound none
             set limit {}
         }
+        if {![regexp {(?n)^figure\s*=\s*"([^".]+)\.[^"]+"} $block -> bench]} {
+            error "crossings: row $name has no figure of the form BENCH.NAME"
+        }
         lappend rows [dict create name $name about $about bound $bound limit $limit unit $unit \
-            stretch [regexp {(?n)^stretch\s*=\s*true} $block] corners $corners]
+            stretch [regexp {(?n)^stretch\s*=\s*true} $block] corners $corners bench $bench]
     }
     return $rows
 }
@@ -79,6 +82,39 @@ proc crossings::values {path} {
         error "crossings: $path holds the corners '$corners', not one"
     }
     return [list [lindex $corners 0] $values]
+}
+
+# Return the cells that a bench's runs under a spec folder simulated extracted, read from the header lines
+# "* CELL, extracted by Magic" of each run's cells.spice. A bench with no run folder, or a run without
+# cells.spice, fails.
+proc crossings::extracted {spec bench} {
+    set folders [glob -nocomplain -type d [file join $spec $bench *]]
+    if {[llength $folders] == 0} {
+        error "crossings: no run folder of bench $bench under $spec"
+    }
+    set cells {}
+    foreach folder $folders {
+        set path [file join $folder cells.spice]
+        if {![file exists $path]} {
+            error "crossings: no file $path"
+        }
+        set chan [open $path r]
+        set text [read $chan]
+        close $chan
+        foreach {-> cell} [regexp -all -inline -line {^\* (\S+), extracted by Magic$} $text] {
+            lappend cells $cell
+        }
+    }
+    return [lsort -unique $cells]
+}
+
+# Name a row's view: the extracted cells, or else the netlist kinds that values.csv gives. signoff's own
+# table calls a stage "schematic" while it holds any schematic cell, so the runs' cells say what was drawn.
+proc crossings::view {extracted kinds} {
+    if {[llength $extracted] > 0} {
+        return "extracted [join [lsort -unique $extracted] {, }]"
+    }
+    return [join [lsort -unique $kinds] ", "]
 }
 
 # Read one run's table.md into a dict of row name to the verdict that signoff gave it
@@ -155,7 +191,7 @@ proc crossings::table {config folders} {
     foreach folder $folders {
         lassign [crossings::values [file join $folder spec values.csv]] corner values
         set verdicts [crossings::verdicts [file join $folder spec table.md] $rows]
-        lappend runs [dict create corner $corner values $values verdicts $verdicts]
+        lappend runs [dict create corner $corner values $values verdicts $verdicts spec [file join $folder spec]]
     }
 
     set header [lmap run $runs {dict get $run corner}]
@@ -165,6 +201,7 @@ proc crossings::table {config folders} {
         set name [dict get $row name]
         set cells {}
         set views {}
+        set extracted {}
         set found 0
         foreach run $runs {
             set values {}
@@ -174,6 +211,7 @@ proc crossings::table {config folders} {
                 foreach entry $values {
                     lappend views [lindex $entry 1]
                 }
+                lappend extracted {*}[crossings::extracted [dict get $run spec] [dict get $row bench]]
             }
             set verdict ""
             if {[dict exists $run verdicts $name]} {
@@ -196,7 +234,7 @@ proc crossings::table {config folders} {
         if {[llength [dict get $row corners]]} {
             append limit ", at [join [dict get $row corners] {, }] only"
         }
-        lappend lines "| $name | $limit | [join $cells { | }] | [join [lsort -unique $views] {, }] |"
+        lappend lines "| $name | $limit | [join $cells { | }] | [crossings::view $extracted $views] |"
     }
     return [join $lines "\n"]
 }

@@ -43,9 +43,21 @@ unit = "dB"
 about = "gain"}
 close $chan
 
-# Write one run's values.csv and table.md from rows of name, corner, value and verdict
-proc crossings_run {folder rows} {
+# Write one run's values.csv and table.md from rows of name, corner, value and verdict, and a cells.spice
+# for each bench that ran, with the header lines given for the settle bench
+proc crossings_run {folder rows {settle_cells {{* core}}}} {
+    file delete -force [file join $folder spec]
     file mkdir [file join $folder spec]
+    set benches {settling settle threshold sre turnoff sre peak sre gain loop}
+    foreach row $rows {
+        lassign $row name about limit corner
+        set bench [dict get $benches $name]
+        file mkdir [file join $folder spec $bench $corner]
+        set chan [open [file join $folder spec $bench $corner cells.spice] w]
+        puts $chan "* The cells of bench $bench"
+        puts $chan [join [expr {$bench eq "settle" ? $settle_cells : {{* bias}}}] "\n"]
+        close $chan
+    }
     set values [open [file join $folder spec values.csv] w]
     puts $values "row,where,value,unit,netlist"
     set table [open [file join $folder spec table.md] w]
@@ -83,6 +95,20 @@ check "min row missed below its limit" {[string match "*| threshold | at least 7
 check "row bound at another corner shows no verdict" {[string match "*| turnoff | at most 0.9 ns, at ff_cold only | 1.14 | 0.8 | schematic |*" $table]}
 check "row without a figure at a corner shows a dash" {[string match "*| peak | no limit (mA) | 0.165 | - | schematic |*" $table]}
 check "row without any figure is left out" {![string match "*| gain |*" $table]}
+
+# A bench whose runs simulated a drawn cell names it as the view, and the other benches keep theirs
+puts "crossings: view"
+crossings_run $hot {
+    {settling "settling time" "at most 80" ff_hot 83.2 "missed on the schematic"}
+    {threshold "lowest threshold" "at least 75" ff_hot 71.0 "missed on the schematic"}
+} {{* core, extracted by Magic} {* bias}}
+set table [crossings::table $config [list $cold $hot]]
+check "extracted cell in one run names the view" {[string match "*| settling | at most 80 ns | 51.1 | 83.2 missed | extracted core |*" $table]}
+check "bench without a drawn cell stays schematic" {[string match "*| threshold | at least 75 mV | 95.3 | 71 missed | schematic |*" $table]}
+file delete -force [file join $hot spec settle]
+check_error "bench without its run folder fails" {crossings::table $config [list $cold $hot]} "*no run folder of bench settle*"
+file mkdir [file join $hot spec settle ff_hot]
+check_error "run without cells.spice fails" {crossings::table $config [list $cold $hot]} "*no file*cells.spice*"
 
 # Take the worst of several values at one corner, in either order
 puts "crossings: several values at a corner"

@@ -66,21 +66,23 @@ The noise row reads the input-referred integrated noise, differential rms: the s
 
 ## Design
 
-The OTA is a folded cascode with a pfet_01v8_lvt input pair (W = 480 um, L = 0.35 um, 160 uA a side, body on VDD) whose drains are cascoded by pfet_01v8_lvt devices with their gates at VSS, so the folding nodes carry neither the pair's gds nor its drain capacitance. The summing nodes sit at VCMI (0.30 V), which keeps the pair in saturation at 1.62 V. A bleed of 130 uA on each pair drain takes most of the pair's current to ground at 0.35 to 0.7 V, where an NMOS current source runs in strong inversion and is quiet, so the folding sinks carry only 110 uA at 0.12 to 0.19 V. The loads carry 40 uA. The NMOS cascodes are gain-boosted by NMOS amplifiers that hold each folding node through a level-shift diode, and each amplifier's current is capped 10 uA above its rest, so a steered pair cannot drive its cascode gate to ground. A clamp limits each folding node's rise while the pair is steered, and a copy of the clamp current is mirrored back into the same side's output. A 0.5 pF MIM capacitor between the outputs lowers the amplification-phase noise. The common-mode feedback acts on 60 of the tail's 320 uA through short PMOS devices, whose noise is common mode. The plan of this OTA, written before its schematic and reviewed, is doc/ota_plan.md, and the ten largest noise sources before and after it are in doc/failures/noise-second-ota.md.
+The currents in this section are the design currents at tt written beside the devices in the schematics, and each other figure names its run and view.
 
-The slew-rate enhancer senses the summing nodes with two pfet_01v8_lvt threshold pairs, one for each sign, whose width ratio sets a threshold of about 100 mV at tt that rises with temperature. Above the threshold the rectified pair current is mirrored up to class-B push devices on VDDX and pull devices on VSSX, so the auxiliary current falls with the error and is zero at rest. The push devices and their mirror are pfet_01v8_hvt, so they leak 1.4 nA instead of 0.64 uA at ff, 125 C with their gates clamped. The enhancer runs in p2 only, and its output gates are clamped to their rails in p1.
+The OTA is a folded cascode with a pfet_01v8_lvt input pair (W = 480 um, L = 0.35 um, 160 uA a side, body on VDD) whose drains are cascoded by pfet_01v8_lvt devices with their gates at VSS, so the folding nodes carry neither the pair's gds nor its drain capacitance. The summing nodes sit at VCMI (0.30 V), which keeps the pair in saturation at 1.62 V. A bleed of 130 uA on each pair drain takes most of the pair's current to ground at 0.35 to 0.7 V, where an NMOS current source runs in strong inversion and is quiet, so the folding sinks carry only 110 uA, at 0.12 to 0.19 V over the corners (schematic, doc/failures/noise-second-ota.md). The loads carry 40 uA. The NMOS cascodes are gain-boosted by NMOS amplifiers that hold each folding node through a level-shift diode, and each amplifier's current is capped 10 uA above its rest, so a steered pair cannot drive its cascode gate to ground. A clamp limits each folding node's rise while the pair is steered, and a copy of the clamp current is mirrored back into the same side's output. A 0.5 pF MIM capacitor between the outputs lowers the amplification-phase noise. The common-mode feedback acts on 60 of the tail's 320 uA through short PMOS devices, whose noise is common mode. The plan of this OTA, written before its schematic and reviewed, is doc/ota_plan.md, and the ten largest noise sources before and after it are in doc/failures/noise-second-ota.md.
+
+The slew-rate enhancer senses the summing nodes with two pfet_01v8_lvt threshold pairs, one for each sign, whose width ratio sets a threshold of about 100 mV at tt that rises with temperature (98 to 108 mV at tt, `make cells`, schematic). Above the threshold the rectified pair current is mirrored up to class-B push devices on VDDX and pull devices on VSSX, so the auxiliary current falls with the error and is zero at rest. The push devices and their mirror are pfet_01v8_hvt, so they leak 1.4 nA instead of 0.64 uA at ff, 125 C with their gates clamped (the settle bench on the schematic, doc/failures/sre-push-leakage.md). The enhancer runs in p2 only, and its output gates are clamped to their rails in p1.
 
 The CMFB is switched-capacitor, with a 150 fF sense capacitor and a 75 fF refresh capacitor per side and minimum-size switches. The refresh capacitors are charged between VCMO and VBCM in p1 and placed across the sense capacitors in p2. Its DC gain is one, so the output common mode sits off VCMO by the difference between the CMFB device's gate at balance and VBCM, and every replica in the bias cell is matched in drain voltage and finger width to the device that it stands for.
 
-The bias mirrors IREF through a cascoded diode of 30 units into a fixed mirror of 24 units and binary-weighted mirrors of 1, 2, 4 and 8 units switched by TRIM3 to TRIM0, so the trimmed current is IREF (24 + code)/30, nominal at code 6. Every current of the stage is a copy of the trimmed current, so the quiescent supply current (636.4 uA at tt, code 6) is what the production trim sets. The production trim (tcl/trim.tcl) is a successive-approximation search that measures the supply current at each code it tries, then compares the code found with the code above it and keeps the nearer. It runs at 27 C and 1.8 V, and the code is then held.
+The bias mirrors IREF through a cascoded diode of 30 units into a fixed mirror of 24 units and binary-weighted mirrors of 1, 2, 4 and 8 units switched by TRIM3 to TRIM0, so the trimmed current is IREF (24 + code)/30, nominal at code 6. Every current of the stage is a copy of the trimmed current, so the quiescent supply current is what the production trim sets: 636.9 uA at tt and code 6 (trim bench, `make signoff`, extracted core), against the target of 636.4 uA that the same bench measured on the schematic. The production trim (tcl/trim.tcl) is a successive-approximation search that measures the supply current at each code it tries, then compares the code found with the code above it and keeps the nearer. It runs at 27 C and 1.8 V, and the code is then held.
 
-The switches are lvt transmission gates built from one unit, repeated four times for the output short (at most 140 ohm over the signal range at ss_cold and 1.62 V) and twice for each other switch (at most 279 ohm). The clock buffers make both polarities of P1, P1D and P2 with their edges aligned within 23 ps, and the sampling capacitors (2 pF) and feedback capacitors (1 pF) are arrays of separate 250 fF cap_mim_m3_1 units.
+The switches are lvt transmission gates built from one unit, repeated four times for the output short (at most 140 ohm over the signal range at ss_cold and 1.62 V) and twice for each other switch (at most 279 ohm). The clock buffers make both polarities of P1, P1D and P2 with their edges aligned within 24 ps (these three from `make cells`, schematic, at the CI corners), and the sampling capacitors (2 pF) and feedback capacitors (1 pF) are arrays of separate 250 fF cap_mim_m3_1 units.
 
 The core is drawn by one Magic Tcl script, layout/core.tcl, which places the kit's devices from its own generator and wires them on metal2 tracks along the channels between rows and metal3 columns over them. The input pair is common-centroid in two rows with dummies, and the enhancer's threshold pairs are common-centroid in wells of their own, beside the input pair. The tail, loads and booster sources are identical units in interdigitated rows, common-centroid in both axes; the folding sinks and their booster current caps are common-centroid, and the bleeds and pair cascodes interdigitated. The P side lies left of the centre line and the N side mirrors it, the VSS track runs between the two sides' folding-node tracks, and VDDX and VSSX run between quiet nets, away from the outputs, the summing nodes and the clocks. The CMFB's sense capacitors sit back to back on CMC with the refresh capacitors outside them. The device groups sit in tap rings of their substrate or well, and the long rows of the amplifier have tap lines of their own between rows. The core measures 70759 um2 (`make layout-signoff`, which runs `signoff run signoff/core.toml`): zero DRC errors in Magic and in the kit's KLayout deck, and 266 devices and 21 ports matched by LVS against the hand-written core over the OTA, enhancer and CMFB schematics. The summing nodes couple to the outputs by 2.1 to 2.5 fF over the three corners of that run, against a bound of 10 fF (1% of Cf), from layout/coupling.sp on the extracted core with every inner node floating.
 
 ![The drawn core: OTA at the bottom, enhancer and CMFB above it](doc/plots/layout.png)
 
-The switch resistance, clock alignment, enhancer threshold and turn-off, and the OTA's own gain and noise come from the leaf-cell benches (`make cells`, schematic), whose table is in doc/crossings.md. The quiescent current comes from the trim bench at tt.
+The switch resistance, clock alignment, enhancer threshold and turn-off, and the OTA's own gain and noise come from the leaf-cell benches (`make cells`, schematic), whose table is in doc/crossings.md.
 
 The settle bench's main curves at tt on the extracted core follow (`make plots` draws them; these are from the tt run of `make signoff`, the same deck and corner). The enhancer fires once at the start of each full-scale p2 and lets go within about 10 ns, and the folding node of the side that the pair steers away from rises about 0.65 V before the clamp and the booster bring it back.
 
@@ -105,6 +107,8 @@ These runs were made outside CI:
 - The folding-node clamp does not hold its node within the 0.1 V of the plan: the node moves 0.46 to 0.72 V in a full-scale step over the CI corners (`fold_excursion_mv` of the settle bench, `make signoff`, extracted core). Its recovery is inside the settling figures, and the enhancer fires once per step.
 - Over the 20 mismatch samples at tt the settle bench starts up to 8.3 mV off its output common mode (`make signoff`, extracted core), above the 5 mV that the row settle_cm_start holds at the nominal corners; no row judges that figure over mismatch. No run has yet separated which mismatched devices set it; the settling and quiet rows hold in every sample.
 - The noise bench's output common mode at ff and 125 C reads 9.1 mV of the 10 mV that its row allows.
+- The enhancer bench's bound on the charge delivered after the threshold (sre_charge, `make cells`) still adds the first OTA's slewing current of 0.12 mA to the enhancer's peak; the second OTA's slewing current has not been measured, so that bound is not yet the second OTA's.
+- The CMFB and bias schematics are typed out by the scripts in xschem/gen rather than drawn by hand like the OTA and the enhancer; this stays in signoff/pending.
 
 The folding-node excursion, the threshold and the crossing each have a design-failure note under doc/failures, and doc/design_review.rst lists where the schematic departs from the plan.
 
