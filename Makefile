@@ -34,10 +34,18 @@ main: netlists
 	signoff sim signoff/mikrosettle.toml settle --corner tt
 	signoff sim signoff/mikrosettle.toml function --corner tt
 
-# Draw the datasheet's settling plots from a settle run at typical
+# Draw the datasheet's plots: settling and loop gain at typical, noise at the worst noise corner, and the
+# quiescent current at every trim code
 plots: netlists
-	signoff sim signoff/mikrosettle.toml settle --corner tt --samples 0
-	gnuplot -e "run='build/signoff/mikrosettle.sim.settle/spec/settle/tt'; out='doc/plots'" doc/plots/settle.gp
+	signoff sim signoff/mikrosettle.toml settle --corner tt --samples 0 --out build/plots/settle
+	signoff sim signoff/mikrosettle.toml loop --corner tt --samples 0 --out build/plots/loop
+	signoff sim signoff/mikrosettle.toml noise --corner ff_cold --at vdd=1.62 --samples 0 --out build/plots/noise
+	signoff sim $(OUTSIDE) trim_codes --corner tt --samples 0 --out build/plots/trim_codes
+	tclsh tcl/plot_data.tcl loop build/plots/loop/spec/loop/tt build/plots/loop.dat
+	tclsh tcl/plot_data.tcl noise build/plots/noise/spec/noise/ff_cold_temp_125_vdd_1.62 build/plots/noise.dat
+	tclsh tcl/plot_data.tcl trim build/plots/trim_codes/spec/trim_codes/tt build/plots/trim.dat
+	gnuplot -e "run='build/plots/settle/spec/settle/tt'; out='doc/plots'" doc/plots/settle.gp
+	gnuplot -e "data='build/plots'; out='doc/plots'" doc/plots/datasheet.gp
 
 test: netlists
 	tclsh tests/run.tcl
@@ -125,3 +133,13 @@ $(SIGNOFF_BENCHES:%=bench-%): bench-%: netlists
 # Check the core's DRC and LVS and extract it, in its own configuration
 layout-signoff: netlists
 	signoff run signoff/core.toml
+
+# Targets of the model, the trim register and its flow
+include model/model.mk rtl/logic.mk flow/flow.mk
+
+# Write the generated tables of the README and the datasheet from a sign-off run's spec folder
+SPEC ?= build/signoff/mikrosettle/spec
+RUN ?= make signoff
+.PHONY: tables
+tables:
+	tclsh tcl/doc_tables.tcl signoff/mikrosettle.toml $(SPEC) "$(RUN)" README.md doc/datasheet.md

@@ -89,8 +89,11 @@ noise v(OUTP,OUTN) vinp dec 20 1 10g 1
 echo $curplot
 print all > noise_p2.txt
 
-* p2: output-noise density of the open p1 switches, total and flicker
+* p2: input-referred spectrum, for the datasheet's plot
 setplot noise1
+wrdata noise_p2_spectrum.txt inoise_spectrum onoise_spectrum
+
+* p2: output-noise density of the open p1 switches, total and flicker
 wrdata noise_p2_reset.txt
 + onoise.m.xdut.xstp1.xm1.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xstp1.xm1.msky130_fd_pr__nfet_01v8_lvt.1overf
 + onoise.m.xdut.xstp1.xm2.msky130_fd_pr__pfet_01v8_lvt onoise.m.xdut.xstp1.xm2.msky130_fd_pr__pfet_01v8_lvt.1overf

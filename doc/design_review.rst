@@ -186,7 +186,7 @@ The OTA plan was given with the specification to one reviewer with no part in th
      - The switched-capacitor CMFB has a DC gain of one, so any replica error becomes an output common-mode error; plain replicas gave 8 to 20 mV.
      - serious
      - Every replica matched in Vds, finger width and density to its device, and a replica each for the bleed and the CMFB tail (note on the common-mode replica error). No integrator was added.
-     - ``loop_cm_op``, ``noise_cm_op`` and ``settle_cm_start`` rows at every corner. Over the 20 mismatch samples at tt the settle bench prints a starting common-mode error of 0.2 to 5.6 mV on the schematic, one sample over the 5 mV of that row, and 0.26 to 8.3 mV on the extracted core (``make signoff``), four samples over; the row is judged at the nominal sample only
+     - ``loop_cm_op``, ``noise_cm_op`` and ``settle_cm_start`` rows at every corner. Over the 20 mismatch samples at tt the settle bench prints a starting common-mode error of 0.2 to 5.6 mV on the schematic, one sample over the 5 mV of that row, and 0.11 to 5.9 mV on the extracted core with the enhancer's present dead zones (``make signoff``), three samples over; the row is judged at the nominal sample only
    * - DR27 pair-drain headroom
      - At ff, 125 C and 1.62 V the bleed sat in triode and the pair cascode 17 mV into saturation.
      - minor

@@ -412,12 +412,12 @@ proc sre {} {
         $d {DWP DWP VSS} {XP DWP VSS} $d {PPP XP VSS} {PPP XP VSS} {XP XP VSS} {PPP XP VSS} {PPP XP VSS} $d \
         $d {VSS XN PPN} {VSS XN PPN} {VSS XN XN} {VSS XN PPN} {VSS XN PPN} $d {VSS DWN XN} {VSS DWN DWN} $d] $band
 
-    # pull devices and the pull dead-zone mirror
+    # pull devices and the pull dead-zone mirror, with dummies where its third copies stood
     set band [band {OUTN OUTP VSS VR NNP NNN VSSX} {VSS VR NNP NNN} 4 0.275]
     tapline p -14.5 [expr {[lindex $band 1] - 0.45}] 14.5 [expr {[lindex $band 1] - 0.45}]
     row -13.65 1.3 nfet_01v8_lvt 4 0.25 [list \
         $d {OUTN NNP VSSX} {VSSX NNP OUTN} {OUTN NNP VSSX} {NNP NNP VSS} $d \
-        $d {NNP VR VSS} {NNN VR VSS} {VR VR VSS} {NNP VR VSS} {VSS VR NNN} {VSS VR VR} {VSS VR NNP} {VSS VR NNN} $d \
+        $d {NNP VR VSS} {NNN VR VSS} {VR VR VSS} $d $d {VSS VR VR} {VSS VR NNP} {VSS VR NNN} $d \
         $d {VSS NNN NNN} {VSSX NNN OUTP} {OUTP NNN VSSX} {VSSX NNN OUTP} $d] $band
 
     # rectifier holds, pull clamps and clamp drivers
@@ -429,12 +429,13 @@ proc sre {} {
     ring p -14.5 $base 14.5 $::y
 
     # bias mirror, interdigitated in two rows, each side's dead-zone copies in its own half
+    # A dash holds a dummy where a fifth dead-zone copy stood, so the rows keep their pitch.
     set ::y [expr {$::y + 1.5}]
     set well $::y
     set d {VDD VDD VDD}
     foreach order {
-        {PPP TSP TSN PPP ISRE TSP TSN PPP PPN TSN TSP VR ISRE PPN TSN TSP}
-        {PPP TSN TSP VR ISRE PPP TSN TSP PPN TSP TSN PPN ISRE TSP TSN PPN}
+        {PPP TSP TSN PPP ISRE TSP TSN - PPN TSN TSP VR ISRE PPN TSN TSP}
+        {PPP TSN TSP VR ISRE PPP TSN TSP PPN TSP TSN PPN ISRE TSP TSN -}
     } first {1 0} {
         set band [band {VDD ISRE VR TSP TSN PPP PPN} {VDD ISRE} 2 0.32]
         if {$first} {
@@ -443,10 +444,10 @@ proc sre {} {
         tapline n -20.5 [expr {[lindex $band 1] - 0.45}] 20.5 [expr {[lindex $band 1] - 0.45}]
         set devs [list $d]
         foreach net [lrange $order 0 7] {
-            lappend devs [list $net ISRE VDD]
+            lappend devs [expr {$net eq "-" ? $d : [list $net ISRE VDD]}]
         }
         foreach net [lrange $order 8 15] {
-            lappend devs [list VDD ISRE $net]
+            lappend devs [expr {$net eq "-" ? $d : [list VDD ISRE $net]}]
         }
         lappend devs $d
         row -18.7 2.2 pfet_01v8_lvt 2 1 $devs $band

@@ -73,3 +73,14 @@ proc write_table {path names rows} {
     }
     close $chan
 }
+
+# Write a values.csv as a sign-off run leaves it, from rows of row, where and value
+proc values_case {path rows} {
+    set chan [open $path w]
+    puts $chan "row,where,value,unit,netlist"
+    foreach row $rows {
+        lassign $row name where value
+        puts $chan "$name,$where,$value,x,schematic"
+    }
+    close $chan
+}

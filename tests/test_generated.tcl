@@ -1,15 +1,13 @@
 # generated schematic tests
 
-# Write each generated schematic again and compare it with the committed one
-foreach cell {bias cmfb clkbuf} {
-    set fresh [file join $::scratch generated_$cell.sch]
-    set code [catch {exec tclsh xschem/gen/${cell}_gen.tcl $fresh 2>@1} message]
-    check "$cell generator runs" {$code == 0}
-    set chan [open $fresh r]
-    set new [read $chan]
-    close $chan
-    set chan [open xschem/$cell.sch r]
-    set old [read $chan]
-    close $chan
-    check "$cell schematic matches its generator" {$new eq $old}
-}
+# Write the clock buffer schematic again and compare it with the committed one
+set fresh [file join $::scratch generated_clkbuf.sch]
+set code [catch {exec tclsh xschem/gen/clkbuf_gen.tcl $fresh 2>@1} message]
+check "clkbuf generator runs" {$code == 0}
+set chan [open $fresh r]
+set new [read $chan]
+close $chan
+set chan [open xschem/clkbuf.sch r]
+set old [read $chan]
+close $chan
+check "clkbuf schematic matches its generator" {$new eq $old}

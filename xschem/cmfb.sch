@@ -4,23 +4,55 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CSP model=cap_mim_m3_1 W=8.51 L=8.51 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=OUTP}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=CMC}
-T {150 fF sense} 60 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=CSN model=cap_mim_m3_1 W=8.51 L=8.51 MF=1 spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 0 {name=l3 lab=OUTN}
-C {lab_pin.sym} 700 30 0 0 {name=l4 lab=CMC}
-T {150 fF sense} 760 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=CRP model=cap_mim_m3_1 W=5.97 L=5.97 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 0 {name=l5 lab=RPT}
-C {lab_pin.sym} 1400 30 0 0 {name=l6 lab=RPB}
-T {75 fF refresh, half the sense} 1460 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=CRN model=cap_mim_m3_1 W=5.97 L=5.97 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 0 {name=l7 lab=RNT}
-C {lab_pin.sym} 2100 30 0 0 {name=l8 lab=RNB}
-T {75 fF refresh} 2160 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MN1
+T {Switched-capacitor common-mode feedback} -1300 -900 0 0 0.6 0.6 {}
+T {In p1 (C1 high) the refresh capacitors are charged between VCMO and VBCM. In p2 (C2 high)
+they are placed across the sense capacitors, which drive CMC. The DC gain from the output common
+mode to CMC is one, so the output common mode sits off VCMO by the OTA's CMFB gate at balance
+minus VBCM, and the bias cell's VBCM replica must match that device.} -1300 -840 0 0 0.3 0.3 {}
+C {iopin.sym} -1700 -500 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -1700 -460 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -1700 -420 0 0 {name=p3 lab=OUTP}
+C {iopin.sym} -1700 -380 0 0 {name=p4 lab=OUTN}
+C {iopin.sym} -1700 -340 0 0 {name=p5 lab=CMC}
+C {iopin.sym} -1700 -300 0 0 {name=p6 lab=VCMO}
+C {iopin.sym} -1700 -260 0 0 {name=p7 lab=VBCM}
+C {ipin.sym} -1700 -220 0 0 {name=p8 lab=C1}
+C {ipin.sym} -1700 -180 0 0 {name=p9 lab=C1B}
+C {ipin.sym} -1700 -140 0 0 {name=p10 lab=C2}
+C {ipin.sym} -1700 -100 0 0 {name=p11 lab=C2B}
+T {OUTP side} -1100 -640 0 0 0.5 0.5 {}
+T {OUTN side} 700 -640 0 0 0.5 0.5 {}
+
+T {Sense} -340 -560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 0 0 0 {name=CSP
+W=8.51
+L=8.51
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+T {150 fF sense} -200 -20 0 0 0.2 0.2 {}
+N -300 -440 -300 -30 {lab=OUTP}
+C {lab_pin.sym} -300 -440 0 0 {name=l1 lab=OUTP}
+N -300 30 -300 250 {lab=CMC}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CSN
+W=8.51
+L=8.51
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+T {as CSP} 400 -20 0 0 0.2 0.2 {}
+N 300 -440 300 -30 {lab=OUTN}
+C {lab_pin.sym} 300 -440 0 1 {name=l2 lab=OUTN}
+N 300 30 300 250 {lab=CMC}
+N -520 250 520 250 {lab=CMC}
+N 0 250 0 380 {lab=CMC}
+C {lab_pin.sym} 0 380 0 0 {name=l3 lab=CMC}
+
+T {p2} -580 -560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -550 -320 3 1 {name=MN5
+body=VSS
 L=0.15
 W=0.42
 nf=1
@@ -34,12 +66,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 270 0 0 {name=l9 lab=RPT}
-C {lab_pin.sym} -20 300 0 0 {name=l10 lab=C1}
-C {lab_pin.sym} 20 330 0 0 {name=l11 lab=VCMO}
-C {lab_pin.sym} 20 300 0 0 {name=l12 lab=VSS}
-T {p1: refresh capacitors sample VCMO against VBCM} 60 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 300 0 0 {name=MP1
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -550 -180 1 1 {name=MP5
+body=VDD
 L=0.35
 W=0.42
 nf=1
@@ -53,12 +81,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 720 330 0 0 {name=l13 lab=RPT}
-C {lab_pin.sym} 680 300 0 0 {name=l14 lab=C1B}
-C {lab_pin.sym} 720 270 0 0 {name=l15 lab=VCMO}
-C {lab_pin.sym} 720 300 0 0 {name=l16 lab=VDD}
-T {lvt minimum size: passes mid-supply and the PMOS level of VBCM, and injects little charge onto CMC} 760 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 300 0 0 {name=MN2
+T {as MN1, MP1} -590 -90 0 0 0.2 0.2 {}
+N -550 -340 -550 -370 {lab=C2}
+C {lab_pin.sym} -550 -370 0 0 {name=l4 lab=C2}
+N -550 -160 -550 -130 {lab=C2B}
+C {lab_pin.sym} -550 -130 0 0 {name=l5 lab=C2B}
+N -580 -300 -580 -200 {lab=RPT}
+N -520 -300 -520 -200 {lab=OUTP}
+N -520 -250 -300 -250 {lab=OUTP}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -550 180 3 1 {name=MN6
+body=VSS
 L=0.15
 W=0.42
 nf=1
@@ -72,12 +104,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 270 0 0 {name=l17 lab=RPB}
-C {lab_pin.sym} 1380 300 0 0 {name=l18 lab=C1}
-C {lab_pin.sym} 1420 330 0 0 {name=l19 lab=VBCM}
-C {lab_pin.sym} 1420 300 0 0 {name=l20 lab=VSS}
-T {minimum size: the caps are 75 and 150 fF} 1460 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 300 0 0 {name=MP2
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -550 320 1 1 {name=MP6
+body=VDD
 L=0.35
 W=0.42
 nf=1
@@ -91,12 +119,34 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 330 0 0 {name=l21 lab=RPB}
-C {lab_pin.sym} 2080 300 0 0 {name=l22 lab=C1B}
-C {lab_pin.sym} 2120 270 0 0 {name=l23 lab=VBCM}
-C {lab_pin.sym} 2120 300 0 0 {name=l24 lab=VDD}
-T {lvt minimum size: passes mid-supply and the PMOS level of VBCM, and injects little charge onto CMC} 2160 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MN3
+T {as MN1, MP1} -590 410 0 0 0.2 0.2 {}
+N -550 160 -550 130 {lab=C2}
+C {lab_pin.sym} -550 130 0 0 {name=l6 lab=C2}
+N -550 340 -550 370 {lab=C2B}
+C {lab_pin.sym} -550 370 0 0 {name=l7 lab=C2B}
+N -580 200 -580 300 {lab=RPB}
+N -520 200 -520 300 {lab=CMC}
+
+T {Refresh} -860 -560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -800 0 0 0 {name=CRP
+W=5.97
+L=5.97
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+T {75 fF refresh,
+half the sense} -700 -20 0 0 0.2 0.2 {}
+N -1020 -250 -580 -250 {lab=RPT}
+C {lab_wire.sym} -700 -250 0 0 {name=l8 lab=RPT}
+N -800 -250 -800 -30 {lab=RPT}
+N -1020 250 -580 250 {lab=RPB}
+C {lab_wire.sym} -700 250 0 0 {name=l9 lab=RPB}
+N -800 30 -800 250 {lab=RPB}
+
+T {p1} -1080 -560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -1050 -320 1 0 {name=MN1
+body=VSS
 L=0.15
 W=0.42
 nf=1
@@ -110,12 +160,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 570 0 0 {name=l25 lab=RNT}
-C {lab_pin.sym} -20 600 0 0 {name=l26 lab=C1}
-C {lab_pin.sym} 20 630 0 0 {name=l27 lab=VCMO}
-C {lab_pin.sym} 20 600 0 0 {name=l28 lab=VSS}
-T {minimum size: the caps are 75 and 150 fF} 60 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 600 0 0 {name=MP3
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -1050 -180 3 0 {name=MP1
+body=VDD
 L=0.35
 W=0.42
 nf=1
@@ -129,12 +175,21 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 720 630 0 0 {name=l29 lab=RNT}
-C {lab_pin.sym} 680 600 0 0 {name=l30 lab=C1B}
-C {lab_pin.sym} 720 570 0 0 {name=l31 lab=VCMO}
-C {lab_pin.sym} 720 600 0 0 {name=l32 lab=VDD}
-T {lvt minimum size: passes mid-supply and the PMOS level of VBCM, and injects little charge onto CMC} 760 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 600 0 0 {name=MN4
+T {Minimum size, ample for
+75 and 150 fF. The PMOS
+is lvt to pass mid-supply
+and VBCM, and it injects
+little charge onto CMC.} -1300 -110 0 0 0.2 0.2 {}
+N -1050 -340 -1050 -370 {lab=C1}
+C {lab_pin.sym} -1050 -370 0 0 {name=l10 lab=C1}
+N -1050 -160 -1050 -130 {lab=C1B}
+C {lab_pin.sym} -1050 -130 0 0 {name=l11 lab=C1B}
+N -1080 -300 -1080 -200 {lab=VCMO}
+N -1020 -300 -1020 -200 {lab=RPT}
+N -1250 -250 -1080 -250 {lab=VCMO}
+C {lab_pin.sym} -1250 -250 0 0 {name=l12 lab=VCMO}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -1050 180 1 0 {name=MN2
+body=VSS
 L=0.15
 W=0.42
 nf=1
@@ -148,12 +203,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 570 0 0 {name=l33 lab=RNB}
-C {lab_pin.sym} 1380 600 0 0 {name=l34 lab=C1}
-C {lab_pin.sym} 1420 630 0 0 {name=l35 lab=VBCM}
-C {lab_pin.sym} 1420 600 0 0 {name=l36 lab=VSS}
-T {minimum size: the caps are 75 and 150 fF} 1460 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 600 0 0 {name=MP4
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -1050 320 3 0 {name=MP2
+body=VDD
 L=0.35
 W=0.42
 nf=1
@@ -167,12 +218,19 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 630 0 0 {name=l37 lab=RNB}
-C {lab_pin.sym} 2080 600 0 0 {name=l38 lab=C1B}
-C {lab_pin.sym} 2120 570 0 0 {name=l39 lab=VBCM}
-C {lab_pin.sym} 2120 600 0 0 {name=l40 lab=VDD}
-T {lvt minimum size: passes mid-supply and the PMOS level of VBCM, and injects little charge onto CMC} 2160 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MN5
+T {as MN1, MP1} -1090 410 0 0 0.2 0.2 {}
+N -1050 160 -1050 130 {lab=C1}
+C {lab_pin.sym} -1050 130 0 0 {name=l13 lab=C1}
+N -1050 340 -1050 370 {lab=C1B}
+C {lab_pin.sym} -1050 370 0 0 {name=l14 lab=C1B}
+N -1080 200 -1080 300 {lab=VBCM}
+N -1020 200 -1020 300 {lab=RPB}
+N -1250 250 -1080 250 {lab=VBCM}
+C {lab_pin.sym} -1250 250 0 0 {name=l15 lab=VBCM}
+
+T {p2} 520 -560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 550 -320 1 0 {name=MN7
+body=VSS
 L=0.15
 W=0.42
 nf=1
@@ -186,12 +244,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 870 0 0 {name=l41 lab=RPT}
-C {lab_pin.sym} -20 900 0 0 {name=l42 lab=C2}
-C {lab_pin.sym} 20 930 0 0 {name=l43 lab=OUTP}
-C {lab_pin.sym} 20 900 0 0 {name=l44 lab=VSS}
-T {p2: refresh capacitors across the sense capacitors} 60 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 900 0 0 {name=MP5
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 550 -180 3 0 {name=MP7
+body=VDD
 L=0.35
 W=0.42
 nf=1
@@ -205,12 +259,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 720 930 0 0 {name=l45 lab=RPT}
-C {lab_pin.sym} 680 900 0 0 {name=l46 lab=C2B}
-C {lab_pin.sym} 720 870 0 0 {name=l47 lab=OUTP}
-C {lab_pin.sym} 720 900 0 0 {name=l48 lab=VDD}
-T {lvt minimum size: passes mid-supply and the PMOS level of VBCM, and injects little charge onto CMC} 760 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 900 0 0 {name=MN6
+T {as MN1, MP1} 510 -90 0 0 0.2 0.2 {}
+N 550 -340 550 -370 {lab=C2}
+C {lab_pin.sym} 550 -370 0 0 {name=l16 lab=C2}
+N 550 -160 550 -130 {lab=C2B}
+C {lab_pin.sym} 550 -130 0 0 {name=l17 lab=C2B}
+N 520 -300 520 -200 {lab=OUTN}
+N 580 -300 580 -200 {lab=RNT}
+N 300 -250 520 -250 {lab=OUTN}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 550 180 1 0 {name=MN8
+body=VSS
 L=0.15
 W=0.42
 nf=1
@@ -224,12 +282,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 870 0 0 {name=l49 lab=RPB}
-C {lab_pin.sym} 1380 900 0 0 {name=l50 lab=C2}
-C {lab_pin.sym} 1420 930 0 0 {name=l51 lab=CMC}
-C {lab_pin.sym} 1420 900 0 0 {name=l52 lab=VSS}
-T {minimum size: the caps are 75 and 150 fF} 1460 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 900 0 0 {name=MP6
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 550 320 3 0 {name=MP8
+body=VDD
 L=0.35
 W=0.42
 nf=1
@@ -243,12 +297,33 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 930 0 0 {name=l53 lab=RPB}
-C {lab_pin.sym} 2080 900 0 0 {name=l54 lab=C2B}
-C {lab_pin.sym} 2120 870 0 0 {name=l55 lab=CMC}
-C {lab_pin.sym} 2120 900 0 0 {name=l56 lab=VDD}
-T {lvt minimum size: passes mid-supply and the PMOS level of VBCM, and injects little charge onto CMC} 2160 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MN7
+T {as MN1, MP1} 510 410 0 0 0.2 0.2 {}
+N 550 160 550 130 {lab=C2}
+C {lab_pin.sym} 550 130 0 0 {name=l18 lab=C2}
+N 550 340 550 370 {lab=C2B}
+C {lab_pin.sym} 550 370 0 0 {name=l19 lab=C2B}
+N 520 200 520 300 {lab=CMC}
+N 580 200 580 300 {lab=RNB}
+
+T {Refresh} 740 -560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CRN
+W=5.97
+L=5.97
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+T {as CRP} 900 -20 0 0 0.2 0.2 {}
+N 580 -250 1020 -250 {lab=RNT}
+C {lab_wire.sym} 700 -250 0 0 {name=l20 lab=RNT}
+N 800 -250 800 -30 {lab=RNT}
+N 580 250 1020 250 {lab=RNB}
+C {lab_wire.sym} 700 250 0 0 {name=l21 lab=RNB}
+N 800 30 800 250 {lab=RNB}
+
+T {p1} 1020 -560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1050 -320 3 1 {name=MN3
+body=VSS
 L=0.15
 W=0.42
 nf=1
@@ -262,12 +337,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1170 0 0 {name=l57 lab=RNT}
-C {lab_pin.sym} -20 1200 0 0 {name=l58 lab=C2}
-C {lab_pin.sym} 20 1230 0 0 {name=l59 lab=OUTN}
-C {lab_pin.sym} 20 1200 0 0 {name=l60 lab=VSS}
-T {minimum size: the caps are 75 and 150 fF} 60 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1200 0 0 {name=MP7
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1050 -180 1 1 {name=MP3
+body=VDD
 L=0.35
 W=0.42
 nf=1
@@ -281,12 +352,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 720 1230 0 0 {name=l61 lab=RNT}
-C {lab_pin.sym} 680 1200 0 0 {name=l62 lab=C2B}
-C {lab_pin.sym} 720 1170 0 0 {name=l63 lab=OUTN}
-C {lab_pin.sym} 720 1200 0 0 {name=l64 lab=VDD}
-T {lvt minimum size: passes mid-supply and the PMOS level of VBCM, and injects little charge onto CMC} 760 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1200 0 0 {name=MN8
+T {as MN1, MP1} 1010 -90 0 0 0.2 0.2 {}
+N 1050 -340 1050 -370 {lab=C1}
+C {lab_pin.sym} 1050 -370 0 0 {name=l22 lab=C1}
+N 1050 -160 1050 -130 {lab=C1B}
+C {lab_pin.sym} 1050 -130 0 0 {name=l23 lab=C1B}
+N 1020 -300 1020 -200 {lab=RNT}
+N 1080 -300 1080 -200 {lab=VCMO}
+N 1080 -250 1250 -250 {lab=VCMO}
+C {lab_pin.sym} 1250 -250 0 1 {name=l24 lab=VCMO}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1050 180 3 1 {name=MN4
+body=VSS
 L=0.15
 W=0.42
 nf=1
@@ -300,12 +376,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 1170 0 0 {name=l65 lab=RNB}
-C {lab_pin.sym} 1380 1200 0 0 {name=l66 lab=C2}
-C {lab_pin.sym} 1420 1230 0 0 {name=l67 lab=CMC}
-C {lab_pin.sym} 1420 1200 0 0 {name=l68 lab=VSS}
-T {minimum size: the caps are 75 and 150 fF} 1460 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1200 0 0 {name=MP8
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1050 320 1 1 {name=MP4
+body=VDD
 L=0.35
 W=0.42
 nf=1
@@ -319,20 +391,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 1230 0 0 {name=l69 lab=RNB}
-C {lab_pin.sym} 2080 1200 0 0 {name=l70 lab=C2B}
-C {lab_pin.sym} 2120 1170 0 0 {name=l71 lab=CMC}
-C {lab_pin.sym} 2120 1200 0 0 {name=l72 lab=VDD}
-T {lvt minimum size: passes mid-supply and the PMOS level of VBCM, and injects little charge onto CMC} 2160 1130 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -160 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -400 -120 0 0 {name=p3 lab=OUTP}
-C {iopin.sym} -400 -80 0 0 {name=p4 lab=OUTN}
-C {iopin.sym} -400 -40 0 0 {name=p5 lab=CMC}
-C {iopin.sym} -400 0 0 0 {name=p6 lab=VCMO}
-C {iopin.sym} -400 40 0 0 {name=p7 lab=VBCM}
-C {ipin.sym} -400 80 0 0 {name=p8 lab=C1}
-C {ipin.sym} -400 120 0 0 {name=p9 lab=C1B}
-C {ipin.sym} -400 160 0 0 {name=p10 lab=C2}
-C {ipin.sym} -400 200 0 0 {name=p11 lab=C2B}
-T {Generated by xschem/gen/cmfb_gen.tcl from its device table; edit that script, not this file.} -400 -330 0 0 0.25 0.25 {}
+T {as MN1, MP1} 1010 410 0 0 0.2 0.2 {}
+N 1050 160 1050 130 {lab=C1}
+C {lab_pin.sym} 1050 130 0 0 {name=l25 lab=C1}
+N 1050 340 1050 370 {lab=C1B}
+C {lab_pin.sym} 1050 370 0 0 {name=l26 lab=C1B}
+N 1020 200 1020 300 {lab=RNB}
+N 1080 200 1080 300 {lab=VBCM}
+N 1080 250 1250 250 {lab=VBCM}
+C {lab_pin.sym} 1250 250 0 1 {name=l27 lab=VBCM}

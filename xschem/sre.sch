@@ -479,7 +479,7 @@ N 1250 500 1250 650 {lab=PPP}
 N 1250 500 1500 500 {lab=PPP}
 N 1500 130 1500 500 {lab=PPP}
 N 1500 500 1750 500 {lab=PPP}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1230 100 0 0 {name=MR1P[4:0]
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1230 100 0 0 {name=MR1P[3:0]
 body=VDD
 L=1
 W=2
@@ -497,10 +497,12 @@ spiceprefix=X
 N 1250 0 1250 70 {lab=VDD}
 N 1170 100 1210 100 {lab=ISRE}
 C {lab_pin.sym} 1170 100 0 0 {name=l117 sig_type=std_logic lab=ISRE}
-T {12.5 uA against MK1P, drives
+T {10 uA against MK1P, drives
 PPP up when the input falls;
 sets the threshold with the
-pair ratio} 1270 200 0 0 0.2 0.2 {}
+pair ratio; a fifth unit put
+the pull threshold 13 mV over
+its top at ss_hot} 1270 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 1480 100 0 0 {name=MCPP
 body=VDD
 L=0.15
@@ -607,7 +609,7 @@ N 2350 500 2350 650 {lab=NNP}
 N 2350 500 2600 500 {lab=NNP}
 N 2600 500 2600 650 {lab=NNP}
 N 2600 500 2850 500 {lab=NNP}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2330 680 0 0 {name=MR2P[2:0]
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2330 680 0 0 {name=MR2P[1:0]
 body=VSS
 L=0.25
 W=4
@@ -625,7 +627,7 @@ spiceprefix=X
 N 2270 680 2310 680 {lab=VR}
 C {lab_pin.sym} 2270 680 0 0 {name=l127 sig_type=std_logic lab=VR}
 N 2350 710 2350 800 {lab=VSS}
-T {7.5 uA against MK3P, drives NNP
+T {5 uA against MK3P, drives NNP
 down on release; more raises the
 pull threshold at ss_hot} 2180 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2580 680 0 0 {name=MCNP
@@ -897,7 +899,7 @@ N 1250 1900 1250 2050 {lab=PPN}
 N 1250 1900 1500 1900 {lab=PPN}
 N 1500 1530 1500 1900 {lab=PPN}
 N 1500 1900 1750 1900 {lab=PPN}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1230 1500 0 0 {name=MR1N[4:0]
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1230 1500 0 0 {name=MR1N[3:0]
 body=VDD
 L=1
 W=2
@@ -1002,7 +1004,7 @@ N 2350 1900 2350 2050 {lab=NNN}
 N 2350 1900 2600 1900 {lab=NNN}
 N 2600 1900 2600 2050 {lab=NNN}
 N 2600 1900 2850 1900 {lab=NNN}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2330 2080 0 0 {name=MR2N[2:0]
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2330 2080 0 0 {name=MR2N[1:0]
 body=VSS
 L=0.25
 W=4

@@ -7,6 +7,10 @@ mikrosettle OTA open-loop gain and input-referred noise
 .include benches/fixture/supplies.spice
 .include benches/fixture/nextstage.spice
 
+* leaf schematics inside the drawn core, which the configuration does not list
+.include build/xschem/ota.spice
+.include build/xschem/cmfb.spice
+
 * OTA and its bias
 * These two lines hold the amplifier's port list and bias wiring. Adapt them when the ports change.
 xbias VDD VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 VBP VBPC VBN VBB VBCM ISRE bias

@@ -9,6 +9,9 @@ mikrosettle enhancer threshold, peak current and turn-off
 .include benches/fixture/supplies.spice
 .include benches/fixture/nextstage.spice
 
+* leaf schematics inside the drawn core, which the configuration does not list
+.include build/xschem/sre.spice
+
 * phases through 50 ohm with 200 ps edges: p1 until 10 ns, then p2 to the end
 vp1 p1_src 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
 rp1 p1_src P1 50

@@ -1,0 +1,138 @@
+# logic bench
+
+namespace eval logic {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable register rtl/trim_register.sv
+    variable benches {
+        bench {rtl/trim_register.sv model/bias_model.sv rtl/tb/trim_register_tb.sv}
+        reset {rtl/trim_register.sv rtl/tb/trim_register_reset_tb.sv}
+    }
+}
+
+# Return the counts printed as "name: N", each exactly once
+proc logic::counts {text names} {
+    set result [dict create]
+    foreach name $names {
+        set lines [regexp -all -inline -line "^\\s*$name\\s*:.*$" $text]
+        if {[llength $lines] == 0} {
+            error "logic: no count of $name in the output"
+        }
+        if {[llength $lines] > 1} {
+            error "logic: $name is printed [llength $lines] times"
+        }
+        if {![regexp "^\\s*$name\\s*:\\s*(\\d+)\\s*$" [lindex $lines 0] -> value]} {
+            error "logic: cannot read '[string trim [lindex $lines 0]]'"
+        }
+        dict set result $name [scan $value %d]
+    }
+    return $result
+}
+
+# Fail on a simulator error in the output
+proc logic::errors {text} {
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {\m(error|fatal)\M} $line]} {
+            error "logic: the simulation reports '[string trim $line]'"
+        }
+    }
+}
+
+# Read the failed checks of the testbench, matching the FAIL lines
+proc logic::failures {text} {
+    logic::errors $text
+    set result [logic::counts $text {checks failures}]
+    if {[dict get $result checks] == 0} {
+        error "logic: the testbench ran no checks"
+    }
+    set listed [llength [regexp -all -inline -line {^FAIL } $text]]
+    if {$listed != [dict get $result failures]} {
+        error "logic: the testbench counts [dict get $result failures] failures but lists $listed"
+    }
+    return [dict get $result failures]
+}
+
+# Read the unknown outputs of the reset test, matching the UNKNOWN lines
+proc logic::reset_unknowns {text} {
+    logic::errors $text
+    set result [logic::counts $text {samples unknowns}]
+    if {[dict get $result samples] == 0} {
+        error "logic: the reset test took no samples"
+    }
+    set listed [llength [regexp -all -inline -line {^UNKNOWN } $text]]
+    if {$listed != [dict get $result unknowns]} {
+        error "logic: the reset test counts [dict get $result unknowns] unknown outputs but lists $listed"
+    }
+    return [dict get $result unknowns]
+}
+
+# Read a whole file
+proc logic::slurp {path} {
+    if {![file exists $path]} {
+        error "logic: no file $path"
+    }
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    return $text
+}
+
+# Compile one testbench and run it, returning its output
+proc logic::simulate {name sources} {
+    variable root
+    set paths {}
+    foreach source $sources {
+        set path [file join $root $source]
+        if {![file exists $path]} {
+            error "logic: no source $source"
+        }
+        lappend paths $path
+    }
+
+    # compile
+    puts "logic bench: compile $name"
+    if {[catch {exec iverilog -g2012 -Wall -o $name.vvp {*}$paths >& $name.compile.log} message]} {
+        puts [logic::slurp $name.compile.log]
+        error "logic: iverilog failed on the $name testbench: $message"
+    }
+
+    # run
+    puts "logic bench: run $name"
+    if {[catch {exec vvp -n $name.vvp >& $name.log} message]} {
+        puts [logic::slurp $name.log]
+        error "logic: vvp failed on the $name testbench: $message"
+    }
+    set text [logic::slurp $name.log]
+    puts -nonewline $text
+    return $text
+}
+
+# Run both testbenches and print their counts
+proc logic::main {} {
+    variable root
+    variable benches
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq ""} {
+            error "logic: $tool is not on the path"
+        }
+    }
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set folder $::env(SIGNOFF_DIR)
+    } else {
+        set folder [file join $root build logic]
+    }
+    file mkdir $folder
+    cd $folder
+
+    set failures [logic::failures [logic::simulate bench [dict get $benches bench]]]
+    set unknowns [logic::reset_unknowns [logic::simulate reset [dict get $benches reset]]]
+    puts "failures = $failures"
+    puts "reset_unknowns = $unknowns"
+}
+
+# Run only when started as a script, so that the tests can load the procedures
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {logic::main} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -26,3 +26,19 @@ None in this revision. Both are for the OTA's design. The settling tail would sh
 ## On the extracted core
 
 With the drawn core in every bench, the same crossing reads 91.5 ns and 8.0 mV, with the folding node rising 0.42 V and one firing per step (`signoff sim benches/outside.toml settle --corner ff_hot_lowvdd --samples 0`, extracted core). The crossing stays in signoff/pending.
+
+## Attempts
+
+Four changes to the booster and one to the enhancer were tried at this crossing. Each booster change was made in a copy of the generated OTA netlist and is not committed. Each row below is one run of `signoff sim benches/outside.toml settle --corner ff_hot_lowvdd --samples 0 --schematic` with that netlist, against 88.7 ns and 6.74 mV for the unchanged schematic in the same session.
+
+| attempt | change | settling | starting common mode | what else moved |
+|---|---|---|---|---|
+| 1 | booster cap raised from 5 to 6 sink units | 95.0 ns | 9.86 mV | worse on both, so more booster current is the wrong way |
+| 2 | booster compensation MIM cut from 27 to 20 um a side | 91.1 ns | 6.73 mV | worse settling |
+| 3 | booster cap cut from 5 to 4 sink units | 66.6 ns | 3.15 mV | both met here, but the cap then equals the booster's load, the booster no longer holds its operating point, and the loop bench at ss_hot reads 12.3 mV of output common-mode error against 10 mV (its other figures withheld) |
+| 4 | booster compensation MIM raised from 27 to 33 um a side | 69.8 ns | 6.78 mV | settling met here, but tt slows from 47.9 to 65.3 ns and ss_hot reads 59.5 ns, because the slower booster leaves a doublet in the linear tail |
+| 5 | enhancer dead zones cut to four push and two pull units (see Enhancer threshold after the output-stage rework) | 87.3 ns | 6.74 mV | adopted for the threshold row; on the extracted core the crossing reads 90.3 ns and 8.04 mV |
+| 6 | booster cap of 4.5 sink units (the fifth at half width), 5 uA above the load's rest | 52.6 ns | 5.11 mV | settling met here, but ss_hot slows from 53.8 to 70.9 ns on the schematic, and at ff_cold the booster loses its operating point (the booster bench reads 11.7 mV of output common-mode error, its figures withheld) |
+| 7 | booster cap of 4.25 sink units, 2.5 uA above the load's rest | 61.9 ns | 4.16 mV | both met here, but the loop bench at ss_hot reads 10.06 mV of output common-mode error against 10 mV |
+
+Attempts 6 and 7 were run after attempt 5, so they carry its enhancer. The misses come from the booster's large-signal behaviour: a booster that pulls its cascode gate far during the step returns slowly, and one whose cap sits near its load's rest current loses the operating point at some corner. Attempts 3, 6 and 7 show that the tail and the common-mode error shrink as the booster's pull-down is cut, and that no cap current clears both here while it keeps the operating point at every corner, so the remaining route is a change of the booster's topology (a pull-down that saturates near its rest current while the gain stays), which is a change of architecture and needs its own review. The crossing stays in signoff/pending with its best figure on the extracted core, 90.3 ns and 8.04 mV.

@@ -22,4 +22,12 @@ Note that the 130 mV top comes from the settling budget at ss_hot, where a highe
 
 ## Fix
 
-None in this revision. A smaller dead zone in the pull mirror at 125 C would bring its threshold down to the push path's. The row stays listed as missed in the tables of the leaf cells and crossings.
+Three changes to the dead-zone currents were tried, each in a copy of the generated enhancer netlist and run with `signoff sim benches/outside.toml sre --samples 0` at the corners named (schematic). The unchanged cell reads 143.0 mV at ss_hot.
+
+| attempt | change | pull threshold at ss_hot | other figures |
+|---|---|---|---|
+| 1 | pull dead-zone sink from 3 to 2 units (7.5 to 5 uA) | 139.0 mV | ff_cold threshold 94.7 mV, charge 0.418 pC |
+| 2 | as 1, and the pull mirror MK3 from 2 to 3 units | 136.6 mV | charge at ff_cold 0.582 pC against 0.49 pC, a miss |
+| 3 | as 1, and the push dead-zone source from 5 to 4 units (12.5 to 10 uA) | 128.6 mV | ff_cold 89.1 mV (bottom 75 mV), charge 0.441 pC, ff_hot_lowvdd 127.8 mV, ss_hot_lowrc 128.6 mV |
+
+Attempt 3 is adopted in the schematic and in the drawn core, where the two dropped copies of each mirror are replaced by dummies. On the extracted core the settle bench then reads 51.5 ns at ff_cold and 61.3 ns at ss_hot, with the quiet row at 0.27% and 0.42% and one firing per step (`signoff sim signoff/mikrosettle.toml settle --corner ff_cold,ss_hot --samples 0`). The margin on the threshold's top at ss_hot_lowrc is 1.4 mV.

@@ -1,0 +1,220 @@
+# mikrosettle datasheet
+
+mikrosettle is a fully differential switched-capacitor gain stage with a gain of two, built from SKY130 1.8 V devices for the sensor-conditioning converter of an industrial transmitter. It settles a 1.2 V differential output step to 0.1% within 80 ns at 5 MS/s, and its input-referred noise, sampled kT/C included, stays below 150 uV rms at every corner. A single-stage folded-cascode OTA with a low input common mode does the amplification. A parallel slew-rate enhancer beside it drives class-B currents onto the outputs during large steps only. Common-mode feedback is switched-capacitor, and a 4-bit trim of the reference current sets every bias current of the stage. The stage runs from 1.62 to 1.98 V over -40 to 125 C, and its OTA, enhancer and CMFB are drawn as one core, extracted and simulated in every bench.
+
+## Block diagram
+
+```
+            p1d          Cs 2 pF            Cf 1 pF (to OUTN)
+  INP ──────/ ──┬──────────||──────┬──────────||─────────┐
+                │                  │ SP                  │
+               p2 (bottom-plate    ├──/ p1 ── VCMI       │
+                │  short)          │                     │
+  INN ──────/ ──┴──────────||──────┼─ SN ────────────────┼────┐
+            p1d          Cs 2 pF   │                     │    │
+                            ┌──────┴──────┐              │    │
+                            │ OTA         ├── OUTP ──────┼────┼──> next stage
+                            │ folded      │              │    │
+                            │ cascode     ├── OUTN ──────┘    │
+                            └──┬───────┬──┘   (p1 short)      │
+                               │  SRE  │ push/pull on both    │
+                               │ p2    │ outputs from VDDX,   │
+                               └───────┘ VSSX                 │
+          CMFB (switched-capacitor, refreshed in p1) on OUTP, OUTN
+
+  tester ──> trim register ──> TRIM3..TRIM0 ──> bias: IREF diode, binary mirror (24 + code)/30,
+                                                cascode, tail, CMFB and enhancer bias
+```
+
+Each sampling capacitor is eight 250 fF cap_mim_m3_1 units and each feedback capacitor four. INP samples onto SN, whose feedback capacitor returns from OUTP, so the gain is +2 from INP-INN to OUTP-OUTN.
+
+## Ports
+
+| port | direction | level | notes |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | OTA, bias, CMFB, clock buffers |
+| VDDX, VSSX | supply | same as VDD, VSS | enhancer output devices only, so that their current can be measured apart |
+| INP, INN | input | VDD/2 common mode, 0.6 V differential full scale | drive through 100 ohm or less |
+| OUTP, OUTN | output | VCMO common mode, 1.2 V differential full scale | each loaded by the next stage's transmission gate and 2 pF |
+| VCMI | reference | 0.30 V | summing-node common mode, through 100 ohm |
+| VCMO | reference | VDD/2 | output common mode, through 100 ohm |
+| IREF | input | 10 uA nominal, plus or minus 20% | into the bias diode |
+| TRIM3 to TRIM0 | input | CMOS | trim code, held static; 6 is nominal |
+| P1, P1D, P2 | input | CMOS | non-overlapping phases, period 200 ns |
+
+The trim register (rtl/trim_register.sv) sits in the digital domain and drives TRIM3 to TRIM0.
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | input | 1 | tester clock, rising edge, timed at 20 ns |
+| rst_n | input | 1 | asynchronous active-low reset: code 6, lock cleared |
+| write | input | 1 | loads data at the rising edge of clk unless locked |
+| data | input | 4 | code to load, data[3] to TRIM3 |
+| lock | input | 1 | sets the lock at the rising edge of clk; only reset clears it |
+| trim | output | 4 | trim[3:0] drives TRIM3 to TRIM0 |
+| locked | output | 1 | state of the lock |
+
+## Operation
+
+The stage works in two phases of 200 ns period, which your clock generator supplies with non-overlapping edges. The benches use p1 high from 0 to 97 ns, p1d from 0 to 98 ns and p2 from 100 to 197 ns, each with 200 ps edges through 50 ohm. The stage's own clock buffers make both polarities of each phase.
+
+In p1 (sampling) the summing nodes SP and SN are held at VCMI, the outputs are shorted together, and the bottom plates of the sampling capacitors follow INP and INN. The feedback capacitors are cleared, and the CMFB's refresh capacitors take the difference between VCMO and VBCM. At the end of p1 the summing-node switches open first, so the charge is sampled on the top plate, and p1d opens the input switches 1 ns later. The enhancer is off in p1 and its output gates are clamped to their rails.
+
+In p2 (amplification) the bottom plates are shorted together. The differential charge of 2 pF times the input moves onto the 1 pF feedback capacitors, so the outputs step to twice the sampled input, starting from zero every period. A full-scale step first puts about 0.4 V across the summing nodes. The enhancer's threshold pairs sense this, and above their threshold (about 105 mV at tt, rising with temperature) push and pull devices on VDDX and VSSX add up to about 0.3 mA to each output. The current falls with the error and stops near the threshold, well before the linear tail, so the stage settles as a single-pole loop from there. A 100 mV output step puts only about 32 mV on the summing nodes, so the enhancer stays off for small signals. The CMFB's refresh capacitors sit across its sense capacitors in p2 and set the output common mode to VCMO.
+
+The next stage should sample the outputs at the end of p2. The settling figures below are measured from the start of p2 to the last entry into the 0.1% band around the value settled at the end of p2, the worse of both step polarities.
+
+## Trim
+
+Every current of the stage is a copy of the trimmed current IREF (24 + code)/30, so the quiescent supply current follows the code, from 0.80 to 1.30 of its nominal value in steps of 1/30.
+
+![Quiescent supply current against trim code](plots/trim_tt.png)
+
+The curves come from `make plots` (the trim_codes bench of benches/outside.toml at tt, stage with the extracted core). Trim each part at 27 C and 1.8 V, then hold the code:
+
+1. Reset the trim register, which drives code 6.
+2. Run the production trim (tcl/trim.tcl, procedure trim::search) with a measurement command that writes a code, waits for the supply to settle and returns the quiescent VDD current with the phases stopped in p1. It makes four bit decisions from the top, then compares the code found with the code above it and keeps the one nearer the target. It can return 0 and 15.
+3. Write the code that it returns, then set the lock. The code then holds until the next reset.
+
+The target is the quiescent VDD current at code 6 and a nominal IREF, 636.4 uA at tt (the trim bench's design target, tcl/trim_bench.tcl). The trim row below holds the bias current within 5% of its target over the 20% spread of IREF at every corner, with the code found at 27 C and 1.8 V and then held.
+
+## Performance
+
+Each figure below is the worst at that corner over supplies, temperatures and mismatch samples, as its row asks, from the sign-off run named in the run column, which .ci/run makes. The view column says what was simulated: the extracted core (OTA, enhancer and CMFB drawn in Magic and extracted with capacitance only, with the bias, switches, clock buffers and capacitors from their schematics), the real-number model against the extracted core, the bias cell's schematic in the model bench, the trim register's RTL, or its routed layout. The margin is the distance of the worst corner from the limit in the row's unit, positive when the row is met. A dash means that the row is not run at that corner (the corners column of the configuration gives each row's reason).
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives) and ff_cold (1.98 V, -40 C, low passives). The noise rows run at 125 C and at each supply of 1.62, 1.8 and 1.98 V with each corner's process and passives. The noise is an estimate from .noise of each phase, because ngspice has no periodic noise analysis: the sampled kT/C and switch noise frozen in p1, and the p2 noise of the amplifier, the bottom-plate switch and the flicker noise, referred to the input through the gain of two.
+
+<!-- results: generated by tcl/doc_tables.tcl from spec/values.csv of the run named in the table -->
+| row | limit | tt | ss_cold | ss_hot | ff_cold | margin | view | run |
+|---|---|---|---|---|---|---|---|---|
+| settling | at most 80 ns | 61.15 | 59.82 | 61.3 | 51.52 | 18.7 | extracted core | make signoff |
+| settling_mismatch | at most 80 ns | 71.39 | - | - | - | 8.606 | extracted core | make signoff |
+| enhancer_quiet | at most 1 % | 0.3306 | 0.4377 | 0.424 | 0.2667 | 0.5623 | extracted core | make signoff |
+| enhancer_quiet_mismatch | at most 1 % | 0.3613 | - | - | - | 0.6387 | extracted core | make signoff |
+| noise | at most 150 uV | 126.7 | 118.1 | 118.1 | 139.1 | 10.91 | extracted core | make signoff |
+| phase_margin | at least 60 deg | 78.08 | 77.87 | 80.11 | 74.83 | 14.83 | extracted core | make signoff |
+| cm_phase_margin | at least 50 deg | 75.71 | 73.54 | 74.96 | 75.48 | 23.54 | extracted core | make signoff |
+| dc_gain | at least 70 dB (stretch) | 76.81 | 73.32 | 75.9 | 77.81 | 3.324 | extracted core | make signoff |
+| static_power | at most 1.3 mW | 1.229 | - | - | - | 0.07088 | extracted core | make signoff |
+| trim | at most 5 % | 0.892 | 1.35 | 1.537 | 0.8923 | 3.463 | extracted core | make signoff |
+| function_typical | at most 0.5 % | 0.1703 | - | - | - | 0.3297 | extracted core | make signoff |
+| function | at most 2 % | 0.1703 | 0.1568 | 0.7047 | 0.1736 | 1.295 | extracted core | make signoff |
+| startup | at most 20 mV | 6.476 | 8.728 | 5.033 | 6.573 | 11.27 | extracted core | make signoff |
+| model_agreement | at most 15 % | 7.264 | - | - | - | 7.736 | model against extracted core | make signoff |
+| logic_bench | at most 0 | 0 | - | - | - | 0 | RTL in Icarus | make signoff |
+| logic_reset | at most 0 | 0 | - | - | - | 0 | RTL in Icarus | make signoff |
+| flow_violations | at most 0 | 0 | - | - | - | 0 | routed layout, OpenROAD | make signoff |
+| setup_slack | at least 0 ns | 13.53 | - | - | - | 13.53 | routed layout, OpenROAD | make signoff |
+| hold_slack | at least 0 ns | 0.1124 | - | - | - | 0.1124 | routed layout, OpenROAD | make signoff |
+| settle_cm_start | at most 5 mV | 0.1287 | 2.554 | 0.05725 | 0.9476 | 2.446 | extracted core | make signoff |
+| function_cm_start | at most 5 mV | 0.05896 | 0.07499 | 0.04629 | 0.05156 | 4.925 | extracted core | make signoff |
+| power_cm_start | at most 5 mV | 0.05896 | - | - | - | 4.941 | extracted core | make signoff |
+| sre_firings_min | at least 1 | 1 | 1 | 1 | 1 | 0 | extracted core | make signoff |
+| sre_firings_max | at most 1 | 1 | 1 | 1 | 1 | 0 | extracted core | make signoff |
+| aux_p1 | at most 1 % | 0.096 | 0.1302 | 0.1201 | 0.0706 | 0.8698 | extracted core | make signoff |
+| loop_cm_op | at most 10 mV | 5.933 | 7.497 | 4.938 | 5.207 | 2.503 | extracted core | make signoff |
+| loop_saturation | at least 0 mV | 30.62 | 25.96 | 20.91 | 29.94 | 20.91 | extracted core | make signoff |
+| noise_cm_op | at most 10 mV | 1.036 | 5.619 | 5.619 | 9.148 | 0.8523 | extracted core | make signoff |
+| noise_saturation | at least 0 mV | 27.34 | 20.91 | 20.91 | 30.91 | 20.91 | extracted core | make signoff |
+| booster_margin | at least 45 deg | 80.49 | 80.84 | 82.41 | 77.52 | 32.52 | extracted core | make signoff |
+| booster_peaking | no limit, largest shown (dB) | 0.02279 | 0 | 0 | 0.07497 | - | extracted core | make signoff |
+| trim_range_top | at least 1.1875 | 1.3 | - | - | - | 0.1124 | bias schematic, model bench | make signoff |
+| trim_range_bottom | at most 0.875 | 0.8002 | - | - | - | 0.07484 | bias schematic, model bench | make signoff |
+<!-- end of results -->
+
+The rows from settle_cm_start down are the project's own checks of the design, beside the specification's. The one open item of the stage, a crossing of the specification's ranges outside these corners, is described under Limits.
+
+### Settling
+
+The differential output through one full-scale sample of each polarity at tt on the extracted core, with the enhancer's push and pull currents below it (`make plots`). The enhancer fires once at the start of each full-scale p2 and lets go within about 10 ns.
+
+![Full-scale settling at tt](plots/settle_tt.png)
+
+The folding node of the side that the input pair steers away from rises about 0.6 V before the clamp and the booster bring it back. Its recovery is part of the settling figures.
+
+![Folding nodes at tt](plots/folding_tt.png)
+
+### Loop gain
+
+The differential loop gain at tt in the amplification phase, at the stage's own feedback factor, from the loop bench's two injections on the extracted core (`make plots`).
+
+![Loop gain and phase at tt](plots/loop_tt.png)
+
+### Noise
+
+The amplification phase's output noise density over the gain of two at ff, 125 C and 1.62 V, the corner with the most noise (`make plots`, extracted core, .noise). The sampled kT/C noise, the largest part of the total, has no spectrum of its own and is not in this curve. The density rises at low frequency from the open p1 switches on the floating summing nodes, which the p1 reset clears every period, so the noise bench counts them over one p2 only.
+
+![Noise density at ff, 125 C, 1.62 V](plots/noise_ff_hot.png)
+
+## Comparison with published stages
+
+The table places this stage among published fully differential switched-capacitor amplifiers, using the figures of merit of Section 3 of "Open and Collaborative Dataset for the Classification of Operational Transconductance Amplifiers for Switched-Capacitor Applications" (F. Gagliardi and M. Dei, Data, 2024). For the switched-capacitor setup its Table 2 gives the feedback factor Cf/(Cs + Cf) and the effective load CLE = CL + Cs Cf/(Cs + Cf), which is 2.67 pF a side here with Cs = 2 pF, Cf = 1 pF and CL = 2 pF. FOMT is CLE over settling time times power, and FOMN is CLE times the input step over settling time times the static current. The peers' figures are those of the survey's dataset, all from simulation. Their supplies are not typed in here, so their FOMN is not given. Two of them settle to 0.01%, a tighter band than this stage's 0.1%.
+
+<!-- fom: generated by tcl/doc_tables.tcl from spec/values.csv of the run named in the table -->
+| stage | CLE (pF) | input step (V) | settling error | settling time (ns) | power (uW) | FOMT (pF/(ns uW)) | FOMN |
+|---|---|---|---|---|---|---|---|
+| mikrosettle, tt, extracted core (make signoff) | 2.67 | 0.6 | 0.1% | 61.2 | 1229 | 3.55e-05 | 0.0383 |
+| Gagliardi 2024 | 8 | 3.6 | 0.1% | 25.5 | 531 | 0.000591 | - |
+| Catania 2020 | 6 | 1.8 | 0.01% | 13 | 792 | 0.000583 | - |
+| Yavari 2014 | 5 | 1 | 0.01% | 10.7 | 852 | 0.000548 | - |
+<!-- end of fom -->
+
+This stage's power is that of the whole stage (OTA, enhancer, CMFB, bias and clock buffers) at 1.8 V, from the static_power row. Its settling-time figure of merit is more than ten times below the peers'. It spends its current on noise instead: the input pair runs 160 uA a side for its transconductance, and a bleed and a 0.5 pF capacitor between the outputs keep the amplification-phase noise low, which the peers' figures do not weigh.
+
+## Real-number model
+
+A real-number SystemVerilog model of the stage, model/stage_model.sv, lets you simulate the stage in your own top level in Icarus (`iverilog -g2012`) in seconds. It samples the differential input as p1 falls, with kT/C noise from a seeded generator, resets its output while p1 is high, and in p2 integrates the currents of a transconductor with a limited current and finite gain and of the enhancer, which switches on above its threshold and turns off through a lag. The bias current follows the trim code through model/bias_model.sv, and gm and both currents follow the bias current. Its equations, parameters and long records are in doc/model_records.md.
+
+Take the parameters from the model bench at the corner that you need:
+
+    signoff sim signoff/mikrosettle.toml model --corner tt --samples 0 --out build/check/model
+
+It simulates the bias cell, the core and the loop at that corner on the extracted core, writes model_parameters.txt in its run folder, and runs the model against the settle bench's deck with the same samples. model/stage_tb.sv shows how the parameters are passed (`iverilog -P`), and tcl/model_run.tcl runs it.
+
+| figure | value | run |
+|---|---|---|
+| model settling time against the extracted core at tt | 56.7 ns against 61.2 ns, 7.3% | model bench at tt |
+| the same at ss_hot | 76.4 ns against 61.3 ns, 24.7% | model bench at ss_hot, outside CI |
+| gain error over a slow ramp of full-scale samples | -0.054% | `make model-linearity` |
+| sampled kT/C noise, input-referred, 2000 samples at 125 C | 98.3 uV, against 88.5 uV in the noise bench's kT/C part at tt | `make model-noise` |
+| worst error of the production trim against the model's bias, reference 0.8 to 1.2 of nominal | 1.65% | `make model-trim` |
+
+The row model_agreement holds the model to 15% of the extracted core at tt. Note that the model has no start delay and no overshoot, so at tt two errors partly cancel, and at ss_hot the loop's small-signal time constant is slower than the transistors' large-step tail. Use the model for function, linearity and noise records at typical, and the transistors for settling margins at the corners. The model carries only the sampled kT/C noise, not the amplifier's, the switches' or the flicker noise.
+
+## Trim register
+
+The register loads the code that the tester writes, holds it, and drives code 6 from reset. The lock makes it ignore writes until the next reset, so a disturbance on the tester's lines after trim cannot move the code. If write and lock are asserted in the same cycle while it is unlocked, the code loads and then locks. Drop write before you release reset, because the first clock edge after the release is otherwise a write.
+
+The logic bench (`make logic`) runs a self-checking testbench in Icarus, which writes every code, writes while locked and resets between writes, and checks that the bias model's current follows each code. A reset test drives reset with every other input unknown or toggling and counts outputs that are unknown after it. The register goes through the kit's stock OpenROAD flow for sky130hd from flow/run_flow.tcl (`make flow`), with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5% derate. Its rows are in the table above.
+
+![Routed trim register](plots/trim_register_layout.png)
+
+## Layout
+
+The core (OTA, enhancer and CMFB) is drawn by layout/core.tcl in Magic with the kit's device generators. The input pair and the enhancer's threshold pairs are common-centroid with dummies, the current sources are interdigitated units, and the CMFB's sense capacitors sit back to back on CMC. The core's configuration (signoff/core.toml, `make layout-signoff`) holds it to zero DRC errors in Magic and in the kit's KLayout deck, and to an LVS match against the hand-written core over the OTA, enhancer and CMFB schematics.
+
+![The drawn core](plots/layout.png)
+
+## Limits
+
+Every row of the table holds at every corner of the sign-off run. These are the known limits beyond it:
+
+- At the crossing of fast transistors, 125 C, 1.62 V and low passives, outside the sign-off corners, the stage settles in 90.3 ns and starts 8.04 mV off its output common mode (extracted core, `signoff sim benches/outside.toml settle --corner ff_hot_lowvdd --samples 0`). After a full-scale step the gain-boosting amplifier of the rising side slews back at its current cap, and the output overshoots before it settles. Seven recorded attempts on the booster and the enhancer either missed there or broke a row at a sign-off corner, so the case stays open in signoff/pending. If your converter must run fast silicon hot at 1.62 V, allow 91 ns for the amplification phase there.
+- The folding-node clamp lets its node move 0.46 to 0.71 V in a full-scale step, more than the 0.1 V of the design plan. Its recovery is inside the settling figures.
+- Over the 20 mismatch samples at tt the settle bench starts up to 5.9 mV off its output common mode (three samples over 5 mV, `make signoff`, extracted core), above the 5 mV that settle_cm_start holds at the nominal corners. The settling and quiet rows hold in every sample.
+- The model settles 25% later than the transistors at ss_hot, and its sampled kT/C noise reads 11% above the noise bench's kT/C part (see Real-number model and doc/model_records.md).
+
+## Files and commands
+
+| command | what it runs |
+|---|---|
+| `make test` | the tests of the project's own measurements, trim procedure and table writers |
+| `make signoff` | `signoff run signoff/mikrosettle.toml`, every bench at every corner and the mismatch samples |
+| `make layout-signoff` | `signoff run signoff/core.toml`, DRC, LVS and coupling of the drawn core |
+| `make plots` | the plots of this datasheet |
+| `make tables` | the generated tables of this datasheet and the README, from a sign-off run |
+| `make cells`, `make crossings` | the leaf-cell benches at the CI corners and the shortest benches at the crossings of the specification's ranges, outside CI, into doc/crossings.md |
+| `make logic`, `make flow` | the trim register's benches and its flow |
+| `make model-linearity`, `make model-noise`, `make model-trim` | the model's long records, in doc/model_records.md |
+
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.

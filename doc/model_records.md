@@ -1,0 +1,125 @@
+# Stage model and its records
+
+The stage model (model/stage_model.sv) is a real-number SystemVerilog model of the stage for Icarus (`iverilog -g2012`). It samples the differential input when p1 falls, resets its output while p1 is high and amplifies while p2 is high, in fixed steps of 10 ps. Its parameters are extracted by the model bench from block simulations at the corner that it runs at, and the capacitors of the stage (Cs of 2 pF and Cf of 1 pF per side) are the only values stated in the model.
+
+## Equations
+
+In p2 the charge on the summing nodes is kept, so the differential summing-node voltage is
+
+    vsum = (Cs vs - Cf vout) / Csum,    Csum = Cf / beta
+
+where vs is the sampled input. The amplifier and the enhancer put their currents into each output, and the charge that they deliver sets the output:
+
+    vout = (Q - Cf Cs vs / Csum) / CL,    CL = tau beta gm,    dQ/dt = 2 (Iota + Isre)
+
+At the start of p2 the charge is zero, so the output first steps the wrong way through Cf, as the transistors do. The amplifier is a transconductor with a limited current and a finite gain A:
+
+    Iota = Imax tanh(gm (vsum - vout / A) / (2 Imax))
+
+The enhancer is off below its threshold Vth and rises as a tanh shape above it, scaled to its peak Ipk at 0.4 V on the summing nodes. Its current follows that static value through a first-order lag, which sets its turn-on and turn-off:
+
+    Isre,static = Ipk tanh((|vsum| - Vth) / Vk) / tanh((0.4 V - Vth) / Vk)
+
+The sampled input carries kT/C noise of 2 kT Csum / Cs^2, drawn with `$dist_normal` from a seed (`+seed=N`, 1 by default; `+ktc=0` turns it off). The bias current comes from model/bias_model.sv, which sums the trim mirror's steps, and gm, Imax and Ipk follow it as power laws with exponents from the block simulations, so tau falls as gm rises.
+
+## Parameters
+
+The model bench extracts every parameter from decks of its own at its corner, through the sign-off header and netlist with the core extracted.
+
+| parameter | meaning | block simulation |
+|---|---|---|
+| BETA | feedback factor | loop gain of benches/loop.sp over the open-loop gain, flat within 2% from 0.3 to 3 MHz |
+| TAU | loop time constant, 1/(2 pi f_c) | crossover of the loop gain of benches/loop.sp |
+| GAIN | open-loop gain | benches/loop.sp at 1 kHz |
+| GM | input pair's transconductance | core in p2 with its outputs held at VCMO, twice each output's current per volt at plus and minus 2 mV |
+| OTA_MAX | amplifier's current per output at 0.4 V | the same deck |
+| SRE_THRESHOLD | input where the enhancer passes 1% of its peak, mean of both polarities | the same deck, DC points from 0.05 to 0.17 V |
+| SRE_PEAK, SRE_KNEE | enhancer's current at 0.4 V, and the knee that fits its current at 0.25 V | the same deck |
+| SRE_LAG | lag that gives the measured turn-off delay on the same input | the same deck, input falling from 0.4 V at 66 mV/ns, delay from the threshold crossing to a tenth of the peak, longest of push and pull in both polarities |
+| GM_EXPONENT, OTA_MAX_EXPONENT, SRE_EXPONENT | power laws against the trimmed current | the same deck at codes 0 and 15 |
+| IBIAS_ZERO, STEP0 to STEP3 | trimmed current at code 0 and each bit's step | bias cell alone at codes 0, 1, 2, 4 and 8, nominal reference, drain current of XMP2 |
+
+The bench writes them to model_parameters.txt in its run folder, in SI units, and the records below read that file.
+
+## Running it
+
+Run the model bench at one corner:
+
+    signoff sim signoff/mikrosettle.toml model --corner tt --samples 0 --out build/check/model
+
+It runs the bias deck, the core deck, the loop bench's deck and the settle bench's deck, runs the model in Icarus with the settle bench's samples (+0.6, -0.6, +0.05 and -0.05 V after a lead-in cycle at zero), and reads both waveforms with the settle bench's own settling measurement. model.error_pct is the difference of the two settling times over the transistors' time, worst of both full-scale polarities. The row model_agreement holds it to 15% at tt. A run takes about 4.7 minutes of CPU at tt, most of it in the settle deck (141 s) and the core deck (115 s).
+
+The records run from make, each from a model bench run at tt that the first of them makes in build/model/bench:
+
+    make model-linearity
+    make model-noise
+    make model-trim
+
+## Model bench results
+
+From `signoff sim signoff/mikrosettle.toml model --corner tt --samples 0` and the same at ss_hot. The settling times are of the model and of the extracted core in the settle bench's deck, and every other figure is extracted from the block decks.
+
+| figure | tt | ss_hot |
+|---|---|---|
+| model.error_pct | 7.26 | 24.7 |
+| model.settle_ns (model) | 56.71 | 76.44 |
+| model.transistor_settle_ns (extracted core) | 61.16 | 61.30 |
+| model.gm_ms | 2.042 | 1.706 |
+| model.gain_db | 76.81 | 75.90 |
+| model.beta | 0.2747 | 0.2757 |
+| model.tau_ns | 8.407 | 11.36 |
+| model.load_pf | 4.716 | 5.344 |
+| model.ota_max_ua | 112.7 | 104.1 |
+| model.sre_threshold_mv | 99.7 | 114.5 |
+| model.sre_peak_ua | 328.1 | 265.4 |
+| model.sre_knee_mv | 220.4 | 292.0 |
+| model.sre_turnoff_ns | 1.511 | 1.865 |
+| model.sre_lag_ns | 1.215 | 1.437 |
+| model.gm_exponent | 0.809 | 0.733 |
+| model.ota_max_exponent | 0.891 | 0.851 |
+| model.sre_exponent | 0.674 | 0.525 |
+| model.ibias_zero_ua | 8.037 | 8.031 |
+| model.step0_ua to step3_ua | 0.3342, 0.6687, 1.3385, 2.6786 | 0.3338, 0.6681, 1.3373, 2.6758 |
+| model.trim_top_ratio | 1.2999 | 1.2999 |
+| model.trim_bottom_ratio | 0.8002 | 0.8002 |
+
+At tt the model settles 4.4 ns early. The transistors hold their output near its first dip for about 4 ns after p2 starts and then overshoot by 17 mV, and the model has neither, so the two errors partly cancel. At ss_hot the model settles 15 ns late. There the loop's crossover gives 11.4 ns, while the transistors' tail after the overshoot decays faster, so the small-signal time constant does not stand for the large step at that corner. The row is judged at tt only, and no other corner was run.
+
+## Long records
+
+Each record below comes from the model, with the parameters of the model bench run at tt that `make model-linearity` made in build/model/bench (the figures of the tt column above).
+
+### Linearity
+
+`make model-linearity` runs 121 samples from -0.6 to +0.6 V in 10 mV steps without kT/C noise and fits a line to the output at the end of each p2.
+
+| figure | value |
+|---|---|
+| gain error against two | -0.0535% |
+| offset | below 1 nV |
+| largest deviation from the line | 1.2 uV (0.5 ppm of the 2.4 V span) |
+
+The gain error is the finite loop gain, 2/(1 + 1/(A beta)). The model has no other nonlinearity in its settled output, so this record shows its settling residue, not the transistors' linearity, which the function bench measures.
+
+### Noise
+
+`make model-noise` runs the noise bench at tt (125 C, each supply) and then the model at 125 C with 2000 samples at zero input and kT/C noise from seed 1. The model's figure is the rms of the output over the stage's gain, so it is input-referred.
+
+| figure | value |
+|---|---|
+| model, sampled kT/C (input-referred, differential) | 98.3 uVrms (statistical uncertainty 1.6%) |
+| noise bench kT/C part, 1.62 / 1.8 / 1.98 V | 89.4 / 88.5 / 87.7 uV |
+| noise bench total, 1.62 / 1.8 / 1.98 V | 126.7 / 125.4 / 124.2 uV |
+
+The model's kT/C noise is 10 to 12% above the noise bench's kT/C part. The model charges the noise on Csum = Cf/beta = 3.64 pF, the summing node's whole capacitance in p2, while the noise bench's estimate corresponds to about 2.9 pF. Which capacitance belongs in the sampled charge has not been separated. The model carries no amplifier, switch or flicker noise, so it stays below the bench's total.
+
+### Trim
+
+`make model-trim` runs the production trim (tcl/trim.tcl) against the model's bias current at 21 reference currents from 0.80 to 1.20 of nominal, with the target at code 6 and nominal reference.
+
+| reference (of nominal) | 0.80 | 0.90 | 1.00 | 1.10 | 1.18 | 1.20 |
+|---|---|---|---|---|---|---|
+| code | 13 | 9 | 6 | 3 | 1 | 1 |
+| error | 1.33% | 0.99% | 0.00% | 1.00% | 1.65% | 0.01% |
+
+The worst error over the sweep is 1.65% at 1.18 of nominal, against the 5% of the trim row and the 2% of quantisation that the design allows. The model's bias current has no temperature or supply dependence, so this record checks the search against the extracted mirror, not the trim drift that the trim bench measures.
