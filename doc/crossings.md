@@ -112,6 +112,6 @@ The tables are from the second OTA (cascoded pair with bleeds, tail CMFB and cap
 
 The switches, the clock buffers and the OTA's operating point work at every corner and crossing. The four-unit output short reaches 139.5 ohm at ss_cold, inside its 150 ohm, and one unit 556 ohm there. The two polarities of each phase stay within 25 ps of each other, and p1d and p2 never come closer than 1.9 ns. The OTA alone gives 73.1 to 77.9 dB, so the 70 dB stretch figure is now reached everywhere.
 
-The stage settles within 80 ns at every crossing but one, with exactly one firing per full-scale step, and in 67.2 ns at ss_hot with the reference current 5% low. The crossing of fast transistors, 125 C and 1.62 V misses settling (90.3 ns) and the starting common mode (8.04 mV), for the reasons in the design-failure note Settling at the fast, hot and low-supply crossing, where seven attempts to mend it are recorded. The three rows that missed there with the first OTA hold: function reads 1.70%, the quiet row 0.47% and the sampling-phase row 0.32%.
+The stage settles within 80 ns at every crossing but one, with exactly one firing per full-scale step, and in 67.2 ns at ss_hot with the reference current 5% low. The crossing of fast transistors, 125 C and 1.62 V misses settling (90.3 ns) and the starting common mode (8.04 mV), for the reasons in the design-failure note Settling at the fast, hot and low-supply crossing, where fourteen attempts to mend it are recorded. The three rows that missed there with the first OTA hold: function reads 1.70%, the quiet row 0.47% and the sampling-phase row 0.32%.
 
 With its dead zones cut to four push and two pull units, the enhancer's threshold stays inside its window at every corner and crossing, at 128.6 mV at most (ss_hot and ss_hot_lowrc) and 89.1 mV at least (ff_cold), against 130 and 75 mV (design-failure note Enhancer threshold after the output-stage rework). Its turn-off delay and the DR6 product hold at ff_cold, at 0.84 ns and 0.441 pC.

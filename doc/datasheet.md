@@ -199,7 +199,7 @@ The core (OTA, enhancer and CMFB) is drawn by layout/core.tcl in Magic with the 
 
 Every row of the table holds at every corner of the sign-off run. These are the known limits beyond it:
 
-- At the crossing of fast transistors, 125 C, 1.62 V and low passives, outside the sign-off corners, the stage settles in 90.3 ns and starts 8.04 mV off its output common mode (extracted core, `signoff sim benches/outside.toml settle --corner ff_hot_lowvdd --samples 0`). After a full-scale step the gain-boosting amplifier of the rising side slews back at its current cap, and the output overshoots before it settles. Seven recorded attempts on the booster and the enhancer either missed there or broke a row at a sign-off corner, so the case stays open in signoff/pending. If your converter must run fast silicon hot at 1.62 V, allow 91 ns for the amplification phase there.
+- At the crossing of fast transistors, 125 C, 1.62 V and low passives, outside the sign-off corners, the stage settles in 90.3 ns and starts 8.04 mV off its output common mode (extracted core, `signoff sim benches/outside.toml settle --corner ff_hot_lowvdd --samples 0`). After a full-scale step the gain-boosting amplifier of the rising side slews back at its current cap, and the output overshoots before it settles. Fourteen recorded attempts on the booster, a clamp of its cascode gates, the CMFB switches and the enhancer either missed there or broke a row at a sign-off corner, so the case stays open in signoff/pending. If your converter must run fast silicon hot at 1.62 V, allow 91 ns for the amplification phase there.
 - The folding-node clamp lets its node move 0.46 to 0.71 V in a full-scale step, more than the 0.1 V of the design plan. Its recovery is inside the settling figures.
 - Over the 20 mismatch samples at tt the settle bench starts up to 5.9 mV off its output common mode (three samples over 5 mV, `make signoff`, extracted core), above the 5 mV that settle_cm_start holds at the nominal corners. The settling and quiet rows hold in every sample.
 - The model settles 25% later than the transistors at ss_hot, and its sampled kT/C noise reads 11% above the noise bench's kT/C part (see Real-number model and doc/model_records.md).
