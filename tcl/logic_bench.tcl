@@ -37,32 +37,29 @@ proc logic::errors {text} {
     }
 }
 
+# Read one count of a testbench's output and check it against the lines that list its items: the count under
+# the key count, with total (which must not be zero) as the number of checks or samples it was drawn from
+proc logic::listed_count {text total count prefix who noun none} {
+    logic::errors $text
+    set result [logic::counts $text [list $total $count]]
+    if {[dict get $result $total] == 0} {
+        error "logic: $who $none"
+    }
+    set listed [llength [regexp -all -inline -line "^$prefix " $text]]
+    if {$listed != [dict get $result $count]} {
+        error "logic: $who counts [dict get $result $count] $noun but lists $listed"
+    }
+    return [dict get $result $count]
+}
+
 # Read the failed checks of the testbench, matching the FAIL lines
 proc logic::failures {text} {
-    logic::errors $text
-    set result [logic::counts $text {checks failures}]
-    if {[dict get $result checks] == 0} {
-        error "logic: the testbench ran no checks"
-    }
-    set listed [llength [regexp -all -inline -line {^FAIL } $text]]
-    if {$listed != [dict get $result failures]} {
-        error "logic: the testbench counts [dict get $result failures] failures but lists $listed"
-    }
-    return [dict get $result failures]
+    return [logic::listed_count $text checks failures FAIL "the testbench" failures "ran no checks"]
 }
 
 # Read the unknown outputs of the reset test, matching the UNKNOWN lines
 proc logic::reset_unknowns {text} {
-    logic::errors $text
-    set result [logic::counts $text {samples unknowns}]
-    if {[dict get $result samples] == 0} {
-        error "logic: the reset test took no samples"
-    }
-    set listed [llength [regexp -all -inline -line {^UNKNOWN } $text]]
-    if {$listed != [dict get $result unknowns]} {
-        error "logic: the reset test counts [dict get $result unknowns] unknown outputs but lists $listed"
-    }
-    return [dict get $result unknowns]
+    return [logic::listed_count $text samples unknowns UNKNOWN "the reset test" "unknown outputs" "took no samples"]
 }
 
 # Read a whole file

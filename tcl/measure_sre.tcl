@@ -12,9 +12,27 @@ namespace eval sre {
     variable off_share 0.1
     variable swing 0.6
 
-    # The OTA's own current in the DR6 charge bound, kept from the first OTA's budget until the second OTA's
-    # slewing current is measured.
-    variable ota_current 0.12e-3
+    # The amplifier's own output current, read from the bench's separate copy of it with its inputs held 0.4 V
+    # apart, must be at least this much, or its copy is not biased
+    variable ota_floor 1e-6
+}
+
+# Return the amplifier's current per output: half the difference of its two output currents at the end of the
+# run, which must flow in opposite directions
+proc sre::ota_current {data} {
+    variable ota_floor
+    set times [wrdata::column $data time]
+    set end [lindex $times end]
+    set positive [wrdata::at $times [wrdata::column $data i(vopa)] $end]
+    set negative [wrdata::at $times [wrdata::column $data i(vona)] $end]
+    if {$positive * $negative >= 0} {
+        error "sre: the amplifier's outputs carry [format %.3g $positive] and [format %.3g $negative] A, not opposite currents"
+    }
+    set current [expr {(abs($positive) + abs($negative)) / 2.0}]
+    if {$current < $ota_floor} {
+        error "sre: the amplifier's output current [format %.3g $current] A is below [format %.3g $ota_floor] A"
+    }
+    return $current
 }
 
 # Return the time at which a waveform first rises through a level in a window
@@ -120,7 +138,6 @@ proc sre::polarity {times input current window} {
 # Compute every figure from the columns of the bench
 proc sre::figures {data} {
     variable windows
-    variable ota_current
     variable swing
 
     set times [wrdata::column $data time]
@@ -156,6 +173,7 @@ proc sre::figures {data} {
     set peaks [lmap result $results {dict get $result peak}]
     set delays [lmap result $results {dict get $result delay}]
     set charges [lmap result $results {dict get $result charge}]
+    set ota_current [sre::ota_current $data]
     set bounds [lmap result $results {expr {([dict get $result peak] + $ota_current) * [dict get $result delay]}}]
     return [dict create \
         threshold_min_mv [expr {1e3 * [tcl::mathfunc::min {*}$thresholds]}] \
@@ -165,6 +183,7 @@ proc sre::figures {data} {
         turnoff_ns [expr {1e9 * [tcl::mathfunc::max {*}$delays]}] \
         charge_bound_pc [expr {1e12 * [tcl::mathfunc::max {*}$bounds]}] \
         charge_after_pc [expr {1e12 * [tcl::mathfunc::max {*}$charges]}] \
+        ota_current_ma [expr {1e3 * $ota_current}] \
         output_excursion_mv [expr {1e3 * $excursion}]]
 }
 

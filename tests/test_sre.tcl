@@ -44,9 +44,16 @@ proc sre_run {path models {options {}}} {
         if {[dict exists $options excursion] && $i == 4700} {
             set outp 1.6
         }
-        lappend rows [list [expr {$t * 1e-9}] [expr {0.3 + $input / 2}] [expr {0.3 - $input / 2}] $outp [expr {1.8 - $outp}] 0.9 [expr {-$push}] $pull]
+        lassign [expr {[dict exists $options ota] ? [dict get $options ota] : {0.105e-3 -0.115e-3}}] opa ona
+        lappend rows [list [expr {$t * 1e-9}] [expr {0.3 + $input / 2}] [expr {0.3 - $input / 2}] $outp [expr {1.8 - $outp}] 0.9 [expr {-$push}] $pull $opa $ona]
     }
-    write_table $path {time v(sp) v(sn) v(outp) v(outn) v(vcmo) i(vvddx) i(vvssx)} $rows
+    set columns {time v(sp) v(sn) v(outp) v(outn) v(vcmo) i(vvddx) i(vvssx) i(vopa) i(vona)}
+    if {[dict exists $options drop]} {
+        set keep [lsearch -exact -not -all $columns [dict get $options drop]]
+        set columns [lmap k $keep {lindex $columns $k}]
+        set rows [lmap row $rows {lmap k $keep {lindex $row $k}}]
+    }
+    write_table $path $columns $rows
 }
 
 # Return the known figures of one model: threshold, delay and charge after release in V, ns and C
@@ -78,14 +85,15 @@ foreach polarity {positive negative} {
         lappend thresholds $measured
         lappend delays $turnoff
         lappend charges $charge
-        lappend bounds [expr {($peak + 0.12e-3) * $turnoff * 1e-9}]
+        lappend bounds [expr {($peak + 0.11e-3) * $turnoff * 1e-9}]
     }
 }
 
 # Measure the known models in both orders of the polarities
-foreach {name case} [list "as given" $models "polarities swapped" $swapped] {
+# The amplifier's copy carries 0.105 and 0.115 mA, in one order and then the other: 0.11 mA per output.
+foreach {name case ota} [list "as given" $models {0.105e-3 -0.115e-3} "polarities swapped" $swapped {-0.115e-3 0.105e-3}] {
     puts "sre: models, $name"
-    sre_run $path $case
+    sre_run $path $case [list ota $ota]
     set figures [sre::figures [wrdata::read $path]]
     check_near "lowest threshold, $name" [dict get $figures threshold_min_mv] [expr {1e3 * [tcl::mathfunc::min {*}$thresholds]}] 2e-3
     check_near "highest threshold, $name" [dict get $figures threshold_max_mv] [expr {1e3 * [tcl::mathfunc::max {*}$thresholds]}] 2e-3
@@ -94,7 +102,17 @@ foreach {name case} [list "as given" $models "polarities swapped" $swapped] {
     check_near "slowest turn-off, $name" [dict get $figures turnoff_ns] [tcl::mathfunc::max {*}$delays] 0.02
     check_near "charge bound, $name" [dict get $figures charge_bound_pc] [expr {1e12 * [tcl::mathfunc::max {*}$bounds]}] 0.02
     check_near "charge after release, $name" [dict get $figures charge_after_pc] [expr {1e12 * [tcl::mathfunc::max {*}$charges]}] 0.05
+    check_near "amplifier current, $name" [dict get $figures ota_current_ma] 0.11 1e-6
 }
+
+# Refuse an amplifier copy whose outputs carry currents of one sign, none, or no column
+puts "sre: bad amplifier copy"
+sre_run $path $models {ota {0.105e-3 0.115e-3}}
+check_error "amplifier outputs of one sign fail" {sre::figures [wrdata::read $path]} "*not opposite*"
+sre_run $path $models {ota {1e-9 -1e-9}}
+check_error "unbiased amplifier fails" {sre::figures [wrdata::read $path]} "*below*"
+sre_run $path $models {drop i(vona)}
+check_error "missing amplifier ammeter fails" {sre::figures [wrdata::read $path]} "*no column*"
 
 # Refuse an enhancer that fires at rest or never fires, a reversed ammeter and an output beyond the swing
 puts "sre: bad inputs"

@@ -1,8 +1,9 @@
 mikrosettle enhancer threshold, peak current and turn-off
 * The enhancer alone, biased by the bias cell's ISRE and enabled through the clock buffer. Each output carries
 * the stage's own parts on that node (Cf to the opposite summing node, the next stage sampling, the output
-* short). The amplifier is left out, so each output returns to VCMO through 1 kohm, which keeps it well inside
-* the signal swing at the peak current.
+* short). The amplifier is left out of the enhancer's circuit, so each output returns to VCMO through 1 kohm,
+* which keeps it well inside the signal swing at the peak current. A separate copy of the amplifier gives its own
+* output current at the same input.
 * The enable stays on through both polarities, longer than one p2, so the threshold can be read on a slow ramp.
 
 .param iref_scale=1 t3=0 t2=1 t1=1 t0=0
@@ -11,6 +12,7 @@ mikrosettle enhancer threshold, peak current and turn-off
 
 * leaf schematics inside the drawn core, which the configuration does not list
 .include build/xschem/sre.spice
+.include build/xschem/ota.spice
 
 * phases through 50 ohm with 200 ps edges: p1 until 10 ns, then p2 to the end
 vp1 p1_src 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
@@ -59,12 +61,24 @@ xload OUTP OUTN VCMI P2 P2B VDD VSS nextpair
 rretp OUTP VCMO 1k
 rretn OUTN VCMO 1k
 
+* The amplifier alone, for its own output current in the charge bound: its inputs held 0.4 V apart about VCMI,
+* its outputs at VCMO through ammeters, and its CMFB control at VBCM, the balance with the outputs at VCMO.
+* It shares the bias cell and the supplies with the enhancer but no signal node.
+vsa sa_src 0 0.5
+rsa sa_src SA 100
+vsb sb_src 0 0.1
+rsb sb_src SB 100
+vopa OPA vcmo_src 0
+vona ONA vcmo_src 0
+ecma CMA 0 VBCM 0 1
+xota VDD VSS SA SB OPA ONA CMA VBP VBPC VBN VBB ota
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(SP) v(SN) v(OUTP) v(OUTN) v(VCMO) i(vvddx) i(vvssx)
+save v(SP) v(SN) v(OUTP) v(OUTN) v(VCMO) i(vvddx) i(vvssx) i(vopa) i(vona)
 tran 0.05n 490n 0 0.05n
-wrdata sre.txt v(SP) v(SN) v(OUTP) v(OUTN) v(VCMO) i(vvddx) i(vvssx)
+wrdata sre.txt v(SP) v(SN) v(OUTP) v(OUTN) v(VCMO) i(vvddx) i(vvssx) i(vopa) i(vona)
 .endc
 .end

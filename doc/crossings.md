@@ -17,7 +17,7 @@ Each leaf cell has a plain ngspice deck of its own under benches/cells and a mea
 
 The OTA's port list and bias wiring are the two lines under the heading "OTA and its bias" in its deck, so you only need to change those when the amplifier's ports change. Its operating point holds the CMFB control node through a bench-only path that is open down to 1 Hz, and the bench reports the output common-mode error there. The noise of the OTA bench is an estimate from .noise, like every noise figure of the project.
 
-The enhancer's threshold is the differential summing-node voltage at which an output current passes 1% of its peak on a ramp of 1 mV/ns, which is the share that the quiet row allows. Its turn-off delay runs from the summing-node voltage falling back through that threshold at 66 mV/ns to the current falling for good below a tenth of its peak. The overshoot bound of design review finding DR6 multiplies that delay by the peak current plus the OTA's 0.12 mA. It is worked at ff_cold, where it is tightest, with the second OTA's output capacitor in the load (design-failure note Enhancer overshoot bound with the output capacitor), so the table gives no verdict on it at other corners.
+The enhancer's threshold is the differential summing-node voltage at which an output current passes 1% of its peak on a ramp of 1 mV/ns, which is the share that the quiet row allows. Its turn-off delay runs from the summing-node voltage falling back through that threshold at 66 mV/ns to the current falling for good below a tenth of its peak. The overshoot bound of design review finding DR6 multiplies that delay by the peak current plus the amplifier's own output current at the same 0.4 V input, which the bench reads from a separate copy of the amplifier's schematic at each corner (sre_ota_current). It is worked at ff_cold, where it is tightest, with the second OTA's output capacitor in the load (design-failure note Enhancer overshoot bound with the output capacitor), so the table gives no verdict on it at other corners.
 
 Run every leaf-cell bench at the CI corners and write the table below:
 
@@ -41,9 +41,10 @@ Run one bench, at the corners that you name:
 | sre_threshold_low | at least 75 mV | 103.9 | 91.36 | 119.1 | 89.12 | schematic |
 | sre_threshold_high | at most 130 mV | 109.6 | 97.82 | 128.6 | 92.74 | schematic |
 | sre_turnoff | at most 0.9 ns, at ff_cold only | 0.955 | 0.8364 | 1.192 | 0.8411 | schematic |
-| sre_charge | at most 0.49 pC, at ff_cold only | 0.4369 | 0.3059 | 0.4624 | 0.441 | schematic |
+| sre_charge | at most 0.49 pC, at ff_cold only | 0.4297 | 0.2928 | 0.4436 | 0.443 | schematic |
 | sre_peak_max | no limit (mA) | 0.3376 | 0.2457 | 0.2679 | 0.4043 | schematic |
 | sre_peak_min | no limit (mA) | 0.2687 | 0.2129 | 0.2296 | 0.2955 | schematic |
+| sre_ota_current | no limit (mA) | 0.1124 | 0.1044 | 0.1043 | 0.1224 | schematic |
 | sre_charge_after | no limit (pC) | 0.0753 | 0.04835 | 0.07707 | 0.07914 | schematic |
 | ota_gain | at least 70 dB (stretch) | 76.82 | 73.1 | 75.84 | 77.87 | schematic |
 | ota_noise | no limit (uV) | 30.66 | 24.73 | 39.31 | 24.35 | schematic |
@@ -91,9 +92,10 @@ Run them all and write the table below:
 | sre_threshold_low | at least 75 mV | 91.36 | 113.6 | 119.1 | 89.12 | - | schematic |
 | sre_threshold_high | at most 130 mV | 97.82 | 127.7 | 128.6 | 92.71 | - | schematic |
 | sre_turnoff | at most 0.9 ns, at ff_cold only | 0.8364 | 1.22 | 1.199 | 0.8324 | - | schematic |
-| sre_charge | at most 0.49 pC, at ff_cold only | 0.3059 | 0.4455 | 0.4645 | 0.4375 | - | schematic |
+| sre_charge | at most 0.49 pC, at ff_cold only | 0.2928 | 0.3908 | 0.4456 | 0.4394 | - | schematic |
 | sre_peak_max | no limit (mA) | 0.2457 | 0.2452 | 0.2675 | 0.4056 | - | schematic |
 | sre_peak_min | no limit (mA) | 0.2129 | 0.1994 | 0.229 | 0.297 | - | schematic |
+| sre_ota_current | no limit (mA) | 0.1044 | 0.07515 | 0.1043 | 0.1224 | - | schematic |
 | sre_charge_after | no limit (pC) | 0.04835 | 0.06983 | 0.07767 | 0.07811 | - | schematic |
 | ota_gain | at least 70 dB (stretch) | 73.1 | 74.86 | 75.84 | 77.87 | - | schematic |
 | ota_noise | no limit (uV) | 24.73 | 43.04 | 39.61 | 24.21 | - | schematic |

@@ -175,11 +175,13 @@ It simulates the bias cell, the core and the loop at that corner on the extracte
 |---|---|---|
 | model settling time against the extracted core at tt | 56.7 ns against 61.2 ns, 7.3% | model bench at tt |
 | the same at ss_hot | 76.4 ns against 61.3 ns, 24.7% | model bench at ss_hot, outside CI |
+| the same at ss_cold | 49.7 ns against 59.8 ns, 16.9% | model bench at ss_cold, outside CI |
+| the same at ff_cold | 40.2 ns against 51.5 ns, 21.9% | model bench at ff_cold, outside CI |
 | gain error over a slow ramp of full-scale samples | -0.054% | `make model-linearity` |
-| sampled kT/C noise, input-referred, 2000 samples at 125 C | 98.3 uV, against 88.5 uV in the noise bench's kT/C part at tt | `make model-noise` |
+| sampled kT/C noise, input-referred, 2000 samples at 125 C | 98.3 uV, against 88.5 uV in the noise bench's kT/C part and 90.2 uV in its whole frozen p1 charge at tt, 1.8 V | `make model-noise` |
 | worst error of the production trim against the model's bias, reference 0.8 to 1.2 of nominal | 1.65% | `make model-trim` |
 
-The row model_agreement holds the model to 15% of the extracted core at tt. Note that the model has no start delay and no overshoot, so at tt two errors partly cancel, and at ss_hot the loop's small-signal time constant is slower than the transistors' large-step tail. Use the model for function, linearity and noise records at typical, and the transistors for settling margins at the corners. The model carries only the sampled kT/C noise, not the amplifier's, the switches' or the flicker noise.
+The row model_agreement holds the model to 15% of the extracted core at tt. Note that the model has no start delay and no overshoot, so at tt two errors partly cancel, at ss_hot the loop's small-signal time constant is slower than the transistors' large-step tail, and at ss_cold and ff_cold the model settles early. Use the model for function, linearity and noise records at typical, and the transistors for settling margins at the corners. The model carries only the sampled kT/C noise, not the amplifier's, the switches' or the flicker noise.
 
 ## Trim register
 
@@ -202,7 +204,7 @@ Every row of the table holds at every corner of the sign-off run. These are the 
 - At the crossing of fast transistors, 125 C, 1.62 V and low passives, outside the sign-off corners, the stage settles in 90.3 ns and starts 8.04 mV off its output common mode (extracted core, `signoff sim benches/outside.toml settle --corner ff_hot_lowvdd --samples 0`). After a full-scale step the gain-boosting amplifier of the rising side slews back at its current cap, and the output overshoots before it settles. Fourteen recorded attempts on the booster, a clamp of its cascode gates, the CMFB switches and the enhancer either missed there or broke a row at a sign-off corner, so the case stays open in signoff/pending. If your converter must run fast silicon hot at 1.62 V, allow 91 ns for the amplification phase there.
 - The folding-node clamp lets its node move 0.46 to 0.71 V in a full-scale step, more than the 0.1 V of the design plan. Its recovery is inside the settling figures.
 - Over the 20 mismatch samples at tt the settle bench starts up to 5.9 mV off its output common mode (three samples over 5 mV, `make signoff`, extracted core), above the 5 mV that settle_cm_start holds at the nominal corners. The settling and quiet rows hold in every sample.
-- The model settles 25% later than the transistors at ss_hot, and its sampled kT/C noise reads 11% above the noise bench's kT/C part (see Real-number model and doc/model_records.md).
+- The model settles 25% later than the transistors at ss_hot and 17% and 22% earlier at ss_cold and ff_cold, and its sampled kT/C noise, kT/C of the summing node's 3.68 pF, reads 9% above the whole charge that the noise bench finds frozen in p1 (see Real-number model and doc/model_records.md).
 
 ## Files and commands
 

@@ -57,33 +57,33 @@ The records run from make, each from a model bench run at tt that the first of t
 
 ## Model bench results
 
-From `signoff sim signoff/mikrosettle.toml model --corner tt --samples 0` and the same at ss_hot. The settling times are of the model and of the extracted core in the settle bench's deck, and every other figure is extracted from the block decks.
+From `signoff sim signoff/mikrosettle.toml model --corner C --samples 0` at tt, ss_hot, ss_cold and ff_cold, the tt run being the one of `make signoff`. The settling times are of the model and of the extracted core in the settle bench's deck, and every other figure is extracted from the block decks.
 
-| figure | tt | ss_hot |
-|---|---|---|
-| model.error_pct | 7.26 | 24.7 |
-| model.settle_ns (model) | 56.71 | 76.44 |
-| model.transistor_settle_ns (extracted core) | 61.16 | 61.30 |
-| model.gm_ms | 2.042 | 1.706 |
-| model.gain_db | 76.81 | 75.90 |
-| model.beta | 0.2747 | 0.2757 |
-| model.tau_ns | 8.407 | 11.36 |
-| model.load_pf | 4.716 | 5.344 |
-| model.ota_max_ua | 112.7 | 104.1 |
-| model.sre_threshold_mv | 99.7 | 114.5 |
-| model.sre_peak_ua | 328.1 | 265.4 |
-| model.sre_knee_mv | 220.4 | 292.0 |
-| model.sre_turnoff_ns | 1.511 | 1.865 |
-| model.sre_lag_ns | 1.215 | 1.437 |
-| model.gm_exponent | 0.809 | 0.733 |
-| model.ota_max_exponent | 0.891 | 0.851 |
-| model.sre_exponent | 0.674 | 0.525 |
-| model.ibias_zero_ua | 8.037 | 8.031 |
-| model.step0_ua to step3_ua | 0.3342, 0.6687, 1.3385, 2.6786 | 0.3338, 0.6681, 1.3373, 2.6758 |
-| model.trim_top_ratio | 1.2999 | 1.2999 |
-| model.trim_bottom_ratio | 0.8002 | 0.8002 |
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| model.error_pct | 7.26 | 24.7 | 16.9 | 21.9 |
+| model.settle_ns (model) | 56.71 | 76.44 | 49.74 | 40.23 |
+| model.transistor_settle_ns (extracted core) | 61.16 | 61.30 | 59.82 | 51.52 |
+| model.gm_ms | 2.042 | 1.706 | 2.474 | 2.506 |
+| model.gain_db | 76.81 | 75.90 | 73.32 | 77.81 |
+| model.beta | 0.2747 | 0.2757 | 0.2818 | 0.2719 |
+| model.tau_ns | 8.407 | 11.36 | 7.033 | 6.119 |
+| model.load_pf | 4.716 | 5.344 | 4.903 | 4.17 |
+| model.ota_max_ua | 112.7 | 104.1 | 103.9 | 123.8 |
+| model.sre_threshold_mv | 99.7 | 114.5 | 86.53 | 87.08 |
+| model.sre_peak_ua | 328.1 | 265.4 | 244.5 | 388.8 |
+| model.sre_knee_mv | 220.4 | 292.0 | 153.9 | 176.4 |
+| model.sre_turnoff_ns | 1.511 | 1.865 | 1.345 | 1.343 |
+| model.sre_lag_ns | 1.215 | 1.437 | 1.038 | 1.077 |
+| model.gm_exponent | 0.809 | 0.733 | 0.8606 | 0.8363 |
+| model.ota_max_exponent | 0.891 | 0.851 | 0.8573 | 0.8571 |
+| model.sre_exponent | 0.674 | 0.525 | 0.8002 | 0.7194 |
+| model.ibias_zero_ua | 8.037 | 8.031 | 8.005 | 8.047 |
+| model.step0_ua to step3_ua | 0.3342, 0.6687, 1.3385, 2.6786 | 0.3338, 0.6681, 1.3373, 2.6758 | 0.3325, 0.6656, 1.3326, 2.6676 | 0.3348, 0.6694, 1.3400, 2.6821 |
+| model.trim_top_ratio | 1.2999 | 1.2999 | 1.2999 | 1.3000 |
+| model.trim_bottom_ratio | 0.8002 | 0.8002 | 0.8003 | 0.8002 |
 
-At tt the model settles 4.4 ns early. The transistors hold their output near its first dip for about 4 ns after p2 starts and then overshoot by 17 mV, and the model has neither, so the two errors partly cancel. At ss_hot the model settles 15 ns late. There the loop's crossover gives 11.4 ns, while the transistors' tail after the overshoot decays faster, so the small-signal time constant does not stand for the large step at that corner. The row is judged at tt only, and no other corner was run.
+At tt the model settles 4.4 ns early. The transistors hold their output near its first dip for about 4 ns after p2 starts and then overshoot by 17 mV, and the model has neither, so the two errors partly cancel. At ss_hot the model settles 15 ns late. There the loop's crossover gives 11.4 ns, while the transistors' tail after the overshoot decays faster, so the small-signal time constant does not stand for the large step at that corner. At ss_cold and ff_cold the model settles 10.1 and 11.3 ns early (16.9% and 21.9%), with loop time constants of 7.0 and 6.1 ns; the model has no start delay and no overshoot at any corner, and no run has yet split the cold corners' error between the two. The row is judged at tt only, as the specification asks; at the other three corners the model lies within 25% of the transistors, early at the cold corners and late at ss_hot.
 
 ## Long records
 
@@ -110,8 +110,10 @@ The gain error is the finite loop gain, 2/(1 + 1/(A beta)). The model has no oth
 | model, sampled kT/C (input-referred, differential) | 98.3 uVrms (statistical uncertainty 1.6%) |
 | noise bench kT/C part, 1.62 / 1.8 / 1.98 V | 89.4 / 88.5 / 87.7 uV |
 | noise bench total, 1.62 / 1.8 / 1.98 V | 126.7 / 125.4 / 124.2 uV |
+| noise bench, the rest of the frozen p1 charge (output short and amplifier), 1.8 V | 17.5 uV |
+| noise bench, summing-node capacitance in p1, 1.8 V | 3.68 pF |
 
-The model's kT/C noise is 10 to 12% above the noise bench's kT/C part. The model charges the noise on Csum = Cf/beta = 3.64 pF, the summing node's whole capacitance in p2, while the noise bench's estimate corresponds to about 2.9 pF. Which capacitance belongs in the sampled charge has not been separated. The model carries no amplifier, switch or flicker noise, so it stays below the bench's total.
+The model's kT/C noise is 10 to 12% above the noise bench's kT/C part. The model charges kT on Csum = Cf/beta = 3.64 pF, the summing node's whole capacitance taken from the loop's feedback factor. The noise bench measures that node at 3.68 pF in p1 (noise_node.txt of `signoff sim signoff/mikrosettle.toml noise --corner tt --samples 0`, extracted core), so the capacitance is the same in both. The bench's kT/C part counts only the sampling switches and the input; the rest of the charge frozen in p1, from the output short and the amplifier, is 17.5 uV at 1.8 V in the same run, and with it the frozen charge reads 90.2 uV, still 8% below the model's 98.3 uV. The bench integrates each source's .noise spectrum to 10 GHz in the static p1 circuit, where the amplifier is live and its outputs are shorted, while the model takes kT/C of a passive node; no run has yet split the remaining 8% between the two. The model carries no amplifier, switch or flicker noise, so it stays below the bench's total.
 
 ### Trim
 

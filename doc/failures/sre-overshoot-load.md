@@ -26,3 +26,7 @@ Two terms were not measured again on the second OTA and are taken from the first
 ## Result
 
 At ff_cold the enhancer bench reads a pull peak of 0.385 mA and a turn-off delay of 0.770 ns, so the product is (0.385 + 0.12) mA x 0.770 ns = 0.389 pC (`make cells`, schematic). That is inside the new bound of 0.49 pC and would have missed the old one of 0.37 pC. The settle bench fires exactly once per full-scale step at every CI corner and crossing, which is what the bound protects.
+
+## The amplifier's current measured
+
+The enhancer bench now carries a separate copy of the amplifier's schematic, biased by the same bias cell, with its inputs held 0.4 V apart, its outputs at VCMO and its CMFB control at VBCM, and the bound adds that copy's output current (sre_ota_current) in place of the estimate. At ff_cold it reads 0.122 mA, 2% above the 0.12 mA that the bound used, and the bound reads 0.443 pC against 0.49 pC (`signoff sim benches/outside.toml sre --corner ff_cold --samples 0`, schematic). The model bench reads the same current on the extracted core as 0.124 mA at ff_cold (model.ota_max_ua).
