@@ -17,7 +17,7 @@ The settling miss comes from the booster on the side whose output rises. The fig
 
 While the pair is steered, FP is held high by its clamp and the booster pulls GP down at its capped current. At the corner the enhancer's peak falls to 0.16 mA, so the step takes longer, FP stays high for about 30 ns and GP falls 0.37 V, twice as far as at tt. After the release, FP undershoots to 0.08 V while GP is still slewing back at about 10 mV/ns, and the rising output overshoots its final value by about 30 mV differential (1.212 V at 52 ns into p2 against 1.181 V) before it returns through the 0.1% band at 89 ns.
 
-The common-mode miss comes from the edge between p1 and p2. In the lead-in cycle the warm-started output common mode sits within 0.1 mV of VCMO through p1, jumps by about 80 mV at the start of p2, and settles to a steady 6.8 mV offset for the rest of that p2. At tt the same offset is 0.4 mV and at ss_hot_lowrc 1.2 mV. A steady offset through p2 points to charge moved onto the CMFB capacitors at the phase edge, which only the next refresh in p1 removes. By the end of the next full-scale p2 the offset is down to 1.4 mV. No run has yet separated the CMFB switches' charge from the other edges.
+The common-mode miss comes from the edge between p1 and p2. In the lead-in cycle the warm-started output common mode sits within 0.1 mV of VCMO through p1, jumps by about 80 mV at the start of p2, and settles to a steady 6.8 mV offset for the rest of that p2. At tt the same offset is 0.4 mV and at ss_hot_lowrc 1.2 mV. A steady offset through p2 points to charge moved onto the CMFB capacitors at the phase edge, which only the next refresh in p1 removes. By the end of the next full-scale p2 the offset is down to 1.4 mV. Attempt 10 below separates it: with ideal switches in place of the CMFB's four switches on the CMC and VBCM side, the offset falls to 2.97 mV, so most of it is those switches' charge.
 
 ## Fix
 
