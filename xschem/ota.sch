@@ -691,7 +691,9 @@ T {A PMOS follower lifts each folding node onto the gate of an NMOS clamp,
 which takes the excess of a steered pair once the node rises. A copy of
 the clamp current is mirrored back into the same side's output, so that
 output carries the pair's imbalance while its cascode is cut off. The
-mirror starts only above a 2 uA dead zone, so it is off at rest.} -2300 250 0 0 0.2 0.2 {}
+mirror starts only above a 2 uA dead zone, so it is off at rest except at
+ss_cold, where the follower's larger shift lets the copy carry 3.6 uA and
+the mirror returns 1.2 uA into each output (schematic).} -2300 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -2120 440 0 0 {name=M16
 body=VDD
 L=2
@@ -745,7 +747,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {clamp, under 1 uA at rest} -1880 600 0 0 0.2 0.2 {}
+T {clamp, under 1 uA at rest,
+1.8 uA at ss_cold} -1880 600 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1900 530 0 0 {name=l65 lab=FN}
 C {lab_pin.sym} -1940 560 0 0 {name=l66 lab=KN}
 C {lab_pin.sym} -1900 590 0 0 {name=l67 lab=VSS}
