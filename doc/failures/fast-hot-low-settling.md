@@ -57,7 +57,7 @@ Six more changes were tried, again each in a copy of the generated OTA or CMFB n
 | 12 | those four transmission gates at twice the width (0.84 um) with dummies of both types, sized as in attempt 11 | 88.1 ns, 3.94 mV | tt 52.2, ss_cold 52.4, ss_hot 50.3, ff_cold 43.2 ns; starting common mode 0.21 to 1.5 mV | the CM start is met on the schematic at the crossing with 1 mV to spare, less than the 1.3 mV that extraction added before; settling is unchanged |
 | 13 | attempt 12 with the clamps of attempt 9 made lvt (L 0.5) so that the stack fits at 1.62 V, MR2 at W 2.5 and then at W 5 | 73.2 ns, 3.75 mV; 74.0 ns, 3.88 mV | tt 47.5 and 43.0, ss_cold 52.0 and 51.9, ss_hot 74.3 and 71.2, ff_cold 36.4 and 29.6 ns | ss_hot slows by 17 to 20 ns with either clamp |
 
-Attempt 10 separates the two misses: the common-mode error at the start is charge of the CMFB switches, and attempt 12 is a fix for it that leaves the CI corners as they were. The settling miss is not: a clamp that stops the cascode gate's dip ends the overshoot at the crossing, but at ss_hot the same dip is what lets the rising side slew. With the clamp the cascode keeps conducting through the step, and 40 ns after the full-scale step the output is 26 mV from its final value against 12.6 mV without it (ss_hot, attempts 9 and 13). The crossing and ss_hot want opposite things from one gate. At both, the side whose output falls ends at 0.21 V with its cascode in triode, and its booster creeps up by about 0.1 V through the whole p2, so the last millivolts come slowly at every low-supply corner.
+Attempt 10 separates the two misses: the common-mode error at the start is charge of the CMFB switches, and attempt 12 is a fix for it that leaves the CI corners as they were. The settling miss is not: a clamp that stops the cascode gate's dip ends the overshoot at the crossing, but at ss_hot the same dip is what lets the rising side slew. With the clamp the cascode keeps conducting through the step, and 40 ns after the full-scale step the output is 26 mV from its final value against 12.6 mV without it (ss_hot, attempts 9 and 13). The crossing and ss_hot want opposite things from one gate. At both, the side whose output falls ends at 0.21 V with its cascode in triode, and its booster creeps up by 0.07 to 0.1 V through the whole p2, so the last millivolts come slowly at both.
 
 One more change tested the enhancer's share:
 
