@@ -150,7 +150,7 @@ Draw the core with Magic into build/layout, and plot it:
     make layout
     make layout-plot
 
-`make` builds the leaf-cell netlists from the xschem schematics into build/xschem, and `make signoff` runs the whole sign-off. CI runs .ci/run, which installs what it needs, builds, runs the tests, signs off each configuration in signoff/ and prints the pending list. With the drawn core in every bench, the whole .ci/run took 19 to 26 minutes on 8 cores in its last two runs: the spec check of `make signoff` 823 to 1116 s, most of it the settle bench over 20 mismatch samples on the extracted core and the model bench, its three planted faults 253 to 393 s, and `make layout-signoff` about one minute. Expect more than an hour on 2 cores.
+`make` builds the leaf-cell netlists from the xschem schematics into build/xschem, and `make signoff` runs the whole sign-off. CI runs .ci/run, which installs what it needs, builds, runs the tests, signs off each configuration in signoff/ and prints the pending list. With the drawn core in every bench, the whole .ci/run took 19 to 27 minutes on 8 cores in two recorded runs: the spec check of `make signoff` 823 to 1289 s, most of it the settle bench over 20 mismatch samples on the extracted core and the model bench, its three planted faults 253 to 272 s, and `make layout-signoff` about one minute. Expect more than an hour on 2 cores.
 
 ## Files
 
