@@ -3,8 +3,8 @@
 
 module stage_model #(
     // capacitors of the stage, per side
-    parameter real CS = 2.0e-12,
-    parameter real CF = 1.0e-12,
+    parameter real CS = 0.0,
+    parameter real CF = 0.0,
 
     // loop, at IBIAS_NOMINAL
     parameter real BETA = 0.0,
@@ -86,7 +86,7 @@ module stage_model #(
 
     // Check the extracted parameters
     initial begin
-        if (BETA <= 0.0 || BETA >= 1.0 || TAU <= 0.0 || GM <= 0.0 || GAIN <= 1.0 || OTA_MAX <= 0.0
+        if (CS <= 0.0 || CF <= 0.0 || BETA <= 0.0 || BETA >= 1.0 || TAU <= 0.0 || GM <= 0.0 || GAIN <= 1.0 || OTA_MAX <= 0.0
                 || SRE_THRESHOLD <= 0.0 || SRE_PEAK <= 0.0 || SRE_PEAK_INPUT <= SRE_THRESHOLD
                 || SRE_KNEE <= 0.0 || SRE_LAG <= 0.0 || IBIAS_NOMINAL <= 0.0 || STEP <= 0.0)
             $fatal(1, "stage_model: a parameter is missing or out of range");

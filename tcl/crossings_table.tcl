@@ -94,13 +94,7 @@ proc crossings::extracted {spec bench} {
     }
     set cells {}
     foreach folder $folders {
-        set path [file join $folder cells.spice]
-        if {![file exists $path]} {
-            error "crossings: no file $path"
-        }
-        set chan [open $path r]
-        set text [read $chan]
-        close $chan
+        set text [wrdata::text [file join $folder cells.spice] crossings]
         foreach {-> cell} [regexp -all -inline -line {^\* (\S+), extracted by Magic$} $text] {
             lappend cells $cell
         }

@@ -1,22 +1,13 @@
 # flow bench
 
+source [file join [file dirname [info script]] wrdata.tcl]
+
 namespace eval flowbench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable liberty {
         slow sky130_fd_sc_hd__ss_100C_1v60.lib
         fast sky130_fd_sc_hd__ff_n40C_1v95.lib
     }
-}
-
-# Read a whole file
-proc flowbench::slurp {path} {
-    if {![file exists $path]} {
-        error "flow: no file $path"
-    }
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
-    return $text
 }
 
 # Return the number that a pattern captures on exactly one line
@@ -95,7 +86,7 @@ proc flowbench::time_corner {results name} {
     if {[catch {exec openroad -exit -no_init -no_splash -threads 2 [file join $root flow report_corner.tcl] >& $log} message]} {
         error "flow: the $name timing session failed ($message), see [file normalize $log]"
     }
-    return [flowbench::corner [flowbench::slurp $log]]
+    return [flowbench::corner [wrdata::text $log flow]]
 }
 
 # Run the flow, then read its reports and time both corners
@@ -135,9 +126,9 @@ proc flowbench::main {} {
     }
 
     # read the router's and the DRC deck's counts
-    set route [flowbench::route_violations [flowbench::slurp [file join $logs 5_2_route.log]]]
-    flowbench::slurp [file join $reports 6_drc.lyrdb]
-    set drc [flowbench::drc_violations [flowbench::slurp [file join $reports 6_drc_count.rpt]]]
+    set route [flowbench::route_violations [wrdata::text [file join $logs 5_2_route.log] flow]]
+    wrdata::text [file join $reports 6_drc.lyrdb] flow
+    set drc [flowbench::drc_violations [wrdata::text [file join $reports 6_drc_count.rpt] flow]]
 
     # time each corner alone
     set slow [flowbench::time_corner $results slow]

@@ -1,5 +1,7 @@
 # logic bench
 
+source [file join [file dirname [info script]] wrdata.tcl]
+
 namespace eval logic {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable register rtl/trim_register.sv
@@ -62,17 +64,6 @@ proc logic::reset_unknowns {text} {
     return [logic::listed_count $text samples unknowns UNKNOWN "the reset test" "unknown outputs" "took no samples"]
 }
 
-# Read a whole file
-proc logic::slurp {path} {
-    if {![file exists $path]} {
-        error "logic: no file $path"
-    }
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
-    return $text
-}
-
 # Compile one testbench and run it, returning its output
 proc logic::simulate {name sources} {
     variable root
@@ -88,17 +79,17 @@ proc logic::simulate {name sources} {
     # compile
     puts "logic bench: compile $name"
     if {[catch {exec iverilog -g2012 -Wall -o $name.vvp {*}$paths >& $name.compile.log} message]} {
-        puts [logic::slurp $name.compile.log]
+        puts [wrdata::text $name.compile.log logic]
         error "logic: iverilog failed on the $name testbench: $message"
     }
 
     # run
     puts "logic bench: run $name"
     if {[catch {exec vvp -n $name.vvp >& $name.log} message]} {
-        puts [logic::slurp $name.log]
+        puts [wrdata::text $name.log logic]
         error "logic: vvp failed on the $name testbench: $message"
     }
-    set text [logic::slurp $name.log]
+    set text [wrdata::text $name.log logic]
     puts -nonewline $text
     return $text
 }

@@ -187,9 +187,31 @@ proc sre::figures {data} {
         output_excursion_mv [expr {1e3 * $excursion}]]
 }
 
+# Return the figures of the amplifier copies' folding-node clamps at the end of the run: the highest folding
+# node of the steered copy, and the follower's level shift, the clamp and clamp-copy currents and the mirror's
+# output current of the copy at rest, the worse side of each
+proc sre::clamps {data} {
+    set times [wrdata::column $data time]
+    set end [lindex $times end]
+    foreach name {fold_p fold_n rest_fp rest_fn rest_kp rest_kn clamp_p clamp_n copy_p copy_n mirror_p mirror_n} {
+        set $name [wrdata::at $times [wrdata::column $data $name] $end]
+    }
+    set fold [expr {max($fold_p, $fold_n)}]
+    if {$fold <= max($rest_fp, $rest_fn)} {
+        error "sre: no folding node of the steered copy stands above the copy at rest ([format %.3f $fold] V)"
+    }
+    return [dict create \
+        fold_steered_mv [expr {1e3 * $fold}] \
+        follower_shift_mv [expr {1e3 * min($rest_kp - $rest_fp, $rest_kn - $rest_fn)}] \
+        clamp_rest_ua [expr {1e6 * max(abs($clamp_p), abs($clamp_n))}] \
+        clamp_copy_rest_ua [expr {1e6 * max(abs($copy_p), abs($copy_n))}] \
+        mirror_rest_ua [expr {1e6 * max(abs($mirror_p), abs($mirror_n))}]]
+}
+
 # Print the figures of one run
 proc sre::report {folder} {
     set figures [sre::figures [wrdata::read [file join $folder sre.txt]]]
+    set figures [dict merge $figures [sre::clamps [wrdata::read [file join $folder sre_clamps.txt]]]]
     dict for {name value} $figures {
         wrdata::figure $name $value
     }

@@ -143,6 +143,33 @@ set num_threads=1
     return $body
 }
 
+# Body of the capacitor deck: Cs and Cf from their own units at this corner's capacitance, as the stage
+# builds them, eight units and four
+proc caps_body {} {
+    set body "* sampling and feedback capacitors of one side\nvcs cs_top 0 dc 0 ac 1\n"
+    for {set k 1} {$k <= 8} {incr k} {
+        append body "xcs$k cs_top 0 capunit\n"
+    }
+    append body "vcf cf_top 0 dc 0 ac 1\n"
+    for {set k 1} {$k <= 4} {incr k} {
+        append body "xcf$k cf_top 0 capunit\n"
+    }
+    append body {
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac lin 1 1meg 1meg
+let cs = imag(-i(vcs)) / (2 * pi * 1e6)
+let cf = imag(-i(vcf)) / (2 * pi * 1e6)
+wrdata model_caps.txt cs cf
+quit 0
+.endc
+.end
+}
+    return $body
+}
+
 # Body of the core deck: the core in the amplification phase with its outputs held at VCMO
 proc core_body {cells} {
     set body {}
@@ -340,6 +367,10 @@ proc main {} {
     dict set parameters tau [expr {1.0 / (2.0 * acos(-1) * [dict get $loop crossover_mhz] * 1e6)}]
     dict set parameters gain [expr {10.0 ** ([dict get $loop gain_db] / 20.0)}]
     dict set parameters temperature $::env(SIGNOFF_TEMP)
+
+    # sampling and feedback capacitors
+    run_deck [write_deck model_caps "model bench, capacitors" [caps_body]]
+    set parameters [dict merge $parameters [model::capacitors [wrdata::read model_caps.txt]]]
     modelrun::write_parameters model_parameters.txt $parameters
 
     # model, then transistors, with the settle bench's stimulus
@@ -353,6 +384,8 @@ proc main {} {
     wrdata::figure settle_ns [expr {$model_settle * 1e9}]
     wrdata::figure transistor_settle_ns [expr {$transistor_settle * 1e9}]
     wrdata::figure gm_ms [expr {[dict get $parameters gm] * 1e3}]
+    wrdata::figure cs_pf [expr {[dict get $parameters cs] * 1e12}]
+    wrdata::figure cf_pf [expr {[dict get $parameters cf] * 1e12}]
     wrdata::figure gain_db [dict get $loop gain_db]
     wrdata::figure beta [dict get $parameters beta]
     wrdata::figure tau_ns [expr {[dict get $parameters tau] * 1e9}]

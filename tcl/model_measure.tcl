@@ -20,6 +20,19 @@ namespace eval model {
     variable beta_spread 0.02
 }
 
+# Return the sampling and feedback capacitances, cs and cf, from the capacitor deck's columns
+proc model::capacitors {data} {
+    set result [dict create]
+    foreach name {cs cf} {
+        set value [lindex [wrdata::column $data $name] 0]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "model: the capacitance $name is '$value', not a positive number"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
 # Return the trimmed currents of a dict of code to current as IBIAS_ZERO and STEP0 to STEP3, and the two ratios
 proc model::trim_fit {currents} {
     foreach code {0 1 2 4 8 6 15} {

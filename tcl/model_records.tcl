@@ -67,12 +67,7 @@ proc records::rms {values} {
 # Read one figure from the post log of a bench run folder
 proc records::bench_figure {folder name} {
     set path [file join $folder post.log]
-    if {![file exists $path]} {
-        error "records: no file $path"
-    }
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
+    set text [wrdata::text $path records]
     if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
         error "records: $path holds no figure $name"
     }

@@ -2,6 +2,17 @@
 
 namespace eval wrdata {}
 
+# Return the whole text of a file; who names the caller in the error for a missing file
+proc wrdata::text {path who} {
+    if {![file exists $path]} {
+        error "$who: no file $path"
+    }
+    set chan [open $path r]
+    set text [::read $chan]
+    close $chan
+    return $text
+}
+
 # Read a file written with wr_singlescale and wr_vecnames set; return a dict of column name to list of values
 proc wrdata::read {path} {
     if {![file exists $path]} {

@@ -3,7 +3,7 @@
 source tcl/flow_bench.tcl
 
 proc flow_case {name} {
-    return [flowbench::slurp [file join tests cases flow_$name]]
+    return [wrdata::text [file join tests cases flow_$name] flow]
 }
 
 # Read the routed block's timing at each corner

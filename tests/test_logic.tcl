@@ -3,7 +3,7 @@
 source tcl/logic_bench.tcl
 
 proc logic_case {name} {
-    return [logic::slurp [file join tests cases logic_$name.txt]]
+    return [wrdata::text [file join tests cases logic_$name.txt] logic]
 }
 
 # Read the counts of a clean run and of a failing run

@@ -185,3 +185,15 @@ set ::core_flat 0
 check "flat core found" {[flat_core tests/cases/model_flat.spice] == 1}
 check "hierarchical core found" {[flat_core tests/cases/model_deck.sp] == 0}
 check_error "netlist without a core fails" {flat_core tests/cases/model_parameters.txt} "*defines no core*"
+
+# Sampling and feedback capacitances from the capacitor deck
+puts "model: capacitors"
+set path [file join $::scratch model_caps.txt]
+write_table $path {frequency cs cf} {{1e6 1.99e-12 0.995e-12}}
+set caps [model::capacitors [wrdata::read $path]]
+check_near "sampling capacitance" [dict get $caps cs] 1.99e-12 1e-9
+check_near "feedback capacitance" [dict get $caps cf] 0.995e-12 1e-9
+write_table $path {frequency cs cf} {{1e6 -1.99e-12 0.995e-12}}
+check_error "negative capacitance fails" {model::capacitors [wrdata::read $path]} "*not a positive number*"
+write_table $path {frequency cs} {{1e6 1.99e-12}}
+check_error "missing capacitance fails" {model::capacitors [wrdata::read $path]} "*no column*"

@@ -141,3 +141,27 @@ set code [catch {exec env -u SIGNOFF_DIR tclsh tcl/measure_sre.tcl 2>@1}]
 check "script fails without a run folder" {$code != 0}
 set code [catch {exec env SIGNOFF_DIR=[file join $::scratch no_run] tclsh tcl/measure_sre.tcl 2>@1}]
 check "script fails on an empty run folder" {$code != 0}
+
+# Folding-node clamps of the amplifier copies: known values with the larger figure on one side, then the other
+puts "sre: folding-node clamps"
+proc clamp_run {path values} {
+    set names {time fold_p fold_n rest_fp rest_fn rest_kp rest_kn clamp_p clamp_n copy_p copy_n mirror_p mirror_n}
+    write_table $path $names [list [concat 0 $values] [concat 4.9e-7 $values]]
+}
+set path [file join $::scratch sre_clamps.txt]
+foreach {name values} {
+    "p side worse" {0.49 0.12 0.15 0.14 0.47 0.48 1.5e-6 0.4e-6 3.5e-6 0.9e-6 -1.2e-6 -0.3e-6}
+    "n side worse" {0.12 0.49 0.14 0.15 0.48 0.47 0.4e-6 1.5e-6 0.9e-6 3.5e-6 -0.3e-6 -1.2e-6}
+} {
+    clamp_run $path $values
+    set figures [sre::clamps [wrdata::read $path]]
+    check_near "steered folding node, $name" [dict get $figures fold_steered_mv] 490 1e-6
+    check_near "smallest follower shift, $name" [dict get $figures follower_shift_mv] 320 1e-6
+    check_near "clamp at rest, $name" [dict get $figures clamp_rest_ua] 1.5 1e-6
+    check_near "clamp copy at rest, $name" [dict get $figures clamp_copy_rest_ua] 3.5 1e-6
+    check_near "mirror at rest, $name" [dict get $figures mirror_rest_ua] 1.2 1e-6
+}
+clamp_run $path {0.12 0.12 0.15 0.14 0.47 0.48 1.5e-6 0.4e-6 3.5e-6 0.9e-6 -1.2e-6 -0.3e-6}
+check_error "steered copy not above the copy at rest fails" {sre::clamps [wrdata::read $path]} "*stands above*"
+write_table $path {time fold_p fold_n} {{0 0.49 0.12} {1e-9 0.49 0.12}}
+check_error "missing clamp column fails" {sre::clamps [wrdata::read $path]} "*no column*"

@@ -74,3 +74,11 @@ check_error "infinite print value fails" {wrdata::read_print $path} "*not a fini
 set channel [open $path w]
 close $channel
 check_error "empty print file fails" {wrdata::read_print $path} "*holds no values*"
+
+# Whole text of a file, and a missing file named with its caller
+set path [file join $::scratch wrdata_text.txt]
+set channel [open $path w]
+puts -nonewline $channel "first line\nsecond line\n"
+close $channel
+check "text of a file comes back whole" {[wrdata::text $path caller] eq "first line\nsecond line\n"}
+check_error "missing text file fails with its caller's name" {wrdata::text [file join $::scratch no_text.txt] caller} "caller: no file *no_text.txt"

@@ -178,8 +178,11 @@ spiceprefix=X
 T {Minimum size, ample for
 75 and 150 fF. The PMOS
 is lvt to pass mid-supply
-and VBCM, and it injects
-little charge onto CMC.} -1300 -110 0 0 0.2 0.2 {}
+and VBCM. The charge of the
+switches on the CMC side
+still moves the output common
+mode by about 3.8 mV in p2 at
+ff, 125 C and 1.62 V.} -1300 -110 0 0 0.2 0.2 {}
 N -1050 -340 -1050 -370 {lab=C1}
 C {lab_pin.sym} -1050 -370 0 0 {name=l10 lab=C1}
 N -1050 -160 -1050 -130 {lab=C1B}

@@ -692,8 +692,9 @@ which takes the excess of a steered pair once the node rises. A copy of
 the clamp current is mirrored back into the same side's output, so that
 output carries the pair's imbalance while its cascode is cut off. The
 mirror starts only above a 2 uA dead zone, so it is off at rest except at
-ss_cold, where the follower's larger shift lets the copy carry 3.6 uA and
-the mirror returns 1.2 uA into each output (schematic).} -2300 250 0 0 0.2 0.2 {}
+ss_cold, where the follower's larger shift lets the copy carry 3.5 uA and
+the mirror returns 1.2 uA into each output (fold_ rows of the enhancer
+bench, schematic).} -2300 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -2120 440 0 0 {name=M16
 body=VDD
 L=2

@@ -106,11 +106,11 @@ These runs were made outside CI:
 
 ## Known limits
 
-- At the crossing of fast transistors, 125 C, 1.62 V and low passives the stage settles in 90.3 ns and starts 8.04 mV off its output common mode (extracted core, `signoff sim benches/outside.toml settle --corner ff_hot_lowvdd --samples 0`; 87.3 ns and 6.74 mV on the schematic, `--schematic`). After a full-scale step the gain-boosting amplifier of the rising side slews back at its current cap, and the output overshoots before it settles. The starting common-mode error is the charge of the CMFB switches on the CMC side (with ideal switches there it reads 2.97 mV on the schematic). Fourteen recorded attempts on the booster's cap and compensation, a clamp of the cascode gates, the CMFB switches and the enhancer either missed here or broke a row at a CI corner; dummies on the CMFB switches bring the common mode to 3.94 mV on the schematic without moving the CI corners, but no change found ends the settling tail here without slowing ss_hot, so none is built and the crossing stays in signoff/pending with these figures (doc/failures/fast-hot-low-settling.md).
+- At the crossing of fast transistors, 125 C, 1.62 V and low passives the stage settles in 90.3 ns and starts 8.04 mV off its output common mode (extracted core, `signoff sim benches/outside.toml settle --corner ff_hot_lowvdd --samples 0`; 87.3 ns and 6.74 mV on the schematic, `--schematic`). After a full-scale step the gain-boosting amplifier of the rising side slews back at its current cap, and the output overshoots before it settles. The starting common-mode error is the charge of the CMFB switches on the CMC side (with ideal switches there it reads 2.97 mV on the schematic). Fourteen recorded attempts on the booster's cap and compensation, a clamp of the cascode gates, the CMFB switches and the enhancer either missed here or broke a row at a CI corner; dummies on the CMFB switches bring the common mode to 3.94 mV on the schematic without moving the CI corners, but no change found ends the settling tail here without slowing ss_hot, so none is built. The amplifier's own current at 0.4 V is 75 uA there against 104 to 122 uA at the CI corners (sre_ota_current, `make crossings`, schematic), because the folding-node clamp's follower loses its level shift at ff and 125 C; a clamp that holds its level over the corners is the route left, and the crossing stays in signoff/pending with these figures (doc/failures/fast-hot-low-settling.md).
 - The folding-node clamp does not hold its node within the 0.1 V of the plan: the node moves 0.46 to 0.71 V in a full-scale step over the CI corners (`fold_excursion_mv` of the settle bench, `make signoff`, extracted core). Its recovery is inside the settling figures, and the enhancer fires once per step.
 - Over the 20 mismatch samples at tt the settle bench starts up to 5.9 mV off its output common mode (three samples over 5 mV, `make signoff`, extracted core), above the 5 mV that the row settle_cm_start holds at the nominal corners; no row judges that figure over mismatch. No run has yet separated which mismatched devices set it; the settling and quiet rows hold in every sample.
 - The noise bench's output common mode at ff and 125 C reads 9.1 mV of the 10 mV that its row allows.
-- The real-number model settles within 7.3% of the extracted core at tt, where its row is judged, but 24.7% late at ss_hot and 16.9% and 21.9% early at ss_cold and ff_cold (model bench at each corner, outside CI; doc/model_records.md). It has no start delay and no overshoot.
+- The real-number model settles within 7.3% of the extracted core at tt, where its row is judged, but 24.8% late at ss_hot and 16.8% and 22.0% early at ss_cold and ff_cold (model bench at each corner, outside CI; doc/model_records.md). It has no start delay and no overshoot.
 
 The folding-node excursion, the threshold and the crossing each have a design-failure note under doc/failures, and doc/design_review.rst lists where the schematic departs from the plan.
 

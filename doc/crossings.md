@@ -45,6 +45,11 @@ Run one bench, at the corners that you name:
 | sre_peak_max | no limit (mA) | 0.3376 | 0.2457 | 0.2679 | 0.4043 | schematic |
 | sre_peak_min | no limit (mA) | 0.2687 | 0.2129 | 0.2296 | 0.2955 | schematic |
 | sre_ota_current | no limit (mA) | 0.1124 | 0.1044 | 0.1043 | 0.1224 | schematic |
+| fold_steered | no limit (mV) | 490.1 | 330.7 | 540.5 | 451.2 | schematic |
+| fold_follower_shift | no limit (mV) | 325 | 548.3 | 249.7 | 355.1 | schematic |
+| fold_clamp_rest | no limit (uA) | 0.1538 | 1.817 | 0.4059 | 0.0393 | schematic |
+| fold_clamp_copy_rest | no limit (uA) | 0.8545 | 3.523 | 1.296 | 0.4488 | schematic |
+| fold_mirror_rest | no limit (uA) | 5.033e-11 | 1.186 | 9.927e-07 | 7.417e-16 | schematic |
 | sre_charge_after | no limit (pC) | 0.0753 | 0.04835 | 0.07707 | 0.07914 | schematic |
 | ota_gain | at least 70 dB (stretch) | 76.82 | 73.1 | 75.84 | 77.87 | schematic |
 | ota_noise | no limit (uV) | 30.66 | 24.73 | 39.31 | 24.35 | schematic |
@@ -96,6 +101,11 @@ Run them all and write the table below:
 | sre_peak_max | no limit (mA) | 0.2457 | 0.2452 | 0.2675 | 0.4056 | - | schematic |
 | sre_peak_min | no limit (mA) | 0.2129 | 0.1994 | 0.229 | 0.297 | - | schematic |
 | sre_ota_current | no limit (mA) | 0.1044 | 0.07515 | 0.1043 | 0.1224 | - | schematic |
+| fold_steered | no limit (mV) | 330.7 | 583.1 | 540.5 | 451.2 | - | schematic |
+| fold_follower_shift | no limit (mV) | 548.3 | 63.73 | 249.7 | 355.1 | - | schematic |
+| fold_clamp_rest | no limit (uA) | 1.817 | 0.01517 | 0.4059 | 0.0393 | - | schematic |
+| fold_clamp_copy_rest | no limit (uA) | 3.523 | 0.08782 | 1.296 | 0.4488 | - | schematic |
+| fold_mirror_rest | no limit (uA) | 1.186 | 4.502e-07 | 9.927e-07 | 7.417e-16 | - | schematic |
 | sre_charge_after | no limit (pC) | 0.04835 | 0.06983 | 0.07767 | 0.07811 | - | schematic |
 | ota_gain | at least 70 dB (stretch) | 73.1 | 74.86 | 75.84 | 77.87 | - | schematic |
 | ota_noise | no limit (uV) | 24.73 | 43.04 | 39.61 | 24.21 | - | schematic |

@@ -169,14 +169,14 @@ Take the parameters from the model bench at the corner that you need:
 
     signoff sim signoff/mikrosettle.toml model --corner tt --samples 0 --out build/check/model
 
-It simulates the bias cell, the core and the loop at that corner on the extracted core, writes model_parameters.txt in its run folder, and runs the model against the settle bench's deck with the same samples. model/stage_tb.sv shows how the parameters are passed (`iverilog -P`), and tcl/model_run.tcl runs it.
+It simulates the bias cell, the core, the loop and the capacitor units at that corner on the extracted core, writes model_parameters.txt in its run folder, and runs the model against the settle bench's deck with the same samples. model/stage_tb.sv shows how the parameters are passed (`iverilog -P`), and tcl/model_run.tcl runs it.
 
 | figure | value | run |
 |---|---|---|
 | model settling time against the extracted core at tt | 56.7 ns against 61.2 ns, 7.3% | model bench at tt |
-| the same at ss_hot | 76.4 ns against 61.3 ns, 24.7% | model bench at ss_hot, outside CI |
-| the same at ss_cold | 49.7 ns against 59.8 ns, 16.9% | model bench at ss_cold, outside CI |
-| the same at ff_cold | 40.2 ns against 51.5 ns, 21.9% | model bench at ff_cold, outside CI |
+| the same at ss_hot | 76.5 ns against 61.3 ns, 24.8% | model bench at ss_hot, outside CI |
+| the same at ss_cold | 49.8 ns against 59.8 ns, 16.8% | model bench at ss_cold, outside CI |
+| the same at ff_cold | 40.2 ns against 51.5 ns, 22.0% | model bench at ff_cold, outside CI |
 | gain error over a slow ramp of full-scale samples | -0.054% | `make model-linearity` |
 | sampled kT/C noise, input-referred, 2000 samples at 125 C | 98.3 uV, against 88.5 uV in the noise bench's kT/C part and 90.2 uV in its whole frozen p1 charge at tt, 1.8 V | `make model-noise` |
 | worst error of the production trim against the model's bias, reference 0.8 to 1.2 of nominal | 1.65% | `make model-trim` |

@@ -1,6 +1,6 @@
 # Stage model and its records
 
-The stage model (model/stage_model.sv) is a real-number SystemVerilog model of the stage for Icarus (`iverilog -g2012`). It samples the differential input when p1 falls, resets its output while p1 is high and amplifies while p2 is high, in fixed steps of 10 ps. Its parameters are extracted by the model bench from block simulations at the corner that it runs at, and the capacitors of the stage (Cs of 2 pF and Cf of 1 pF per side) are the only values stated in the model.
+The stage model (model/stage_model.sv) is a real-number SystemVerilog model of the stage for Icarus (`iverilog -g2012`). It samples the differential input when p1 falls, resets its output while p1 is high and amplifies while p2 is high, in fixed steps of 10 ps. Every parameter, the sampling and feedback capacitors among them, is extracted by the model bench from block simulations at the corner that it runs at; the model states no circuit value of its own.
 
 ## Equations
 
@@ -28,6 +28,7 @@ The model bench extracts every parameter from decks of its own at its corner, th
 
 | parameter | meaning | block simulation |
 |---|---|---|
+| CS, CF | sampling and feedback capacitance of one side | eight and four of the stage's capacitor units at 1 MHz, at the corner's capacitance |
 | BETA | feedback factor | loop gain of benches/loop.sp over the open-loop gain, flat within 2% from 0.3 to 3 MHz |
 | TAU | loop time constant, 1/(2 pi f_c) | crossover of the loop gain of benches/loop.sp |
 | GAIN | open-loop gain | benches/loop.sp at 1 kHz |
@@ -47,7 +48,7 @@ Run the model bench at one corner:
 
     signoff sim signoff/mikrosettle.toml model --corner tt --samples 0 --out build/check/model
 
-It runs the bias deck, the core deck, the loop bench's deck and the settle bench's deck, runs the model in Icarus with the settle bench's samples (+0.6, -0.6, +0.05 and -0.05 V after a lead-in cycle at zero), and reads both waveforms with the settle bench's own settling measurement. model.error_pct is the difference of the two settling times over the transistors' time, worst of both full-scale polarities. The row model_agreement holds it to 15% at tt. A run takes about 4.7 minutes of CPU at tt, most of it in the settle deck (141 s) and the core deck (115 s).
+It runs the bias deck, the core deck, the loop bench's deck, the capacitor deck and the settle bench's deck, runs the model in Icarus with the settle bench's samples (+0.6, -0.6, +0.05 and -0.05 V after a lead-in cycle at zero), and reads both waveforms with the settle bench's own settling measurement. model.error_pct is the difference of the two settling times over the transistors' time, worst of both full-scale polarities. The row model_agreement holds it to 15% at tt. A run takes about 4.7 minutes of CPU at tt, most of it in the settle deck (141 s) and the core deck (115 s).
 
 The records run from make, each from a model bench run at tt that the first of them makes in build/model/bench:
 
@@ -57,33 +58,35 @@ The records run from make, each from a model bench run at tt that the first of t
 
 ## Model bench results
 
-From `signoff sim signoff/mikrosettle.toml model --corner C --samples 0` at tt, ss_hot, ss_cold and ff_cold, the tt run being the one of `make signoff`. The settling times are of the model and of the extracted core in the settle bench's deck, and every other figure is extracted from the block decks.
+From `signoff sim signoff/mikrosettle.toml model --corner C --samples 0` at tt, ss_hot, ss_cold and ff_cold, outside CI; the tt column is also what the model bench of `make signoff` prints. The settling times are of the model and of the extracted core in the settle bench's deck, and every other figure is extracted from the block decks.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| model.error_pct | 7.26 | 24.7 | 16.9 | 21.9 |
-| model.settle_ns (model) | 56.71 | 76.44 | 49.74 | 40.23 |
-| model.transistor_settle_ns (extracted core) | 61.16 | 61.30 | 59.82 | 51.52 |
+| model.error_pct | 7.26 | 24.8 | 16.8 | 22 |
+| model.settle_ns (model) | 56.71 | 76.48 | 49.8 | 40.2 |
+| model.transistor_settle_ns (extracted core) | 61.16 | 61.3 | 59.82 | 51.52 |
+| model.cs_pf | 2 | 2.268 | 2.268 | 1.75 |
+| model.cf_pf | 0.9999 | 1.134 | 1.134 | 0.8749 |
 | model.gm_ms | 2.042 | 1.706 | 2.474 | 2.506 |
-| model.gain_db | 76.81 | 75.90 | 73.32 | 77.81 |
+| model.gain_db | 76.81 | 75.9 | 73.32 | 77.81 |
 | model.beta | 0.2747 | 0.2757 | 0.2818 | 0.2719 |
 | model.tau_ns | 8.407 | 11.36 | 7.033 | 6.119 |
 | model.load_pf | 4.716 | 5.344 | 4.903 | 4.17 |
 | model.ota_max_ua | 112.7 | 104.1 | 103.9 | 123.8 |
-| model.sre_threshold_mv | 99.7 | 114.5 | 86.53 | 87.08 |
+| model.sre_threshold_mv | 99.69 | 114.5 | 86.53 | 87.08 |
 | model.sre_peak_ua | 328.1 | 265.4 | 244.5 | 388.8 |
-| model.sre_knee_mv | 220.4 | 292.0 | 153.9 | 176.4 |
+| model.sre_knee_mv | 220.4 | 292 | 153.9 | 176.4 |
 | model.sre_turnoff_ns | 1.511 | 1.865 | 1.345 | 1.343 |
 | model.sre_lag_ns | 1.215 | 1.437 | 1.038 | 1.077 |
-| model.gm_exponent | 0.809 | 0.733 | 0.8606 | 0.8363 |
-| model.ota_max_exponent | 0.891 | 0.851 | 0.8573 | 0.8571 |
-| model.sre_exponent | 0.674 | 0.525 | 0.8002 | 0.7194 |
+| model.gm_exponent | 0.8093 | 0.7332 | 0.8606 | 0.8363 |
+| model.ota_max_exponent | 0.8909 | 0.8506 | 0.8573 | 0.8571 |
+| model.sre_exponent | 0.6739 | 0.525 | 0.8002 | 0.7194 |
 | model.ibias_zero_ua | 8.037 | 8.031 | 8.005 | 8.047 |
-| model.step0_ua to step3_ua | 0.3342, 0.6687, 1.3385, 2.6786 | 0.3338, 0.6681, 1.3373, 2.6758 | 0.3325, 0.6656, 1.3326, 2.6676 | 0.3348, 0.6694, 1.3400, 2.6821 |
+| model.step0_ua to step3_ua | 0.3342, 0.6687, 1.3385, 2.6786 | 0.3337, 0.6681, 1.3373, 2.6758 | 0.3325, 0.6656, 1.3326, 2.6676 | 0.3348, 0.6694, 1.3400, 2.6821 |
 | model.trim_top_ratio | 1.2999 | 1.2999 | 1.2999 | 1.3000 |
 | model.trim_bottom_ratio | 0.8002 | 0.8002 | 0.8003 | 0.8002 |
 
-At tt the model settles 4.4 ns early. The transistors hold their output near its first dip for about 4 ns after p2 starts and then overshoot by 17 mV, and the model has neither, so the two errors partly cancel. At ss_hot the model settles 15 ns late. There the loop's crossover gives 11.4 ns, while the transistors' tail after the overshoot decays faster, so the small-signal time constant does not stand for the large step at that corner. At ss_cold and ff_cold the model settles 10.1 and 11.3 ns early (16.9% and 21.9%), with loop time constants of 7.0 and 6.1 ns; the model has no start delay and no overshoot at any corner, and no run has yet split the cold corners' error between the two. The row is judged at tt only, as the specification asks; at the other three corners the model lies within 25% of the transistors, early at the cold corners and late at ss_hot.
+At tt the model settles 4.4 ns early. The transistors hold their output near its first dip for about 4 ns after p2 starts and then overshoot by 17 mV, and the model has neither, so the two errors partly cancel. At ss_hot the model settles 15.2 ns late. There the loop's crossover gives 11.4 ns, while the transistors' tail after the overshoot decays faster, so the small-signal time constant does not stand for the large step at that corner. At ss_cold and ff_cold the model settles 10.0 and 11.3 ns early (16.8% and 22.0%), with loop time constants of 7.0 and 6.1 ns; the model has no start delay and no overshoot at any corner, and no run has yet split the cold corners' error between the two. The row is judged at tt only, as the specification asks; at the other three corners the model lies within 25% of the transistors, early at the cold corners and late at ss_hot.
 
 ## Long records
 

@@ -14,18 +14,18 @@ None yet. The settling rows are met at every corner, but with little margin at s
 
 ## The follower's level shift over the corners
 
-The second OTA keeps this clamp: a 3.4 uA lvt PMOS follower (W 10, L 0.35) lifts each folding node onto the gate of a standard NMOS clamp (W 10, L 0.15). The enhancer bench's copy of the amplifier (benches/cells/sre.sp, schematic) was run to an operating point at rest and with its inputs held 0.4 V apart, at each CI corner and at the fast, hot and low-supply crossing, with the runs of `make cells` and `make crossings`:
+The second OTA keeps this clamp: a 3.4 uA lvt PMOS follower (W 10, L 0.35) lifts each folding node onto the gate of a standard NMOS clamp (W 10, L 0.15). The enhancer bench (benches/cells/sre.sp, schematic) holds two copies of the amplifier, one with its inputs 0.4 V apart and one at rest, and prints the clamps' figures as the rows fold_steered, fold_follower_shift, fold_clamp_rest, fold_clamp_copy_rest and fold_mirror_rest (`make cells` at the CI corners, `make crossings` at the crossing; the table is in doc/crossings.md):
 
-| corner | follower shift at rest | clamp current at rest | clamp's copy at rest | folding node steered | clamp current steered |
+| corner | follower shift at rest | clamp at rest | clamp's copy at rest | mirror into an output at rest | folding node steered |
 |---|---|---|---|---|---|
-| tt | 0.325 V | 0.15 uA | 0.85 uA | 0.49 V | 139 uA |
-| ss_cold | 0.548 V | 1.8 uA | 3.6 uA | 0.33 V | 140 uA |
-| ss_hot | 0.250 V | 0.40 uA | 1.3 uA | 0.54 V | 126 uA |
-| ff_cold | 0.355 V | 0.04 uA | 0.46 uA | 0.45 V | 139 uA |
-| ff, 125 C, 1.62 V | 0.064 V | 0.01 uA | 0.09 uA | 0.58 V | 47 uA |
+| tt | 325 mV | 0.15 uA | 0.85 uA | 0 | 490 mV |
+| ss_cold | 548 mV | 1.8 uA | 3.5 uA | 1.2 uA | 331 mV |
+| ss_hot | 250 mV | 0.41 uA | 1.3 uA | 0 | 541 mV |
+| ff_cold | 355 mV | 0.04 uA | 0.45 uA | 0 | 451 mV |
+| ff, 125 C, 1.62 V | 64 mV | 0.02 uA | 0.09 uA | 0 | 583 mV |
 
-The follower runs in weak inversion, so its shift falls from 0.55 V cold to 0.06 V at ff and 125 C, and the clamp engages only once the folding node has risen by 0.15 to 0.4 V. At the crossing the shift is gone: the node rises to 0.58 V, the steered pair's on side is left with 18 mV across it (its drain at 0.647 V, the tail at 0.665 V), and 104 uA of the 397 uA tail spills into the off side. The amplifier's own output current at 0.4 V is then 75 uA there, against 104 to 122 uA at the CI corners (sre_ota_current in doc/crossings.md), which lengthens the slewing behind the crossing's settling miss (design-failure note Settling at the fast, hot and low-supply crossing).
+The follower runs in weak inversion, so its shift falls from 0.55 V cold to 0.06 V at ff and 125 C, and under a 0.4 V input the clamp holds the folding node only after it has risen 0.21 to 0.40 V from rest. At the crossing the shift is gone and the node rises to 0.58 V. An operating point of the same steered copy at the crossing, made from the bench's deck and not committed, shows the pair's on side left with 18 mV across it (its drain at 0.647 V, the tail at 0.665 V) and 104 uA of the 397 uA tail spilling into the off side. The amplifier's own output current at 0.4 V is then 75 uA there, against 104 to 122 uA at the CI corners (sre_ota_current in doc/crossings.md), which lengthens the slewing behind the crossing's settling miss (design-failure note Settling at the fast, hot and low-supply crossing).
 
-At ss_cold the shift is large enough that the clamp conducts 1.8 uA at rest and its copy 3.6 uA, above the mirror's 2.3 uA dead zone, so the mirror returns 1.2 uA into each output at rest there. That is a common-mode current that the CMFB absorbs; the schematic's notes now give these figures.
+At ss_cold the shift is large enough that the clamp conducts 1.8 uA at rest and its copy 3.5 uA, above the mirror's dead zone (2.3 uA in an operating point of the bench's deck, not committed), so the mirror returns 1.2 uA into each output at rest there. That is a common-mode current that the CMFB absorbs; the schematic's notes now give these figures.
 
-A follower in moderate inversion, or a clamp gate taken from a replica of the folding node's rest level, would hold the shift over the corners. Either is a change to the OTA and to its drawing, not made in this revision.
+Operating points of the same copies with the follower in moderate inversion (W 1 to 4 um, netlist copies not committed) moved the whole shift up or down but kept its spread: at W 1 um it ran from 0.25 V at the crossing to 0.70 V at ss_cold, and the clamp then drew 48 uA at rest at ss_cold. A clamp gate taken from a replica of the folding node's rest level would track the clamp's own threshold instead; it is a change to the OTA and to its drawing, not made in this revision.
