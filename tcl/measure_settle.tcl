@@ -6,11 +6,17 @@ source [file join [file dirname [info script]] measure_loop.tcl]
 namespace eval settle {
     variable period 200e-9
     variable samples {0.6 -0.6 0.05 -0.05}
-    variable p1_window {0 98e-9}
-    variable p2_window {100e-9 197.5e-9}
-    variable p2_end 196.5e-9
+    variable long_period 1000e-9
+    variable long_samples {0.6 -0.6}
+    variable p1_end 98e-9
+    variable p2_start 100e-9
     variable tolerance 1e-3
     variable firing_share 0.1
+
+    # Each p2 is read up to 2.5 ns before the next cycle and its end value 3.5 ns before it, on the flat part
+    # before the falling edge of p2.
+    variable p2_margin 2.5e-9
+    variable end_margin 3.5e-9
 
     # The supply currents are averaged over 2 ns before every figure of the enhancer, so displacement current
     # through wiring on VDDX and VSSX cancels while the firing, about 10 ns long, keeps its charge.
@@ -18,10 +24,61 @@ namespace eval settle {
     variable ota_path xcore.xota
 }
 
-# Return the start of cycle k; the lead-in cycle is 0 and samples are 1 to 4
-proc settle::cycle_start {k} {
+# Return the cycles of the bench, each a dict of start, length, input and kind (lead, sample or long)
+proc settle::cycles {} {
     variable period
-    return [expr {$k * $period}]
+    variable samples
+    variable long_period
+    variable long_samples
+    set cycles [list [dict create start 0.0 length $period input 0.0 kind lead]]
+    set start $period
+    foreach sample $samples {
+        lappend cycles [dict create start $start length $period input $sample kind sample]
+        set start [expr {$start + $period}]
+    }
+    foreach sample $long_samples {
+        lappend cycles [dict create start $start length $long_period input $sample kind long]
+        set start [expr {$start + $long_period}]
+    }
+    return $cycles
+}
+
+# Return the sampling phase, the amplification phase and the time of the end value of a cycle
+proc settle::p1_window {cycle} {
+    variable p1_end
+    set start [dict get $cycle start]
+    return [list $start [expr {$start + $p1_end}]]
+}
+
+proc settle::p2_window {cycle} {
+    variable p2_start
+    variable p2_margin
+    set start [dict get $cycle start]
+    return [list [expr {$start + $p2_start}] [expr {$start + [dict get $cycle length] - $p2_margin}]]
+}
+
+proc settle::p2_end {cycle} {
+    variable end_margin
+    return [expr {[dict get $cycle start] + [dict get $cycle length] - $end_margin}]
+}
+
+# Return the cycles that a figure reads: full-scale and small steps, and every sample after the lead-in
+proc settle::select {cycles which} {
+    set chosen {}
+    foreach cycle $cycles {
+        set input [dict get $cycle input]
+        set kind [dict get $cycle kind]
+        switch $which {
+            full {set keep [expr {$kind ne "lead" && abs($input) >= 0.3}]}
+            small {set keep [expr {$kind ne "lead" && abs($input) < 0.3}]}
+            sampled {set keep [expr {$kind ne "lead"}]}
+            default {error "settle: no selection $which"}
+        }
+        if {$keep} {
+            lappend chosen $cycle
+        }
+    }
+    return $chosen
 }
 
 # Return the indices of the samples that lie in a time window, failing when there are none
@@ -40,32 +97,24 @@ proc settle::window {times from to} {
     return $indices
 }
 
-# Return the largest absolute value of any of the given columns in a window
-proc settle::largest {times columns from to} {
+# Return the largest absolute value of a column in a window
+proc settle::largest {times column window} {
     set largest 0.0
-    foreach index [settle::window $times $from $to] {
-        foreach column $columns {
-            set value [expr {abs([lindex $column $index])}]
-            if {$value > $largest} {
-                set largest $value
-            }
-        }
+    foreach index [settle::window $times {*}$window] {
+        set largest [expr {max($largest, abs([lindex $column $index]))}]
     }
     return $largest
 }
 
-# Return the settling time from `from` to the last exit from the band about the value at `to`
-proc settle::settling_time {times values from to tolerance} {
-    set final [wrdata::at $times $values $to]
+# Return the time from `from` to the last entry into the band about final, within from to `to`
+proc settle::settling_time {times values from to final tolerance} {
     set band [expr {$tolerance * abs($final)}]
     if {$band <= 0} {
         error "settle: no step to settle at [format %.4g $to] s"
     }
     set last_out {}
-    set previous {}
     foreach index [settle::window $times $from $to] {
-        set error [expr {abs([lindex $values $index] - $final)}]
-        if {$error > $band} {
+        if {abs([lindex $values $index] - $final) > $band} {
             set last_out $index
         }
     }
@@ -84,6 +133,23 @@ proc settle::settling_time {times values from to tolerance} {
     set e1 [expr {abs([lindex $values $next] - $final)}]
     set crossing [expr {$e0 == $e1 ? $t1 : $t0 + ($t1 - $t0) * ($e0 - $band) / ($e0 - $e1)}]
     return [expr {$crossing - $from}]
+}
+
+# Return the settled value of a long phase, failing when the record holds no full-scale step there
+proc settle::settled_value {times vod cycle} {
+    set input [dict get $cycle input]
+    set at [settle::p2_end $cycle]
+    if {[lindex $times end] < $at} {
+        error [format "settle: no long phase of %+.2f V, the record ends at %.1f ns, before its end at %.1f ns" \
+            $input [expr {[lindex $times end] * 1e9}] [expr {$at * 1e9}]]
+    }
+    set settled [wrdata::at $times $vod $at]
+    set ratio [expr {$settled / (2.0 * $input)}]
+    if {$ratio < 0.8 || $ratio > 1.2} {
+        error [format "settle: no long phase of %+.2f V, the output reads %.4f V at %.1f ns" \
+            $input $settled [expr {$at * 1e9}]]
+    }
+    return $settled
 }
 
 # Return the mean of a waveform over a window of a given width centred on each sample
@@ -151,18 +217,13 @@ proc settle::firings {times current from to threshold} {
 }
 
 # Return the enhancer's activity from one auxiliary-current waveform: peak, firings, quiet and sampling currents
-proc settle::activity {times aux full small} {
-    variable samples
-    variable p1_window
-    variable p2_window
+proc settle::activity {times aux cycles} {
     variable firing_share
 
     # peak during the full-scale amplification phases
     set peak 0.0
-    foreach k $full {
-        set start [settle::cycle_start $k]
-        set value [settle::largest $times [list $aux] [expr {$start + [lindex $p2_window 0]}] [expr {$start + [lindex $p2_window 1]}]]
-        set peak [expr {max($peak, $value)}]
+    foreach cycle [settle::select $cycles full] {
+        set peak [expr {max($peak, [settle::largest $times $aux [settle::p2_window $cycle]])}]
     }
     if {$peak < 1e-6} {
         error "settle: the enhancer never fired in a full-scale step (peak [format %.3g $peak] A)"
@@ -170,50 +231,75 @@ proc settle::activity {times aux full small} {
 
     # firings per full-scale step
     set counts {}
-    foreach k $full {
-        set start [settle::cycle_start $k]
-        lappend counts [settle::firings $times $aux [expr {$start + [lindex $p2_window 0]}] [expr {$start + [lindex $p2_window 1]}] [expr {$firing_share * $peak}]]
+    foreach cycle [settle::select $cycles full] {
+        lappend counts [settle::firings $times $aux {*}[settle::p2_window $cycle] [expr {$firing_share * $peak}]]
     }
 
     # activity in the small steps and in every sampling phase
     set quiet 0.0
-    foreach k $small {
-        set start [settle::cycle_start $k]
-        set quiet [expr {max($quiet, [settle::largest $times [list $aux] [expr {$start + [lindex $p2_window 0]}] [expr {$start + [lindex $p2_window 1]}]])}]
+    foreach cycle [settle::select $cycles small] {
+        set quiet [expr {max($quiet, [settle::largest $times $aux [settle::p2_window $cycle]])}]
     }
     set sampling 0.0
-    for {set k 1} {$k <= [llength $samples]} {incr k} {
-        set start [settle::cycle_start $k]
-        set sampling [expr {max($sampling, [settle::largest $times [list $aux] [expr {$start + [lindex $p1_window 0]}] [expr {$start + [lindex $p1_window 1]}]])}]
+    foreach cycle [settle::select $cycles sampled] {
+        set sampling [expr {max($sampling, [settle::largest $times $aux [settle::p1_window $cycle]])}]
     }
     return [dict create peak $peak counts $counts quiet $quiet sampling $sampling]
+}
+
+# Return the settling time of each long phase and the end error of the 200 ns sample of the same input
+#
+# The end error is signed against the settled value, negative when the output falls short of it.
+proc settle::settling {times vod cycles} {
+    variable tolerance
+    set result {}
+    foreach cycle [settle::select $cycles full] {
+        if {[dict get $cycle kind] ne "long"} {
+            continue
+        }
+        set input [dict get $cycle input]
+        set settled [settle::settled_value $times $vod $cycle]
+        lassign [settle::p2_window $cycle] from
+        set time [settle::settling_time $times $vod $from [settle::p2_end $cycle] $settled $tolerance]
+
+        set short {}
+        foreach other $cycles {
+            if {[dict get $other kind] eq "sample" && [dict get $other input] == $input} {
+                set short $other
+            }
+        }
+        if {$short eq ""} {
+            error "settle: no 200 ns sample of [format %+.2f $input] V beside its long phase"
+        }
+        set end [wrdata::at $times $vod [settle::p2_end $short]]
+        dict set result [expr {$input > 0 ? "pos" : "neg"}] \
+            [dict create input $input settled $settled time $time error [expr {($end - $settled) / $settled}]]
+    }
+    foreach sign {pos neg} {
+        if {![dict exists $result $sign]} {
+            error "settle: no long phase of each polarity in the schedule"
+        }
+    }
+    return $result
 }
 
 # Compute every figure from the columns of the bench
 proc settle::figures {data} {
     variable average_window
-    variable samples
-    variable p2_window
-    variable p2_end
-    variable tolerance
 
     set times [wrdata::column $data time]
     set vod [wrdata::column $data vod]
     set vocm [wrdata::column $data vocm]
     set push [wrdata::column $data ipush]
     set pull [wrdata::column $data ipull]
+    set cycles [settle::cycles]
 
-    # split the samples into full-scale and small steps
-    set full {}
-    set small {}
-    set k 0
-    foreach sample $samples {
-        incr k
-        if {abs($sample) >= 0.3} {
-            lappend full $k
-        } else {
-            lappend small $k
-        }
+    # settle against the value that each long phase reaches
+    set settling [settle::settling $times $vod $cycles]
+    dict for {sign entry} $settling {
+        puts [format "settle: %+.2f V settles to %.5f V in %.2f ns, the 200 ns sample ends %+.4f%% from it" \
+            [dict get $entry input] \
+            [dict get $entry settled] [expr {[dict get $entry time] * 1e9}] [expr {100.0 * [dict get $entry error]}]]
     }
 
     # take the auxiliary current as the larger of push and pull, each averaged over the window
@@ -221,29 +307,27 @@ proc settle::figures {data} {
     foreach a [settle::moving_mean $times $push $average_window] b [settle::moving_mean $times $pull $average_window] {
         lappend aux [expr {max(abs($a), abs($b))}]
     }
-    set activity [settle::activity $times $aux $full $small]
+    set activity [settle::activity $times $aux $cycles]
     set peak [dict get $activity peak]
 
     # log the same figures before averaging, for comparison
-    set raw [settle::activity $times [lmap a $push b $pull {expr {max(abs($a), abs($b))}}] $full $small]
+    set raw [settle::activity $times [lmap a $push b $pull {expr {max(abs($a), abs($b))}}] $cycles]
     puts [format "settle: before averaging, peak %.4f mA, small steps %.3f%%, sampling phases %.3f%%, firings %s" \
         [expr {1000.0 * [dict get $raw peak]}] [expr {100.0 * [dict get $raw quiet] / [dict get $raw peak]}] \
         [expr {100.0 * [dict get $raw sampling] / [dict get $raw peak]}] [dict get $raw counts]]
 
-    # settling, worst of the full-scale polarities
-    set tsettle 0.0
-    foreach k $full {
-        set start [settle::cycle_start $k]
-        set value [settle::settling_time $times $vod [expr {$start + [lindex $p2_window 0]}] [expr {$start + $p2_end}] $tolerance]
-        set tsettle [expr {max($tsettle, $value)}]
-    }
-
     # common mode at the end of the lead-in amplification phase
-    set cm [wrdata::at $times $vocm [expr {[settle::cycle_start 0] + $p2_end}]]
+    set cm [wrdata::at $times $vocm [settle::p2_end [lindex $cycles 0]]]
 
+    set positive [dict get $settling pos]
+    set negative [dict get $settling neg]
     set counts [dict get $activity counts]
     return [dict create \
-        tsettle_ns [expr {$tsettle * 1e9}] \
+        tsettle_ns [expr {1e9 * max([dict get $positive time], [dict get $negative time])}] \
+        tsettle_pos_ns [expr {1e9 * [dict get $positive time]}] \
+        tsettle_neg_ns [expr {1e9 * [dict get $negative time]}] \
+        end_error_pos_pct [expr {100.0 * [dict get $positive error]}] \
+        end_error_neg_pct [expr {100.0 * [dict get $negative error]}] \
         aux_small_pct [expr {100.0 * [dict get $activity quiet] / $peak}] \
         sre_firings_min [tcl::mathfunc::min {*}$counts] \
         sre_firings_max [tcl::mathfunc::max {*}$counts] \
@@ -254,8 +338,6 @@ proc settle::figures {data} {
 
 # Return the largest excursion in mV of any folding node from its value at the start of a full-scale p2
 proc settle::fold_excursion {data} {
-    variable samples
-    variable p2_window
     variable ota_path
     set times [wrdata::column $data time]
     set largest 0.0
@@ -263,14 +345,8 @@ proc settle::fold_excursion {data} {
         set held [lmap name [dict keys $data] {expr {[string match v(*) $name] ? [string range $name 2 end-1] : [continue]}}]
         set name [ota::pick_name $held [ota::net_names $ota_path $node] "settle: the folding-node record"]
         set values [wrdata::column $data v($name)]
-        set k 0
-        foreach sample $samples {
-            incr k
-            if {abs($sample) < 0.3} {
-                continue
-            }
-            set from [expr {[settle::cycle_start $k] + [lindex $p2_window 0]}]
-            set to [expr {[settle::cycle_start $k] + [lindex $p2_window 1]}]
+        foreach cycle [settle::select [settle::cycles] full] {
+            lassign [settle::p2_window $cycle] from to
             set before [wrdata::at $times $values $from]
             foreach index [settle::window $times $from $to] {
                 set largest [expr {max($largest, abs([lindex $values $index] - $before))}]

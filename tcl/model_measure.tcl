@@ -353,14 +353,17 @@ proc model::exponent {x0 y0 x1 y1} {
 }
 
 # Return the worst settling time in s of the full-scale cycles of a waveform with columns time and vod
+#
+# The model has no slow tail, so each cycle is timed against its own value at the end of its 200 ns p2.
 proc model::settling {data cycles} {
     set times [wrdata::column $data time]
     set vod [wrdata::column $data vod]
     set worst 0.0
     foreach k $cycles {
-        set start [settle::cycle_start $k]
-        set value [settle::settling_time $times $vod [expr {$start + [lindex $settle::p2_window 0]}] \
-            [expr {$start + $settle::p2_end}] $settle::tolerance]
+        set cycle [lindex [settle::cycles] $k]
+        set end [settle::p2_end $cycle]
+        set value [settle::settling_time $times $vod [lindex [settle::p2_window $cycle] 0] $end \
+            [wrdata::at $times $vod $end] $settle::tolerance]
         puts [format "model: cycle %d settles in %.2f ns" $k [expr {$value * 1e9}]]
         set worst [expr {max($worst, $value)}]
     }
