@@ -46,7 +46,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(OUTP) v(OUTN) v(VCMO) i(vvddx) i(vvssx) v(xcore.xota.fp) v(xcore.xota.fn)
-tran 0.1n 3000n 0 0.1n
+tran 0.5n 3000n 0 0.5n
 let vod = v(OUTP) - v(OUTN)
 let vocm = (v(OUTP) + v(OUTN)) / 2 - v(VCMO)
 let ipush = -i(vvddx)
