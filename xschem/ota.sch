@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Folded cascode, cascoded lvt pair with bleeds, boosted NMOS cascodes} -2300 -1120 0 0 0.6 0.6 {}
-T {Currents at tt. The pair takes 160 uA a side, the bleed 130 uA of it at the pair drain,
-and the folding sink 110 uA (pair after the bleed, load and level shift).} -2300 -1060 0 0 0.3 0.3 {}
+T {Currents at tt. The pair takes 193 uA a side, the bleed 130 uA of it at the pair drain,
+and the folding sink 113 uA (pair after the bleed, load and level shift).} -2300 -1060 0 0 0.3 0.3 {}
 C {iopin.sym} -2600 -800 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -2600 -760 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -2600 -720 0 0 {name=p3 lab=INP}
@@ -104,7 +104,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {160 uA, gm/Id 13 to 18. L is the lvt
+T {193 uA, gm/Id 13 to 18. L is the lvt
 minimum, W trades gm against the
 summing node's capacitance.
 Body on VDD lifts TAIL.} -720 -590 0 0 0.2 0.2 {}
@@ -262,8 +262,8 @@ C {lab_pin.sym} -900 -560 0 0 {name=l23 lab=OUTN}
 C {sky130_fd_pr/nfet3_01v8.sym} -920 -300 0 0 {name=M10
 body=VSS
 L=0.3
-W=20
-nf=4
+W=60
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -274,8 +274,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {NMOS cascode, 40 uA, short for
-the folding pole; gate boosted} -880 -330 0 0 0.2 0.2 {}
+T {NMOS cascode, 40 uA, short for the
+folding pole; gate boosted. W = 60 leaves
+it less deep in triode at full scale} -880 -330 0 0 0.2 0.2 {}
 C {lab_pin.sym} -940 -300 0 0 {name=l24 lab=GN}
 N -900 -270 -900 70 {lab=FN}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -920 100 0 0 {name=M12[10:0]
@@ -293,7 +294,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {folding sink, 11 units, 110 uA.
+T {folding sink, 11 units, 113 uA.
 L = 4 for flicker and gds. W = 20
 keeps each unit in saturation at the
 0.12 to 0.19 V that the booster holds} -880 60 0 0 0.2 0.2 {}
@@ -343,8 +344,8 @@ C {lab_pin.sym} 1000 -560 0 1 {name=l29 lab=OUTP}
 C {sky130_fd_pr/nfet3_01v8.sym} 1020 -300 0 1 {name=M9
 body=VSS
 L=0.3
-W=20
-nf=4
+W=60
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -378,13 +379,13 @@ C {lab_pin.sym} 1040 100 0 1 {name=l31 lab=VBN}
 N 1000 130 1000 900 {lab=VSS}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 50 200 0 0 {name=CO
-W=15.8
-L=15.8
+W=14.14
+L=14.14
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
-T {0.5 pF across the outputs, 1 pF a side
+T {0.4 pF across the outputs, 0.8 pF a side
 for differential noise; paid in settling} 100 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 50 170 0 0 {name=l32 lab=OUTP}
 C {lab_pin.sym} 50 230 0 0 {name=l33 lab=OUTN}
@@ -687,52 +688,14 @@ C {lab_pin.sym} 1440 100 0 1 {name=l59 lab=VBN}
 N 1400 130 1400 900 {lab=VSS}
 
 T {Folding-node clamps} -2300 200 0 0 0.4 0.4 {}
-T {A PMOS follower lifts each folding node onto the gate of an NMOS clamp,
-which takes the excess of a steered pair once the node rises. A copy of
-the clamp current is mirrored back into the same side's output, so that
-output carries the pair's imbalance while its cascode is cut off. The
-mirror starts only above a 2 uA dead zone, so it is off at rest except at
-ss_cold, where the follower's larger shift lets the copy carry 3.5 uA and
-the mirror returns 1.2 uA into each output (fold_ rows of the enhancer
-bench, schematic).} -2300 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} -2120 440 0 0 {name=M16
-body=VDD
-L=2
-W=18
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-T {3 uA follower bias} -2080 380 0 0 0.2 0.2 {}
-C {lab_pin.sym} -2100 410 0 0 {name=l60 lab=VDD}
-C {lab_pin.sym} -2140 440 0 0 {name=l61 lab=VBP}
-N -2100 470 -2100 530 {lab=KN}
-C {lab_pin.sym} -2100 500 0 1 {name=l62 lab=KN}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} -2120 560 0 0 {name=M18
-body=KN
-L=0.35
-W=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-T {follower in its own well} -2080 580 0 0 0.2 0.2 {}
-C {lab_pin.sym} -2140 560 0 0 {name=l63 lab=FN}
-C {lab_pin.sym} -2100 590 0 0 {name=l64 lab=VSS}
+T {A pfet_01v8 pair compares each folding node with VREF, 79 to 114 mV above
+its rest level over the corners. Above VREF the pair's difference current
+flows into the small diode MKDN, which drives the clamp and its copy at
+twenty times that current, so the clamp gate is a low-impedance node and the
+folding node is the clamp loop's only integrator. The copy is mirrored back
+into the same side's output, so that output carries the pair's imbalance
+while its cascode is cut off. Clamp, copy and mirror are off at rest (fold_
+rows of the enhancer bench, schematic).} -2300 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} -1920 560 0 0 {name=M20
 body=VSS
 L=0.15
@@ -748,8 +711,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {clamp, under 1 uA at rest,
-1.8 uA at ss_cold} -1880 600 0 0 0.2 0.2 {}
+T {clamp, twenty times MKDN} -1880 600 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1900 530 0 0 {name=l65 lab=FN}
 C {lab_pin.sym} -1940 560 0 0 {name=l66 lab=KN}
 C {lab_pin.sym} -1900 590 0 0 {name=l67 lab=VSS}
@@ -772,25 +734,6 @@ T {copy of the clamp} -1680 600 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1700 530 0 0 {name=l68 lab=MRN}
 C {lab_pin.sym} -1740 560 0 0 {name=l69 lab=KN}
 C {lab_pin.sym} -1700 590 0 0 {name=l70 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} -1720 440 0 0 {name=M28
-body=VDD
-L=2
-W=12
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-T {2 uA dead zone} -1680 380 0 0 0.2 0.2 {}
-C {lab_pin.sym} -1700 410 0 0 {name=l71 lab=VDD}
-C {lab_pin.sym} -1740 440 0 0 {name=l72 lab=VBP}
-C {lab_pin.sym} -1700 470 0 0 {name=l73 lab=MRN}
 C {sky130_fd_pr/pfet3_01v8.sym} -1520 440 0 0 {name=M24
 body=VDD
 L=0.5
@@ -833,42 +776,6 @@ C {lab_pin.sym} -1140 440 0 0 {name=l78 lab=MRN}
 C {lab_pin.sym} -1100 470 0 0 {name=l79 lab=OUTN}
 
 T {as the FN side} 1500 200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1520 440 0 0 {name=M15
-body=VDD
-L=2
-W=18
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1540 410 0 0 {name=l80 lab=VDD}
-C {lab_pin.sym} 1500 440 0 0 {name=l81 lab=VBP}
-N 1540 470 1540 530 {lab=KP}
-C {lab_pin.sym} 1540 500 0 1 {name=l82 lab=KP}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1520 560 0 0 {name=M17
-body=KP
-L=0.35
-W=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1500 560 0 0 {name=l83 lab=FP}
-C {lab_pin.sym} 1540 590 0 0 {name=l84 lab=VSS}
 C {sky130_fd_pr/nfet3_01v8.sym} 1720 560 0 0 {name=M19
 body=VSS
 L=0.15
@@ -905,24 +812,6 @@ spiceprefix=X
 C {lab_pin.sym} 1940 530 0 0 {name=l88 lab=MRP}
 C {lab_pin.sym} 1900 560 0 0 {name=l89 lab=KP}
 C {lab_pin.sym} 1940 590 0 0 {name=l90 lab=VSS}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1920 440 0 0 {name=M27
-body=VDD
-L=2
-W=12
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1940 410 0 0 {name=l91 lab=VDD}
-C {lab_pin.sym} 1900 440 0 0 {name=l92 lab=VBP}
-C {lab_pin.sym} 1940 470 0 0 {name=l93 lab=MRP}
 C {sky130_fd_pr/pfet3_01v8.sym} 2120 440 0 0 {name=M23
 body=VDD
 L=0.5
@@ -959,3 +848,820 @@ spiceprefix=X
 C {lab_pin.sym} 2340 410 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} 2300 440 0 0 {name=l98 lab=MRP}
 C {lab_pin.sym} 2340 470 0 0 {name=l99 lab=OUTP}
+
+T {Clamp comparators} -2300 960 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -2120 1080 0 0 {name=MKTN
+body=VDD
+L=2
+W=30
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {half a bias unit, 5.4 uA} -2080 1120 0 0 0.2 0.2 {}
+C {lab_pin.sym} -2100 1050 0 0 {name=l201 lab=VDD}
+C {lab_pin.sym} -2140 1080 0 0 {name=l202 lab=VBP}
+C {lab_pin.sym} -2100 1110 0 0 {name=l203 lab=KSN}
+C {sky130_fd_pr/pfet3_01v8.sym} -2120 1200 0 0 {name=MKAN
+body=VDD
+L=0.35
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {standard Vt, so it stays in
+saturation with its gate about
+0.6 V below its drain} -2080 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} -2100 1170 0 0 {name=l204 lab=KSN}
+C {lab_pin.sym} -2140 1200 0 0 {name=l205 lab=FN}
+C {lab_pin.sym} -2100 1230 0 0 {name=l206 lab=KAN}
+C {sky130_fd_pr/pfet3_01v8.sym} -1920 1200 0 0 {name=MKBN
+body=VDD
+L=0.35
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {as MKAN} -1880 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1900 1170 0 0 {name=l207 lab=KSN}
+C {lab_pin.sym} -1940 1200 0 0 {name=l208 lab=VREF}
+C {lab_pin.sym} -1900 1230 0 0 {name=l209 lab=KN}
+C {sky130_fd_pr/nfet3_01v8.sym} -2120 1360 0 0 {name=MKMN
+body=VSS
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {mirror diode, long for matching} -2080 1400 0 0 0.2 0.2 {}
+C {lab_pin.sym} -2100 1330 0 0 {name=l210 lab=KAN}
+C {lab_pin.sym} -2140 1360 0 0 {name=l211 lab=KAN}
+C {lab_pin.sym} -2100 1390 0 0 {name=l212 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} -1920 1360 0 0 {name=MKON
+body=VSS
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {holds the clamp gate low
+while the node rests} -1880 1400 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1900 1330 0 0 {name=l213 lab=KN}
+C {lab_pin.sym} -1940 1360 0 0 {name=l214 lab=KAN}
+C {lab_pin.sym} -1900 1390 0 0 {name=l215 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} -1720 1360 0 0 {name=MKDN
+body=VSS
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {clamp-gate diode, a twentieth
+of the clamp, which can then
+take 107 uA} -1680 1400 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1700 1330 0 0 {name=l216 lab=KN}
+C {lab_pin.sym} -1740 1360 0 0 {name=l217 lab=KN}
+C {lab_pin.sym} -1700 1390 0 0 {name=l218 lab=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1520 1080 0 0 {name=MKTP
+body=VDD
+L=2
+W=30
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {as MKTN} 1560 1120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1540 1050 0 0 {name=l219 lab=VDD}
+C {lab_pin.sym} 1500 1080 0 0 {name=l220 lab=VBP}
+C {lab_pin.sym} 1540 1110 0 0 {name=l221 lab=KSP}
+C {sky130_fd_pr/pfet3_01v8.sym} 1520 1200 0 0 {name=MKAP
+body=VDD
+L=0.35
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {as MKAN} 1560 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1540 1170 0 0 {name=l222 lab=KSP}
+C {lab_pin.sym} 1500 1200 0 0 {name=l223 lab=FP}
+C {lab_pin.sym} 1540 1230 0 0 {name=l224 lab=KAP}
+C {sky130_fd_pr/pfet3_01v8.sym} 1720 1200 0 0 {name=MKBP
+body=VDD
+L=0.35
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {as MKAP} 1760 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1740 1170 0 0 {name=l225 lab=KSP}
+C {lab_pin.sym} 1700 1200 0 0 {name=l226 lab=VREF}
+C {lab_pin.sym} 1740 1230 0 0 {name=l227 lab=KP}
+C {sky130_fd_pr/nfet3_01v8.sym} 1520 1360 0 0 {name=MKMP
+body=VSS
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {as MKMN} 1560 1400 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1540 1330 0 0 {name=l228 lab=KAP}
+C {lab_pin.sym} 1500 1360 0 0 {name=l229 lab=KAP}
+C {lab_pin.sym} 1540 1390 0 0 {name=l230 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 1720 1360 0 0 {name=MKOP
+body=VSS
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {as MKON} 1760 1400 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1740 1330 0 0 {name=l231 lab=KP}
+C {lab_pin.sym} 1700 1360 0 0 {name=l232 lab=KAP}
+C {lab_pin.sym} 1740 1390 0 0 {name=l233 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 1920 1360 0 0 {name=MKDP
+body=VSS
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {as MKDN} 1960 1400 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1940 1330 0 0 {name=l234 lab=KP}
+C {lab_pin.sym} 1900 1360 0 0 {name=l235 lab=KP}
+C {lab_pin.sym} 1940 1390 0 0 {name=l236 lab=VSS}
+
+T {Ceilings on the cascode gates} -1500 1500 0 0 0.4 0.4 {}
+T {A replica of the NMOS cascode at a higher current density sets VGRN and
+VGRP 23 to 41 mV above the cascode gate's rest level over the corners
+(ceiling_gap of the enhancer bench, schematic). When a cascode falls into
+triode at full scale its gate climbs past the replica, and the pair's
+difference current, rectified and mirrored four times, pulls the gate down.
+Below the trip the pull-down is off, so the boosted gain stays.} -1500 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -2200 1760 0 0 {name=MLSN
+body=VDD
+L=2
+W=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {a third of a bias unit, 3.7 uA} -2160 1800 0 0 0.2 0.2 {}
+C {lab_pin.sym} -2180 1730 0 0 {name=l237 lab=VDD}
+C {lab_pin.sym} -2220 1760 0 0 {name=l238 lab=VBP}
+C {lab_pin.sym} -2180 1790 0 0 {name=l239 lab=VGRN}
+C {sky130_fd_pr/nfet3_01v8.sym} -2200 1880 0 0 {name=MLRN
+body=VSS
+L=0.3
+W=3.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {cascode replica at 1.7 times
+the current density of M10} -2160 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} -2180 1850 0 0 {name=l240 lab=VGRN}
+C {lab_pin.sym} -2220 1880 0 0 {name=l241 lab=VGRN}
+C {lab_pin.sym} -2180 1910 0 0 {name=l242 lab=FN}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -2200 2000 0 0 {name=MLKN
+body=VSS
+L=4
+W=7.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {takes the replica current back;
+W = 7.3 matches MLSN} -2160 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} -2180 1970 0 0 {name=l243 lab=FN}
+C {lab_pin.sym} -2220 2000 0 0 {name=l244 lab=VBN}
+C {lab_pin.sym} -2180 2030 0 0 {name=l245 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} -2000 1880 0 0 {name=MLAN
+body=VSS
+L=1
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {NMOS pair, a quarter of the
+offset of an lvt PMOS pair} -1960 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1980 1850 0 0 {name=l246 lab=LAN}
+C {lab_pin.sym} -2020 1880 0 0 {name=l247 lab=GN}
+C {lab_pin.sym} -1980 1910 0 0 {name=l248 lab=LTN}
+C {sky130_fd_pr/nfet3_01v8.sym} -1800 1880 0 0 {name=MLBN
+body=VSS
+L=1
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {as MLAN} -1760 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1780 1850 0 0 {name=l249 lab=LBN}
+C {lab_pin.sym} -1820 1880 0 0 {name=l250 lab=VGRN}
+C {lab_pin.sym} -1780 1910 0 0 {name=l251 lab=LTN}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -1900 2000 0 0 {name=MLTN
+body=VSS
+L=4
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {1.9 uA tail, a fifth of a sink unit} -1860 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1880 1970 0 0 {name=l252 lab=LTN}
+C {lab_pin.sym} -1920 2000 0 0 {name=l253 lab=VBN}
+C {lab_pin.sym} -1880 2030 0 0 {name=l254 lab=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} -1800 1760 0 0 {name=MLMN
+body=VDD
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {mirror diode, long for matching} -1760 1800 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1780 1730 0 0 {name=l255 lab=VDD}
+C {lab_pin.sym} -1820 1760 0 0 {name=l256 lab=LBN}
+C {lab_pin.sym} -1780 1790 0 0 {name=l257 lab=LBN}
+C {sky130_fd_pr/pfet3_01v8.sym} -1600 1760 0 0 {name=MLCN
+body=VDD
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {as MLMN} -1560 1800 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1580 1730 0 0 {name=l258 lab=VDD}
+C {lab_pin.sym} -1620 1760 0 0 {name=l259 lab=LBN}
+C {lab_pin.sym} -1580 1790 0 0 {name=l260 lab=LAN}
+C {sky130_fd_pr/pfet3_01v8.sym} -1400 1760 0 0 {name=MLDN
+body=VDD
+L=0.5
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {rectifier, on once MLAN carries
+more than MLBN. Small, so it
+turns on within nanoseconds} -1360 1800 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1380 1730 0 0 {name=l261 lab=VDD}
+C {lab_pin.sym} -1420 1760 0 0 {name=l262 lab=LAN}
+C {lab_pin.sym} -1380 1790 0 0 {name=l263 lab=LAN}
+C {sky130_fd_pr/pfet3_01v8.sym} -1200 1760 0 0 {name=MLEN
+body=VDD
+L=0.5
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {as MLDN} -1160 1800 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1180 1730 0 0 {name=l264 lab=VDD}
+C {lab_pin.sym} -1220 1760 0 0 {name=l265 lab=LAN}
+C {lab_pin.sym} -1180 1790 0 0 {name=l266 lab=LXN}
+C {sky130_fd_pr/nfet3_01v8.sym} -1200 1880 0 0 {name=MLFN
+body=VSS
+L=0.5
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {pull-down diode, small for speed} -1160 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} -1180 1850 0 0 {name=l267 lab=LXN}
+C {lab_pin.sym} -1220 1880 0 0 {name=l268 lab=LXN}
+C {lab_pin.sym} -1180 1910 0 0 {name=l269 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} -1000 1880 0 0 {name=MLGN
+body=VSS
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {pull-down, four times MLFN,
+up to 7.5 uA from the gate} -960 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} -980 1850 0 0 {name=l270 lab=GN}
+C {lab_pin.sym} -1020 1880 0 0 {name=l271 lab=LXN}
+C {lab_pin.sym} -980 1910 0 0 {name=l272 lab=VSS}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 400 1760 0 0 {name=MLSP
+body=VDD
+L=2
+W=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {as MLSN} 440 1800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1730 0 0 {name=l273 lab=VDD}
+C {lab_pin.sym} 380 1760 0 0 {name=l274 lab=VBP}
+C {lab_pin.sym} 420 1790 0 0 {name=l275 lab=VGRP}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 1880 0 0 {name=MLRP
+body=VSS
+L=0.3
+W=3.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {as MLRN} 440 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1850 0 0 {name=l276 lab=VGRP}
+C {lab_pin.sym} 380 1880 0 0 {name=l277 lab=VGRP}
+C {lab_pin.sym} 420 1910 0 0 {name=l278 lab=FP}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 400 2000 0 0 {name=MLKP
+body=VSS
+L=4
+W=7.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {as MLKN} 440 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1970 0 0 {name=l279 lab=FP}
+C {lab_pin.sym} 380 2000 0 0 {name=l280 lab=VBN}
+C {lab_pin.sym} 420 2030 0 0 {name=l281 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 1880 0 0 {name=MLAP
+body=VSS
+L=1
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {as MLAN} 640 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1850 0 0 {name=l282 lab=LAP}
+C {lab_pin.sym} 580 1880 0 0 {name=l283 lab=GP}
+C {lab_pin.sym} 620 1910 0 0 {name=l284 lab=LTP}
+C {sky130_fd_pr/nfet3_01v8.sym} 800 1880 0 0 {name=MLBP
+body=VSS
+L=1
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {as MLAP} 840 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1850 0 0 {name=l285 lab=LBP}
+C {lab_pin.sym} 780 1880 0 0 {name=l286 lab=VGRP}
+C {lab_pin.sym} 820 1910 0 0 {name=l287 lab=LTP}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 700 2000 0 0 {name=MLTP
+body=VSS
+L=4
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {as MLTN} 740 2040 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 1970 0 0 {name=l288 lab=LTP}
+C {lab_pin.sym} 680 2000 0 0 {name=l289 lab=VBN}
+C {lab_pin.sym} 720 2030 0 0 {name=l290 lab=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 800 1760 0 0 {name=MLMP
+body=VDD
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {as MLMN} 840 1800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1730 0 0 {name=l291 lab=VDD}
+C {lab_pin.sym} 780 1760 0 0 {name=l292 lab=LBP}
+C {lab_pin.sym} 820 1790 0 0 {name=l293 lab=LBP}
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 1760 0 0 {name=MLCP
+body=VDD
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {as MLMP} 1040 1800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 1730 0 0 {name=l294 lab=VDD}
+C {lab_pin.sym} 980 1760 0 0 {name=l295 lab=LBP}
+C {lab_pin.sym} 1020 1790 0 0 {name=l296 lab=LAP}
+C {sky130_fd_pr/pfet3_01v8.sym} 1200 1760 0 0 {name=MLDP
+body=VDD
+L=0.5
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {as MLDN} 1240 1800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1730 0 0 {name=l297 lab=VDD}
+C {lab_pin.sym} 1180 1760 0 0 {name=l298 lab=LAP}
+C {lab_pin.sym} 1220 1790 0 0 {name=l299 lab=LAP}
+C {sky130_fd_pr/pfet3_01v8.sym} 1400 1760 0 0 {name=MLEP
+body=VDD
+L=0.5
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {as MLDP} 1440 1800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 1730 0 0 {name=l300 lab=VDD}
+C {lab_pin.sym} 1380 1760 0 0 {name=l301 lab=LAP}
+C {lab_pin.sym} 1420 1790 0 0 {name=l302 lab=LXP}
+C {sky130_fd_pr/nfet3_01v8.sym} 1400 1880 0 0 {name=MLFP
+body=VSS
+L=0.5
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {as MLFN} 1440 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 1850 0 0 {name=l303 lab=LXP}
+C {lab_pin.sym} 1380 1880 0 0 {name=l304 lab=LXP}
+C {lab_pin.sym} 1420 1910 0 0 {name=l305 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 1600 1880 0 0 {name=MLGP
+body=VSS
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {as MLGN} 1640 1920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 1850 0 0 {name=l306 lab=GP}
+C {lab_pin.sym} 1580 1880 0 0 {name=l307 lab=LXP}
+C {lab_pin.sym} 1620 1910 0 0 {name=l308 lab=VSS}
+
+T {Clamp reference} -300 960 0 0 0.4 0.4 {}
+T {VREF replicates the boosters' rest level at 2.8 uA, each device at the
+density of the one that it stands for: the current cap (MVC), the amplifier
+(MVA) and the level-shift diode (MVF). The res_high_po resistor RV lifts it
+by about 0.1 V. Both clamps share VREF.} -300 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -200 1200 0 0 {name=MVS
+body=VDD
+L=2
+W=15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {a quarter of a bias unit, 2.8 uA} -160 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} -180 1170 0 0 {name=l309 lab=VDD}
+C {lab_pin.sym} -220 1200 0 0 {name=l310 lab=VBP}
+C {lab_pin.sym} -180 1230 0 0 {name=l311 lab=VRT}
+C {sky130_fd_pr/res_high_po.sym} -180 1320 0 0 {name=RV
+W=0.35
+L=33
+model=res_high_po
+spiceprefix=X
+mult=1}
+T {about 87 mV at 2.8 uA} -140 1360 0 0 0.2 0.2 {}
+C {lab_pin.sym} -180 1290 0 0 {name=l312 lab=VRT}
+C {lab_pin.sym} -200 1320 0 0 {name=l313 lab=VSS}
+C {lab_pin.sym} -180 1350 0 0 {name=l314 lab=VRQ}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -200 1440 0 0 {name=MVA
+body=VSS
+L=2
+W=1.4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {MBAN at its density} -160 1480 0 0 0.2 0.2 {}
+C {lab_pin.sym} -180 1410 0 0 {name=l315 lab=VRQ}
+C {lab_pin.sym} -220 1440 0 0 {name=l316 lab=VRQ}
+C {lab_pin.sym} -180 1470 0 0 {name=l317 lab=VRB}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -200 1560 0 0 {name=MVC
+body=VSS
+L=4
+W=7
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {MCAPN at its share of
+capacity, 80%} -160 1600 0 0 0.2 0.2 {}
+C {lab_pin.sym} -180 1530 0 0 {name=l318 lab=VRB}
+C {lab_pin.sym} -220 1560 0 0 {name=l319 lab=VBN}
+C {lab_pin.sym} -180 1590 0 0 {name=l320 lab=VSS}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 1200 0 0 {name=MVF
+body=VSS
+L=1
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {MBDN at its density} 240 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 1170 0 0 {name=l321 lab=VDD}
+C {lab_pin.sym} 180 1200 0 0 {name=l322 lab=VRT}
+C {lab_pin.sym} 220 1230 0 0 {name=l323 lab=VREF}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 1320 0 0 {name=MVK
+body=VSS
+L=4
+W=2.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {an eighth of a sink unit, 1.1 uA} 240 1360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 1290 0 0 {name=l324 lab=VREF}
+C {lab_pin.sym} 180 1320 0 0 {name=l325 lab=VBN}
+C {lab_pin.sym} 220 1350 0 0 {name=l326 lab=VSS}
