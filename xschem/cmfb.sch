@@ -92,7 +92,7 @@ N -520 -250 -300 -250 {lab=OUTP}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -550 180 3 1 {name=MN6
 body=VSS
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -107,7 +107,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -550 320 1 1 {name=MP6
 body=VDD
 L=0.35
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -119,7 +119,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {as MN1, MP1} -590 410 0 0 0.2 0.2 {}
+T {twice MN1, MP1,
+with dummies} -590 410 0 0 0.2 0.2 {}
 N -550 160 -550 130 {lab=C2}
 C {lab_pin.sym} -550 130 0 0 {name=l6 lab=C2}
 N -550 340 -550 370 {lab=C2B}
@@ -178,11 +179,7 @@ spiceprefix=X
 T {Minimum size, ample for
 75 and 150 fF. The PMOS
 is lvt to pass mid-supply
-and VBCM. The charge of the
-switches on the CMC side
-still moves the output common
-mode by about 3.8 mV in p2 at
-ff, 125 C and 1.62 V.} -1300 -110 0 0 0.2 0.2 {}
+and VBCM.} -1300 -110 0 0 0.2 0.2 {}
 N -1050 -340 -1050 -370 {lab=C1}
 C {lab_pin.sym} -1050 -370 0 0 {name=l10 lab=C1}
 N -1050 -160 -1050 -130 {lab=C1B}
@@ -194,7 +191,7 @@ C {lab_pin.sym} -1250 -250 0 0 {name=l12 lab=VCMO}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -1050 180 1 0 {name=MN2
 body=VSS
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -209,7 +206,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -1050 320 3 0 {name=MP2
 body=VDD
 L=0.35
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -221,7 +218,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {as MN1, MP1} -1090 410 0 0 0.2 0.2 {}
+T {twice MN1, MP1} -1090 410 0 0 0.2 0.2 {}
 N -1050 160 -1050 130 {lab=C1}
 C {lab_pin.sym} -1050 130 0 0 {name=l13 lab=C1}
 N -1050 340 -1050 370 {lab=C1B}
@@ -273,7 +270,7 @@ N 300 -250 520 -250 {lab=OUTN}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 550 180 1 0 {name=MN8
 body=VSS
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -288,7 +285,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 550 320 3 0 {name=MP8
 body=VDD
 L=0.35
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -300,7 +297,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {as MN1, MP1} 510 410 0 0 0.2 0.2 {}
+T {twice MN1, MP1,
+with dummies} 510 410 0 0 0.2 0.2 {}
 N 550 160 550 130 {lab=C2}
 C {lab_pin.sym} 550 130 0 0 {name=l18 lab=C2}
 N 550 340 550 370 {lab=C2B}
@@ -367,7 +365,7 @@ C {lab_pin.sym} 1250 -250 0 1 {name=l24 lab=VCMO}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1050 180 3 1 {name=MN4
 body=VSS
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -382,7 +380,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1050 320 1 1 {name=MP4
 body=VDD
 L=0.35
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -394,7 +392,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {as MN1, MP1} 1010 410 0 0 0.2 0.2 {}
+T {twice MN1, MP1} 1010 410 0 0 0.2 0.2 {}
 N 1050 160 1050 130 {lab=C1}
 C {lab_pin.sym} 1050 130 0 0 {name=l25 lab=C1}
 N 1050 340 1050 370 {lab=C1B}
@@ -403,3 +401,87 @@ N 1020 200 1020 300 {lab=RNB}
 N 1080 200 1080 300 {lab=VBCM}
 N 1080 250 1250 250 {lab=VBCM}
 C {lab_pin.sym} 1250 250 0 1 {name=l27 lab=VBCM}
+
+T {Dummies} -1300 600 0 0 0.4 0.4 {}
+T {The four switches on the CMC and VBCM side are twice the minimum width. Each p2 switch
+has a dummy of each type on CMC, shorted and driven by the opposite clock, which takes back
+the charge that the switch moves at its edges. The dummies are 0.65 um wide, which puts the
+settle bench's starting common mode within 3.6 mV at the five corners. The p1 switches have
+no dummies: half-width dummies on the refresh capacitors left a steady common-mode offset of
+18 mV after start-up at ff, 1.62 V, 125 C (startup bench, schematic).} -1300 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 880 0 0 {name=MND6
+body=VSS
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {dummy of MN6} 240 920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 850 0 0 {name=l113 lab=CMC}
+C {lab_pin.sym} 180 880 0 0 {name=l114 lab=C2B}
+C {lab_pin.sym} 220 910 0 0 {name=l115 lab=CMC}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 500 880 0 0 {name=MPD6
+body=VDD
+L=0.35
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {dummy of MP6} 540 920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 850 0 0 {name=l116 lab=CMC}
+C {lab_pin.sym} 480 880 0 0 {name=l117 lab=C2}
+C {lab_pin.sym} 520 910 0 0 {name=l118 lab=CMC}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 900 880 0 0 {name=MND8
+body=VSS
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {dummy of MN8} 940 920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 850 0 0 {name=l119 lab=CMC}
+C {lab_pin.sym} 880 880 0 0 {name=l120 lab=C2B}
+C {lab_pin.sym} 920 910 0 0 {name=l121 lab=CMC}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1200 880 0 0 {name=MPD8
+body=VDD
+L=0.35
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {dummy of MP8} 1240 920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 850 0 0 {name=l122 lab=CMC}
+C {lab_pin.sym} 1180 880 0 0 {name=l123 lab=C2}
+C {lab_pin.sym} 1220 910 0 0 {name=l124 lab=CMC}
