@@ -187,13 +187,17 @@ proc sre::figures {data} {
         output_excursion_mv [expr {1e3 * $excursion}]]
 }
 
-# Return the figures of the amplifier copies' folding-node clamps at the end of the run: the highest folding
-# node of the steered copy, and the follower's level shift, the clamp and clamp-copy currents and the mirror's
-# output current of the copy at rest, the worse side of each
+# Return the figures of the amplifier copies' clamps and ceilings at the end of the run: the highest folding
+# node of the steered copy, and of the copy at rest the clamp reference's height above the folding nodes and
+# the ceilings' trip level above the cascode gates (lower side), and the clamp, clamp-copy, mirror and
+# ceiling pull-down currents (larger side)
+#
+# Both gaps keep their sign, so a reference at or below its node shows as zero or less.
 proc sre::clamps {data} {
     set times [wrdata::column $data time]
     set end [lindex $times end]
-    foreach name {fold_p fold_n rest_fp rest_fn rest_kp rest_kn clamp_p clamp_n copy_p copy_n mirror_p mirror_n} {
+    foreach name {fold_p fold_n rest_fp rest_fn rest_vref clamp_p clamp_n copy_p copy_n mirror_p mirror_n
+            rest_gp rest_gn rest_vgrp rest_vgrn ceiling_p ceiling_n} {
         set $name [wrdata::at $times [wrdata::column $data $name] $end]
     }
     set fold [expr {max($fold_p, $fold_n)}]
@@ -202,10 +206,12 @@ proc sre::clamps {data} {
     }
     return [dict create \
         fold_steered_mv [expr {1e3 * $fold}] \
-        follower_shift_mv [expr {1e3 * min($rest_kp - $rest_fp, $rest_kn - $rest_fn)}] \
+        reference_gap_mv [expr {1e3 * ($rest_vref - max($rest_fp, $rest_fn))}] \
         clamp_rest_ua [expr {1e6 * max(abs($clamp_p), abs($clamp_n))}] \
         clamp_copy_rest_ua [expr {1e6 * max(abs($copy_p), abs($copy_n))}] \
-        mirror_rest_ua [expr {1e6 * max(abs($mirror_p), abs($mirror_n))}]]
+        mirror_rest_ua [expr {1e6 * max(abs($mirror_p), abs($mirror_n))}] \
+        ceiling_gap_mv [expr {1e3 * min($rest_vgrp - $rest_gp, $rest_vgrn - $rest_gn)}] \
+        ceiling_rest_ua [expr {1e6 * max(abs($ceiling_p), abs($ceiling_n))}]]
 }
 
 # Print the figures of one run

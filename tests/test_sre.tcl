@@ -142,26 +142,39 @@ check "script fails without a run folder" {$code != 0}
 set code [catch {exec env SIGNOFF_DIR=[file join $::scratch no_run] tclsh tcl/measure_sre.tcl 2>@1}]
 check "script fails on an empty run folder" {$code != 0}
 
-# Folding-node clamps of the amplifier copies: known values with the larger figure on one side, then the other
-puts "sre: folding-node clamps"
+# Clamps and ceilings of the amplifier copies: known values with the larger figure on one side, then the other
+puts "sre: folding-node clamps and ceilings"
 proc clamp_run {path values} {
-    set names {time fold_p fold_n rest_fp rest_fn rest_kp rest_kn clamp_p clamp_n copy_p copy_n mirror_p mirror_n}
+    set names {time fold_p fold_n rest_fp rest_fn rest_vref clamp_p clamp_n copy_p copy_n mirror_p mirror_n
+        rest_gp rest_gn rest_vgrp rest_vgrn ceiling_p ceiling_n}
     write_table $path $names [list [concat 0 $values] [concat 4.9e-7 $values]]
 }
 set path [file join $::scratch sre_clamps.txt]
 foreach {name values} {
-    "p side worse" {0.49 0.12 0.15 0.14 0.47 0.48 1.5e-6 0.4e-6 3.5e-6 0.9e-6 -1.2e-6 -0.3e-6}
-    "n side worse" {0.12 0.49 0.14 0.15 0.48 0.47 0.4e-6 1.5e-6 0.9e-6 3.5e-6 -0.3e-6 -1.2e-6}
+    "p side worse" {0.49 0.12 0.15 0.14 0.25 1.5e-6 0.4e-6 3.5e-6 0.9e-6 -1.2e-6 -0.3e-6 0.80 0.81 0.83 0.85 2e-9 0.5e-9}
+    "n side worse" {0.12 0.49 0.14 0.15 0.25 0.4e-6 1.5e-6 0.9e-6 3.5e-6 -0.3e-6 -1.2e-6 0.81 0.80 0.85 0.83 0.5e-9 2e-9}
 } {
     clamp_run $path $values
     set figures [sre::clamps [wrdata::read $path]]
     check_near "steered folding node, $name" [dict get $figures fold_steered_mv] 490 1e-6
-    check_near "smallest follower shift, $name" [dict get $figures follower_shift_mv] 320 1e-6
+    check_near "reference above the higher folding node, $name" [dict get $figures reference_gap_mv] 100 1e-6
     check_near "clamp at rest, $name" [dict get $figures clamp_rest_ua] 1.5 1e-6
     check_near "clamp copy at rest, $name" [dict get $figures clamp_copy_rest_ua] 3.5 1e-6
     check_near "mirror at rest, $name" [dict get $figures mirror_rest_ua] 1.2 1e-6
+    check_near "ceiling trip above the higher cascode gate, $name" [dict get $figures ceiling_gap_mv] 30 1e-6
+    check_near "ceiling at rest, $name" [dict get $figures ceiling_rest_ua] 0.002 1e-6
 }
-clamp_run $path {0.12 0.12 0.15 0.14 0.47 0.48 1.5e-6 0.4e-6 3.5e-6 0.9e-6 -1.2e-6 -0.3e-6}
+
+# A reference below its node at rest would fire the clamp or the ceiling, and must show as a negative gap
+clamp_run $path {0.49 0.12 0.15 0.14 0.13 1.5e-6 0.4e-6 3.5e-6 0.9e-6 -1.2e-6 -0.3e-6 0.80 0.86 0.83 0.85 2e-9 0.5e-9}
+set figures [sre::clamps [wrdata::read $path]]
+check_near "reference below a folding node keeps its sign" [dict get $figures reference_gap_mv] -20 1e-6
+check_near "ceiling trip below its cascode gate keeps its sign" [dict get $figures ceiling_gap_mv] -10 1e-6
+clamp_run $path {0.12 0.12 0.15 0.14 0.25 1.5e-6 0.4e-6 3.5e-6 0.9e-6 -1.2e-6 -0.3e-6 0.80 0.81 0.83 0.85 2e-9 0.5e-9}
 check_error "steered copy not above the copy at rest fails" {sre::clamps [wrdata::read $path]} "*stands above*"
 write_table $path {time fold_p fold_n} {{0 0.49 0.12} {1e-9 0.49 0.12}}
 check_error "missing clamp column fails" {sre::clamps [wrdata::read $path]} "*no column*"
+set values {0.49 0.12 0.15 0.14 1.5e-6 0.4e-6 3.5e-6 0.9e-6 -1.2e-6 -0.3e-6 0.80 0.81 0.83 0.85 2e-9 0.5e-9}
+write_table $path {time fold_p fold_n rest_fp rest_fn clamp_p clamp_n copy_p copy_n mirror_p mirror_n rest_gp rest_gn rest_vgrp rest_vgrn ceiling_p ceiling_n} \
+    [list [concat 0 $values] [concat 1e-9 $values]]
+check_error "missing reference column fails" {sre::clamps [wrdata::read $path]} "*no column*"

@@ -73,7 +73,8 @@ vona ONA vcmo_src 0
 ecma CMA 0 VBCM 0 1
 xota VDD VSS SA SB OPA ONA CMA VBP VBPC VBN VBB ota
 
-* A second copy at rest, both inputs at VCMI, for the folding-node clamps' level shift and leakage
+* A second copy at rest, both inputs at VCMI, for the clamps' reference and the rest currents of the clamps
+* and ceilings
 vra ra_src 0 0.3
 rra ra_src RA 100
 vrb rb_src 0 0.3
@@ -87,26 +88,33 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(SP) v(SN) v(OUTP) v(OUTN) v(VCMO) i(vvddx) i(vvssx) i(vopa) i(vona)
-save v(xota.fp) v(xota.fn) v(xotar.fp) v(xotar.fn) v(xotar.kp) v(xotar.kn)
+save v(xota.fp) v(xota.fn) v(xotar.fp) v(xotar.fn) v(xotar.vref)
+save v(xotar.gp) v(xotar.gn) v(xotar.vgrp) v(xotar.vgrn)
 save @m.xotar.xm19.msky130_fd_pr__nfet_01v8[id] @m.xotar.xm20.msky130_fd_pr__nfet_01v8[id]
 save @m.xotar.xm21.msky130_fd_pr__nfet_01v8[id] @m.xotar.xm22.msky130_fd_pr__nfet_01v8[id]
 save @m.xotar.xm25.msky130_fd_pr__pfet_01v8[id] @m.xotar.xm26.msky130_fd_pr__pfet_01v8[id]
+save @m.xotar.xmlgp.msky130_fd_pr__nfet_01v8[id] @m.xotar.xmlgn.msky130_fd_pr__nfet_01v8[id]
 tran 0.05n 490n 0 0.05n
 wrdata sre.txt v(SP) v(SN) v(OUTP) v(OUTN) v(VCMO) i(vvddx) i(vvssx) i(vopa) i(vona)
 
-* folding-node clamps of the two copies: steered nodes, and the copy at rest
+* folding-node clamps and ceilings of the two copies: steered nodes, and the copy at rest
 let fold_p = v(xota.fp)
 let fold_n = v(xota.fn)
 let rest_fp = v(xotar.fp)
 let rest_fn = v(xotar.fn)
-let rest_kp = v(xotar.kp)
-let rest_kn = v(xotar.kn)
+let rest_vref = v(xotar.vref)
 let clamp_p = @m.xotar.xm19.msky130_fd_pr__nfet_01v8[id]
 let clamp_n = @m.xotar.xm20.msky130_fd_pr__nfet_01v8[id]
 let copy_p = @m.xotar.xm21.msky130_fd_pr__nfet_01v8[id]
 let copy_n = @m.xotar.xm22.msky130_fd_pr__nfet_01v8[id]
 let mirror_p = @m.xotar.xm25.msky130_fd_pr__pfet_01v8[id]
 let mirror_n = @m.xotar.xm26.msky130_fd_pr__pfet_01v8[id]
-wrdata sre_clamps.txt fold_p fold_n rest_fp rest_fn rest_kp rest_kn clamp_p clamp_n copy_p copy_n mirror_p mirror_n
+let rest_gp = v(xotar.gp)
+let rest_gn = v(xotar.gn)
+let rest_vgrp = v(xotar.vgrp)
+let rest_vgrn = v(xotar.vgrn)
+let ceiling_p = @m.xotar.xmlgp.msky130_fd_pr__nfet_01v8[id]
+let ceiling_n = @m.xotar.xmlgn.msky130_fd_pr__nfet_01v8[id]
+wrdata sre_clamps.txt fold_p fold_n rest_fp rest_fn rest_vref clamp_p clamp_n copy_p copy_n mirror_p mirror_n rest_gp rest_gn rest_vgrp rest_vgrn ceiling_p ceiling_n
 .endc
 .end
