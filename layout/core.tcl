@@ -240,7 +240,9 @@ proc unit {dev x bottom below above} {
     set pitch [expr {$l + 0.29}]
     set first [expr {$x - $nf / 2.0 * $pitch}]
     for {set i 0} {$i <= $nf} {incr i} {
-        stub [expr {$i % 2 ? $b : $a}] [expr {$first + $i * $pitch}] $bottom $below
+        set net [expr {$i % 2 ? $b : $a}]
+        stub $net [expr {$first + $i * $pitch}] $bottom $below
+        lappend ::strips [list $net [expr {$first + $i * $pitch}]]
     }
 
     # Join the strips of a dummy on its track, because their vias sit closer than metal1 spacing.
@@ -273,7 +275,6 @@ proc row {x pitch model w l devs band} {
 
 # Place a line of devices centred on x with gap um of diffusion between neighbours; a number adds space
 proc line {centre gap devs band} {
-    lassign $band below bottom above
     set total [expr {-$gap}]
     foreach dev $devs {
         if {[llength $dev] == 1} {
@@ -283,7 +284,16 @@ proc line {centre gap devs band} {
             set total [expr {$total + [width $l $nf] + $gap}]
         }
     }
-    set x [expr {$centre - $total / 2.0}]
+    lineat [expr {$centre - $total / 2.0}] $gap $devs $band
+    return [expr {$total / 2.0}]
+}
+
+# Place a line of devices from its left edge at x, and keep the diffusion edges of each in ::placed and
+# the strips of the line in ::strips
+proc lineat {x gap devs band} {
+    lassign $band below bottom above
+    set ::placed {}
+    set ::strips {}
     foreach dev $devs {
         if {[llength $dev] == 1} {
             set x [expr {$x + $dev}]
@@ -292,9 +302,10 @@ proc line {centre gap devs band} {
         lassign $dev - - - - - l nf
         set size [width $l $nf]
         unit $dev [expr {$x + $size / 2.0}] $bottom $below $above
+        lappend ::placed [list $x [expr {$x + $size}]]
         set x [expr {$x + $size + $gap}]
     }
-    return [expr {$total / 2.0}]
+    return [expr {$x - $gap}]
 }
 
 # Give the right half of a symmetric row: the left half mirrored, each net swapped for its partner
@@ -340,10 +351,12 @@ proc ring {type x1 y1 x2 y2} {
     tapline $type $x2 $y1 $x2 $y2
 }
 
-# Join a tap line to the track of its net where the track crosses it
-proc tap {net x tracks} {
+# Join a tap line to the track of its net where the track crosses it. A strapped line has its own contacts.
+proc tap {net x tracks {strapped 0}} {
     set y [dict get $tracks $net]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    if {!$strapped} {
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
     via1 $x $y
     touch $net $y $x
 }
@@ -354,27 +367,66 @@ proc rowtap {type half band} {
     tapline $type -$half $y $half $y
 }
 
-# Capacitors
+# Strap an upright tap line in metal1, contacted along its length
+proc strap {x y1 y2} {
+    rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+    for {set y [expr {$y1 + 0.2}]} {$y + 0.37 <= $y2} {set y [expr {$y + 0.36}]} {
+        rect mcon [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.17}]
+    }
+}
 
-# Place a MIM capacitor with its capacitor layer centred on x y, mirrored when flip is h
-proc capacitor {name side x y flip} {
-    set key cap/$side
+# Draw a tap ring with its upright sides strapped in metal1
+proc strapring {type x1 y1 x2 y2} {
+    ring $type $x1 $y1 $x2 $y2
+    foreach x [list $x1 $x2] {
+        strap $x $y1 $y2
+    }
+}
+
+# Contact a ring's tap line to the strips of net where their stubs cross it at height y, between x1 and x2
+proc tie {net y x1 x2} {
+    foreach strip $::strips {
+        lassign $strip name x
+        if {$name eq $net && $x > $x1 && $x < $x2} {
+            rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
+    }
+}
+
+# Capacitors and resistors
+
+# Make a kit cell once with its generator and remember the centre of its layer in the cell
+proc kitcell {generator layer parameters} {
+    set key $generator/$parameters
     if {![info exists ::devices($key)]} {
         box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit w $side l $side
+        magic::gencell sky130::$generator unit {*}$parameters
         select cell unit
         set cell [instance list celldef]
         delete
         load $cell
         box values -100000 -100000 100000 100000
-        select area mimcap
+        select area $layer
         lassign [select bbox] x1 y1 x2 y2
         select clear
         load $::top
         set ::devices($key) [list $cell [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
     }
-    lassign $::devices($key) cell gx gy
+    return $::devices($key)
+}
+
+# Place a MIM capacitor with its capacitor layer centred on x y, mirrored when flip is h
+proc capacitor {name side x y flip} {
+    lassign [kitcell sky130_fd_pr__cap_mim_m3_1 mimcap [list w $side l $side]] cell gx gy
     getcell $cell {*}$flip child $gx $gy parent [u $x] [u $y]
+    identify $name
+}
+
+# Place an upright res_high_po of width 0.35 in its own guard ring, its body centred on x y. Its ends are
+# contacted 17.5 um above and below the centre.
+proc resistor {name l x y} {
+    lassign [kitcell sky130_fd_pr__res_high_po_0p35 xhrpoly [list l $l guard 1]] cell gx gy
+    getcell $cell child $gx $gy parent [u $x] [u $y]
     identify $name
 }
 # Enhancer
@@ -504,7 +556,8 @@ proc ota {} {
     start ota
     set ::unit 0
     set ::partners {}
-    foreach {p n} {FP FN OUTP OUTN GP GN QP QN BCP BCN KP KN MRP MRN YP YN XSP XSN LP LN DP DN INP INN} {
+    foreach {p n} {FP FN OUTP OUTN GP GN QP QN BCP BCN KP KN MRP MRN YP YN XSP XSN LP LN DP DN INP INN
+            KSP KSN KAP KAN VGRP VGRN LTP LTN LAP LAN LBP LBN LXP LXN} {
         dict set ::partners $p $n
         dict set ::partners $n $p
     }
@@ -513,13 +566,17 @@ proc ota {} {
     # its devices, the P side to the left of the centre line and the N side mirrored to the right.
     columns -78.0 -0.8 {VSS VBN VBB}
     columns 78.0 0.8 {VDD VBP VBPC TC}
-    foreach {net x} {INP -3.0 OUTP -11.5 FP -13.5 KP -16.0 DP -16.5 MRP -19.0 QP -21.5 BCP -24.0
-            LP -26.0 YP -27.0 XSP -28.0 GP -31.0} {
+    foreach {net x} {INP -3.0 OUTP -11.5 FP -13.5 KP -16.0 DP -16.5 MRP -19.0 QP -21.5 KAP -22.7 BCP -24.0
+            LP -26.0 YP -27.0 VGRP -27.5 XSP -28.0 GP -31.0 LBP -33.0 LAP -34.0 LXP -35.0} {
         set ::columns($net) $x
         set ::columns([partner $net]) [expr {-$x}]
     }
     set ::columns(TAIL) 0.0
     set ::columns(CMC) 29.5
+
+    # The reference sits left of the P side's booster capacitor, on columns of its own.
+    columns -74.9 0.8 {VRT VRQ}
+    set ::columns(VREF) -70.0
 
     # tail, loads and booster sources: identical units in interdigitated rows, common-centroid in both axes
     set half 76.5
@@ -547,46 +604,59 @@ proc ota {} {
         line 0 0.5 $devs $band
     }
 
-    # PMOS cascodes, booster cascodes and clamp mirrors
-    # The clamp's slow nodes (KP, MRP) face supply strips or strips of their own net.
+    # PMOS cascodes, booster cascodes and clamp mirrors, and the reference's source at the far left
+    # The clamp's slow node MRP faces supply strips or strips of its own net.
     set left {
         {OUTP MRP VDD pfet_01v8 10 0.5 1} {VDD MRP MRP pfet_01v8 10 0.5 1} 1.0
-        {MRP VBP VDD pfet_01v8_lvt 12 2 1} {KP VBP VDD pfet_01v8_lvt 18 2 1} {XSP VBPC QP pfet_01v8_lvt 20 1 1}
-        {YP VBPC GP pfet_01v8_lvt 10 0.5 2} {LP VBPC OUTP pfet_01v8_lvt 10 1 8}
+        {XSP VBPC QP pfet_01v8_lvt 20 1 1} {YP VBPC GP pfet_01v8_lvt 10 0.5 2} {LP VBPC OUTP pfet_01v8_lvt 10 1 8}
     }
-    set band [band {{KP KN} VDD {MRP MRN} {XSP XSN} {OUTP OUTN} {YP YN} {QP QN} {GP GN} {LP LN}} \
+    set band [band {VDD {MRP MRN} {XSP XSN VRT} {OUTP OUTN} {YP YN} {QP QN} {GP GN} {LP LN}} \
         {VBP VBPC {MRP MRN}} 20 0.32]
     rowtap n $half $band
     line 0 0.5 [mirror $left] $band
+    lineat -75.79 0 {{VRT VBP VDD pfet_01v8_lvt 15 2 1}} $band
     ring n -$half $base $half $::y
     rect nwell [expr {-$half - 0.4}] [expr {$base - 0.4}] [expr {$half + 0.4}] [expr {$::y + 0.4}]
 
-    # clamp followers in wells of their own, tied to their sources, with the output capacitor between them
+    # ceiling sources and clamp comparators in wells of their own, the output capacitor between them
+    # The comparator's pair is common-centroid, its inputs nearest the folding node's column.
     set ::y [expr {$::y + 2.5}]
-    set base $::y
-    set band [band {VSS {KP KN}} {{FP FN}} 16 0.32]
-    lassign $band below bottom above
-    foreach x {-14.0 14.0} dev {{VSS FP KP pfet_01v8_lvt 10 0.35 1} {KN FN VSS pfet_01v8_lvt 10 0.35 1}} {
-        unit $dev $x $bottom $below $above
-        ring n [expr {$x - 1.0}] [expr {$bottom - 0.45}] [expr {$x + 1.0}] [expr {$bottom + 10.8}]
-        rect nwell [expr {$x - 1.3}] [expr {$bottom - 0.75}] [expr {$x + 1.3}] [expr {$bottom + 11.1}]
-
-        # Tie the ring to the source where the source strip's stub crosses it. These wells carry the
-        # clamp's slow node, so they are kept small.
-        set source [expr {$x < 0 ? $x + 0.32 : $x - 0.32}]
-        rect mcon [expr {$source - 0.085}] [expr {$bottom - 0.535}] [expr {$source + 0.085}] [expr {$bottom - 0.365}]
+    set band [band {VSS VDD {VRT KSP KSN} {KAP KAN} {KP KN} {VGRP VGRN} {LBP LBN} {LAP LAN} {LXP LXN}} \
+        {{FP FN} {LAP LAN} {LBP LBN} VBP VREF} 10 0.32]
+    lassign $band welltracks bottom
+    set left {
+        {LXP LAP VDD pfet_01v8 0.5 0.5 1} {LAP LAP VDD pfet_01v8 0.5 0.5 1} {LAP LBP VDD pfet_01v8 2 2 1}
+        {LBP LBP VDD pfet_01v8 2 2 1} {VDD VBP VGRP pfet_01v8_lvt 10 2 2} 1.1
+        {VDD VBP KSP pfet_01v8_lvt 10 2 3} {KP VREF KSP pfet_01v8 5 0.35 1} {KSP FP KAP pfet_01v8 5 0.35 1}
+        {KAP FP KSP pfet_01v8 5 0.35 1} {KSP VREF KP pfet_01v8 5 0.35 1} 9.9
     }
-    set middle [expr {$bottom + 8.0}]
-    set vss [dict get $below VSS]
-    capacitor XCO 15.8 0.0 $middle {}
+    line 0 0.5 [mirror $left] $band
+
+    # Ring each group and tie the rings to VDD where the source strips' stubs cross them.
+    set outer [expr {[lindex $::placed 0 0] - 0.55}]
+    set middle [expr {([lindex $::placed 4 1] + [lindex $::placed 5 0]) / 2.0}]
+    set inner [expr {[lindex $::placed 9 1] + 0.55}]
+    set y1 [expr {$bottom - 0.45}]
+    set y2 [expr {$bottom + 10.8}]
+    foreach side {1 -1} {
+        lassign [lsort -real [list [expr {$side * $outer}] [expr {$side * $inner}]]] x1 x2
+        strapring n $x1 $y1 [expr {$side * $middle}] $y2
+        strapring n [expr {$side * $middle}] $y1 $x2 $y2
+        rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+        tie VDD $y1 $x1 $x2
+    }
+
+    set middle [expr {$bottom + 5.0}]
+    set vss [dict get $welltracks VSS]
+    capacitor XCO 14.14 0.0 $middle {}
 
     # Bring the top plate out on metal4 to the OUTP column, and the bottom plate on metal3 to the OUTN column.
     rect m4 $::columns(OUTP) [expr {$middle - 0.25}] -6.0 [expr {$middle + 0.25}]
     via3 $::columns(OUTP) $middle
-    rect m3 9.0 [expr {$middle - 0.3}] $::columns(OUTN) [expr {$middle + 0.3}]
+    rect m3 8.5 [expr {$middle - 0.3}] $::columns(OUTN) [expr {$middle + 0.3}]
 
-    # booster capacitors beside the cascode rows, bottom plates down to the VSS track through their margins
-    foreach x {-47.0 47.0} net {GP GN} flip {h {}} {
+    # booster capacitors outside the wells, bottom plates down to the VSS track through their margins
+    foreach x {-54.0 54.0} net {GP GN} flip {h {}} {
         capacitor [expr {$x < 0 ? "XCCP" : "XCCN"}] 27 $x $middle $flip
         set inner [expr {$x < 0 ? 1.0 : -1.0}]
         set column $::columns($net)
@@ -598,19 +668,62 @@ proc ota {} {
         touch VSS $vss $margin
     }
 
-    # NMOS cascodes, booster amplifiers, level shifters and clamps
+    # NMOS cascodes, booster amplifiers and clamps, then the clamp comparators' mirrors and the ceilings
+    # The ceiling's devices on the folding node and the cascode gate lie nearest the booster, and its pair
+    # is common-centroid.
     set ::y [expr {$::y + 1.5}]
     set base $::y
-    set nhalf 44.0
+    set nhalf 51.0
     set left {
+        {VSS LXP LXP nfet_01v8 0.5 0.5 1} {VSS VBN LTP nfet_01v8_lvt 4 4 1}
+        {LAP GP LTP nfet_01v8 5 1 1} {LTP VGRP LBP nfet_01v8 5 1 1} {LBP VGRP LTP nfet_01v8 5 1 1}
+        {LTP GP LAP nfet_01v8 5 1 1} {VSS LXP GP nfet_01v8 2 0.5 1} {VSS VBN FP nfet_01v8_lvt 7.3 4 1}
+        {VGRP VGRP FP nfet_01v8 3.3 0.3 1} 0.6
+        {VSS KAP KAP nfet_01v8 2 1 1} {VSS KAP KP nfet_01v8 2 1 1} {VSS KP KP nfet_01v8 0.5 0.15 1} 0.6
         {VSS KP MRP nfet_01v8 10 0.15 1} {VSS KP FP nfet_01v8 10 0.15 1} 1.0
         {FP QP QP nfet_01v8_lvt 6 1 2} {BCP QP GP nfet_01v8_lvt 10 2 2} 1.0
-        {FP GP OUTP nfet_01v8 5 0.3 4}
+        {FP GP OUTP nfet_01v8 5 0.3 12}
     }
-    set band [band {VSS {MRP MRN} {FP FN} {QP QN} {BCP BCN} {GP GN} {OUTP OUTN}} {{KP KN} {QP QN} {GP GN}} 10 0.275]
-    tap VSS -$nhalf [lindex $band 0]
+    set band [band {VDD VSS {LXP LXN VRQ} {LBP LBN VRB} {LAP LAN VREF} {LTP LTN} {VGRP VGRN} {KAP KAN} {KP KN}
+        {MRP MRN} {QP QN} {BCP BCN} {FP FN} {GP GN} {OUTP OUTN}} \
+        {{KP KN VRT} {QP QN VRQ} {GP GN} {KAP KAN} {VGRP VGRN} {LXP LXN} VBN} 10 0.275]
+    lassign $band below bottom above
+    tap VSS -$nhalf $below
     rowtap p $nhalf $band
     line 0 0.5 [mirror $left] $band
+
+    # Close each group of the row in taps: a line above the gates and one between groups.
+    set y1 [expr {$bottom - 0.45}]
+    set y2 [expr {$bottom + 10.8}]
+    tapline p -$nhalf $y2 $nhalf $y2
+    foreach i {8 11} {
+        set x [expr {([lindex $::placed $i 1] + [lindex $::placed $i+1 0]) / 2.0}]
+        foreach x [list $x [expr {-$x}]] {
+            tapline p $x $y1 $x $y2
+            strap $x $y1 $y2
+        }
+    }
+
+    # reference: diode, sinks and follower in a ring of their own
+    set right [lineat -72.35 0.5 {
+        {VRQ VRQ VRB nfet_01v8_lvt 1.4 2 1} {VRB VBN VSS nfet_01v8_lvt 7 4 1}
+        {VSS VBN VREF nfet_01v8_lvt 2.5 4 1} {VREF VRT VDD nfet_01v8_lvt 1.5 1 1}
+    } $band]
+    strapring p -72.9 $base [expr {$right + 0.55}] $y2
+    tap VSS -72.9 $below 1
+
+    # The resistor stands beside the reference's ring, its lower end on the VRT track of the wells' channel
+    # and its upper end on the VRQ gate track.
+    set x -76.5
+    set low [dict get $welltracks VRT]
+    resistor XRV 33 $x [expr {$low + 17.5}]
+    via1 $x $low
+    touch VRT $low $x
+    stub VRQ $x [expr {$low + 35.0}] $above
+    foreach side {-0.74 0.74} {
+        strap [expr {$x + $side}] [expr {$low - 1.6}] [expr {$low + 36.6}]
+    }
+    tap VSS [expr {$x + 0.74}] $welltracks 1
 
     # folding sinks and booster current caps, common-centroid, the caps nearest their amplifiers
     set d {VSS VSS VSS nfet_01v8_lvt 10 4 1}
@@ -709,19 +822,24 @@ proc cmfb {} {
     columns 21.4 0.8 {VDD C1B C2B VBCM OUTN RNT RNB}
     set ::columns(CMC) 0.0
 
-    # switches, each transmission gate a column of one nfet over one pfet
-    foreach tap {p n} model {nfet_01v8_lvt pfet_01v8_lvt} w {0.42 0.42} l {0.15 0.35} rail {VSS VDD} on {C1 C1B} off {C2 C2B} {
+    # switches, each transmission gate a column of one nfet over one pfet, the CMC and VBCM side twice as
+    # wide, and the p2 switches' dummies on CMC between them, driven by the opposite clock
+    foreach tap {p n} model {nfet_01v8_lvt pfet_01v8_lvt} l {0.15 0.35} rail {VSS VDD} on {C1 C1B} off {C2 C2B} \
+            dummy {C2B C2} {
         set base $::y
-        set band [band [list $rail VCMO VBCM {RPT RNT} {RPB RNB} {OUTP OUTN} CMC] [list $on $off] $w \
+        set band [band [list $rail VCMO VBCM {RPT RNT} {RPB RNB} {OUTP OUTN} CMC] [list $on $off $dummy] 0.84 \
             [expr {$tap eq "p" ? 0.275 : 0.32}]]
-        tap $rail [expr {$tap eq "p" ? -7.0 : 7.0}] [lindex $band 0]
+        tap $rail [expr {$tap eq "p" ? -8.0 : 8.0}] [lindex $band 0]
         set cmc [dict get [lindex $band 0] CMC]
-        row -5.25 1.5 $model $w $l [list \
-            [list VCMO $on RPT] [list RPT $off OUTP] [list VBCM $on RPB] [list RPB $off CMC] \
-            [list CMC $off RNB] [list RNB $on VBCM] [list OUTN $off RNT] [list RNT $on VCMO]] $band
-        ring $tap -7.0 $base 7.0 $::y
+        set wide [list $model 0.84 $l]
+        set d [list CMC $dummy CMC $model 0.65 $l]
+        row -6.75 1.5 $model 0.42 $l [list \
+            [list VCMO $on RPT] [list RPT $off OUTP] [list VBCM $on RPB {*}$wide] [list RPB $off CMC {*}$wide] \
+            $d $d [list CMC $off RNB {*}$wide] [list RNB $on VBCM {*}$wide] [list OUTN $off RNT] \
+            [list RNT $on VCMO]] $band
+        ring $tap -8.0 $base 8.0 $::y
         if {$tap eq "n"} {
-            rect nwell -7.4 [expr {$base - 0.4}] 7.4 [expr {$::y + 0.4}]
+            rect nwell -8.4 [expr {$base - 0.4}] 8.4 [expr {$::y + 0.4}]
         }
         set ::y [expr {$::y + 1.0}]
     }
@@ -829,11 +947,21 @@ foreach cell {ota sre cmfb core} {
     set ::bbox($cell) [lmap value [box values] {expr {$value / 200.0}}]
     lassign $::bbox($cell) x1 y1 x2 y2
     puts [format "%s: %.2f x %.2f um" $cell [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    writeall force $cell {*}[cellname list children $cell]
+}
+
+# Write the GDS once, before any DRC check. Magic 8.3 drops the resistor implant (RPM) of a cell that it has
+# already written or checked, and the resistor would then be read back as plain poly.
+load core
+gds write core
+
+# check each cell
+foreach cell {ota sre cmfb core} {
+    load $cell
+    select top cell
     drc style drc(full)
     drc check
     drc catchup
     puts "$cell: [drc list count total] Magic DRC errors"
-    writeall force $cell {*}[cellname list children $cell]
-    gds write $cell
 }
 quit -noprompt
