@@ -25,8 +25,8 @@ namespace eval ota {
         load_n          M6          VDD   LN    6
         pcascode_p      M7          LP    OUTP  6
         pcascode_n      M8          LN    OUTN  6
-        ncascode_p      M9          OUTP  FP    4
-        ncascode_n      M10         OUTN  FN    4
+        ncascode_p      M9          OUTP  FP    2.5
+        ncascode_n      M10         OUTN  FN    2.5
         sink_p          M11         FP    VSS   4.5
         sink_n          M12         FN    VSS   4.5
     }
