@@ -70,13 +70,13 @@ The noise row reads the input-referred integrated noise, differential rms: the s
 
 The currents in this section are the design currents at tt written beside the devices in the schematics, and each other figure names its run and view.
 
-The OTA is a folded cascode with a pfet_01v8_lvt input pair (W = 480 um, L = 0.35 um, 160 uA a side, body on VDD) whose drains are cascoded by pfet_01v8_lvt devices with their gates at VSS, so the folding nodes carry neither the pair's gds nor its drain capacitance. The summing nodes sit at VCMI (0.30 V), which keeps the pair in saturation at 1.62 V. A bleed of 130 uA on each pair drain takes most of the pair's current to ground at 0.35 to 0.7 V, where an NMOS current source runs in strong inversion and is quiet, so the folding sinks carry only 110 uA, at 0.12 to 0.19 V over the corners (schematic, doc/failures/noise-second-ota.md). The loads carry 40 uA. The NMOS cascodes are gain-boosted by NMOS amplifiers that hold each folding node through a level-shift diode, and each amplifier's current is capped 10 uA above its rest, so a steered pair cannot drive its cascode gate to ground. A clamp limits each folding node's rise while the pair is steered, and a copy of the clamp current is mirrored back into the same side's output. A 0.5 pF MIM capacitor between the outputs lowers the amplification-phase noise. The common-mode feedback acts on 60 of the tail's 320 uA through short PMOS devices, whose noise is common mode. The plan of this OTA, written before its schematic and reviewed, is doc/ota_plan.md, and the ten largest noise sources before and after it are in doc/failures/noise-second-ota.md.
+The OTA is a folded cascode with a pfet_01v8_lvt input pair (W = 480 um, L = 0.35 um, 193 uA a side at tt, body on VDD) whose drains are cascoded by pfet_01v8_lvt devices with their gates at VSS, so the folding nodes carry neither the pair's gds nor its drain capacitance. The summing nodes sit at VCMI (0.30 V), which keeps the pair in saturation at 1.62 V. A bleed of 130 uA on each pair drain takes most of the pair's current to ground at 0.35 to 0.7 V, where an NMOS current source runs in strong inversion and is quiet, so the folding sinks carry only 113 uA, at 0.12 to 0.19 V over the corners (schematic, doc/failures/noise-second-ota.md). The loads carry 40 uA. The NMOS cascodes are gain-boosted by NMOS amplifiers that hold each folding node through a level-shift diode, and each amplifier's current is capped 10 uA above its rest, so a steered pair cannot drive its cascode gate to ground. The NMOS cascodes are 60 um wide, and each cascode gate has a ceiling: a comparator against a replica of the cascode at a higher current density pulls the gate down once the cascode falls into triode at full scale, so the booster cannot creep, and it is off at rest, so the boosted gain stays. A comparator clamp holds each folding node near VREF, a replica of the boosters' rest level about 0.1 V above the node, through a diode that sets the clamp at twenty times the comparator's current, and a copy of the clamp current is mirrored back into the same side's output. A 0.4 pF MIM capacitor between the outputs lowers the amplification-phase noise. The common-mode feedback acts on 60 of the tail's 320 uA through short PMOS devices, whose noise is common mode. The plan of this OTA, written before its schematic and reviewed, is doc/ota_plan.md, and the ten largest noise sources before and after it are in doc/failures/noise-second-ota.md.
 
 The slew-rate enhancer senses the summing nodes with two pfet_01v8_lvt threshold pairs, one for each sign, whose width ratio and the dead-zone currents behind them set a threshold of about 105 mV at tt that rises with temperature (104 to 110 mV at tt, 119 to 129 mV at ss_hot and 89 to 93 mV at ff_cold, from `signoff sim benches/outside.toml sre`, schematic). Above the threshold the rectified pair current is mirrored up to class-B push devices on VDDX and pull devices on VSSX, so the auxiliary current falls with the error and is zero at rest. The push devices and their mirror are pfet_01v8_hvt, so they leak 1.4 nA instead of 0.64 uA at ff, 125 C with their gates clamped (the settle bench on the schematic, doc/failures/sre-push-leakage.md). The enhancer runs in p2 only, and its output gates are clamped to their rails in p1.
 
-The CMFB is switched-capacitor, with a 150 fF sense capacitor and a 75 fF refresh capacitor per side and minimum-size switches. The refresh capacitors are charged between VCMO and VBCM in p1 and placed across the sense capacitors in p2. Its DC gain is one, so the output common mode sits off VCMO by the difference between the CMFB device's gate at balance and VBCM, and every replica in the bias cell is matched in drain voltage and finger width to the device that it stands for.
+The CMFB is switched-capacitor, with a 150 fF sense capacitor and a 75 fF refresh capacitor per side. Its switches are of minimum size, except the four on the CMC and VBCM side, which are twice as wide, and the two p2 switches among them have dummies on CMC. The refresh capacitors are charged between VCMO and VBCM in p1 and placed across the sense capacitors in p2. Its DC gain is one, so the output common mode sits off VCMO by the difference between the CMFB device's gate at balance and VBCM, and every replica in the bias cell is matched in drain voltage and finger width to the device that it stands for.
 
-The bias mirrors IREF through a cascoded diode of 30 units into a fixed mirror of 24 units and binary-weighted mirrors of 1, 2, 4 and 8 units switched by TRIM3 to TRIM0, so the trimmed current is IREF (24 + code)/30, nominal at code 6. Every current of the stage is a copy of the trimmed current, so the quiescent supply current is what the production trim sets: 636.9 uA at tt and code 6 (trim bench, `make signoff`, extracted core), against the target of 636.4 uA that the same bench measured on the schematic. The production trim (tcl/trim.tcl) is a successive-approximation search that measures the supply current at each code it tries, then compares the code found with the code above it and keeps the nearer. It runs at 27 C and 1.8 V, and the code is then held.
+The bias mirrors IREF through a cascoded diode of 30 units into a fixed mirror of 24 units and binary-weighted mirrors of 1, 2, 4 and 8 units switched by TRIM3 to TRIM0, so the trimmed current is IREF (24 + code)/30, nominal at code 6. Every current of the stage is a copy of the trimmed current, so the quiescent supply current is what the production trim sets: 636.9 uA at tt and code 6 (trim bench, `make signoff`, extracted core), against the target that the same bench measures on the schematic (653.5 uA for the reworked OTA). The production trim (tcl/trim.tcl) is a successive-approximation search that measures the supply current at each code it tries, then compares the code found with the code above it and keeps the nearer. It runs at 27 C and 1.8 V, and the code is then held.
 
 The trim register (rtl/trim_register.sv) holds the 4-bit code that the tester writes, drives code 6 from reset, and ignores writes once its lock is set, until the next reset. Its testbench in Icarus writes every code around the bias model and checks the current that follows, its reset test fails on any unknown output, and it goes through the kit's stock OpenROAD flow for sky130hd from flow/run_flow.tcl. The real-number model (model/stage_model.sv) takes its parameters from block simulations of the extracted core that the model bench makes at its corner. Its equations, parameters and long records (linearity, noise and trim) are in doc/model_records.md, and doc/datasheet.md tells you how to use it.
 
@@ -106,6 +106,7 @@ These runs were made outside CI:
 
 ## Known limits
 
+- The OTA and CMFB schematics were reworked after the core was last drawn, for the booster's recovery at 125 C (design-failure note Booster recovery at 125 C, where their schematic figures are). The results table and every figure above marked extracted core come from the earlier drawing, which the reworked schematics no longer match, so LVS of the core fails until it is drawn again.
 - At the crossing of fast transistors, 125 C, 1.62 V and low passives the stage settles in 90.3 ns and starts 8.04 mV off its output common mode (extracted core, `signoff sim benches/outside.toml settle --corner ff_hot_lowvdd --samples 0`; 87.3 ns and 6.74 mV on the schematic, `--schematic`). After a full-scale step the gain-boosting amplifier of the rising side slews back at its current cap, and the output overshoots before it settles. The starting common-mode error is the charge of the CMFB switches on the CMC side (with ideal switches there it reads 2.97 mV on the schematic). Fourteen recorded attempts on the booster's cap and compensation, a clamp of the cascode gates, the CMFB switches and the enhancer either missed here or broke a row at a CI corner; dummies on the CMFB switches bring the common mode to 3.94 mV on the schematic without moving the CI corners, but no change found ends the settling tail here without slowing ss_hot, so none is built. The amplifier's own current at 0.4 V is 75 uA there against 104 to 122 uA at the CI corners (sre_ota_current, `make crossings`, schematic), because the folding-node clamp's follower loses its level shift at ff and 125 C; a clamp that holds its level over the corners is the route left, and the crossing stays in signoff/pending with these figures (doc/failures/fast-hot-low-settling.md).
 - The folding-node clamp does not hold its node within the 0.1 V of the plan: the node moves 0.46 to 0.71 V in a full-scale step over the CI corners (`fold_excursion_mv` of the settle bench, `make signoff`, extracted core). Its recovery is inside the settling figures, and the enhancer fires once per step.
 - Over the 20 mismatch samples at tt the settle bench starts up to 5.9 mV off its output common mode (three samples over 5 mV, `make signoff`, extracted core), above the 5 mV that the row settle_cm_start holds at the nominal corners; no row judges that figure over mismatch. No run has yet separated which mismatched devices set it; the settling and quiet rows hold in every sample.

@@ -66,3 +66,5 @@ One more change tested the enhancer's share:
 | 14 | the enhancer's ISRE diode cut from four units to three, so every current mirrored from ISRE rises by a third | 88.2 ns, 6.74 mV; enhancer peak 0.198 mA against 0.192 mA | tt 52.3, ss_hot 57.7, ff_cold 43.9 ns | the peak rises 12% at tt and 14% at ff_cold but 3% at the crossing, and ss_hot slows by 4 ns |
 
 At the crossing the enhancer's peak does not follow its bias; no run has separated why (the push devices' drain voltage, with the rising output near the 1.62 V supply, is one candidate). The amplifier's own slewing is short there as well: its output current at 0.4 V is 75 uA against 104 to 122 uA at the CI corners (sre_ota_current, `make crossings` and `make cells`, schematic), because the folding-node clamp's follower loses its level shift at ff and 125 C and the steered pair's on side runs out of drain voltage (design-failure note Folding-node recovery after a full-scale step). Ending the slewing sooner there needs a folding-node clamp whose level holds over the corners, or more enhancer push at low headroom, and attempt 12 would then serve the starting common mode. None of these is built. The crossing stays in signoff/pending with its best figure on the extracted core, 90.3 ns and 8.04 mV.
+
+The reworked OTA and CMFB schematics, with a comparator clamp whose level holds over the corners, ceilings on the cascode gates and dummies on the CMFB's p2 switches, settle at ff, 1.62 V, 125 C (now the locked corner ff_hot) and start close to the output common mode there (design-failure note Booster recovery at 125 C).

@@ -29,3 +29,5 @@ The follower runs in weak inversion, so its shift falls from 0.55 V cold to 0.06
 At ss_cold the shift is large enough that the clamp conducts 1.8 uA at rest and its copy 3.5 uA, above the mirror's dead zone (2.3 uA in an operating point of the bench's deck, not committed), so the mirror returns 1.2 uA into each output at rest there. That is a common-mode current that the CMFB absorbs; the schematic's notes now give these figures.
 
 Operating points of the same copies with the follower in moderate inversion (W 1 to 4 um, netlist copies not committed) moved the whole shift up or down but kept its spread: at W 1 um it ran from 0.25 V at the crossing to 0.70 V at ss_cold, and the clamp then drew 48 uA at rest at ss_cold. A clamp gate taken from a replica of the folding node's rest level would track the clamp's own threshold instead; it is a change to the OTA and to its drawing, not made in this revision.
+
+The follower has since given way to a comparator clamp against a replica of the boosters' rest level (design-failure note Booster recovery at 125 C).

@@ -22,4 +22,4 @@ The sampling-phase figure is set at 601.5 ns, in the p1 that follows the -0.6 V 
 
 ## Fix
 
-None. The deck keeps its largest step of 0.1 ns, because no coarser step tried holds the sampling-phase figure within 5%, although every reading is about a tenth of the 1% that its row allows. Expect the settle bench to take about three times as long as the 1000 ns deck did, in each mismatch sample too.
+The deck runs with a largest step of 0.5 ns. That step holds the settling figures within 0.03 ns and reads the sampling-phase figure 6.5% low at ss_hot, still about a tenth of the 1% that its row allows; no coarser step tried holds that figure within 5% of the 0.1 ns reading. One run takes about 6 minutes at ss_hot on one thread, against 16 minutes at 0.1 ns.
