@@ -41,21 +41,23 @@ Run one bench, at the corners that you name:
 | sre_threshold_low | at least 75 mV | 103.9 | 91.36 | 119.1 | 89.12 | schematic |
 | sre_threshold_high | at most 130 mV | 109.6 | 97.82 | 128.6 | 92.74 | schematic |
 | sre_turnoff | at most 0.9 ns, at ff_cold only | 0.955 | 0.8364 | 1.192 | 0.8411 | schematic |
-| sre_charge | at most 0.49 pC, at ff_cold only | 0.4297 | 0.2928 | 0.4436 | 0.443 | schematic |
+| sre_charge | at most 0.49 pC, at ff_cold only | 0.4328 | 0.2933 | 0.4521 | 0.4455 | schematic |
 | sre_peak_max | no limit (mA) | 0.3376 | 0.2457 | 0.2679 | 0.4043 | schematic |
 | sre_peak_min | no limit (mA) | 0.2687 | 0.2129 | 0.2296 | 0.2955 | schematic |
-| sre_ota_current | no limit (mA) | 0.1124 | 0.1044 | 0.1043 | 0.1224 | schematic |
-| fold_steered | no limit (mV) | 490.1 | 330.7 | 540.5 | 451.2 | schematic |
-| fold_follower_shift | no limit (mV) | 325 | 548.3 | 249.7 | 355.1 | schematic |
-| fold_clamp_rest | no limit (uA) | 0.1538 | 1.817 | 0.4059 | 0.0393 | schematic |
-| fold_clamp_copy_rest | no limit (uA) | 0.8545 | 3.523 | 1.296 | 0.4488 | schematic |
-| fold_mirror_rest | no limit (uA) | 5.033e-11 | 1.186 | 9.927e-07 | 7.417e-16 | schematic |
+| sre_ota_current | no limit (mA) | 0.1157 | 0.105 | 0.1113 | 0.1254 | schematic |
+| fold_steered | no limit (mV) | 432.5 | 312.6 | 410 | 419.6 | schematic |
+| fold_reference_gap | no limit (mV) | 101.2 | 113.6 | 103.1 | 99.39 | schematic |
+| fold_clamp_rest | no limit (uA) | 1.318e-07 | 1.23e-10 | 7.712e-05 | 5.359e-11 | schematic |
+| fold_clamp_copy_rest | no limit (uA) | 9.657e-07 | 7.944e-10 | 0.000282 | 7.187e-10 | schematic |
+| fold_mirror_rest | no limit (uA) | 2.19e-06 | 5.057e-07 | 0.0003377 | 9.606e-07 | schematic |
+| ceiling_gap | no limit (mV) | 30.56 | 27.01 | 41.12 | 23.14 | schematic |
+| ceiling_rest | no limit (uA) | 4.958e-06 | 4.074e-06 | 3.344e-05 | 3.455e-06 | schematic |
 | sre_charge_after | no limit (pC) | 0.0753 | 0.04835 | 0.07707 | 0.07914 | schematic |
-| ota_gain | at least 70 dB (stretch) | 76.82 | 73.1 | 75.84 | 77.87 | schematic |
-| ota_noise | no limit (uV) | 30.66 | 24.73 | 39.31 | 24.35 | schematic |
-| ota_noise_1khz | no limit (nV/rtHz) | 52.11 | 56.24 | 52.76 | 49.09 | schematic |
-| ota_noise_1mhz | no limit (nV/rtHz) | 7.074 | 5.855 | 9.037 | 5.662 | schematic |
-| ota_cm_op | at most 10 mV | 5.973 | 4.698 | 2.039 | 7.868 | schematic |
+| ota_gain | at least 70 dB (stretch) | 76.83 | 75.78 | 75.89 | 77.86 | schematic |
+| ota_noise | no limit (uV) | 30.93 | 24.55 | 39.57 | 24.6 | schematic |
+| ota_noise_1khz | no limit (nV/rtHz) | 52.16 | 49.92 | 52.63 | 49.18 | schematic |
+| ota_noise_1mhz | no limit (nV/rtHz) | 7.128 | 5.745 | 9.072 | 5.717 | schematic |
+| ota_cm_op | at most 10 mV | 5.767 | 3.223 | 1.166 | 7.829 | schematic |
 <!-- end of cells -->
 
 ## Crossings
