@@ -14,8 +14,9 @@ set target_tolerance_pct 1.0
 # Reference currents, as shares of nominal
 set scales {0.8 1.0 1.2}
 
-# Currents already measured in this run, by deck name
+# Currents already measured in this run, by deck name, and the IREF pin's room below its supply
 set measured [dict create]
+set room [dict create]
 
 # Run length, and the window that the current is averaged over
 set stop 300e-9
@@ -99,9 +100,9 @@ proc quiescent {scale held code} {
     puts $chan "set num_threads=1"
     puts $chan "set wr_singlescale"
     puts $chan "set wr_vecnames"
-    puts $chan "save vvdd#branch"
+    puts $chan "save vvdd#branch v(VREFSUP) v(IREF)"
     puts $chan "tran 1n $::stop"
-    puts $chan "wrdata $data i(vvdd)"
+    puts $chan "wrdata $data i(vvdd) v(VREFSUP) v(IREF)"
     puts $chan "quit 0"
     puts $chan ".endc"
     puts $chan ".end"
@@ -119,11 +120,14 @@ proc quiescent {scale held code} {
     }
 
     set columns [wrdata::read $data]
-    set current [supply_mean [wrdata::column $columns time] [wrdata::column $columns i(vvdd)] {*}$::window]
+    set times [wrdata::column $columns time]
+    set current [supply_mean $times [wrdata::column $columns i(vvdd)] {*}$::window]
+    set room_mv [pin_room_mv $times [wrdata::column $columns v(vrefsup)] [wrdata::column $columns v(iref)] {*}$::window]
     if {$held} {
-        puts "trim bench: IREF [format %.2f $scale] code $code held at the corner, [format %.3f [expr {$current * 1e6}]] uA"
+        puts "trim bench: IREF [format %.2f $scale] code $code held at the corner, [format %.3f [expr {$current * 1e6}]] uA, the pin [format %.1f $room_mv] mV below its supply"
     }
     dict set ::measured $name $current
+    dict set ::room $name $room_mv
     return $current
 }
 
@@ -160,6 +164,24 @@ proc supply_mean {times currents start stop} {
     }
     if {abs($first - $second) > 0.002 * $mean} {
         error "trim bench: the supply current has not settled ($first A, then $second A)"
+    }
+    return $mean
+}
+
+# Return the mean room of the IREF pin below the reference's supply over a window, in mV
+#
+# The reference current flows from its supply into the pin, so the pin must sit below that supply.
+proc pin_room_mv {times supply pin start stop} {
+    set room {}
+    foreach high $supply low $pin {
+        if {![string is double -strict $high] || ![string is double -strict $low]} {
+            error "trim bench: the IREF pin's voltage '$low' or its supply's '$high' is not a number"
+        }
+        lappend room [expr {$high - $low}]
+    }
+    set mean [expr {1000.0 * [wrdata::mean $times $room $start $stop]}]
+    if {$mean <= 0} {
+        error "trim bench: the IREF pin sits [format %.1f [expr {-$mean}]] mV above its supply"
     }
     return $mean
 }
@@ -214,6 +236,8 @@ proc main {arguments} {
         set percent [expr {round($scale * 100)}]
         wrdata::figure code_iref_$percent $code
         wrdata::figure held_ua_iref_$percent [expr {$current * 1e6}]
+        set name [format "quiescent_%s_%02d_held" [string map {. p} $scale] $code]
+        wrdata::figure iref_room_mv_iref_$percent [dict get $::room $name]
     }
     wrdata::figure bias_error_pct [trim::worst_error_pct $::target $held]
 }

@@ -92,6 +92,16 @@ set currents {-1e-3 -1e-3 -1e-3 -440e-6 -444e-6 -444e-6 -452e-6 -460e-6}
 check_error "drifting current fails" {supply_mean $times $currents 150e-9 300e-9} "*not settled*"
 check_error "window past the run fails" {supply_mean $times $currents 150e-9 400e-9} "*outside*"
 
+# Read the IREF pin's room below its supply over the same window
+puts "trim: IREF pin room"
+set times {0 100e-9 150e-9 225e-9 300e-9}
+set supply {1.62 1.62 1.62 1.62 1.62}
+check_near "pin 144 mV below its supply" [pin_room_mv $times $supply {1.2 1.3 1.476 1.476 1.476} 150e-9 300e-9] 144.0 1e-6
+check_near "start-up left out of the window" [pin_room_mv $times $supply {0.0 0.5 1.494 1.494 1.494} 150e-9 300e-9] 126.0 1e-6
+check_error "pin above its supply fails" {pin_room_mv $times $supply {1.7 1.7 1.7 1.7 1.7} 150e-9 300e-9} "*above its supply*"
+check_error "garbled pin voltage fails" {pin_room_mv $times $supply {1.4 1.4 1.4x 1.4 1.4} 150e-9 300e-9} "*not a number*"
+check_error "missing pin voltage fails" {pin_room_mv $times $supply {1.4 1.4} 150e-9 300e-9} "*not a number*"
+
 # Hold the design target to the current at code 6 within 1%, above and below
 puts "trim: design target"
 check_near "current on the target" [check_target 478e-6 478e-6] 0.0 1e-9
