@@ -675,7 +675,7 @@ proc ota {} {
     set base $::y
     set nhalf 51.0
     set left {
-        {VSS LXP LXP nfet_01v8 0.5 0.5 1} {VSS VBN LTP nfet_01v8_lvt 4 4 1}
+        {VSS LXP LXP nfet_01v8 0.5 0.5 1} {VSS VBN LTP nfet_01v8_lvt 8 4 1}
         {LAP GP LTP nfet_01v8 5 1 1} {LTP VGRP LBP nfet_01v8 5 1 1} {LBP VGRP LTP nfet_01v8 5 1 1}
         {LTP GP LAP nfet_01v8 5 1 1} {VSS LXP GP nfet_01v8 2 0.5 1} {VSS VBN FP nfet_01v8_lvt 7.3 4 1}
         {VGRP VGRP FP nfet_01v8 3.3 0.3 1} 0.6

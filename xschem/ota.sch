@@ -1192,7 +1192,7 @@ C {lab_pin.sym} -1780 1910 0 0 {name=l251 lab=LTN}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -1900 2000 0 0 {name=MLTN
 body=VSS
 L=4
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1204,7 +1204,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {1.9 uA tail, a fifth of a sink unit} -1860 2040 0 0 0.2 0.2 {}
+T {3.8 uA tail, two fifths of a sink unit: it slews the mirror node 0.6 V within the step through the drawn wiring} -1860 2040 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1880 1970 0 0 {name=l252 lab=LTN}
 C {lab_pin.sym} -1920 2000 0 0 {name=l253 lab=VBN}
 C {lab_pin.sym} -1880 2030 0 0 {name=l254 lab=VSS}
@@ -1423,7 +1423,7 @@ C {lab_pin.sym} 820 1910 0 0 {name=l287 lab=LTP}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 700 2000 0 0 {name=MLTP
 body=VSS
 L=4
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

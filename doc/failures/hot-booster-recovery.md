@@ -17,7 +17,7 @@ The OTA and CMFB schematics were reworked as follows.
 | part | change |
 |---|---|
 | NMOS cascodes M9, M10 | W 20 um (nf 4) widened to W 60 um (nf 12), so the falling side keeps more of its gain at full scale |
-| ceiling on each cascode gate | a replica of the cascode (MLRN, MLRP) at 1.7 times its current density, an nfet_01v8 pair (L 1, W 10) on a 1.9 uA tail that compares the gate with the replica's gate, a PMOS mirror, a small rectifier and a pull-down of four times the rectified current, off at rest |
+| ceiling on each cascode gate | a replica of the cascode (MLRN, MLRP) at 1.7 times its current density, an nfet_01v8 pair (L 1, W 10) on a 3.8 uA tail (1.9 uA in the schematic figures below; see The drawn core) that compares the gate with the replica's gate, a PMOS mirror, a small rectifier and a pull-down of four times the rectified current, off at rest |
 | folding-node clamps | the follower gives way to a pfet_01v8 pair (L 0.35, W 10) on half a bias unit (5.4 uA at tt) that compares the folding node with VREF, and drives a diode (W 0.5) that sets the clamp M19, M20 and its copy M21, M22 at twenty times its current |
 | VREF | a replica of the boosters' rest level at 2.8 uA, each device at the density of the one it stands for, lifted by a res_high_po resistor (W 0.35, L 33) |
 | dead zone of the clamp mirror (M27, M28) | removed, because the clamp's copy is now off at rest (at most 0.4 nA, fold_clamp_copy_rest of the enhancer bench, schematic) |
@@ -26,7 +26,7 @@ The OTA and CMFB schematics were reworked as follows.
 
 Two parts behave differently from the first sizing. The ceiling's rectifier must be small (L 0.5). At the trip its current is a fraction of a microamp, and with L = 2 devices the node between the rectifier's diode and its mirror has to swing about 0.7 V on some 75 fF (a hand estimate from the gate areas), so in attempt 3 the pull-down came on 80 to 110 ns into the step, after the slow tail. The ceiling's trip must also sit below the gate's climb at ff and 125 C (about 50 mV), or the ceiling engages weakly and just as slowly. Half-width dummies on the refresh capacitors for the p1 switches cut the starting common mode in the settle bench, which starts warm, but left a steady offset of 18.5 mV after start-up at ff, 1.62 V, 125 C (startup bench), against 2.4 mV without them (attempts 2 and 10 below).
 
-The additions would have cost about 38 uA at tt (1.295 mW, power bench, schematic). The clamp comparators run on half a bias unit, the ceilings on a third of a unit and a 1.9 uA tail, and VREF on a quarter of a unit, which brings the static power to 1.257 mW.
+The additions would have cost about 38 uA at tt (1.295 mW, power bench, schematic). The clamp comparators run on half a bias unit, the ceilings on a third of a unit and a 1.9 uA tail, and VREF on a quarter of a unit, which brought the static power to 1.257 mW before the ceilings' tails were doubled for the drawn core.
 
 ## Figures of the reworked schematic
 
