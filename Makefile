@@ -66,10 +66,10 @@ endif
 # Runs outside CI, from their own configuration
 OUTSIDE := benches/outside.toml
 CELL_BENCHES := tgate clkbuf sre ota
-CELL_CORNERS := tt ss_cold ss_hot ff_cold
-CROSSINGS := ss_cold ff_hot_lowvdd ss_hot_lowrc ff_cold_highrc
+CELL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+CROSSINGS := ss_cold ss_hot_lowrc ff_cold_highrc
 CROSSING_BENCHES := settle function $(CELL_BENCHES)
-CORNERS ?= tt,ss_cold,ss_hot,ff_cold
+CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
 CELLS_TABLE = tclsh tcl/crossings_table.tcl $(OUTSIDE) doc/crossings.md cells $(CELL_CORNERS:%=build/cells/%)
 CROSSINGS_TABLE = tclsh tcl/crossings_table.tcl $(OUTSIDE) doc/crossings.md crossings $(CROSSINGS:%=build/crossings/%) build/crossings/ss_hot_lowbias
 

@@ -255,3 +255,76 @@ The second OTA's schematic departed from its plan in the places below.
    * - Bleed of 100 uA a side, 10 units of W = 4 um
      - The schematic has 13 units of W = 6 um, 130 uA a side (the text beside MKP and MKN). The wider unit is the fix of DR27; no run recorded in doc/ gives the reason for the larger current.
      - none
+
+Review of the signed-off stage
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 28 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR30 to DR33 settled value taken too early
+     - Hot boosters crept past 96.5 ns, where the band was centred: 121 ns at ss_hot.
+     - serious
+     - Long phases in the settle bench; the recovery plan below.
+     - ``settling`` rows
+
+Review of the recovery plan
+---------------------------
+
+The recovery plan (doc/recovery_plan.md) was given with the specification, the architecture and the present circuit to one reviewer with no part in it, who worked its cases by hand and with decks of single devices and of the clamp loop in the kit. The plan was then changed as the fix column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 28 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR41 clamp loop with two integrators
+     - A comparator whose high-impedance output drives the clamp gate makes a loop with the folding node that oscillates at 100 to 170 MHz for as long as it clamps (ss_hot, 90 uA surplus, tails of 5 to 20 uA). The pair drain then loses its headroom.
+     - serious
+     - The comparator's difference current drives a diode that mirrors into the clamp and its copy (1:20 in the schematic), so the clamp gate is a low-impedance node.
+     - ``settling`` rows; ``fold_excursion_mv`` of the settle bench
+   * - DR42 ss_hot not closed
+     - The plan's circuit was recorded at 76.8 and 76.1 ns at ss_hot on the schematic, against a 70 ns target, and extraction added about 10 ns to the present core.
+     - serious
+     - The output MIM is sized against the noise margin that the clamp returns (0.4 pF).
+     - ``settling`` row at ss_hot
+   * - DR43 ceiling offset
+     - A pfet_01v8_lvt ceiling pair with its mirror and replica has an offset of about 8 mV sigma, against a trip margin of 32 to 54 mV, so about 2% of sides would trip above the 70 mV creep at ss_hot.
+     - serious
+     - An nfet_01v8 pair (W 10, L 1), about a quarter of the offset, and a mismatch run of the settle bench at ss_hot.
+     - ``settling_fast_hot_mismatch`` row; five samples at ss_hot outside CI (design-failure note Booster recovery at 125 C)
+   * - DR44 power budget
+     - The additions cost 31 to 50 uA against the 39 uA that 1.3 mW leaves at tt.
+     - serious
+     - The clamp comparators run on half a bias unit, the ceilings on a third of one and a 3.8 uA tail, and VREF on a quarter of one.
+     - ``static_power`` row
+   * - DR45 starting common mode at ff_hot
+     - The CMFB dummies read 3.94 mV on the schematic, and extraction added 1.3 mV before, against 5 mV.
+     - serious
+     - The schematic's target is 3.5 mV.
+     - ``settle_cm_start`` row at ff_hot
+   * - DR46 offset of the clamp reference
+     - A resistor carrying a bias unit gives 0.08 to 0.13 V over the resistor corners and temperature, not 0.09 to 0.11 V.
+     - minor
+     - The window is stated as it is, with res_high_po, whose temperature coefficient ngspice keeps.
+     - ``fold_reference_gap`` of the enhancer bench, doc/crossings.md
+   * - DR47 noise of the ceiling
+     - The ceiling's replica branch adds the noise of half a VBP and half a VBN unit to each folding node, about 1.5 uV.
+     - minor
+     - Counted in the noise budget.
+     - ``noise`` row
+   * - DR48 CPU time of the long phases
+     - With a largest step of 0.1 ns the 3 us settle deck takes about 16 minutes at ss_hot on the extracted core, and the mismatch rows run it 20 times.
+     - minor
+     - A largest step of 0.5 ns, which moves the settling figures by under 0.03 ns.
+     - the CI run time in the README

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] crossings_table.tcl]
 
 namespace eval results {
-    variable corners {tt ss_cold ss_hot ff_cold}
+    variable corners {tt ss_cold ss_hot ff_cold ff_hot}
 
     # Benches that simulate no netlist of the stage, or compare one with the model, name their own view,
     # and so do rows that read one block of such a bench. Their runs still hold the stage's cells.

@@ -53,28 +53,30 @@ check "min row takes the smaller, first" {[string match "*| phase_margin | at le
 # Take the margin from the worst corner, in either order, and give a missed row a negative one
 values_case $csv {{settling tt 40} {settling ss_hot 70} {phase_margin tt 65} {phase_margin ss_hot 80}}
 set table [results::table $config $csv ci]
-check "max row's margin from its worst corner, second" {[string match "*| settling | at most 80 ns | 40 | - | 70 | - | 10 |*" $table]}
-check "min row's margin from its worst corner, first" {[string match "*| phase_margin | at least 60 deg | 65 | - | 80 | - | 5 |*" $table]}
+check "max row's margin from its worst corner, second" {[string match "*| settling | at most 80 ns | 40 | - | 70 | - | - | 10 |*" $table]}
+check "min row's margin from its worst corner, first" {[string match "*| phase_margin | at least 60 deg | 65 | - | 80 | - | - | 5 |*" $table]}
 values_case $csv {{settling ss_hot 70} {settling tt 40} {phase_margin ss_hot 80} {phase_margin tt 65}}
 set table [results::table $config $csv ci]
-check "max row's margin from its worst corner, first" {[string match "*| settling | at most 80 ns | 40 | - | 70 | - | 10 |*" $table]}
-check "min row's margin from its worst corner, second" {[string match "*| phase_margin | at least 60 deg | 65 | - | 80 | - | 5 |*" $table]}
+check "max row's margin from its worst corner, first" {[string match "*| settling | at most 80 ns | 40 | - | 70 | - | - | 10 |*" $table]}
+check "min row's margin from its worst corner, second" {[string match "*| phase_margin | at least 60 deg | 65 | - | 80 | - | - | 5 |*" $table]}
 values_case $csv {{settling tt 92.5} {phase_margin tt 55}}
 set table [results::table $config $csv ci]
-check "missed max row has a negative margin" {[string match "*| settling | at most 80 ns | 92.5 | - | - | - | -12.5 |*" $table]}
-check "missed min row has a negative margin" {[string match "*| phase_margin | at least 60 deg | 55 | - | - | - | -5 |*" $table]}
+check "missed max row has a negative margin" {[string match "*| settling | at most 80 ns | 92.5 | - | - | - | - | -12.5 |*" $table]}
+check "missed min row has a negative margin" {[string match "*| phase_margin | at least 60 deg | 55 | - | - | - | - | -5 |*" $table]}
 
 # Keep corners apart and mark a row with no value as not built
 values_case $csv {{settling tt 40} {settling ss_hot 70}}
 set table [results::table $config $csv ci]
-check "corners kept apart, view from the extracted cell" {[string match "*| settling | at most 80 ns | 40 | - | 70 | - | 10 | extracted core | ci |*" $table]}
-check "row with no value not built" {[string match "*| phase_margin | at least 60 deg | - | - | - | - | - | not built | - |*" $table]}
+check "corners kept apart, view from the extracted cell" {[string match "*| settling | at most 80 ns | 40 | - | 70 | - | - | 10 | extracted core | ci |*" $table]}
+check "row with no value not built" {[string match "*| phase_margin | at least 60 deg | - | - | - | - | - | - | not built | - |*" $table]}
+values_case $csv {{settling ff_hot 75} {settling tt 40}}
+check "ff_hot in the last corner column and its margin" {[string match "*| settling | at most 80 ns | 40 | - | - | - | 75 | 5 | extracted core | ci |*" [results::table $config $csv ci]]}
 
 # A bench whose runs extracted nothing keeps the netlist kind; a row without a limit shows its largest
 values_case $csv {{phase_margin tt 70} {peaking tt 0.5} {peaking ss_hot 0.2} {peaking {tt vdd=1.62} 1.5}}
 set table [results::table $config $csv ci]
-check "bench without an extracted cell keeps its netlist kind" {[string match "*| phase_margin | at least 60 deg | 70 | - | - | - | 10 | schematic | ci |*" $table]}
-check "row without a limit shows its largest" {[string match "*| peaking | no limit, largest shown (dB) | 1.5 | - | 0.2 | - | - | schematic | ci |*" $table]}
+check "bench without an extracted cell keeps its netlist kind" {[string match "*| phase_margin | at least 60 deg | 70 | - | - | - | - | 10 | schematic | ci |*" $table]}
+check "row without a limit shows its largest" {[string match "*| peaking | no limit, largest shown (dB) | 1.5 | - | 0.2 | - | - | - | schematic | ci |*" $table]}
 values_case $csv {{peaking {tt vdd=1.62} 1.5} {peaking tt 0.5}}
 check "row without a limit shows its largest, first" {[string match "*| peaking | no limit, largest shown (dB) | 1.5 |*" [results::table $config $csv ci]]}
 
@@ -88,7 +90,7 @@ max = 0}
 close $chan
 run_cells $spec logic tt {{* core, extracted by Magic}}
 values_case $csv {{logic_bench tt 0}}
-check "logic bench names its own view" {[string match "*| logic_bench | at most 0 | 0 | - | - | - | 0 | RTL in Icarus | ci |*" [results::table $config $csv ci]]}
+check "logic bench names its own view" {[string match "*| logic_bench | at most 0 | 0 | - | - | - | - | 0 | RTL in Icarus | ci |*" [results::table $config $csv ci]]}
 
 # A row of the model bench that reads the bias cell names its own view over its bench's
 set chan [open $config a]
@@ -106,8 +108,8 @@ close $chan
 run_cells $spec model tt {{* core, extracted by Magic}}
 values_case $csv {{trim_range_top tt 1.3} {model_agreement tt 7.5}}
 set table [results::table $config $csv ci]
-check "trim range row names its own view" {[string match "*| trim_range_top | at least 1.1875 | 1.3 | - | - | - | 0.1125 | bias schematic, model bench | ci |*" $table]}
-check "model row takes its bench's view" {[string match "*| model_agreement | at most 15 | 7.5 | - | - | - | 7.5 | model against extracted core | ci |*" $table]}
+check "trim range row names its own view" {[string match "*| trim_range_top | at least 1.1875 | 1.3 | - | - | - | - | 0.1125 | bias schematic, model bench | ci |*" $table]}
+check "model row takes its bench's view" {[string match "*| model_agreement | at most 15 | 7.5 | - | - | - | - | 7.5 | model against extracted core | ci |*" $table]}
 
 # A bench without its run folder, or a run without its cells, fails
 file delete -force [file join $spec loop]

@@ -91,3 +91,43 @@ The settled gain error at full scale at ff, 1.62 V, 125 C reads 1.38% (function 
 | both widenings together | 1.14% |
 
 None reaches 1%, so none is built, and the 1% target stays missed at ff_hot with 1.38% as its figure.
+
+## The drawn core
+
+### Symptom
+
+The first extraction of the redrawn core, with the schematic above, settled in 60.5 and 58.2 ns at ss_hot but in 117.6 and 126.2 ns at ff_hot, where the 200 ns samples ended 0.19% and 0.17% above the settled value (settle bench, extracted core, `signoff sim signoff/mikrosettle.toml settle --corner ff_hot --at temp=125 --at vdd=1.62 --samples 0`). The schematic reads 59.7 and 56.5 ns there.
+
+### Cause
+
+At full scale the ceiling of the falling side sets the booster's settled output, so its own speed is in the settling tail. Its comparator's output node (LAP, LAN) is pulled to within about 80 mV of VDD at rest and must fall about 0.6 V before the rectifier's diode conducts, and the pair's difference current that drives it is a fraction of the 1.9 uA tail. The drawing adds 14.4 fF of wiring to that node (3.0 fF to VDD, 3.0 fF to LBP, 2.6 fF to VSS, 2.4 fF to LTP and 2.4 fF to LXP, read from the extracted netlist), about as much again as its devices, and LBP and LXP move against it. The ceiling therefore pulled the cascode gate down about 55 ns later than on the schematic (LXN, the pull-down's gate, reached 0.46 V at 96 ns into p2 against 0.48 V at 40 ns), after the gate had risen 12 mV above its settled level, and the output followed the gate back over some 100 ns.
+
+### Fix
+
+Each ceiling's tail (MLTP, MLTN) is widened from W 4 to W 8 um at L 4, 3.8 uA, so the comparator slews its output node twice as fast. The device keeps its place and its diffusion length in the drawing. It costs about 7 uW: 1.269 mW at tt on the extracted core (power bench, `signoff sim signoff/mikrosettle.toml power --corner tt --samples 0`), against 1.3 mW.
+
+Three changes were tried first in copies of the extracted netlist at ff_hot, which are not committed, run by ngspice with the start-up file that signoff writes for the kit (design-failure note Draft runs without the kit's compatibility mode), and measured as the settle bench measures:
+
+| change | ff_hot, + and - step |
+|---|---|
+| none | 117.5 / 126.2 ns |
+| the wiring capacitance of the ceilings' nodes (LAP, LBP, LTP, LXP and their partners) removed | 66.5 / 63.7 ns |
+| tails doubled (W 8) | 62.0 / 58.7 ns |
+| tails tripled (W 12) | 64.0 / 61.7 ns |
+
+### Figures of the drawn core
+
+Each is one run of the settle bench on the extracted core, `signoff sim signoff/mikrosettle.toml settle --corner C --at temp=T --at vdd=V --samples 0`, restricted to the one condition:
+
+| condition | + step | - step | end errors of the 200 ns samples | starting common mode | enhancer peak, 2 ns average |
+|---|---|---|---|---|---|
+| tt | 42.8 ns | 43.1 ns | +0.005%, +0.004% | 2.60 mV | 0.30 mA |
+| ss_cold | 51.7 ns | 51.4 ns | +0.008%, +0.009% | 1.48 mV | 0.24 mA |
+| ss_hot | 59.7 ns | 56.9 ns | -0.020%, -0.024% | 1.89 mV | 0.21 mA |
+| ff_cold | 38.7 ns | 39.2 ns | +0.002%, +0.001% | 2.66 mV | 0.40 mA |
+| ff_hot | 62.2 ns | 58.9 ns | +0.059%, +0.056% | 2.45 mV | 0.16 mA |
+| tt, 125 C, 1.62 V | 54.4 ns | 49.1 ns | -0.019%, -0.021% | 0.93 mV | 0.19 mA |
+| ff, low passives, 125 C, 1.98 V | 42.3 ns | 42.6 ns | +0.027%, +0.023% | 1.57 mV | 0.22 mA |
+
+Five fixed-seed mismatch samples at ff, 125 C, 1.98 V (`--samples 5` on the same command) settle in 63.8 to 69.7 ns, with end errors of at most 0.033%.
+Five at ss_hot (`--corner ss_hot --at temp=125 --at vdd=1.62 --samples 5`) settle in 53.9 to 58.6 ns, with end errors of at most 0.039% and starting common modes of 0.80 to 2.24 mV, so no ceiling trips at rest or leaves a slow tail in those samples.
