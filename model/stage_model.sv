@@ -9,6 +9,7 @@ module stage_model #(
     // loop, at IBIAS_NOMINAL
     parameter real BETA = 0.0,
     parameter real TAU = 0.0,
+    parameter real TAU2 = 0.0,
     parameter real GM = 0.0,
     parameter real GAIN = 0.0,
     parameter real OTA_MAX = 0.0,
@@ -54,6 +55,7 @@ module stage_model #(
     real vid;
     real drive;
     real ota_current;
+    real ota_out = 0.0;
     real sre_target;
     integer seed;
 
@@ -86,10 +88,12 @@ module stage_model #(
 
     // Check the extracted parameters
     initial begin
-        if (CS <= 0.0 || CF <= 0.0 || BETA <= 0.0 || BETA >= 1.0 || TAU <= 0.0 || GM <= 0.0 || GAIN <= 1.0 || OTA_MAX <= 0.0
+        if (CS <= 0.0 || CF <= 0.0 || BETA <= 0.0 || BETA >= 1.0 || TAU <= 0.0 || TAU2 <= 0.0 || GM <= 0.0 || GAIN <= 1.0 || OTA_MAX <= 0.0
                 || SRE_THRESHOLD <= 0.0 || SRE_PEAK <= 0.0 || SRE_PEAK_INPUT <= SRE_THRESHOLD
                 || SRE_KNEE <= 0.0 || SRE_LAG <= 0.0 || IBIAS_NOMINAL <= 0.0 || STEP <= 0.0)
             $fatal(1, "stage_model: a parameter is missing or out of range");
+        if (TAU2 < 10.0 * STEP * 1.0e-9)
+            $fatal(1, "stage_model: TAU2 is shorter than ten integration steps");
         if (CLOAD_EFF <= CF * (1.0 - BETA))
             $fatal(1, "stage_model: TAU, BETA and GM give a load below the feedback capacitor's share");
         seed = seed_start;
@@ -111,6 +115,7 @@ module stage_model #(
         vout = 0.0;
         vsum = 0.0;
         isre = 0.0;
+        ota_out = 0.0;
     end
 
     // Amplify in p2
@@ -126,15 +131,17 @@ module stage_model #(
             vsum = (CS * sampled - CF * vout) / CSUM;
             vid = vsum;
 
-            // amplifier with finite gain and a limited current
+            // amplifier with finite gain and a limited current, its output current behind the loop's second
+            // pole, whose time constant TAU2 gives the loop its phase margin
             drive = vid - vout / GAIN;
             ota_current = ota_max_now * tanh_of(gm_now * drive / (2.0 * ota_max_now));
+            ota_out = ota_out + (ota_current - ota_out) * (STEP * 1.0e-9) / TAU2;
 
             // enhancer behind its lag
             sre_target = sre_static(vid, sre_peak_now);
             isre = isre + (sre_target - isre) * (STEP * 1.0e-9) / SRE_LAG;
 
-            charge = charge + 2.0 * (ota_current + isre) * STEP * 1.0e-9;
+            charge = charge + 2.0 * (ota_out + isre) * STEP * 1.0e-9;
             vout = output_of(charge, sampled);
         end
     end

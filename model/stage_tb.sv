@@ -8,6 +8,7 @@ module stage_tb;
     parameter real CF = 0.0;
     parameter real BETA = 0.0;
     parameter real TAU = 0.0;
+    parameter real TAU2 = 0.0;
     parameter real GM = 0.0;
     parameter real GAIN = 0.0;
     parameter real OTA_MAX = 0.0;
@@ -63,7 +64,7 @@ module stage_tb;
     );
 
     stage_model #(
-        .CS(CS), .CF(CF), .BETA(BETA), .TAU(TAU), .GM(GM), .GAIN(GAIN), .OTA_MAX(OTA_MAX),
+        .CS(CS), .CF(CF), .BETA(BETA), .TAU(TAU), .TAU2(TAU2), .GM(GM), .GAIN(GAIN), .OTA_MAX(OTA_MAX),
         .SRE_THRESHOLD(SRE_THRESHOLD), .SRE_PEAK(SRE_PEAK), .SRE_PEAK_INPUT(SRE_PEAK_INPUT),
         .SRE_KNEE(SRE_KNEE), .SRE_LAG(SRE_LAG), .IBIAS_NOMINAL(IBIAS_NOMINAL),
         .GM_EXPONENT(GM_EXPONENT), .OTA_MAX_EXPONENT(OTA_MAX_EXPONENT), .SRE_EXPONENT(SRE_EXPONENT),

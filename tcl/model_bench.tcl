@@ -365,6 +365,7 @@ proc main {} {
     set open [lmap o [loopgain::complex $vdata vo] b [loopgain::complex $vdata vb] {loopgain::div $o $b}]
     dict set parameters beta [model::beta $freqs $values $open]
     dict set parameters tau [expr {1.0 / (2.0 * acos(-1) * [dict get $loop crossover_mhz] * 1e6)}]
+    dict set parameters tau2 [model::second_pole [dict get $parameters tau] [dict get $loop pm_deg]]
     dict set parameters gain [expr {10.0 ** ([dict get $loop gain_db] / 20.0)}]
     dict set parameters temperature $::env(SIGNOFF_TEMP)
 
@@ -389,6 +390,7 @@ proc main {} {
     wrdata::figure gain_db [dict get $loop gain_db]
     wrdata::figure beta [dict get $parameters beta]
     wrdata::figure tau_ns [expr {[dict get $parameters tau] * 1e9}]
+    wrdata::figure tau2_ns [expr {[dict get $parameters tau2] * 1e9}]
     wrdata::figure load_pf [expr {$cload * 1e12}]
     wrdata::figure ota_max_ua [expr {[dict get $parameters ota_max] * 1e6}]
     wrdata::figure sre_threshold_mv [expr {[dict get $parameters sre_threshold] * 1e3}]

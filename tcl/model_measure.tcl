@@ -339,6 +339,20 @@ proc model::beta {freqs loop open} {
     return $middle
 }
 
+# Return the time constant of the loop's second pole from its crossover time constant and phase margin
+#
+# With a single pole at crossover and a second pole at 1/tau2, the phase margin is 90 degrees less
+# atan(tau2/tau), so tau2 = tau tan(90 - pm).
+proc model::second_pole {tau pm} {
+    if {![string is double -strict $tau] || $tau <= 0} {
+        error "model: crossover time constant '$tau' is not a positive number"
+    }
+    if {![string is double -strict $pm] || $pm <= 0 || $pm >= 90} {
+        error "model: phase margin '$pm' is not between 0 and 90 degrees"
+    }
+    return [expr {$tau * tan((90.0 - $pm) * acos(-1) / 180.0)}]
+}
+
 # Return the exponent of a power law through two points
 proc model::exponent {x0 y0 x1 y1} {
     foreach value [list $x0 $y0 $x1 $y1] {

@@ -7,7 +7,7 @@ namespace eval modelrun {
 
     # parameters of the testbench, in SI units, as the model bench writes them
     variable names {
-        CS CF BETA TAU GM GAIN OTA_MAX SRE_THRESHOLD SRE_PEAK SRE_PEAK_INPUT SRE_KNEE SRE_LAG
+        CS CF BETA TAU TAU2 GM GAIN OTA_MAX SRE_THRESHOLD SRE_PEAK SRE_PEAK_INPUT SRE_KNEE SRE_LAG
         GM_EXPONENT OTA_MAX_EXPONENT SRE_EXPONENT TEMPERATURE
         IBIAS_ZERO STEP0 STEP1 STEP2 STEP3
     }

@@ -118,6 +118,16 @@ check_near "beta is |T| over |A|" [model::beta $freqs $loop $open] 0.3 1e-6
 set bent [lmap f $freqs value $loop {expr {$f > 2e6 ? [list [expr {0.5 * [lindex $value 0]}] 0.0] : $value}}]
 check_error "beta that is not flat fails" {model::beta $freqs $bent $open} "*not flat*"
 
+# Second pole from the phase margin
+puts "model: second pole"
+check_near "76 degrees gives tan(14 degrees) of tau" [model::second_pole 8e-9 76] [expr {8e-9 * 0.249328}] 1e-5
+check_near "45 degrees puts the second pole at crossover" [model::second_pole 8e-9 45] 8e-9 1e-9
+check "a larger margin gives a later second pole" {[model::second_pole 8e-9 80] < [model::second_pole 8e-9 70]}
+check_error "margin of 90 degrees or more fails" {model::second_pole 8e-9 95} "*between 0 and 90*"
+check_error "negative margin fails" {model::second_pole 8e-9 -10} "*between 0 and 90*"
+check_error "garbled margin fails" {model::second_pole 8e-9 7x} "*between 0 and 90*"
+check_error "missing time constant fails" {model::second_pole {} 76} "*not a positive number*"
+
 # Power law of the bias
 puts "model: bias dependence"
 check_near "square-root law" [model::exponent 8e-6 1.0 13e-6 [expr {sqrt(13.0 / 8.0)}]] 0.5 1e-9
@@ -173,6 +183,21 @@ file mkdir [file join $::scratch model_broken]
 set broken [modelrun::compile $parameters [file join $::scratch model_broken] {beta 0}]
 check_error "model without its feedback factor fails" {modelrun::simulate $broken [list +samples=$samples]} "*parameter is missing*"
 check_error "model without samples fails" {modelrun::simulate $image {}} "*no +samples*"
+
+# The loop's second pole must act: a later one slows the settling, and one under ten steps is refused
+set wave_fast [file join $::scratch model_icarus wave_fast.txt]
+modelrun::write_samples $samples {0.6 -0.6}
+modelrun::simulate $image [list +samples=$samples +wave=$wave_fast +ktc=0]
+file mkdir [file join $::scratch model_slow]
+set slow [modelrun::compile $parameters [file join $::scratch model_slow] {tau2 8e-9}]
+set wave_slow [file join $::scratch model_slow wave.txt]
+modelrun::simulate $slow [list +samples=$samples +wave=$wave_slow +ktc=0]
+set fast_time [model::settling [wrdata::read $wave_fast] {1 2}]
+set slow_time [model::settling [wrdata::read $wave_slow] {1 2}]
+check "a later second pole settles later" {$slow_time > $fast_time + 2e-9}
+file mkdir [file join $::scratch model_short]
+set short [modelrun::compile $parameters [file join $::scratch model_short] {tau2 5e-11}]
+check_error "second pole under ten steps fails" {modelrun::simulate $short [list +samples=$samples]} "*ten integration steps*"
 
 # Decks that the bench inlines
 puts "model: inlined decks"
