@@ -10,11 +10,17 @@ In p2 the charge on the summing nodes is kept, so the differential summing-node 
 
 where vs is the sampled input. The amplifier and the enhancer put their currents into each output, and the charge that they deliver sets the output:
 
-    vout = (Q - Cf Cs vs / Csum) / CL,    CL = tau beta gm,    dQ/dt = 2 (Iota + Isre)
+    vout = (Q - Cf Cs vs / Csum) / CL,    CL = tau beta gm,    dQ/dt = 2 (Iout + Isre)
 
 At the start of p2 the charge is zero, so the output first steps the wrong way through Cf, as the transistors do. The amplifier is a transconductor with a limited current and a finite gain A:
 
     Iota = Imax tanh(gm (vsum - vout / A) / (2 Imax))
+
+and its output current follows that value through the loop's second pole, a first-order lag whose time constant tau2 gives the loop the phase margin pm that the loop bench measures, with a single pole at crossover and the second at 1/tau2:
+
+    tau2 dIout/dt = Iota - Iout,    tau2 = tau tan(90 degrees - pm)
+
+With 76 to 80 degrees of margin the closed loop's slow pole is then about 1.4 times faster than 1/tau, as the transistors' tail is.
 
 The enhancer is off below its threshold Vth and rises as a tanh shape above it, scaled to its peak Ipk at 0.4 V on the summing nodes. Its current follows that static value through a first-order lag, which sets its turn-on and turn-off:
 
@@ -31,6 +37,7 @@ The model bench extracts every parameter from decks of its own at its corner, th
 | CS, CF | sampling and feedback capacitance of one side | eight and four of the stage's capacitor units at 1 MHz, at the corner's capacitance |
 | BETA | feedback factor | loop gain of benches/loop.sp over the open-loop gain, flat within 2% from 0.3 to 3 MHz |
 | TAU | loop time constant, 1/(2 pi f_c) | crossover of the loop gain of benches/loop.sp |
+| TAU2 | time constant of the loop's second pole, tau tan(90 degrees - pm) | phase margin of the loop gain of benches/loop.sp |
 | GAIN | open-loop gain | benches/loop.sp at 1 kHz |
 | GM | input pair's transconductance | core in p2 with its outputs held at VCMO, twice each output's current per volt at plus and minus 2 mV |
 | OTA_MAX | amplifier's current per output at 0.4 V | the same deck |
@@ -48,7 +55,7 @@ Run the model bench at one corner:
 
     signoff sim signoff/mikrosettle.toml model --corner tt --samples 0 --out build/check/model
 
-It runs the bias deck, the core deck, the loop bench's deck, the capacitor deck and the settle bench's deck, runs the model in Icarus with the settle bench's samples (+0.6, -0.6, +0.05 and -0.05 V after a lead-in cycle at zero), and reads both waveforms with the settle bench's own settling measurement. model.error_pct is the difference of the two settling times over the transistors' time, worst of both full-scale polarities. The row model_agreement holds it to 15% at tt. A run takes about 4.7 minutes of CPU at tt, most of it in the settle deck (141 s) and the core deck (115 s).
+It runs the bias deck, the core deck, the loop bench's deck, the capacitor deck and the settle bench's deck, runs the model in Icarus with the settle bench's samples (+0.6, -0.6, +0.05 and -0.05 V after a lead-in cycle at zero), and reads both waveforms with the settle bench's own settling measurement. model.error_pct is the difference of the two settling times over the transistors' time, worst of both full-scale polarities. The row model_agreement holds it to 15% at tt. A run took about 18 minutes at tt on one thread of a machine shared with seven other runs, most of it in the core deck (11.5 minutes) and the settle deck (5 minutes).
 
 The records run from make, each from a model bench run at tt that the first of them makes in build/model/bench:
 
@@ -58,39 +65,40 @@ The records run from make, each from a model bench run at tt that the first of t
 
 ## Model bench results
 
-From `signoff sim signoff/mikrosettle.toml model --corner C --samples 0` at tt, ss_hot, ss_cold and ff_cold, outside CI; the tt column is also what the model bench of `make signoff` prints. The settling times are of the model and of the extracted core in the settle bench's deck, and every other figure is extracted from the block decks.
+From `signoff sim signoff/mikrosettle.toml model --corner C --samples 0` at tt, ss_hot, ss_cold, ff_cold and ff_hot, outside CI; the tt column is also what the model bench of `make signoff` prints. The settling times are of the model and of the extracted core in the settle bench's deck, and every other figure is extracted from the block decks. model.error_pct is the size of the difference; the text below gives its sign.
 
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| model.error_pct | 7.26 | 24.8 | 16.8 | 22 |
-| model.settle_ns (model) | 56.71 | 76.48 | 49.8 | 40.2 |
-| model.transistor_settle_ns (extracted core) | 61.16 | 61.3 | 59.82 | 51.52 |
-| model.cs_pf | 2 | 2.268 | 2.268 | 1.75 |
-| model.cf_pf | 0.9999 | 1.134 | 1.134 | 0.8749 |
-| model.gm_ms | 2.042 | 1.706 | 2.474 | 2.506 |
-| model.gain_db | 76.81 | 75.9 | 73.32 | 77.81 |
-| model.beta | 0.2747 | 0.2757 | 0.2818 | 0.2719 |
-| model.tau_ns | 8.407 | 11.36 | 7.033 | 6.119 |
-| model.load_pf | 4.716 | 5.344 | 4.903 | 4.17 |
-| model.ota_max_ua | 112.7 | 104.1 | 103.9 | 123.8 |
-| model.sre_threshold_mv | 99.69 | 114.5 | 86.53 | 87.08 |
-| model.sre_peak_ua | 328.1 | 265.4 | 244.5 | 388.8 |
-| model.sre_knee_mv | 220.4 | 292 | 153.9 | 176.4 |
-| model.sre_turnoff_ns | 1.511 | 1.865 | 1.345 | 1.343 |
-| model.sre_lag_ns | 1.215 | 1.437 | 1.038 | 1.077 |
-| model.gm_exponent | 0.8093 | 0.7332 | 0.8606 | 0.8363 |
-| model.ota_max_exponent | 0.8909 | 0.8506 | 0.8573 | 0.8571 |
-| model.sre_exponent | 0.6739 | 0.525 | 0.8002 | 0.7194 |
-| model.ibias_zero_ua | 8.037 | 8.031 | 8.005 | 8.047 |
-| model.step0_ua to step3_ua | 0.3342, 0.6687, 1.3385, 2.6786 | 0.3337, 0.6681, 1.3373, 2.6758 | 0.3325, 0.6656, 1.3326, 2.6676 | 0.3348, 0.6694, 1.3400, 2.6821 |
-| model.trim_top_ratio | 1.2999 | 1.2999 | 1.2999 | 1.3000 |
-| model.trim_bottom_ratio | 0.8002 | 0.8002 | 0.8003 | 0.8002 |
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| model.error_pct | 4.093 | 2.116 | 24.43 | 38.73 | 11.29 |
+| model.settle_ns (model) | 41.34 | 60.99 | 39.07 | 24.05 | 55.18 |
+| model.transistor_settle_ns (extracted core) | 43.1 | 59.73 | 51.7 | 39.25 | 62.2 |
+| model.cs_pf | 2 | 2.268 | 2.268 | 1.75 | 1.75 |
+| model.cf_pf | 0.9999 | 1.134 | 1.134 | 0.8749 | 0.8749 |
+| model.gm_ms | 2.043 | 1.707 | 2.474 | 2.507 | 1.611 |
+| model.gain_db | 76.83 | 75.95 | 75.88 | 77.8 | 74.74 |
+| model.beta | 0.2746 | 0.2756 | 0.2817 | 0.2718 | 0.2616 |
+| model.tau_ns | 8.094 | 10.89 | 6.897 | 5.924 | 10.16 |
+| model.tau2_ns | 1.808 | 2.018 | 1.473 | 1.696 | 2.144 |
+| model.load_pf | 4.54 | 5.124 | 4.806 | 4.037 | 4.282 |
+| model.ota_max_ua | 115.5 | 110.5 | 103.8 | 126.2 | 104 |
+| model.sre_threshold_mv | 99.69 | 114.5 | 86.53 | 87.08 | 114.5 |
+| model.sre_peak_ua | 328.1 | 265.4 | 244.5 | 388.8 | 239.1 |
+| model.sre_knee_mv | 220.4 | 292 | 153.9 | 176.4 | 506.1 |
+| model.sre_turnoff_ns | 1.509 | 1.86 | 1.345 | 1.342 | 1.929 |
+| model.sre_lag_ns | 1.214 | 1.435 | 1.038 | 1.076 | 1.537 |
+| model.gm_exponent | 0.8098 | 0.7342 | 0.8602 | 0.8365 | 0.6272 |
+| model.ota_max_exponent | 0.8335 | 0.7874 | 0.806 | 0.8209 | 0.7241 |
+| model.sre_exponent | 0.6739 | 0.525 | 0.8002 | 0.7194 | 0.3916 |
+| model.ibias_zero_ua | 8.037 | 8.031 | 8.005 | 8.047 | 8.04 |
+| model.step0_ua to step3_ua | 0.3342, 0.6687, 1.3385, 2.6786 | 0.3337, 0.6681, 1.3373, 2.6758 | 0.3325, 0.6656, 1.3326, 2.6676 | 0.3348, 0.6694, 1.3400, 2.6821 | 0.3345, 0.6690, 1.3387, 2.6791 |
+| model.trim_top_ratio | 1.2999 | 1.2999 | 1.2999 | 1.3000 | 1.2999 |
+| model.trim_bottom_ratio | 0.8002 | 0.8002 | 0.8003 | 0.8002 | 0.8002 |
 
-At tt the model settles 4.4 ns early. The transistors hold their output near its first dip for about 4 ns after p2 starts and then overshoot by 17 mV, and the model has neither, so the two errors partly cancel. At ss_hot the model settles 15.2 ns late. There the loop's crossover gives 11.4 ns, while the transistors' tail after the overshoot decays faster, so the small-signal time constant does not stand for the large step at that corner. At ss_cold and ff_cold the model settles 10.0 and 11.3 ns early (16.8% and 22.0%), with loop time constants of 7.0 and 6.1 ns; the model has no start delay and no overshoot at any corner, and no run has yet split the cold corners' error between the two. The row is judged at tt only, as the specification asks; at the other three corners the model lies within 25% of the transistors, early at the cold corners and late at ss_hot.
+At tt the model settles 1.8 ns early (4.1%) and at ss_hot 1.3 ns late (2.1%). At the other corners it settles early: 7.0 ns at ff_hot (11.3%), 12.6 ns at ss_cold (24.4%) and 15.2 ns at ff_cold (38.7%). At ff_cold the transistors start about 3 ns later than the model and, after the enhancer lets go, overshoot the settled value by 34 mV, which decays over some 15 ns; the model has no start delay and its enhancer stops without an overshoot, so it settles within 0.1% at 24 ns while the transistors need 39 ns. The row is judged at tt only, as the specification asks. Use the model's settling time at the corners as a lower bound, and the transistors for the settling margins there.
 
 ## Long records
 
-Each record below comes from the model, with the parameters of the model bench run at tt that `make model-linearity` made in build/model/bench (the figures of the tt column above).
+Each record below comes from the model, with the parameters of the model bench run at tt of the tt column above, which `make model-linearity` makes in build/model/bench when none is there.
 
 ### Linearity
 
@@ -98,9 +106,9 @@ Each record below comes from the model, with the parameters of the model bench r
 
 | figure | value |
 |---|---|
-| gain error against two | -0.0535% |
+| gain error against two | -0.0525% |
 | offset | below 1 nV |
-| largest deviation from the line | 1.2 uV (0.5 ppm of the 2.4 V span) |
+| largest deviation from the line | 4.3 nV (0.002 ppm of the 2.4 V span) |
 
 The gain error is the finite loop gain, 2/(1 + 1/(A beta)). The model has no other nonlinearity in its settled output, so this record shows its settling residue, not the transistors' linearity, which the function bench measures.
 
@@ -112,11 +120,11 @@ The gain error is the finite loop gain, 2/(1 + 1/(A beta)). The model has no oth
 |---|---|
 | model, sampled kT/C (input-referred, differential) | 98.3 uVrms (statistical uncertainty 1.6%) |
 | noise bench kT/C part, 1.62 / 1.8 / 1.98 V | 89.4 / 88.5 / 87.7 uV |
-| noise bench total, 1.62 / 1.8 / 1.98 V | 126.7 / 125.4 / 124.2 uV |
-| noise bench, the rest of the frozen p1 charge (output short and amplifier), 1.8 V | 17.5 uV |
+| noise bench total, 1.62 / 1.8 / 1.98 V | 128.6 / 127.3 / 126.1 uV |
+| noise bench, the rest of the frozen p1 charge (output short and amplifier), 1.8 V | 17.7 uV |
 | noise bench, summing-node capacitance in p1, 1.8 V | 3.68 pF |
 
-The model's kT/C noise is 10 to 12% above the noise bench's kT/C part. The model charges kT on Csum = Cf/beta = 3.64 pF, the summing node's whole capacitance taken from the loop's feedback factor. The noise bench measures that node at 3.68 pF in p1 (noise_node.txt of `signoff sim signoff/mikrosettle.toml noise --corner tt --samples 0`, extracted core), so the capacitance is the same in both. The bench's kT/C part counts only the sampling switches and the input; the rest of the charge frozen in p1, from the output short and the amplifier, is 17.5 uV at 1.8 V in the same run, and with it the frozen charge reads 90.2 uV, still 8% below the model's 98.3 uV. The bench integrates each source's .noise spectrum to 10 GHz in the static p1 circuit, where the amplifier is live and its outputs are shorted, while the model takes kT/C of a passive node; no run has yet split the remaining 8% between the two. The model carries no amplifier, switch or flicker noise, so it stays below the bench's total.
+The model's kT/C noise is 10 to 12% above the noise bench's kT/C part. The model charges kT on Csum = Cf/beta = 3.64 pF, the summing node's whole capacitance taken from the loop's feedback factor. The noise bench measures that node at 3.68 pF in p1 (noise_node.txt of `signoff sim signoff/mikrosettle.toml noise --corner tt --samples 0`, extracted core), so the capacitance is the same in both. The bench's kT/C part counts only the sampling switches and the input; the rest of the charge frozen in p1, from the output short and the amplifier, is 17.7 uV at 1.8 V in the same run, and with it the frozen charge reads 90.2 uV, still 8% below the model's 98.3 uV. The bench integrates each source's .noise spectrum to 10 GHz in the static p1 circuit, where the amplifier is live and its outputs are shorted, while the model takes kT/C of a passive node; no run has yet split the remaining 8% between the two. The model carries no amplifier, switch or flicker noise, so it stays below the bench's total.
 
 ### Trim
 
