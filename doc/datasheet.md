@@ -33,12 +33,12 @@ Each sampling capacitor is eight 250 fF cap_mim_m3_1 units and each feedback cap
 | port | direction | level | notes |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | OTA, bias, CMFB, clock buffers |
-| VDDX, VSSX | supply | same as VDD, VSS | enhancer output devices only, so that their current can be measured apart |
+| VDDX, VSSX | supply | same as VDD, VSS | enhancer output devices only, so that their current can be measured apart; each carries pulses of 0.16 to 0.40 mA over the corners (see Operation) |
 | INP, INN | input | VDD/2 common mode, 0.6 V differential full scale | drive through 100 ohm or less |
 | OUTP, OUTN | output | VCMO common mode, 1.2 V differential full scale | each loaded by the next stage's transmission gate and 2 pF |
 | VCMI | reference | 0.30 V | summing-node common mode, through 100 ohm |
 | VCMO | reference | VDD/2 | output common mode, through 100 ohm |
-| IREF | input | 10 uA nominal, plus or minus 20% | into the bias diode |
+| IREF | input | 10 uA nominal, plus or minus 20% | into the bias diode, which holds the pin 140 mV below VDD at 10 uA and 121 mV below at 12 uA at ss, 1.62 V, -40 C; your reference must hold its current with that little room, for example a PMOS mirror from VDD with a low saturation voltage (see Trim) |
 | TRIM3 to TRIM0 | input | CMOS | trim code, held static; 6 is nominal |
 | P1, P1D, P2 | input | CMOS | non-overlapping phases, period 200 ns |
 
@@ -60,9 +60,9 @@ The stage works in two phases of 200 ns period, which your clock generator suppl
 
 In p1 (sampling) the summing nodes SP and SN are held at VCMI, the outputs are shorted together, and the bottom plates of the sampling capacitors follow INP and INN. The feedback capacitors are cleared, and the CMFB's refresh capacitors take the difference between VCMO and VBCM. At the end of p1 the summing-node switches open first, so the charge is sampled on the top plate, and p1d opens the input switches 1 ns later. The enhancer is off in p1 and its output gates are clamped to their rails.
 
-In p2 (amplification) the bottom plates are shorted together. The differential charge of 2 pF times the input moves onto the 1 pF feedback capacitors, so the outputs step to twice the sampled input, starting from zero every period. A full-scale step first puts about 0.4 V across the summing nodes. The enhancer's threshold pairs sense this, and above their threshold (about 105 mV at tt, rising with temperature) push and pull devices on VDDX and VSSX add up to about 0.3 mA to each output. The current falls with the error and stops near the threshold, well before the linear tail, so the stage settles as a single-pole loop from there. A 100 mV output step puts only about 32 mV on the summing nodes, so the enhancer stays off for small signals. The CMFB's refresh capacitors sit across its sense capacitors in p2 and set the output common mode to VCMO.
+In p2 (amplification) the bottom plates are shorted together. The differential charge of 2 pF times the input moves onto the 1 pF feedback capacitors, so the outputs step to twice the sampled input, starting from zero every period. A full-scale step first puts about 0.4 V across the summing nodes. The enhancer's threshold pairs sense this, and above their threshold (about 105 mV at tt, rising with temperature) push and pull devices on VDDX and VSSX add current to each output, at most 0.30 mA at tt, 0.40 mA at ff_cold and 0.16 mA at ff_hot (the settle bench's aux_peak_ma, a 2 ns average of the VDDX current, extracted core; 0.43 mA without the average at ff_cold). Size the VDDX and VSSX supplies for these pulses. The current falls with the error and stops near the threshold, well before the linear tail, so the stage settles as a single-pole loop from there. A 100 mV output step puts only about 32 mV on the summing nodes, so the enhancer stays off for small signals. The CMFB's refresh capacitors sit across its sense capacitors in p2 and set the output common mode to VCMO.
 
-The next stage should sample the outputs at the end of p2. The settling figures below are measured from the start of p2 to the last entry into the 0.1% band around the value settled at the end of p2, the worse of both step polarities.
+The next stage should sample the outputs at the end of p2. The settling figures below are measured from the start of p2 to the last entry into the 0.1% band around the settled value, the worse of both step polarities. The settled value is the differential output at the end of an amplification phase of about 0.9 us that follows the same full-scale input in the same run, so a slow tail that is still moving at the end of a normal p2 counts against settling. The settle bench also prints how far a normal p2 ends from that value (end_error_pos_pct and end_error_neg_pct): within 0.06% at every corner and hot condition that it was run at, extracted core (design-failure note Booster recovery at 125 C).
 
 ## Trim
 
@@ -76,13 +76,17 @@ The curves come from `make plots` (the trim_codes bench of benches/outside.toml 
 2. Run the production trim (tcl/trim.tcl, procedure trim::search) with a measurement command that writes a code, waits for the supply to settle and returns the quiescent VDD current with the phases stopped in p1. It makes four bit decisions from the top, then compares the code found with the code above it and keeps the one nearer the target. It can return 0 and 15.
 3. Write the code that it returns, then set the lock. The code then holds until the next reset.
 
-The target is the quiescent VDD current at code 6 and a nominal IREF, 636.4 uA at tt (the trim bench's design target, tcl/trim_bench.tcl). The trim row below holds the bias current within 5% of its target over the 20% spread of IREF at every corner, with the code found at 27 C and 1.8 V and then held.
+The target is the quiescent VDD current at code 6 and a nominal IREF, 653.5 uA at tt (the trim bench's design target, tcl/trim_bench.tcl, measured on the schematic). The trim row below holds the quiescent VDD current within 5% of that target over the 20% spread of IREF at every sign-off corner, with the code found at 27 C and 1.8 V and then held.
+
+The trim sets the bias currents, and through them the quiescent VDD current, but not the leakage of the clock buffers, which is part of that current. At ff, 125 C and 1.98 V, low passives, with the codes found at 27 C and 1.8 V held, the quiescent VDD current reads 680.9 uA at 10 uA (4.2% above the target), 698.6 uA at 8 uA and 701.2 uA at 12 uA (7.3% above), from the trim bench at that condition (`signoff sim signoff/mikrosettle.toml trim --corner ff_cold --at temp=125 --at vdd=1.98 --samples 0`, extracted core). The bias cell's own trimmed current moves only 0.4% there at each of the codes that the trim found (1, 5 and 13; the model bench's bias figures ibias_zero_ua and step0_ua to step3_ua at ff, low passives, 125 C, 1.98 V against 27 C, 1.8 V, `signoff sim signoff/mikrosettle.toml model --corner ff_cold --at temp=T --at vdd=V --samples 0`, bias schematic). A production screen on the quiescent current at fast, hot and high-supply conditions must allow for the leakage.
+
+IREF enters the top of the bias cell's cascoded NMOS diode. At ss, 1.62 V, -40 C the pin sits 161.7 mV below VDD at 8 uA, 139.8 mV at 10 uA and 120.9 mV at 12 uA (trim bench at ss_cold, `signoff sim signoff/mikrosettle.toml trim --corner ss_cold --samples 0`, iref_room_mv, with the stage on its trimmed codes). The reference must hold its current with that little room: a PMOS mirror from VDD needs a saturation voltage below it, or the bias currents fall at the slow, cold corner, where the trim, done at 27 C and 1.8 V, cannot see it.
 
 ## Performance
 
 Each figure below is the worst at that corner over supplies, temperatures and mismatch samples, as its row asks, from the sign-off run named in the run column, which .ci/run makes. The view column says what was simulated: the extracted core (OTA, enhancer and CMFB drawn in Magic and extracted with capacitance only, with the bias, switches, clock buffers and capacitors from their schematics), the real-number model against the extracted core, the bias cell's schematic in the model bench, the trim register's RTL, or its routed layout. The margin is the distance of the worst corner from the limit in the row's unit, positive when the row is met. A dash means that the row is not run at that corner (the corners column of the configuration gives each row's reason).
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives) and ff_cold (1.98 V, -40 C, low passives). The noise rows run at 125 C and at each supply of 1.62, 1.8 and 1.98 V with each corner's process and passives. The noise is an estimate from .noise of each phase, because ngspice has no periodic noise analysis: the sampled kT/C and switch noise frozen in p1, and the p2 noise of the amplifier, the bottom-plate switch and the flicker noise, referred to the input through the gain of two.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives), ff_cold (1.98 V, -40 C, low passives) and ff_hot (1.62 V, 125 C, low passives). The rows settling_typical_hot and settling_fast_hot run the settle bench at tt, 125 C, 1.62 V and at ff, 125 C, 1.98 V with low passives, and settling_fast_hot_mismatch runs five mismatch samples at the latter. The noise rows run at 125 C and at each supply of 1.62, 1.8 and 1.98 V with each corner's process and passives. The noise is an estimate from .noise of each phase, because ngspice has no periodic noise analysis: the sampled kT/C and switch noise frozen in p1, and the p2 noise of the amplifier, the bottom-plate switch and the flicker noise, referred to the input through the gain of two.
 
 <!-- results: generated by tcl/doc_tables.tcl from spec/values.csv of the run named in the table -->
 | row | limit | tt | ss_cold | ss_hot | ff_cold | margin | view | run |
@@ -122,7 +126,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot
 | trim_range_bottom | at most 0.875 | 0.8002 | - | - | - | 0.07484 | bias schematic, model bench | make signoff |
 <!-- end of results -->
 
-The rows from settle_cm_start down are the project's own checks of the design, beside the specification's. The one open item of the stage, a crossing of the specification's ranges outside these corners, is described under Limits.
+The rows settling_typical_hot, settling_fast_hot and settling_fast_hot_mismatch, and those from settle_cm_start down, are the project's own checks of the design, beside the specification's.
 
 ### Settling
 
@@ -130,7 +134,7 @@ The differential output through one full-scale sample of each polarity at tt on 
 
 ![Full-scale settling at tt](plots/settle_tt.png)
 
-The folding node of the side that the input pair steers away from rises about 0.6 V before the clamp and the booster bring it back. Its recovery is part of the settling figures.
+The folding node of the side that the input pair steers away from rises about 0.7 V before the clamp and the booster bring it back (fold_excursion_mv of the settle bench, 715 mV at tt, extracted core). Its recovery is part of the settling figures.
 
 ![Folding nodes at tt](plots/folding_tt.png)
 
@@ -159,11 +163,11 @@ The table places this stage among published fully differential switched-capacito
 | Yavari 2014 | 5 | 1 | 0.01% | 10.7 | 852 | 0.000548 | - |
 <!-- end of fom -->
 
-This stage's power is that of the whole stage (OTA, enhancer, CMFB, bias and clock buffers) at 1.8 V, from the static_power row. Its settling-time figure of merit is more than ten times below the peers'. It spends its current on noise instead: the input pair runs 160 uA a side for its transconductance, and a bleed and a 0.5 pF capacitor between the outputs keep the amplification-phase noise low, which the peers' figures do not weigh.
+This stage's power is that of the whole stage (OTA, enhancer, CMFB, bias and clock buffers) at 1.8 V, from the static_power row. Its settling-time figure of merit is more than ten times below the peers'. It spends its current on noise instead: the input pair runs 193 uA a side at tt for its transconductance, and a bleed and a 0.4 pF capacitor between the outputs keep the amplification-phase noise low, which the peers' figures do not weigh.
 
 ## Real-number model
 
-A real-number SystemVerilog model of the stage, model/stage_model.sv, lets you simulate the stage in your own top level in Icarus (`iverilog -g2012`) in seconds. It samples the differential input as p1 falls, with kT/C noise from a seeded generator, resets its output while p1 is high, and in p2 integrates the currents of a transconductor with a limited current and finite gain and of the enhancer, which switches on above its threshold and turns off through a lag. The bias current follows the trim code through model/bias_model.sv, and gm and both currents follow the bias current. Its equations, parameters and long records are in doc/model_records.md.
+A real-number SystemVerilog model of the stage, model/stage_model.sv, lets you simulate the stage in your own top level in Icarus (`iverilog -g2012`) in seconds. It samples the differential input as p1 falls, with kT/C noise from a seeded generator, resets its output while p1 is high, and in p2 integrates the currents of a transconductor with a limited current and finite gain, behind the loop's second pole, and of the enhancer, which switches on above its threshold and turns off through a lag. The bias current follows the trim code through model/bias_model.sv, and gm and both currents follow the bias current. Its equations, parameters and long records are in doc/model_records.md.
 
 Take the parameters from the model bench at the corner that you need:
 
@@ -173,15 +177,16 @@ It simulates the bias cell, the core, the loop and the capacitor units at that c
 
 | figure | value | run |
 |---|---|---|
-| model settling time against the extracted core at tt | 56.7 ns against 61.2 ns, 7.3% | model bench at tt |
-| the same at ss_hot | 76.5 ns against 61.3 ns, 24.8% | model bench at ss_hot, outside CI |
-| the same at ss_cold | 49.8 ns against 59.8 ns, 16.8% | model bench at ss_cold, outside CI |
-| the same at ff_cold | 40.2 ns against 51.5 ns, 22.0% | model bench at ff_cold, outside CI |
-| gain error over a slow ramp of full-scale samples | -0.054% | `make model-linearity` |
+| model settling time against the extracted core at tt | 41.3 ns against 43.1 ns, 4.1% early | model bench at tt |
+| the same at ss_hot | 61.0 ns against 59.7 ns, 2.1% late | model bench at ss_hot, outside CI |
+| the same at ff_hot | 55.2 ns against 62.2 ns, 11.3% early | model bench at ff_hot, outside CI |
+| the same at ss_cold | 39.1 ns against 51.7 ns, 24.4% early | model bench at ss_cold, outside CI |
+| the same at ff_cold | 24.0 ns against 39.2 ns, 38.7% early | model bench at ff_cold, outside CI |
+| gain error over a slow ramp of full-scale samples | -0.052% | `make model-linearity` |
 | sampled kT/C noise, input-referred, 2000 samples at 125 C | 98.3 uV, against 88.5 uV in the noise bench's kT/C part and 90.2 uV in its whole frozen p1 charge at tt, 1.8 V | `make model-noise` |
 | worst error of the production trim against the model's bias, reference 0.8 to 1.2 of nominal | 1.65% | `make model-trim` |
 
-The row model_agreement holds the model to 15% of the extracted core at tt. Note that the model has no start delay and no overshoot, so at tt two errors partly cancel, at ss_hot the loop's small-signal time constant is slower than the transistors' large-step tail, and at ss_cold and ff_cold the model settles early. Use the model for function, linearity and noise records at typical, and the transistors for settling margins at the corners. The model carries only the sampled kT/C noise, not the amplifier's, the switches' or the flicker noise.
+The row model_agreement holds the model to 15% of the extracted core at tt. The model's loop has the crossover and the phase margin that the loop bench measures, but no start delay and no overshoot after the enhancer lets go, so it settles early at the cold corners, where the transistors overshoot most (34 mV at ff_cold). Use the model for function, linearity and noise records at typical, and the transistors for settling margins at the corners. The model carries only the sampled kT/C noise, not the amplifier's, the switches' or the flicker noise.
 
 ## Trim register
 
@@ -201,10 +206,11 @@ The core (OTA, enhancer and CMFB) is drawn by layout/core.tcl in Magic with the 
 
 Every row of the table holds at every corner of the sign-off run. These are the known limits beyond it:
 
-- At the crossing of fast transistors, 125 C, 1.62 V and low passives, outside the sign-off corners, the stage settles in 90.3 ns and starts 8.04 mV off its output common mode (extracted core, `signoff sim benches/outside.toml settle --corner ff_hot_lowvdd --samples 0`). After a full-scale step the gain-boosting amplifier of the rising side slews back at its current cap, and the output overshoots before it settles. Fourteen recorded attempts on the booster, a clamp of its cascode gates, the CMFB switches and the enhancer either missed there or broke a row at a sign-off corner, so the case stays open in signoff/pending. If your converter must run fast silicon hot at 1.62 V, allow 91 ns for the amplification phase there.
-- The folding-node clamp lets its node move 0.46 to 0.71 V in a full-scale step, more than the 0.1 V of the design plan. Its recovery is inside the settling figures.
-- Over the 20 mismatch samples at tt the settle bench starts up to 5.9 mV off its output common mode (three samples over 5 mV, `make signoff`, extracted core), above the 5 mV that settle_cm_start holds at the nominal corners. The settling and quiet rows hold in every sample.
-- The model settles 25% later than the transistors at ss_hot and 17% and 22% earlier at ss_cold and ff_cold, and its sampled kT/C noise, kT/C of the summing node's 3.68 pF, reads 9% above the whole charge that the noise bench finds frozen in p1 (see Real-number model and doc/model_records.md).
+- At ff_hot (fast transistors, 125 C, 1.62 V, low passives) the settled gain error at full scale is 1.54%, inside the function row's 2%; samples below full scale read 0.27% or less there (function bench at ff_hot, extracted core).
+- At fast transistors, 125 C and 1.98 V with high passives, outside the sign-off corners, the stage settles in 86.0 ns (extracted core, `make crossings`); allow 87 ns for the amplification phase if your converter must run there. With low passives it settles in 42.6 ns.
+- The folding-node clamp lets its node move 0.41 to 0.94 V in a full-scale step, more than the 0.1 V of the design plan. Its recovery is inside the settling figures.
+- Over 20 mismatch samples at tt the settle bench starts up to 8.55 mV off its output common mode (four samples over 5 mV), above the 5 mV that settle_cm_start holds at the nominal corners. The settling and quiet rows hold in every sample.
+- The model settles 24% and 39% earlier than the transistors at ss_cold and ff_cold (see Real-number model and doc/model_records.md).
 
 ## Files and commands
 
