@@ -210,7 +210,7 @@ Every row of the table holds at every corner of the sign-off run. These are the 
 - At fast transistors, 125 C and 1.98 V with high passives, outside the sign-off corners, the stage settles in 86.0 ns (extracted core, `make crossings`); allow 87 ns for the amplification phase if your converter must run there. With low passives it settles in 42.6 ns.
 - The folding-node clamp lets its node move 0.41 to 0.94 V in a full-scale step, more than the 0.1 V of the design plan. Its recovery is inside the settling figures.
 - Over 20 mismatch samples at tt the settle bench starts up to 8.55 mV off its output common mode (four samples over 5 mV), above the 5 mV that settle_cm_start holds at the nominal corners. The settling and quiet rows hold in every sample.
-- The model settles 24% and 39% earlier than the transistors at ss_cold and ff_cold (see Real-number model and doc/model_records.md).
+- The model settles 24% and 39% earlier than the transistors at ss_cold and ff_cold, and its sampled kT/C noise, kT/C of the summing node's 3.68 pF, reads 9% above the whole charge that the noise bench finds frozen in p1 (see Real-number model and doc/model_records.md).
 
 ## Files and commands
 
