@@ -122,7 +122,7 @@ check_error "beta that is not flat fails" {model::beta $freqs $bent $open} "*not
 puts "model: second pole"
 check_near "76 degrees gives tan(14 degrees) of tau" [model::second_pole 8e-9 76] [expr {8e-9 * 0.249328}] 1e-5
 check_near "45 degrees puts the second pole at crossover" [model::second_pole 8e-9 45] 8e-9 1e-9
-check "a larger margin gives a later second pole" {[model::second_pole 8e-9 80] < [model::second_pole 8e-9 70]}
+check "a larger margin gives a shorter second time constant" {[model::second_pole 8e-9 80] < [model::second_pole 8e-9 70]}
 check_error "margin of 90 degrees or more fails" {model::second_pole 8e-9 95} "*between 0 and 90*"
 check_error "negative margin fails" {model::second_pole 8e-9 -10} "*between 0 and 90*"
 check_error "garbled margin fails" {model::second_pole 8e-9 7x} "*between 0 and 90*"

@@ -147,7 +147,7 @@ Run the tests of the project's own measurements and trim procedure:
 
     make test
 
-Run the leaf-cell benches at the CI corners, or the shortest benches at the crossings of the specification's ranges, outside CI (about 15 and 45 minutes on two cores); both write their tables in doc/crossings.md:
+Run the leaf-cell benches at the CI corners, or the shortest benches at the crossings of the specification's ranges, outside CI (about an hour for `make cells` and 25 to 45 minutes for each crossing on two cores, in this revision's runs on a shared machine); both write their tables in doc/crossings.md:
 
     make cells
     make crossings

@@ -100,7 +100,7 @@ The first extraction of the redrawn core, with the schematic above, settled in 6
 
 ### Cause
 
-At full scale the ceiling of the falling side sets the booster's settled output, so its own speed is in the settling tail. Its comparator's output node (LAP, LAN) is pulled to within about 80 mV of VDD at rest and must fall about 0.6 V before the rectifier's diode conducts, and the pair's difference current that drives it is a fraction of the 1.9 uA tail. The drawing adds 14.4 fF of wiring to that node (3.0 fF to VDD, 3.0 fF to LBP, 2.6 fF to VSS, 2.4 fF to LTP and 2.4 fF to LXP, read from the extracted netlist), about as much again as its devices, and LBP and LXP move against it. The ceiling therefore pulled the cascode gate down about 55 ns later than on the schematic (LXN, the pull-down's gate, reached 0.46 V at 96 ns into p2 against 0.48 V at 40 ns), after the gate had risen 12 mV above its settled level, and the output followed the gate back over some 100 ns.
+At full scale the ceiling of the falling side sets the booster's settled output, so its own speed is in the settling tail. Its comparator's output node (LAP, LAN) is pulled to within about 80 mV of VDD at rest and must fall about 0.6 V before the rectifier's diode conducts, and the pair's difference current that drives it is a fraction of the 1.9 uA tail. The drawing adds 14.4 fF of wiring to that node (3.0 fF to VDD, 3.0 fF to LBP, 2.6 fF to VSS, 2.4 fF to LTP and 2.4 fF to LXP, read from the extracted netlist), about as much again as its devices, and LBP and LXP move against it. The ceiling therefore pulled the cascode gate down about 55 ns later than on the schematic (LXN, the pull-down's gate, reached 0.46 V at 96 ns into p2 against 0.48 V at 40 ns, in copies of both runs that also save the ceiling's nodes, not committed), after the gate had risen 12 mV above its settled level, and the output followed the gate back over some 100 ns.
 
 ### Fix
 
