@@ -273,6 +273,11 @@ Review of the signed-off stage
      - serious
      - Long phases in the settle bench; the recovery plan below.
      - ``settling`` rows
+   * - DR49 room of the reference
+     - The datasheet asked only for a saturation voltage below the IREF pin's room; a plain mirror also loses current through its drain-voltage difference at ss_cold.
+     - minor
+     - The datasheet gives the reference about 3% of the trim row.
+     - ``trim`` row at ss_cold
 
 Review of the recovery plan
 ---------------------------
