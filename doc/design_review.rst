@@ -150,7 +150,7 @@ The revised OTA of the architecture was reviewed by reading, and the noise bench
    * - DR22 common-mode drop in a full-scale step
      - Long CMFB sinks loaded CMC and put the common-mode crossover near 3.6 MHz.
      - serious
-     - The CMFB acts on 60 uA of the tail through short devices, the next stage's sampled plates are warm-started at VCMO, and the CMFB switches are minimum size.
+     - The CMFB acts on 60 uA of the tail (130 uA since DR50) through short devices, the next stage's sampled plates are warm-started at VCMO, and the CMFB switches are minimum size.
      - ``cm_phase_margin`` row (common-mode crossover 8.8 to 14.7 MHz against 14.5 to 27.3 MHz differential); ``settle_cm_start`` row
    * - DR23 stale stability figures
      - The plan's crossover and folding-pole figures no longer held, and one loop run was at the wrong temperature.
@@ -278,6 +278,11 @@ Review of the signed-off stage
      - minor
      - The datasheet gives the reference about 3% of the trim row.
      - ``trim`` row at ss_cold
+   * - DR50 mismatch at ff_hot
+     - Sample 4 settled in 109.9 ns: the triode side's cascode gate settles slowly, and the output common mode moves with the CMFB's current.
+     - serious
+     - CMFB share and ceiling tails doubled.
+     - ``settling_ff_hot_mismatch`` row
 
 Review of the recovery plan
 ---------------------------
@@ -311,7 +316,7 @@ The recovery plan (doc/recovery_plan.md) was given with the specification, the a
    * - DR44 power budget
      - The additions cost 31 to 50 uA against the 39 uA that 1.3 mW leaves at tt.
      - serious
-     - The clamp comparators run on half a bias unit, the ceilings on a third of one and a 3.8 uA tail, and VREF on a quarter of one.
+     - The clamp comparators run on half a bias unit, the ceilings on a third of one and a 3.8 uA tail (7.6 uA since DR50), and VREF on a quarter of one.
      - ``static_power`` row
    * - DR45 starting common mode at ff_hot
      - The CMFB dummies read 3.94 mV on the schematic, and extraction added 1.3 mV before, against 5 mV.

@@ -585,6 +585,8 @@ proc ota {} {
     foreach name {t p n yp yn sp sn} net {TC LP LN YP YN XSP XSN} {
         set $name [list VDD VBP $net pfet_01v8_lvt 10 2 6]
     }
+    # The tail's units are four fifths as wide, so the CMFB part carries a third of the tail.
+    set t [list VDD VBP TC pfet_01v8_lvt 8 2 6]
     set a [list $d $t $p $t $yp $t $t $yn $t $n $t $d]
     set b [list $d $t $n $t $yn $t $t $yp $t $p $t $d]
     set e [list $d $t $t $t $t $sp $sn $t $t $t $t $d]
@@ -675,7 +677,7 @@ proc ota {} {
     set base $::y
     set nhalf 51.0
     set left {
-        {VSS LXP LXP nfet_01v8 0.5 0.5 1} {VSS VBN LTP nfet_01v8_lvt 8 4 1}
+        {VSS LXP LXP nfet_01v8 0.5 0.5 1} {VSS VBN LTP nfet_01v8_lvt 8 2 1}
         {LAP GP LTP nfet_01v8 5 1 1} {LTP VGRP LBP nfet_01v8 5 1 1} {LBP VGRP LTP nfet_01v8 5 1 1}
         {LTP GP LAP nfet_01v8 5 1 1} {VSS LXP GP nfet_01v8 2 0.5 1} {VSS VBN FP nfet_01v8_lvt 7.3 4 1}
         {VGRP VGRP FP nfet_01v8 3.3 0.3 1} 0.6
@@ -764,7 +766,7 @@ proc ota {} {
     # pair cascodes, interdigitated
     set ::y [expr {$::y + 2.5}]
     set base $::y
-    set bhalf 32.0
+    set bhalf 34.5
     set d {VDD VDD VDD pfet_01v8_lvt 15 0.35 1}
     set p {DP VSS FP pfet_01v8_lvt 15 0.35 1}
     set n {DN VSS FN pfet_01v8_lvt 15 0.35 1}
@@ -775,8 +777,8 @@ proc ota {} {
 
     # tail cascode with the common-mode part of the tail on both sides
     set d {VDD VDD VDD pfet_01v8_lvt 15 0.5 1}
-    set c {VDD CMC TC pfet_01v8_lvt 15 0.5 1}
-    set m {TC CMC VDD pfet_01v8_lvt 15 0.5 1}
+    set c {VDD CMC TC pfet_01v8_lvt 15 0.5 2}
+    set m {VDD CMC TC pfet_01v8_lvt 15 0.5 2}
     set band [band {VDD TC TAIL} {VBPC CMC VDD} 20 0.32]
     rowtap n $bhalf $band
     line 0 0.5 [list $d $c $c $c {TC VBPC TAIL pfet_01v8_lvt 20 1 38} $m $m $m $d] $band

@@ -27,7 +27,7 @@ T {Tail} -100 -980 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -100 -800 0 0 {name=M3[31:0]
 body=VDD
 L=2
-W=60
+W=48
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -39,14 +39,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {32 bias units, 320 uA} -300 -860 0 0 0.2 0.2 {}
+T {32 units at four fifths of a bias unit, 256 uA} -300 -860 0 0 0.2 0.2 {}
 N -80 -900 -80 -830 {lab=VDD}
 C {lab_pin.sym} -120 -800 0 0 {name=l3 lab=VBP}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 200 -800 0 0 {name=M3C[5:0]
 body=VDD
 L=0.5
-W=15
-nf=1
+W=30
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -57,8 +57,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {CMFB part, 60 uA. Short, so CMC
-stays light; tail noise is common mode} 250 -860 0 0 0.2 0.2 {}
+T {CMFB part, 130 uA, a third of the tail: doubled
+from 60 uA, so that the common mode at full scale
+on 1.62 V leaves less differential tail.
+Short, so CMC stays light; tail noise is common mode} 250 -860 0 0 0.2 0.2 {}
 N 220 -900 220 -830 {lab=VDD}
 C {lab_pin.sym} 180 -800 0 0 {name=l4 lab=CMC}
 N -80 -770 -80 -740 {lab=TC}
@@ -1191,7 +1193,7 @@ C {lab_pin.sym} -1820 1880 0 0 {name=l250 lab=VGRN}
 C {lab_pin.sym} -1780 1910 0 0 {name=l251 lab=LTN}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -1900 2000 0 0 {name=MLTN
 body=VSS
-L=4
+L=2
 W=8
 nf=1
 mult=1
@@ -1204,7 +1206,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {3.8 uA tail, two fifths of a sink unit: it slews the mirror node 0.6 V within the step through the drawn wiring} -1860 2040 0 0 0.2 0.2 {}
+T {7.6 uA tail, W 8 at L 2, about four fifths of a sink unit: it slews the mirror node 0.6 V within the step through the drawn wiring, and engages the ceiling within the step when the gate only just crosses the trip} -1860 2040 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1880 1970 0 0 {name=l252 lab=LTN}
 C {lab_pin.sym} -1920 2000 0 0 {name=l253 lab=VBN}
 C {lab_pin.sym} -1880 2030 0 0 {name=l254 lab=VSS}
@@ -1422,7 +1424,7 @@ C {lab_pin.sym} 780 1880 0 0 {name=l286 lab=VGRP}
 C {lab_pin.sym} 820 1910 0 0 {name=l287 lab=LTP}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 700 2000 0 0 {name=MLTP
 body=VSS
-L=4
+L=2
 W=8
 nf=1
 mult=1

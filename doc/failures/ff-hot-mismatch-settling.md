@@ -1,0 +1,71 @@
+# Settling over mismatch at ff_hot
+
+## Symptom
+
+Five fixed-seed mismatch samples of the settle bench at the locked ff_hot corner (ff, low passives, 125 C, 1.62 V), a run that no row made before, showed one sample far out (`signoff sim signoff/mikrosettle.toml settle --corner ff_hot --samples 5`, extracted core, the core before this change):
+
+| ff_hot | + step | - step | end error of the 200 ns samples, + and - |
+|---|---|---|---|
+| nominal | 62.2 ns | 58.9 ns | +0.059%, +0.056% |
+| samples 1, 2, 3, 5 | 53.9 to 69.3 ns | 52.5 to 64.7 ns | at most +0.077% |
+| sample 4 | 109.9 ns | 106.5 ns | +0.248%, +0.176% |
+
+The nominal settle bench at ff, low passives, 125 C and 1.8 V, between ff_hot and the row settling_fast_hot, read 74.5 ns.
+
+## Cause
+
+The figures in this section are from copies of sample 4's deck that also save the cascode gates, the ceilings' nodes and the bias lines, with the extracted core as it was. The copies are not committed.
+
+At full scale on 1.62 V the falling output ends at 0.237 V over a folding node held at 0.183 V, so that side's NMOS cascode is in triode and the output follows its gate GN. In the 200 ns sample GN stood 10 mV above its settled value 97 ns into p2 (0.813 V against 0.802 V) and the differential output 2.9 mV above its own.
+
+Three things keep GN from settling within the phase.
+
+- The ceiling. In sample 4 the booster's gate at full scale lies near the ceiling's trip. There the ceiling's comparator and its rectifying mirrors carry nanoamperes, and the pull-down's gate LXN rose only from 0.14 to 0.50 V between 40 and 97 ns into p2. LXN also discharges only through its own diode: it still held 0.23 V 700 ns after that step, so the long phase started with the ceiling partly on and the 200 ns sample did not.
+- The common mode. The CMFB acted on 60 of the 386 uA of the tail. At full scale the current that the output branches need changes, and the output common mode moved with it: from -1.9 mV 97 ns into the 200 ns sample to +12.2 mV at the end of the long phase. The triode side turns part of that into a differential error.
+- The cascode bias. VBPC, which a 2.7 uA diode drives, rose 13 mV at the step through the tail cascode's gate-drain capacitance and took about 1 us to return.
+
+## Attempts
+
+Each attempt was made in a copy of sample 4's extracted netlist, which is not committed, and run by ngspice with the start-up file that signoff writes for the kit. Where a device was added, it was placed last in the top level and joined to the core through added ports, so that every other device kept its mismatch draw; the copy with the ports and no device reproduces 109.9 and 106.5 ns. The settling figures are the + and - step, followed by the end errors of the 200 ns samples.
+
+| attempt | change | sample 4 | nominal ff_hot |
+|---|---|---|---|
+| 1 | LXN and LXP reset to VSS in p1 by an nfet (W 0.5, L 0.15) on each | 120.6 / 117.5 ns, 0.252 / 0.191% | |
+| 2a | 1 and the ceilings' tails doubled | 60.4 / 72.8 ns, 0.156 / 0.106% | |
+| 2b | 1 and the ceilings' replicas at W 4 instead of 3.3, a trip about 16 mV lower | 54.2 / 69.3 ns, 0.155 / 0.113% | |
+| 2c | 1 and the ceilings' pull-downs four times as wide | 122.2 / 187.1 ns, 0.258 / 0.283% | 124.6 / 163.4 ns |
+| 3a | VBPC held by 1 uF, to show its share | 57.8 / 75.1 ns, 0.237 / 0.184% | |
+| 3b | VBPC's generator at three times its current | 56.1 / 71.5 ns, 0.230 / 0.168% | |
+| 3c | the CMFB's share doubled: its six devices twice as wide, the tail's 32 units at 26/32 of their width | 49.2 / 46.3 ns, 0.179 / 0.109% | 55.5 / 51.1 ns, 0.057 / 0.056% |
+| 3d | 3c and the ceilings' tails doubled | 57.0 / 63.9 ns, 0.100 / 0.060% | 59.2 / 57.3 ns, 0.028 / 0.029% |
+
+The reset alone removes the ceiling's memory but not its slow engagement, and a stronger pull-down rings. Halving the booster's compensation capacitor (114.6 / 108.7 ns) did not help either. Attempt 3d is the one built.
+
+## Fix
+
+- The CMFB's share of the tail is doubled. Its six devices M3C are W 30 (nf 2) instead of 15. The tail's 32 units M3 are W 48 instead of 60, so the tail keeps its current and the CMFB carries 130 of its 386 uA at tt. The devices keep their current density, so VBCM's replica in the bias cell still stands for them.
+- Each ceiling's tail (MLTN, MLTP) is W 8 at L 2 instead of L 4, about 7.6 uA instead of 3.8 uA.
+- In the drawing, the CMFB devices take two fingers, which widens the input pair's well from 64 to 69 um, and the ceiling's tails are shorter.
+
+The static power is 1.277 mW at tt (power bench, `signoff sim signoff/mikrosettle.toml loop power --samples 0`, extracted core), against 1.269 mW before. The quiescent current at code 6 rises by 9.1 uA, and the trim bench's design target, measured on the schematic with the argument target, is now 662.629 uA.
+
+Each device added in the redrawn core changes the order of the mismatch draws. So the five samples of the new row are new draws of the same seeds, not the same devices as before.
+
+## Figures of the redrawn core
+
+Each row is one run of the settle bench on the extracted core. The mismatch rows are `signoff sim signoff/mikrosettle.toml settle --corner C --samples 5`, and the nominal rows add `--at temp=T --at vdd=V --samples 0`.
+
+| condition | settling, + / - step | end errors of the 200 ns samples | before this change |
+|---|---|---|---|
+| ff_hot | 57.9 / 55.4 ns | +0.020 / +0.021% | 62.2 / 58.9 ns |
+| ff_hot, five samples | 49.9 to 64.7 ns | up to +0.108% (sample 2, + step) and +0.103% (sample 4, - step) | up to 109.9 ns |
+| ff, low passives, 125 C, 1.8 V | 47.0 / 46.7 ns | +0.031 / +0.027% | 74.5 ns |
+| ff, low passives, 125 C, 1.98 V | 43.8 / 43.8 ns | +0.016 / +0.013% | 42.6 ns |
+| the same, five samples | 45.1 to 72.1 ns | at most +0.025% | up to 69.7 ns |
+| tt | 43.5 / 43.6 ns | at most 0.001% | 43.1 ns |
+| tt, 125 C, 1.62 V | 60.0 / 57.8 ns | -0.018 / -0.022% | 54.4 ns |
+| ss_hot | 66.4 / 65.2 ns | -0.014 / -0.021% | 59.7 ns |
+| ss_cold | 37.0 / 41.7 ns | -0.015 / -0.012% | 51.7 ns |
+| ff_cold | 41.7 / 42.4 ns | +0.003 / +0.001% | 39.2 ns |
+
+The row settling_ff_hot_mismatch is met with 15.3 ns of margin. Two of the five ff_hot samples still end their 200 ns phase just outside the 0.1% band (0.108% and 0.103%), while their long phases settle within 50 to 62 ns. So in those samples something other than the settling time still differs between a 200 ns phase and a long one. No run has yet separated it. The copies of samples 2 and 4 with the reset of attempt 1 read 0.112% and 0.095%. With a bleed of about 0.2 uA on LXN and LXP instead, they read 0.204% and 0.152%. Neither was built. ss_hot is now the slowest nominal corner, 6.7 ns slower than before.
