@@ -38,7 +38,7 @@ Each sampling capacitor is eight 250 fF cap_mim_m3_1 units and each feedback cap
 | OUTP, OUTN | output | VCMO common mode, 1.2 V differential full scale | each loaded by the next stage's transmission gate and 2 pF |
 | VCMI | reference | 0.30 V | summing-node common mode, through 100 ohm |
 | VCMO | reference | VDD/2 | output common mode, through 100 ohm |
-| IREF | input | 10 uA nominal, plus or minus 20% | into the bias diode, which holds the pin 140 mV below VDD at 10 uA and 121 mV below at 12 uA at ss, 1.62 V, -40 C; the trim row leaves your reference about 3% for the change of its current between the trim's conditions (27 C, 1.8 V) and that corner, and a plain PMOS mirror from VDD loses current there through the difference between its output's and its diode's drain voltage as well as through saturation (see Trim) |
+| IREF | input | 10 uA nominal, plus or minus 20% | into the bias diode, which holds the pin 140 mV below VDD at 10 uA and 121 mV below at 12 uA at ss, 1.62 V, -40 C; the trim row leaves your reference about 3.5% for the change of its current between the trim's conditions (27 C, 1.8 V) and that corner, and a plain PMOS mirror from VDD loses current there through the difference between its output's and its diode's drain voltage as well as through saturation (see Trim) |
 | TRIM3 to TRIM0 | input | CMOS | trim code, held static; 6 is nominal |
 | P1, P1D, P2 | input | CMOS | non-overlapping phases, period 200 ns |
 
@@ -62,7 +62,7 @@ In p1 (sampling) the summing nodes SP and SN are held at VCMI, the outputs are s
 
 In p2 (amplification) the bottom plates are shorted together. The differential charge of 2 pF times the input moves onto the 1 pF feedback capacitors, so the outputs step to twice the sampled input, starting from zero every period. A full-scale step first puts about 0.4 V across the summing nodes. The enhancer's threshold pairs sense this, and above their threshold (about 105 mV at tt, rising with temperature) push and pull devices on VDDX and VSSX add current to each output, at most 0.30 mA at tt, 0.40 mA at ff_cold and 0.16 mA at ff_hot (the settle bench's aux_peak_ma, a 2 ns average of the VDDX current, extracted core; 0.43 mA without the average at ff_cold). Size the VDDX and VSSX supplies for these pulses. The current falls with the error and stops near the threshold, well before the linear tail, so the stage settles as a single-pole loop from there. A 100 mV output step puts only about 32 mV on the summing nodes, so the enhancer stays off for small signals. The CMFB's refresh capacitors sit across its sense capacitors in p2 and set the output common mode to VCMO.
 
-The next stage should sample the outputs at the end of p2. The settling figures below are measured from the start of p2 to the last entry into the 0.1% band around the settled value, the worse of both step polarities. The settled value is the differential output at the end of an amplification phase of about 0.9 us that follows the same full-scale input in the same run, so a slow tail that is still moving at the end of a normal p2 counts against settling. The settle bench also prints how far a normal p2 ends from that value (end_error_pos_pct and end_error_neg_pct): within 0.06% at every corner and hot condition that it was run at, extracted core (design-failure note Booster recovery at 125 C).
+The next stage should sample the outputs at the end of p2. The settling figures below are measured from the start of p2 to the last entry into the 0.1% band around the settled value, the worse of both step polarities. The settled value is the differential output at the end of an amplification phase of about 0.9 us that follows the same full-scale input in the same run, so a slow tail that is still moving at the end of a normal p2 counts against settling. The settle bench also prints how far a normal p2 ends from that value (end_error_pos_pct and end_error_neg_pct). Nominally it ends within 0.031% at every corner and hot condition that the bench was run at, and within 0.025% over five mismatch samples at ff, 125 C, 1.98 V. At ff_hot, two of five mismatch samples end 0.108% and 0.103% from it, just outside the 0.1% band, although their long phases settle within 65 ns. These figures are from the extracted core (design-failure note Settling over mismatch at ff_hot).
 
 ## Trim
 
@@ -76,60 +76,62 @@ The curves come from `make plots` (the trim_codes bench of benches/outside.toml 
 2. Run the production trim (tcl/trim.tcl, procedure trim::search) with a measurement command that writes a code, waits for the supply to settle and returns the quiescent VDD current with the phases stopped in p1. It makes four bit decisions from the top, then compares the code found with the code above it and keeps the one nearer the target. It can return 0 and 15.
 3. Write the code that it returns, then set the lock. The code then holds until the next reset.
 
-The target is the quiescent VDD current at code 6 and a nominal IREF, 653.5 uA at tt (the trim bench's design target, tcl/trim_bench.tcl, measured on the schematic). The trim row below holds the quiescent VDD current within 5% of that target over the 20% spread of IREF at every sign-off corner, with the code found at 27 C and 1.8 V and then held; the worst is 4.63% at ff_hot (125 C, 1.62 V), where the clock buffers' leakage below already counts.
+The target is the quiescent VDD current at code 6 and a nominal IREF, 662.6 uA at tt (the trim bench's design target, tcl/trim_bench.tcl, measured on the schematic). The trim row below holds the quiescent VDD current within 5% of that target over the 20% spread of IREF at every sign-off corner, with the code found at 27 C and 1.8 V and then held; the worst is 4.04% at ff_hot (125 C, 1.62 V), where the clock buffers' leakage below already counts.
 
-The trim sets the bias currents, and through them the quiescent VDD current, but not the leakage of the clock buffers, which is part of that current. At ff, 125 C and 1.98 V, low passives, with the codes found at 27 C and 1.8 V held, the quiescent VDD current reads 680.9 uA at 10 uA (4.2% above the target), 698.6 uA at 8 uA and 701.2 uA at 12 uA (7.3% above), from the trim bench at that condition (`signoff sim signoff/mikrosettle.toml trim --corner ff_cold --at temp=125 --at vdd=1.98 --samples 0`, extracted core). The bias cell's own trimmed current moves only 0.4% there at each of the codes that the trim found (1, 5 and 13; the model bench's bias figures ibias_zero_ua and step0_ua to step3_ua at ff, low passives, 125 C, 1.98 V against 27 C, 1.8 V, `signoff sim signoff/mikrosettle.toml model --corner ff_cold --at temp=T --at vdd=V --samples 0`, bias schematic). A production screen on the quiescent current at fast, hot and high-supply conditions must allow for the leakage.
+The trim sets the bias currents, and through them the quiescent VDD current, but not the leakage of the clock buffers, which is part of that current. At ff, 125 C and 1.98 V, low passives, with the codes found at 27 C and 1.8 V held, the quiescent VDD current reads 707.8 uA at 10 uA (6.8% above the target), 703.4 uA at 8 uA (6.1% above) and 706.0 uA at 12 uA (6.5% above), from the trim bench at that condition (`signoff sim signoff/mikrosettle.toml trim --corner ff_cold --at temp=125 --at vdd=1.98 --samples 0`, extracted core). The bias cell's own trimmed current moves only 0.4% there at each of the codes that the trim found (1, 5 and 13; the model bench's bias figures ibias_zero_ua and step0_ua to step3_ua at ff, low passives, 125 C, 1.98 V against 27 C, 1.8 V, `signoff sim signoff/mikrosettle.toml model --corner ff_cold --at temp=T --at vdd=V --samples 0`, bias schematic). A production screen on the quiescent current at fast, hot and high-supply conditions must allow for the leakage.
 
-IREF enters the top of the bias cell's cascoded NMOS diode. At ss, 1.62 V, -40 C the pin sits 161.7 mV below VDD at 8 uA, 139.8 mV at 10 uA and 120.9 mV at 12 uA (trim bench at ss_cold, `signoff sim signoff/mikrosettle.toml trim --corner ss_cold --samples 0`, iref_room_mv, with the stage on its trimmed codes). The trim, done at 27 C and 1.8 V, cannot see how your reference's current moves between those conditions and the slow, cold corner, so that change comes out of the trim row's margin there. The row allows 5% and reads 1.97% at ss_cold in the sign-off run (`make signoff`), whose reference is a current source with 10 Mohm across it, so it leaves your reference about 3% for that change. A plain PMOS mirror from VDD loses current at the slow, cold corner not only where its output leaves saturation in that little room, but also through the difference between its output's drain voltage and its diode's, which that room makes large; size it, or cascode it, so that its current moves by less than about 3% between the two conditions.
+IREF enters the top of the bias cell's cascoded NMOS diode. At ss, 1.62 V, -40 C the pin sits 161.7 mV below VDD at 8 uA, 139.8 mV at 10 uA and 120.9 mV at 12 uA (trim bench at ss_cold, `signoff sim signoff/mikrosettle.toml trim --corner ss_cold --samples 0`, iref_room_mv, with the stage on its trimmed codes). The trim, done at 27 C and 1.8 V, cannot see how your reference's current moves between those conditions and the slow, cold corner, so that change comes out of the trim row's margin there. The row allows 5% and reads 1.50% at ss_cold in the sign-off run (`make signoff`), whose reference is a current source with 10 Mohm across it, so it leaves your reference about 3.5% for that change. A plain PMOS mirror from VDD loses current at the slow, cold corner not only where its output leaves saturation in that little room, but also through the difference between its output's drain voltage and its diode's, which that room makes large; size it, or cascode it, so that its current moves by less than about 3.5% between the two conditions.
 
 ## Performance
 
 Each figure below is the worst at that corner over supplies, temperatures and mismatch samples, as its row asks, from the sign-off run named in the run column, which .ci/run makes. The view column says what was simulated: the extracted core (OTA, enhancer and CMFB drawn in Magic and extracted with capacitance only, with the bias, switches, clock buffers and capacitors from their schematics), the real-number model against the extracted core, the bias cell's schematic in the model bench, the trim register's RTL, or its routed layout. The margin is the distance of the worst corner from the limit in the row's unit, positive when the row is met. A dash means that the row is not run at that corner (the corners column of the configuration gives each row's reason).
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives), ff_cold (1.98 V, -40 C, low passives) and ff_hot (1.62 V, 125 C, low passives). The rows settling_typical_hot and settling_fast_hot run the settle bench at tt, 125 C, 1.62 V and at ff, 125 C, 1.98 V with low passives, and settling_fast_hot_mismatch runs five mismatch samples at the latter. The noise rows run at 125 C and at each supply of 1.62, 1.8 and 1.98 V with each corner's process and passives. The noise is an estimate from .noise of each phase, because ngspice has no periodic noise analysis: the sampled kT/C and switch noise frozen in p1, and the p2 noise of the amplifier, the bottom-plate switch and the flicker noise, referred to the input through the gain of two.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives), ff_cold (1.98 V, -40 C, low passives) and ff_hot (1.62 V, 125 C, low passives). The rows settling_typical_hot, settling_fast_hot and settling_fast_hot_mid run the settle bench at tt, 125 C, 1.62 V and at ff, 125 C, 1.98 V and 1.8 V with low passives; settling_fast_hot_mismatch runs five mismatch samples at ff, 125 C, 1.98 V, and settling_ff_hot_mismatch five at ff_hot. The noise rows run at 125 C and at each supply of 1.62, 1.8 and 1.98 V with each corner's process and passives. The noise is an estimate from .noise of each phase, because ngspice has no periodic noise analysis: the sampled kT/C and switch noise frozen in p1, and the p2 noise of the amplifier, the bottom-plate switch and the flicker noise, referred to the input through the gain of two.
 
 <!-- results: generated by tcl/doc_tables.tcl from spec/values.csv of the run named in the table -->
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | margin | view | run |
 |---|---|---|---|---|---|---|---|---|---|
-| settling | at most 80 ns | 43.1 | 51.7 | 59.73 | 39.25 | 62.2 | 17.8 | extracted core | make signoff |
-| settling_mismatch | at most 80 ns | 60.89 | - | - | - | - | 19.11 | extracted core | make signoff |
-| enhancer_quiet | at most 1 % | 0.3341 | 0.4327 | 0.4294 | 0.2671 | 0.4813 | 0.5187 | extracted core | make signoff |
-| enhancer_quiet_mismatch | at most 1 % | 0.3585 | - | - | - | - | 0.6415 | extracted core | make signoff |
-| noise | at most 150 uV | 128.6 | 119.9 | 119.9 | 141.2 | 141.2 | 8.817 | extracted core | make signoff |
-| phase_margin | at least 60 deg | 77.41 | 77.94 | 79.5 | 74.03 | 78.09 | 14.03 | extracted core | make signoff |
-| cm_phase_margin | at least 50 deg | 76.56 | 73.89 | 75.87 | 76.26 | 76.4 | 23.89 | extracted core | make signoff |
-| dc_gain | at least 70 dB (stretch) | 76.83 | 75.88 | 75.95 | 77.8 | 74.74 | 4.743 | extracted core | make signoff |
-| static_power | at most 1.3 mW | 1.269 | - | - | - | - | 0.03129 | extracted core | make signoff |
-| trim | at most 5 % | 0.7927 | 1.97 | 1.021 | 1.578 | 4.63 | 0.3703 | extracted core | make signoff |
-| function_typical | at most 0.5 % | 0.1716 | - | - | - | - | 0.3284 | extracted core | make signoff |
-| function | at most 2 % | 0.1716 | 0.1344 | 0.8016 | 0.1609 | 1.539 | 0.4612 | extracted core | make signoff |
-| startup | at most 20 mV | 6.875 | 8.857 | 4.055 | 7.81 | 11.38 | 8.622 | extracted core | make signoff |
-| model_agreement | at most 15 % | 4.093 | - | - | - | - | 10.91 | model against extracted core | make signoff |
+| settling | at most 80 ns | 43.62 | 41.65 | 66.42 | 42.44 | 57.86 | 13.58 | extracted core | make signoff |
+| settling_mismatch | at most 80 ns | 71.37 | - | - | - | - | 8.632 | extracted core | make signoff |
+| enhancer_quiet | at most 1 % | 0.3356 | 0.4291 | 0.4317 | 0.2682 | 0.4831 | 0.5169 | extracted core | make signoff |
+| enhancer_quiet_mismatch | at most 1 % | 0.3906 | - | - | - | - | 0.6094 | extracted core | make signoff |
+| noise | at most 150 uV | 128.6 | 119.9 | 119.9 | 141.1 | 141.1 | 8.924 | extracted core | make signoff |
+| phase_margin | at least 60 deg | 77.38 | 77.84 | 79.44 | 74 | 78.04 | 14 | extracted core | make signoff |
+| cm_phase_margin | at least 50 deg | 71.53 | 68.36 | 70.73 | 70.96 | 71.64 | 18.36 | extracted core | make signoff |
+| dc_gain | at least 70 dB (stretch) | 76.83 | 75.88 | 75.97 | 77.81 | 74.77 | 4.769 | extracted core | make signoff |
+| static_power | at most 1.3 mW | 1.277 | - | - | - | - | 0.02329 | extracted core | make signoff |
+| trim | at most 5 % | 0.8593 | 1.499 | 0.8678 | 1.1 | 4.036 | 0.9644 | extracted core | make signoff |
+| function_typical | at most 0.5 % | 0.168 | - | - | - | - | 0.332 | extracted core | make signoff |
+| function | at most 2 % | 0.168 | 0.151 | 0.8624 | 0.1603 | 1.58 | 0.4202 | extracted core | make signoff |
+| startup | at most 20 mV | 9.658 | 10.38 | 8.006 | 10.89 | 4.835 | 9.108 | extracted core | make signoff |
+| model_agreement | at most 15 % | 5.666 | - | - | - | - | 9.334 | model against extracted core | make signoff |
 | logic_bench | at most 0 | 0 | - | - | - | - | 0 | RTL in Icarus | make signoff |
 | logic_reset | at most 0 | 0 | - | - | - | - | 0 | RTL in Icarus | make signoff |
 | flow_violations | at most 0 | 0 | - | - | - | - | 0 | routed layout, OpenROAD | make signoff |
 | setup_slack | at least 0 ns | 13.53 | - | - | - | - | 13.53 | routed layout, OpenROAD | make signoff |
 | hold_slack | at least 0 ns | 0.1124 | - | - | - | - | 0.1124 | routed layout, OpenROAD | make signoff |
-| settling_typical_hot | at most 80 ns | 54.39 | - | - | - | - | 25.61 | extracted core | make signoff |
-| settling_fast_hot | at most 80 ns | - | - | - | 42.58 | - | 37.42 | extracted core | make signoff |
-| settling_fast_hot_mismatch | at most 80 ns | - | - | - | 69.73 | - | 10.27 | extracted core | make signoff |
-| settle_cm_start | at most 5 mV | 2.598 | 1.484 | 1.893 | 2.661 | 2.447 | 2.339 | extracted core | make signoff |
-| function_cm_start | at most 5 mV | 0.05609 | 0.06036 | 0.01766 | 0.04974 | 0.2102 | 4.79 | extracted core | make signoff |
-| power_cm_start | at most 5 mV | 0.05609 | - | - | - | - | 4.944 | extracted core | make signoff |
+| settling_typical_hot | at most 80 ns | 60.05 | - | - | - | - | 19.95 | extracted core | make signoff |
+| settling_fast_hot | at most 80 ns | - | - | - | 43.84 | - | 36.16 | extracted core | make signoff |
+| settling_fast_hot_mismatch | at most 80 ns | - | - | - | 72.11 | - | 7.891 | extracted core | make signoff |
+| settling_ff_hot_mismatch | at most 80 ns | - | - | - | - | 64.7 | 15.3 | extracted core | make signoff |
+| settling_fast_hot_mid | at most 80 ns | - | - | - | 46.95 | - | 33.05 | extracted core | make signoff |
+| settle_cm_start | at most 5 mV | 3.29 | 2.147 | 3.008 | 3.164 | 1.226 | 1.71 | extracted core | make signoff |
+| function_cm_start | at most 5 mV | 0.07303 | 0.07718 | 0.0445 | 0.06169 | 0.1517 | 4.848 | extracted core | make signoff |
+| power_cm_start | at most 5 mV | 0.07303 | - | - | - | - | 4.927 | extracted core | make signoff |
 | sre_firings_min | at least 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted core | make signoff |
 | sre_firings_max | at most 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted core | make signoff |
-| aux_p1 | at most 1 % | 0.08833 | 0.1126 | 0.1096 | 0.07429 | 0.2781 | 0.7219 | extracted core | make signoff |
-| loop_cm_op | at most 10 mV | 5.728 | 6.053 | 4.145 | 5.135 | 8.293 | 1.707 | extracted core | make signoff |
-| loop_saturation | at least 0 mV | 31.22 | 26.55 | 20.9 | 30.4 | 31.72 | 20.9 | extracted core | make signoff |
-| noise_cm_op | at most 10 mV | 1.055 | 4.451 | 4.451 | 8.293 | 8.293 | 1.707 | extracted core | make signoff |
-| noise_saturation | at least 0 mV | 27.35 | 20.9 | 20.9 | 31.72 | 31.72 | 20.9 | extracted core | make signoff |
-| booster_margin | at least 45 deg | 81.11 | 79.8 | 82.88 | 78.39 | 80.86 | 33.39 | extracted core | make signoff |
-| booster_peaking | no limit, largest shown (dB) | 0.01653 | 0 | 7.292e-06 | 0.06024 | 0.03789 | - | extracted core | make signoff |
+| aux_p1 | at most 1 % | 0.1051 | 0.1122 | 0.1022 | 0.07427 | 0.2764 | 0.7236 | extracted core | make signoff |
+| loop_cm_op | at most 10 mV | 7.428 | 7.737 | 6.942 | 6.336 | 5.528 | 2.263 | extracted core | make signoff |
+| loop_saturation | at least 0 mV | 31.22 | 26.55 | 20.94 | 30.4 | 31.72 | 20.94 | extracted core | make signoff |
+| noise_cm_op | at most 10 mV | 3.379 | 6.943 | 6.943 | 5.528 | 5.528 | 3.057 | extracted core | make signoff |
+| noise_saturation | at least 0 mV | 27.38 | 20.94 | 20.94 | 31.72 | 31.72 | 20.94 | extracted core | make signoff |
+| booster_margin | at least 45 deg | 82.26 | 81.28 | 84.51 | 78.99 | 81.42 | 33.99 | extracted core | make signoff |
+| booster_peaking | no limit, largest shown (dB) | 0.04645 | 0 | 2.494e-05 | 0.1409 | 0.0706 | - | extracted core | make signoff |
 | trim_range_top | at least 1.1875 | 1.3 | - | - | - | - | 0.1124 | bias schematic, model bench | make signoff |
 | trim_range_bottom | at most 0.875 | 0.8002 | - | - | - | - | 0.07484 | bias schematic, model bench | make signoff |
 <!-- end of results -->
 
-The rows settling_typical_hot, settling_fast_hot and settling_fast_hot_mismatch, and those from settle_cm_start down, are the project's own checks of the design, beside the specification's.
+The rows settling_typical_hot, settling_fast_hot, settling_fast_hot_mismatch, settling_ff_hot_mismatch and settling_fast_hot_mid, and those from settle_cm_start down, are the project's own checks of the design, beside the specification's.
 
 ### Settling
 
@@ -160,7 +162,7 @@ The table places this stage among published fully differential switched-capacito
 <!-- fom: generated by tcl/doc_tables.tcl from spec/values.csv of the run named in the table -->
 | stage | CLE (pF) | input step (V) | settling error | settling time (ns) | power (uW) | FOMT (pF/(ns uW)) | FOMN |
 |---|---|---|---|---|---|---|---|
-| mikrosettle, tt, extracted core (make signoff) | 2.67 | 0.6 | 0.1% | 43.1 | 1269 | 4.88e-05 | 0.0527 |
+| mikrosettle, tt, extracted core (make signoff) | 2.67 | 0.6 | 0.1% | 43.6 | 1277 | 4.79e-05 | 0.0517 |
 | Gagliardi 2024 | 8 | 3.6 | 0.1% | 25.5 | 531 | 0.000591 | - |
 | Catania 2020 | 6 | 1.8 | 0.01% | 13 | 792 | 0.000583 | - |
 | Yavari 2014 | 5 | 1 | 0.01% | 10.7 | 852 | 0.000548 | - |
@@ -180,7 +182,7 @@ It simulates the bias cell, the core, the loop and the capacitor units at that c
 
 | figure | value | run |
 |---|---|---|
-| model settling time against the extracted core at tt | 41.3 ns against 43.1 ns, 4.1% early | model bench at tt |
+| model settling time against the extracted core at tt | 41.1 ns against 43.6 ns, 5.7% early | model bench at tt |
 | the same at ss_hot | 61.0 ns against 59.7 ns, 2.1% late | model bench at ss_hot, outside CI |
 | the same at ff_hot | 55.2 ns against 62.2 ns, 11.3% early | model bench at ff_hot, outside CI |
 | the same at ss_cold | 39.1 ns against 51.7 ns, 24.4% early | model bench at ss_cold, outside CI |
@@ -209,10 +211,11 @@ The core (OTA, enhancer and CMFB) is drawn by layout/core.tcl in Magic with the 
 
 Every row of the table holds at every corner of the sign-off run. These are the known limits beyond it:
 
-- At ff_hot (fast transistors, 125 C, 1.62 V, low passives) the settled gain error at full scale is 1.54%, inside the function row's 2%; samples below full scale read 0.27% or less there (function bench at ff_hot, extracted core).
-- At fast transistors, 125 C and 1.98 V with high passives, outside the sign-off corners, the stage settles in 86.0 ns (extracted core, `make crossings`); allow 87 ns for the amplification phase if your converter must run there. With low passives it settles in 42.6 ns.
-- The folding-node clamp lets its node move 0.41 to 0.94 V in a full-scale step, more than the 0.1 V of the design plan. Its recovery is inside the settling figures.
-- Over 20 mismatch samples at tt the settle bench starts up to 8.55 mV off its output common mode (four samples over 5 mV), above the 5 mV that settle_cm_start holds at the nominal corners. The settling and quiet rows hold in every sample.
+- At ff_hot (fast transistors, 125 C, 1.62 V, low passives) the settled gain error at full scale is 1.58%, inside the function row's 2%; samples below full scale read 0.27% or less there (function bench at ff_hot, extracted core).
+- At ff_hot, two of five mismatch samples end their 200 ns amplification phase 0.108% and 0.103% from the settled value, just outside the 0.1% band, although they settle within 65 ns by the settling row's measure (settle bench, extracted core; design-failure note Settling over mismatch at ff_hot). At full scale the sampled value can then be about 1.3 mV off there.
+- Over five mismatch samples at ss_hot the slowest settles in 78.6 ns, 1.4 ns inside the limit (settle bench, extracted core, outside CI).
+- The folding-node clamp lets its node move 0.41 to 0.93 V in a full-scale step, more than the 0.1 V of the design plan. Its recovery is inside the settling figures.
+- Over 20 mismatch samples at tt the settle bench starts up to 6.91 mV off its output common mode (three samples over 5 mV), above the 5 mV that settle_cm_start holds at the nominal corners. The settling and quiet rows hold in every sample.
 - The model settles 24% and 39% earlier than the transistors at ss_cold and ff_cold, and its sampled kT/C noise, kT/C of the summing node's 3.68 pF, reads 9% above the whole charge that the noise bench finds frozen in p1 (see Real-number model and doc/model_records.md).
 
 ## Files and commands

@@ -134,4 +134,4 @@ Five at ss_hot (`--corner ss_hot --at temp=125 --at vdd=1.62 --samples 5`) settl
 
 ### Open at a crossing
 
-At ff, 125 C and 1.98 V with high passives, a crossing that no sign-off corner or condition holds, the settle bench reads 84.8 and 86.0 ns (`make crossings`, corner ff_cold_highrc, the condition temp=125 vdd=1.98 that the row settling_fast_hot brings). At 1.98 V neither cascode falls into triode; the output overshoots by 2.4 mV about 60 ns into p2 while the rising side's booster output returns from a 0.14 V dip and the other side's from a 39 mV rise, and the error falls to 0.71 mV at 96 ns and 0.02 mV at 200 ns. With low passives at the same supply and temperature it settles in 42.6 ns. In copies of that run's netlist, not committed, the ceilings' tails at W 12 and W 16 read 78.4/80.2 and 76.4/78.0 ns, so the ceiling's speed is only part of it; the larger booster compensation capacitance of the high-passive corner is the other candidate, and no run has yet separated the two. The case stands in signoff/pending.
+At ff, 125 C and 1.98 V with high passives, a crossing that no sign-off corner or condition holds, the settle bench reads 84.8 and 86.0 ns (`make crossings`, corner ff_cold_highrc, the condition temp=125 vdd=1.98 that the row settling_fast_hot brings). At 1.98 V neither cascode falls into triode; the output overshoots by 2.4 mV about 60 ns into p2 while the rising side's booster output returns from a 0.14 V dip and the other side's from a 39 mV rise, and the error falls to 0.71 mV at 96 ns and 0.02 mV at 200 ns. With low passives at the same supply and temperature it settles in 42.6 ns. In copies of that run's netlist, not committed, the ceilings' tails at W 12 and W 16 read 78.4/80.2 and 76.4/78.0 ns, so the ceiling's speed is only part of it; the larger booster compensation capacitance of the high-passive corner is the other candidate, and no run has yet separated the two. With the CMFB's share and the ceilings' tails doubled (design-failure note Settling over mismatch at ff_hot), the same condition reads 75.5 and 76.9 ns (`signoff sim benches/outside.toml settle --corner ff_cold_highrc --at temp=125 --at vdd=1.98 --samples 0`, extracted core), and the case has left signoff/pending.
