@@ -4,6 +4,10 @@ CI signs the stage off at five corners, each of which pairs a transistor corner 
 
 The stage's benches (settle, function and clkbuf, which runs the whole stage) simulate the drawn core, extracted with capacitance only, like CI. The tgate, sre and ota benches simulate those cells from their schematics with estimated wire loads. The view column of each table says which, and every run leaves mismatch out (`--samples 0`).
 
+## This revision
+
+The two tables below were written by `make cells` and `make crossings` before the CMFB's share of the tail and the ceilings' tails were doubled (design-failure note Settling over mismatch at ff_hot). Neither target has been run again on this revision. Three of the crossings' settle runs were made on it, extracted core: ff_cold_highrc at 125 C and 1.98 V settles in 75.5 and 76.9 ns (`signoff sim benches/outside.toml settle --corner ff_cold_highrc --at temp=125 --at vdd=1.98 --samples 0`), and ss_hot_lowbias settles in 69.4 ns at 1.62 V and 55.4 ns at 1.98 V (`signoff sim benches/outside.toml settle --corner ss_hot_lowbias --samples 0`). The tgate, clkbuf and sre schematics did not change. The ota bench's schematic did change: it now has the CMFB's doubled share and the ceilings' shorter tails.
+
 ## Leaf-cell benches
 
 Each leaf cell has a plain ngspice deck of its own under benches/cells and a measurement script in tcl/.
@@ -129,6 +133,6 @@ The tables are from the OTA reworked for its recovery at 125 C (comparator clamp
 
 The switches, the clock buffers and the OTA's operating point work at every corner and crossing. The four-unit output short reaches 139.5 ohm at ss_cold, inside its 150 ohm, and one unit 556 ohm there. The two polarities of each phase stay within 25 ps of each other, and p1d and p2 never come closer than 1.9 ns. The OTA alone gives 74.9 to 77.9 dB, so the 70 dB stretch figure is reached everywhere.
 
-The settle bench at a crossing also runs the conditions of the rows settling_typical_hot and settling_fast_hot (125 C at 1.62 V and at 1.98 V) at the crossing's process and passives, so its rows show the worst of three runs. The stage settles within 80 ns at every crossing and condition but one, with exactly one firing per full-scale step, and in 62.5 ns at ss_hot with the reference current 5% low. At ff, 125 C and 1.98 V with high passives (the settling_fast_hot column of ff_cold_highrc) it settles in 86.0 ns, which stands in signoff/pending (design-failure note Booster recovery at 125 C, Open at a crossing).
+The settle bench at a crossing also runs the conditions of the rows settling_typical_hot and settling_fast_hot (125 C at 1.62 V and at 1.98 V) at the crossing's process and passives, so its rows show the worst of three runs. In the table's runs the stage settled within 80 ns at every crossing and condition but one, with exactly one firing per full-scale step. The exception was ff, 125 C and 1.98 V with high passives (the settling_fast_hot column of ff_cold_highrc), at 86.0 ns. On this revision that condition settles in 75.5 and 76.9 ns (see This revision), and it has left signoff/pending.
 
 With its dead zones cut to four push and two pull units, the enhancer's threshold stays inside its window at every corner and crossing, at 128.6 mV at most (ss_hot and ss_hot_lowrc) and 89.1 mV at least (ff_cold), against 130 and 75 mV (design-failure note Enhancer threshold after the output-stage rework). Its turn-off delay and the DR6 product hold at ff_cold, at 0.84 ns and 0.441 pC.

@@ -231,4 +231,4 @@ Every row of the table holds at every corner of the sign-off run. These are the 
 | `make logic`, `make flow` | the trim register's benches and its flow |
 | `make model-linearity`, `make model-noise`, `make model-trim` | the model's long records, in doc/model_records.md |
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. This revision's run ends SIGNOFF OPEN. Every row is met, but the loop bench does not count the planted swap of VBP and VBPC as caught, because it finds no operating point for the faulted stage at ff_cold (see signoff/pending).

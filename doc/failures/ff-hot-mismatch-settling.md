@@ -69,3 +69,7 @@ Each row is one run of the settle bench on the extracted core. The mismatch rows
 | ff_cold | 41.7 / 42.4 ns | +0.003 / +0.001% | 39.2 ns |
 
 The row settling_ff_hot_mismatch is met with 15.3 ns of margin. Two of the five ff_hot samples still end their 200 ns phase just outside the 0.1% band (0.108% and 0.103%), while their long phases settle within 50 to 62 ns. So in those samples something other than the settling time still differs between a 200 ns phase and a long one. No run has yet separated it. The copies of samples 2 and 4 with the reset of attempt 1 read 0.112% and 0.095%. With a bleed of about 0.2 uA on LXN and LXP instead, they read 0.204% and 0.152%. Neither was built. ss_hot is now the slowest nominal corner, 6.7 ns slower than before.
+
+## The planted loop-bench fault
+
+The planted fault bias_cascode_swap (tests/faults) swaps VBP and VBPC in the stage's netlist. In the clean-clone CI run of this change, the loop bench's saturation margin went negative at tt, ss_cold, ss_hot and ff_hot (-107 to -192 mV). At ff_cold, though, ngspice found no operating point for the faulted stage: gmin stepping, source stepping and the transient operating point all failed. One run without a value makes the row an error rather than a failure, so the fault was not counted as caught. Copies of that deck with itl1 = 1000, with gminsteps and srcsteps at 100, and with itl6 = 500 still failed within 10 minutes. The fault stays in and is listed in signoff/pending. The design is not changed for it.
