@@ -578,7 +578,8 @@ proc ota {} {
     columns -74.9 0.8 {VRT VRQ}
     set ::columns(VREF) -70.0
 
-    # tail, loads and booster sources: identical units in interdigitated rows, common-centroid in both axes
+    # tail, loads and booster sources: units of one length and finger count in interdigitated rows,
+    # common-centroid in both axes
     set half 76.5
     set base $::y
     set d {VDD VDD VDD pfet_01v8_lvt 10 2 1}

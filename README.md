@@ -87,7 +87,7 @@ The trim register (rtl/trim_register.sv) holds the 4-bit code that the tester wr
 
 The switches are lvt transmission gates built from one unit, repeated four times for the output short (at most 140 ohm over the signal range at ss_cold and 1.62 V) and twice for each other switch (at most 279 ohm). The clock buffers make both polarities of P1, P1D and P2 with their edges aligned within 25 ps (the switch figures from `make cells` on the switch's schematic, the clock figure from the same target's clock bench, which runs the whole stage with the extracted core, at the CI corners), and the sampling capacitors (2 pF) and feedback capacitors (1 pF) are arrays of separate 250 fF cap_mim_m3_1 units.
 
-The core is drawn by one Magic Tcl script, layout/core.tcl, which places the kit's devices from its own generator and wires them on metal2 tracks along the channels between rows and metal3 columns over them. The input pair is common-centroid in two rows with dummies, and the enhancer's threshold pairs are common-centroid in wells of their own, beside the input pair. The tail, loads and booster sources are identical units in interdigitated rows, common-centroid in both axes; the folding sinks and their booster current caps are common-centroid, and the bleeds and pair cascodes interdigitated. The P side lies left of the centre line and the N side mirrors it, the VSS track runs between the two sides' folding-node tracks, and VDDX and VSSX run between quiet nets, away from the outputs, the summing nodes and the clocks. The CMFB's sense capacitors sit back to back on CMC with the refresh capacitors outside them. The device groups sit in tap rings of their substrate or well, and the long rows of the amplifier have tap lines of their own between rows. The clamp comparators and the ceilings' PMOS mirrors sit in wells of their own between the PMOS cascode row and the NMOS cascode row, the ceilings' NMOS pairs, replicas and pull-downs lie at the ends of the NMOS cascode row nearest their boosters, and VREF's replica stands at the left end of that row in a ring of its own, with its res_high_po resistor beside it. The core measures 71572 um2 (`make layout-signoff`, which runs `signoff run signoff/core.toml`): zero DRC errors in Magic and in the kit's KLayout deck, and 172 devices (after netgen merges parallel ones) and 21 ports matched by LVS against the hand-written core over the OTA, enhancer and CMFB schematics. The summing nodes couple to the outputs by 2.1 to 2.7 fF over the three corners of that run, against a bound of 10 fF (1% of Cf), from layout/coupling.sp on the extracted core with every inner node floating.
+The core is drawn by one Magic Tcl script, layout/core.tcl, which places the kit's devices from its own generator and wires them on metal2 tracks along the channels between rows and metal3 columns over them. The input pair is common-centroid in two rows with dummies, and the enhancer's threshold pairs are common-centroid in wells of their own, beside the input pair. The tail, loads and booster sources are units of the same length and fingers, the tail's four fifths as wide as the others, in interdigitated rows, common-centroid in both axes; the folding sinks and their booster current caps are common-centroid, and the bleeds and pair cascodes interdigitated. The P side lies left of the centre line and the N side mirrors it, the VSS track runs between the two sides' folding-node tracks, and VDDX and VSSX run between quiet nets, away from the outputs, the summing nodes and the clocks. The CMFB's sense capacitors sit back to back on CMC with the refresh capacitors outside them. The device groups sit in tap rings of their substrate or well, and the long rows of the amplifier have tap lines of their own between rows. The clamp comparators and the ceilings' PMOS mirrors sit in wells of their own between the PMOS cascode row and the NMOS cascode row, the ceilings' NMOS pairs, replicas and pull-downs lie at the ends of the NMOS cascode row nearest their boosters, and VREF's replica stands at the left end of that row in a ring of its own, with its res_high_po resistor beside it. The core measures 71572 um2 (`make layout-signoff`, which runs `signoff run signoff/core.toml`): zero DRC errors in Magic and in the kit's KLayout deck, and 172 devices (after netgen merges parallel ones) and 21 ports matched by LVS against the hand-written core over the OTA, enhancer and CMFB schematics. The summing nodes couple to the outputs by 2.1 to 2.5 fF over the three corners of that run, against a bound of 10 fF (1% of Cf), from layout/coupling.sp on the extracted core with every inner node floating.
 
 ![The drawn core: OTA at the bottom, enhancer and CMFB above it](doc/plots/layout.png)
 
@@ -103,8 +103,8 @@ These runs were made outside CI:
 
 | run | view | figure | limit |
 |---|---|---|---|
-| settle bench at tt (`make plots`) | extracted core | tsettle 43.1 ns, enhancer peak 0.30 mA, one firing per full-scale step | 80 ns |
-| settle bench at tt on the schematic (`signoff sim signoff/mikrosettle.toml settle --corner tt --samples 0 --schematic`) | schematic | tsettle 42.6 ns, enhancer peak 0.33 mA, one firing per full-scale step | 80 ns |
+| settle bench at tt (`make plots`) | extracted core | tsettle 43.6 ns, enhancer peak 0.30 mA, one firing per full-scale step | 80 ns |
+| settle bench at tt on the schematic (`signoff sim signoff/mikrosettle.toml settle --corner tt --samples 0 --schematic`) | schematic | tsettle 44.1 ns, enhancer peak 0.33 mA, one firing per full-scale step | 80 ns |
 | settle bench at each corner and at tt, 125 C, 1.62 V and ff, 125 C, 1.8 V and 1.98 V, one condition a run (`signoff sim signoff/mikrosettle.toml settle --corner C --at temp=T --at vdd=V --samples 0`) | extracted core | tsettle 41.7 ns (ss_cold) to 66.4 ns (ss_hot); every 200 ns sample ends within 0.031% of the settled value; enhancer peak 0.16 mA (ff_hot) to 0.40 mA (ff_cold) | 80 ns |
 | five mismatch samples of the settle bench at ff_hot and at ff, 125 C, 1.98 V (`signoff sim signoff/mikrosettle.toml settle --corner ff_hot --samples 5`, and the same at ff_cold with `--at temp=125 --at vdd=1.98`) | extracted core | tsettle 49.9 to 64.7 ns and 45.1 to 72.1 ns; the 200 ns samples end within 0.108% and 0.025% of the settled value | 80 ns |
 | five mismatch samples of the settle bench at ss_hot (`signoff sim signoff/mikrosettle.toml settle --corner ss_hot --at temp=125 --at vdd=1.62 --samples 5`) | extracted core | tsettle 44.9 to 78.6 ns; the 200 ns samples end within 0.041% of the settled value | 80 ns |
@@ -121,7 +121,7 @@ These runs were made outside CI:
 - At fast transistors, 125 C and 1.62 V (ff_hot) the settled gain error at full scale reads 1.58% (function bench, `signoff sim signoff/mikrosettle.toml function --corner ff_hot --samples 0`, extracted core), inside the function row's 2% but above the 1% that the schematic aimed at. Only the two full-scale samples read that high (1.49% and 1.58%, every other sample 0.27% or less), where the falling output's NMOS cascode is in triode; the design-failure note Booster recovery at 125 C records the changes tried against it on the schematic, none of which reached 1%.
 - The folding-node clamp does not hold its node within the 0.1 V of the plan: the node moves 0.41 V (ff_hot) to 0.93 V (ss_cold) in a full-scale step (`fold_excursion_mv` of the settle bench at each corner, extracted core). Its recovery is inside the settling figures.
 - Over the 20 mismatch samples at tt the settle bench starts up to 6.91 mV off its output common mode (three samples over 5 mV, `signoff sim signoff/mikrosettle.toml settle --corner tt --at temp=27 --at vdd=1.8 --samples 20`, extracted core, the samples of `make signoff`), above the 5 mV that the row settle_cm_start holds at the nominal corners; no row judges that figure over mismatch. No run has yet separated which mismatched devices set it; the settling (40.8 to 71.4 ns) and quiet rows hold in every sample.
-- The real-number model settles within 4.1% of the extracted core at tt, where its row is judged, and within 2.1% at ss_hot, but 11.3% early at ff_hot and 24.4% and 38.7% early at ss_cold and ff_cold, where the transistors start later and overshoot after the enhancer lets go (model bench at each corner, outside CI; doc/model_records.md).
+- The real-number model settles 5.7% early against the extracted core at tt, where its row is judged, and early at every other corner too: 4.6% at ff_hot, 6.8% at ss_cold, 8.4% at ss_hot and 44.0% at ff_cold, where the transistors start later and overshoot after the enhancer lets go (model bench at each corner, outside CI; doc/model_records.md).
 
 The folding-node excursion, the booster's recovery at 125 C and the enhancer's threshold each have a design-failure note under doc/failures, and doc/design_review.rst lists where the schematic departs from the plan.
 

@@ -78,7 +78,7 @@ The curves come from `make plots` (the trim_codes bench of benches/outside.toml 
 
 The target is the quiescent VDD current at code 6 and a nominal IREF, 662.6 uA at tt (the trim bench's design target, tcl/trim_bench.tcl, measured on the schematic). The trim row below holds the quiescent VDD current within 5% of that target over the 20% spread of IREF at every sign-off corner, with the code found at 27 C and 1.8 V and then held; the worst is 4.04% at ff_hot (125 C, 1.62 V), where the clock buffers' leakage below already counts.
 
-The trim sets the bias currents, and through them the quiescent VDD current, but not the leakage of the clock buffers, which is part of that current. At ff, 125 C and 1.98 V, low passives, with the codes found at 27 C and 1.8 V held, the quiescent VDD current reads 707.8 uA at 10 uA (6.8% above the target), 703.4 uA at 8 uA (6.1% above) and 706.0 uA at 12 uA (6.5% above), from the trim bench at that condition (`signoff sim signoff/mikrosettle.toml trim --corner ff_cold --at temp=125 --at vdd=1.98 --samples 0`, extracted core). The bias cell's own trimmed current moves only 0.4% there at each of the codes that the trim found (1, 5 and 13; the model bench's bias figures ibias_zero_ua and step0_ua to step3_ua at ff, low passives, 125 C, 1.98 V against 27 C, 1.8 V, `signoff sim signoff/mikrosettle.toml model --corner ff_cold --at temp=T --at vdd=V --samples 0`, bias schematic). A production screen on the quiescent current at fast, hot and high-supply conditions must allow for the leakage.
+The trim sets the bias currents, and through them the quiescent VDD current, but not the leakage of the clock buffers, which is part of that current. At ff, 125 C and 1.98 V, low passives, with the codes found at 27 C and 1.8 V held, the quiescent VDD current reads 707.8 uA at 10 uA (6.8% above the target), 703.4 uA at 8 uA (6.1% above) and 706.0 uA at 12 uA (6.5% above), from the trim bench at that condition (`signoff sim signoff/mikrosettle.toml trim --corner ff_cold --at temp=125 --at vdd=1.98 --samples 0`, extracted core). The bias cell's own trimmed current moves only 0.4% there at each of the codes that the trim found (1, 6 and 13; the model bench's bias figures ibias_zero_ua and step0_ua to step3_ua at ff, low passives, 125 C, 1.98 V against 27 C, 1.8 V, `signoff sim signoff/mikrosettle.toml model --corner ff_cold --at temp=T --at vdd=V --samples 0`, bias schematic). A production screen on the quiescent current at fast, hot and high-supply conditions must allow for the leakage.
 
 IREF enters the top of the bias cell's cascoded NMOS diode. At ss, 1.62 V, -40 C the pin sits 161.7 mV below VDD at 8 uA, 139.8 mV at 10 uA and 120.9 mV at 12 uA (trim bench at ss_cold, `signoff sim signoff/mikrosettle.toml trim --corner ss_cold --samples 0`, iref_room_mv, with the stage on its trimmed codes). The trim, done at 27 C and 1.8 V, cannot see how your reference's current moves between those conditions and the slow, cold corner, so that change comes out of the trim row's margin there. The row allows 5% and reads 1.50% at ss_cold in the sign-off run (`make signoff`), whose reference is a current source with 10 Mohm across it, so it leaves your reference about 3.5% for that change. A plain PMOS mirror from VDD loses current at the slow, cold corner not only where its output leaves saturation in that little room, but also through the difference between its output's drain voltage and its diode's, which that room makes large; size it, or cascode it, so that its current moves by less than about 3.5% between the two conditions.
 
@@ -139,7 +139,7 @@ The differential output through one full-scale sample of each polarity at tt on 
 
 ![Full-scale settling at tt](plots/settle_tt.png)
 
-The folding node of the side that the input pair steers away from rises about 0.7 V before the clamp and the booster bring it back (fold_excursion_mv of the settle bench, 715 mV at tt, extracted core). Its recovery is part of the settling figures.
+The folding node of the side that the input pair steers away from rises about 0.7 V before the clamp and the booster bring it back (fold_excursion_mv of the settle bench, 711 mV at tt, extracted core). Its recovery is part of the settling figures.
 
 ![Folding nodes at tt](plots/folding_tt.png)
 
@@ -183,15 +183,15 @@ It simulates the bias cell, the core, the loop and the capacitor units at that c
 | figure | value | run |
 |---|---|---|
 | model settling time against the extracted core at tt | 41.1 ns against 43.6 ns, 5.7% early | model bench at tt |
-| the same at ss_hot | 61.0 ns against 59.7 ns, 2.1% late | model bench at ss_hot, outside CI |
-| the same at ff_hot | 55.2 ns against 62.2 ns, 11.3% early | model bench at ff_hot, outside CI |
-| the same at ss_cold | 39.1 ns against 51.7 ns, 24.4% early | model bench at ss_cold, outside CI |
-| the same at ff_cold | 24.0 ns against 39.2 ns, 38.7% early | model bench at ff_cold, outside CI |
+| the same at ss_hot | 60.8 ns against 66.4 ns, 8.4% early | model bench at ss_hot, outside CI |
+| the same at ff_hot | 55.2 ns against 57.9 ns, 4.6% early | model bench at ff_hot, outside CI |
+| the same at ss_cold | 38.8 ns against 41.7 ns, 6.8% early | model bench at ss_cold, outside CI |
+| the same at ff_cold | 23.8 ns against 42.4 ns, 44.0% early | model bench at ff_cold, outside CI |
 | gain error over a slow ramp of full-scale samples | -0.052% | `make model-linearity` |
 | sampled kT/C noise, input-referred, 2000 samples at 125 C | 98.3 uV, against 88.5 uV in the noise bench's kT/C part and 90.2 uV in its whole frozen p1 charge at tt, 1.8 V | `make model-noise` |
 | worst error of the production trim against the model's bias, reference 0.8 to 1.2 of nominal | 1.65% | `make model-trim` |
 
-The row model_agreement holds the model to 15% of the extracted core at tt. The model's loop has the crossover and the phase margin that the loop bench measures, but no start delay and no overshoot after the enhancer lets go, so it settles early at the cold corners, where the transistors overshoot most (34 mV at ff_cold). Use the model for function, linearity and noise records at typical, and the transistors for settling margins at the corners. The model carries only the sampled kT/C noise, not the amplifier's, the switches' or the flicker noise.
+The row model_agreement holds the model to 15% of the extracted core at tt. The model's loop has the crossover and the phase margin that the loop bench measures, but no start delay and no overshoot after the enhancer lets go, so it settles early at every corner, and most at ff_cold, where the transistors overshoot most (34 mV at ff_cold in the previous revision's run). Use the model for function, linearity and noise records at typical, and the transistors for settling margins at the corners. The model carries only the sampled kT/C noise, not the amplifier's, the switches' or the flicker noise.
 
 ## Trim register
 
@@ -216,7 +216,7 @@ Every row of the table holds at every corner of the sign-off run. These are the 
 - Over five mismatch samples at ss_hot the slowest settles in 78.6 ns, 1.4 ns inside the limit (settle bench, extracted core, outside CI).
 - The folding-node clamp lets its node move 0.41 to 0.93 V in a full-scale step, more than the 0.1 V of the design plan. Its recovery is inside the settling figures.
 - Over 20 mismatch samples at tt the settle bench starts up to 6.91 mV off its output common mode (three samples over 5 mV), above the 5 mV that settle_cm_start holds at the nominal corners. The settling and quiet rows hold in every sample.
-- The model settles 24% and 39% earlier than the transistors at ss_cold and ff_cold, and its sampled kT/C noise, kT/C of the summing node's 3.68 pF, reads 9% above the whole charge that the noise bench finds frozen in p1 (see Real-number model and doc/model_records.md).
+- The model settles 44% earlier than the transistors at ff_cold, and its sampled kT/C noise, kT/C of the summing node's 3.68 pF, reads 9% above the whole charge that the noise bench finds frozen in p1 (see Real-number model and doc/model_records.md).
 
 ## Files and commands
 

@@ -69,32 +69,32 @@ From `signoff sim signoff/mikrosettle.toml model --corner C --samples 0` at tt, 
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| model.error_pct | 4.093 | 2.116 | 24.43 | 38.73 | 11.29 |
-| model.settle_ns (model) | 41.34 | 60.99 | 39.07 | 24.05 | 55.18 |
-| model.transistor_settle_ns (extracted core) | 43.1 | 59.73 | 51.7 | 39.25 | 62.2 |
+| model.error_pct | 5.666 | 8.403 | 6.818 | 43.99 | 4.588 |
+| model.settle_ns (model) | 41.15 | 60.84 | 38.81 | 23.77 | 55.2 |
+| model.transistor_settle_ns (extracted core) | 43.62 | 66.42 | 41.65 | 42.44 | 57.86 |
 | model.cs_pf | 2 | 2.268 | 2.268 | 1.75 | 1.75 |
 | model.cf_pf | 0.9999 | 1.134 | 1.134 | 0.8749 | 0.8749 |
-| model.gm_ms | 2.043 | 1.707 | 2.474 | 2.507 | 1.611 |
-| model.gain_db | 76.83 | 75.95 | 75.88 | 77.8 | 74.74 |
+| model.gm_ms | 2.001 | 1.679 | 2.404 | 2.456 | 1.617 |
+| model.gain_db | 76.83 | 75.97 | 75.88 | 77.81 | 74.77 |
 | model.beta | 0.2746 | 0.2756 | 0.2817 | 0.2718 | 0.2616 |
-| model.tau_ns | 8.094 | 10.89 | 6.897 | 5.924 | 10.16 |
-| model.tau2_ns | 1.808 | 2.018 | 1.473 | 1.696 | 2.144 |
-| model.load_pf | 4.54 | 5.124 | 4.806 | 4.037 | 4.282 |
-| model.ota_max_ua | 115.5 | 110.5 | 103.8 | 126.2 | 104 |
+| model.tau_ns | 8.096 | 10.89 | 6.905 | 5.926 | 10.17 |
+| model.tau2_ns | 1.812 | 2.031 | 1.487 | 1.699 | 2.154 |
+| model.load_pf | 4.447 | 5.043 | 4.676 | 3.956 | 4.299 |
+| model.ota_max_ua | 113.6 | 108.3 | 100.9 | 125 | 103.5 |
 | model.sre_threshold_mv | 99.69 | 114.5 | 86.53 | 87.08 | 114.5 |
 | model.sre_peak_ua | 328.1 | 265.4 | 244.5 | 388.8 | 239.1 |
 | model.sre_knee_mv | 220.4 | 292 | 153.9 | 176.4 | 506.1 |
-| model.sre_turnoff_ns | 1.509 | 1.86 | 1.345 | 1.342 | 1.929 |
+| model.sre_turnoff_ns | 1.508 | 1.86 | 1.345 | 1.342 | 1.929 |
 | model.sre_lag_ns | 1.214 | 1.435 | 1.038 | 1.076 | 1.537 |
-| model.gm_exponent | 0.8098 | 0.7342 | 0.8602 | 0.8365 | 0.6272 |
-| model.ota_max_exponent | 0.8335 | 0.7874 | 0.806 | 0.8209 | 0.7241 |
+| model.gm_exponent | 0.8082 | 0.7347 | 0.8357 | 0.8333 | 0.6095 |
+| model.ota_max_exponent | 0.8292 | 0.7859 | 0.81 | 0.8115 | 0.7169 |
 | model.sre_exponent | 0.6739 | 0.525 | 0.8002 | 0.7194 | 0.3916 |
 | model.ibias_zero_ua | 8.037 | 8.031 | 8.005 | 8.047 | 8.04 |
 | model.step0_ua to step3_ua | 0.3342, 0.6687, 1.3385, 2.6786 | 0.3337, 0.6681, 1.3373, 2.6758 | 0.3325, 0.6656, 1.3326, 2.6676 | 0.3348, 0.6694, 1.3400, 2.6821 | 0.3345, 0.6690, 1.3387, 2.6791 |
 | model.trim_top_ratio | 1.2999 | 1.2999 | 1.2999 | 1.3000 | 1.2999 |
 | model.trim_bottom_ratio | 0.8002 | 0.8002 | 0.8003 | 0.8002 | 0.8002 |
 
-At tt the model settles 1.8 ns early (4.1%) and at ss_hot 1.3 ns late (2.1%). At the other corners it settles early: 7.0 ns at ff_hot (11.3%), 12.6 ns at ss_cold (24.4%) and 15.2 ns at ff_cold (38.7%). At ff_cold the transistors start about 3 ns later than the model and, after the enhancer lets go, overshoot the settled value by 34 mV, which decays over some 15 ns; the model has no start delay and its enhancer stops without an overshoot, so it settles within 0.1% at 24 ns while the transistors need 39 ns. The row is judged at tt only, as the specification asks. Use the model's settling time at the corners as a lower bound, and the transistors for the settling margins there.
+At tt the model settles 2.5 ns early (5.7%). It also settles early at every other corner: 2.7 ns at ff_hot (4.6%), 2.8 ns at ss_cold (6.8%), 5.6 ns at ss_hot (8.4%) and 18.7 ns at ff_cold (44.0%). At ff_cold the transistors start later than the model and overshoot the settled value after the enhancer lets go (34 mV in the previous revision's run, not measured again on this one). The model has no start delay, and its enhancer stops without an overshoot, so it settles within 0.1% at 24 ns while the transistors need 42 ns. The row is judged at tt only, as the specification asks. Use the model's settling time at the corners as a lower bound, and the transistors for the settling margins there.
 
 ## Long records
 
@@ -106,9 +106,9 @@ Each record below comes from the model, with the parameters of the model bench r
 
 | figure | value |
 |---|---|
-| gain error against two | -0.0525% |
+| gain error against two | -0.0524% |
 | offset | below 1 nV |
-| largest deviation from the line | 4.3 nV (0.002 ppm of the 2.4 V span) |
+| largest deviation from the line | 4.4 nV (0.002 ppm of the 2.4 V span) |
 
 The gain error is the finite loop gain, 2/(1 + 1/(A beta)). The model has no other nonlinearity in its settled output, so this record shows its settling residue, not the transistors' linearity, which the function bench measures.
 
@@ -119,7 +119,7 @@ The gain error is the finite loop gain, 2/(1 + 1/(A beta)). The model has no oth
 | figure | value |
 |---|---|
 | model, sampled kT/C (input-referred, differential) | 98.3 uVrms (statistical uncertainty 1.6%) |
-| noise bench kT/C part, 1.62 / 1.8 / 1.98 V | 89.4 / 88.5 / 87.7 uV |
+| noise bench kT/C part, 1.62 / 1.8 / 1.98 V | 89.3 / 88.5 / 87.7 uV |
 | noise bench total, 1.62 / 1.8 / 1.98 V | 128.6 / 127.3 / 126.1 uV |
 | noise bench, the rest of the frozen p1 charge (output short and amplifier), 1.8 V | 17.7 uV |
 | noise bench, summing-node capacitance in p1, 1.8 V | 3.68 pF |
