@@ -22,7 +22,7 @@ Three things keep GN from settling within the phase.
 
 - The ceiling. In sample 4 the booster's gate at full scale lies near the ceiling's trip. There the ceiling's comparator and its rectifying mirrors carry nanoamperes, and the pull-down's gate LXN rose only from 0.14 to 0.50 V between 40 and 97 ns into p2. LXN also discharges only through its own diode: it still held 0.23 V 700 ns after that step, so the long phase started with the ceiling partly on and the 200 ns sample did not.
 - The common mode. The CMFB acted on 60 of the 386 uA of the tail. At full scale the current that the output branches need changes, and the output common mode moved with it: from -1.9 mV 97 ns into the 200 ns sample to +12.2 mV at the end of the long phase. The triode side turns part of that into a differential error.
-- The cascode bias. VBPC, which a 2.7 uA diode drives, rose 13 mV at the step through the tail cascode's gate-drain capacitance and took about 1 us to return.
+- The cascode bias. VBPC, which a 2.7 uA diode drives, rose 13 mV at the step, through the gate-drain capacitance of the devices on it, and took about 1 us to return. The bias lines were saved in a copy with the ceilings' replicas at W 4, the change of attempt 2b below without its reset.
 
 ## Attempts
 
