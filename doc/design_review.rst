@@ -281,7 +281,7 @@ Review of the signed-off stage
    * - DR50 mismatch at ff_hot
      - Sample 4 settled in 109.9 ns: the triode side's cascode gate settles slowly, and the output common mode moves with the CMFB's current.
      - serious
-     - CMFB share and ceiling tails doubled.
+     - CMFB share doubled, ceiling tails shortened to L 2.
      - ``settling_ff_hot_mismatch`` row
 
 Review of the recovery plan
@@ -316,7 +316,7 @@ The recovery plan (doc/recovery_plan.md) was given with the specification, the a
    * - DR44 power budget
      - The additions cost 31 to 50 uA against the 39 uA that 1.3 mW leaves at tt.
      - serious
-     - The clamp comparators run on half a bias unit, the ceilings on a third of one and a 3.8 uA tail (7.6 uA since DR50), and VREF on a quarter of one.
+     - The clamp comparators run on half a bias unit, the ceilings on a third of one and a 3.8 uA tail (6.4 uA at L 2 since DR50), and VREF on a quarter of one.
      - ``static_power`` row
    * - DR45 starting common mode at ff_hot
      - The CMFB dummies read 3.94 mV on the schematic, and extraction added 1.3 mV before, against 5 mV.

@@ -1206,7 +1206,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {7.6 uA tail, W 8 at L 2, about four fifths of a sink unit: it slews the mirror node 0.6 V within the step through the drawn wiring, and engages the ceiling within the step when the gate only just crosses the trip} -1860 2040 0 0 0.2 0.2 {}
+T {6.4 uA tail at tt (4.2 uA at L 4), W 8 at L 2, about two thirds of a sink unit: it slews the mirror node 0.6 V within the step through the drawn wiring, and engages the ceiling within the step when the gate only just crosses the trip} -1860 2040 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1880 1970 0 0 {name=l252 lab=LTN}
 C {lab_pin.sym} -1920 2000 0 0 {name=l253 lab=VBN}
 C {lab_pin.sym} -1880 2030 0 0 {name=l254 lab=VSS}

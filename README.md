@@ -75,7 +75,7 @@ The noise row reads the input-referred integrated noise, differential rms: the s
 
 The currents in this section are the design currents at tt written beside the devices in the schematics, and each other figure names its run and view.
 
-The OTA is a folded cascode with a pfet_01v8_lvt input pair (W = 480 um, L = 0.35 um, 193 uA a side at tt, body on VDD) whose drains are cascoded by pfet_01v8_lvt devices with their gates at VSS, so the folding nodes carry neither the pair's gds nor its drain capacitance. The summing nodes sit at VCMI (0.30 V), which keeps the pair in saturation at 1.62 V. A bleed of 130 uA on each pair drain takes most of the pair's current to ground at 0.35 to 0.7 V, where an NMOS current source runs in strong inversion and is quiet, so the folding sinks carry only 113 uA, at 0.12 to 0.19 V over the corners (schematic, doc/failures/noise-second-ota.md). The loads carry 40 uA. The NMOS cascodes are gain-boosted by NMOS amplifiers that hold each folding node through a level-shift diode, and each amplifier's current is capped 10 uA above its rest, so a steered pair cannot drive its cascode gate to ground. The NMOS cascodes are 60 um wide, and each cascode gate has a ceiling: a comparator against a replica of the cascode at a higher current density pulls the gate down once the cascode falls into triode at full scale, so the booster cannot creep, and it is off at rest, so the boosted gain stays. Its comparator runs on a 7.6 uA tail, so that it slews its mirror node through the drawn wiring within the step and engages within the step where the gate only just crosses its trip (design-failure notes Booster recovery at 125 C and Settling over mismatch at ff_hot). A comparator clamp holds each folding node near VREF, a replica of the boosters' rest level about 0.1 V above the node, through a diode that sets the clamp at twenty times the comparator's current, and a copy of the clamp current is mirrored back into the same side's output. A 0.4 pF MIM capacitor between the outputs lowers the amplification-phase noise. The common-mode feedback acts on 130 of the tail's 386 uA, a third of it, through short PMOS devices, whose noise is common mode. At full scale on 1.62 V the falling side's NMOS cascode is in triode, and the output common mode, which moves with the current that the output branches need, turns partly into a differential error there. For that case its devices were made twice as wide (it carried 60 uA before), and the ceilings' tails twice as strong. The five mismatch samples at ff_hot now settle within 64.7 ns; in the previous drawing one of its five samples took 109.9 ns. The two sets are different draws, because the redrawn core orders its devices differently (design-failure note Settling over mismatch at ff_hot). The plan of this OTA, written before its schematic and reviewed, is doc/ota_plan.md, and the ten largest noise sources before and after it are in doc/failures/noise-second-ota.md.
+The OTA is a folded cascode with a pfet_01v8_lvt input pair (W = 480 um, L = 0.35 um, 193 uA a side at tt, body on VDD) whose drains are cascoded by pfet_01v8_lvt devices with their gates at VSS, so the folding nodes carry neither the pair's gds nor its drain capacitance. The summing nodes sit at VCMI (0.30 V), which keeps the pair in saturation at 1.62 V. A bleed of 130 uA on each pair drain takes most of the pair's current to ground at 0.35 to 0.7 V, where an NMOS current source runs in strong inversion and is quiet, so the folding sinks carry only 113 uA, at 0.12 to 0.19 V over the corners (schematic, doc/failures/noise-second-ota.md). The loads carry 40 uA. The NMOS cascodes are gain-boosted by NMOS amplifiers that hold each folding node through a level-shift diode, and each amplifier's current is capped 10 uA above its rest, so a steered pair cannot drive its cascode gate to ground. The NMOS cascodes are 60 um wide, and each cascode gate has a ceiling: a comparator against a replica of the cascode at a higher current density pulls the gate down once the cascode falls into triode at full scale, so the booster cannot creep, and it is off at rest, so the boosted gain stays. Its comparator runs on a 6.4 uA tail at tt (W 8 at L 2; the device's current at the node voltages of the loop bench at tt, extracted core), so that it slews its mirror node through the drawn wiring within the step and engages within the step where the gate only just crosses its trip (design-failure notes Booster recovery at 125 C and Settling over mismatch at ff_hot). A comparator clamp holds each folding node near VREF, a replica of the boosters' rest level about 0.1 V above the node, through a diode that sets the clamp at twenty times the comparator's current, and a copy of the clamp current is mirrored back into the same side's output. A 0.4 pF MIM capacitor between the outputs lowers the amplification-phase noise. The common-mode feedback acts on 130 of the tail's 386 uA, a third of it, through short PMOS devices, whose noise is common mode. At full scale on 1.62 V the falling side's NMOS cascode is in triode, and the output common mode, which moves with the current that the output branches need, turns partly into a differential error there. For that case its devices were made twice as wide (it carried 60 uA before), and the ceilings' tails shortened from L 4 to L 2, from 4.2 to 6.4 uA. The five mismatch samples at ff_hot now settle within 64.7 ns; in the previous drawing one of its five samples took 109.9 ns. The two sets are different draws, because the redrawn core orders its devices differently (design-failure note Settling over mismatch at ff_hot). The plan of this OTA, written before its schematic and reviewed, is doc/ota_plan.md, and the ten largest noise sources before and after it are in doc/failures/noise-second-ota.md.
 
 The slew-rate enhancer senses the summing nodes with two pfet_01v8_lvt threshold pairs, one for each sign, whose width ratio and the dead-zone currents behind them set a threshold of about 105 mV at tt that rises with temperature (104 to 110 mV at tt, 119 to 129 mV at ss_hot and 89 to 93 mV at ff_cold, from `signoff sim benches/outside.toml sre`, schematic). Above the threshold the rectified pair current is mirrored up to class-B push devices on VDDX and pull devices on VSSX, so the auxiliary current falls with the error and is zero at rest. The push devices and their mirror are pfet_01v8_hvt, so they leak 1.4 nA instead of 0.64 uA at ff, 125 C with their gates clamped (the settle bench on the schematic, doc/failures/sre-push-leakage.md). The enhancer runs in p2 only, and its output gates are clamped to their rails in p1.
 

@@ -212,8 +212,8 @@ The core (OTA, enhancer and CMFB) is drawn by layout/core.tcl in Magic with the 
 Every row of the table holds at every corner of the sign-off run. These are the known limits beyond it:
 
 - At ff_hot (fast transistors, 125 C, 1.62 V, low passives) the settled gain error at full scale is 1.58%, inside the function row's 2%; samples below full scale read 0.27% or less there (function bench at ff_hot, extracted core).
-- At ff_hot, two of five mismatch samples end their 200 ns amplification phase 0.108% and 0.103% from the settled value, just outside the 0.1% band, although they settle within 65 ns by the settling row's measure (settle bench, extracted core; design-failure note Settling over mismatch at ff_hot). At full scale the sampled value can then be about 1.3 mV off there.
-- Over five mismatch samples at ss_hot the slowest settles in 78.6 ns, 1.4 ns inside the limit (settle bench, extracted core, outside CI).
+- At ff_hot, two of five mismatch samples end their 200 ns amplification phase 0.108% and 0.103% from the settled value, just outside the 0.1% band, although they settle within 65 ns by the settling row's measure (settle bench of `make signoff`, row settling_ff_hot_mismatch, extracted core; design-failure note Settling over mismatch at ff_hot). At full scale the sampled value can then be about 1.3 mV off there.
+- Over five mismatch samples at ss_hot the slowest settles in 78.6 ns, 1.4 ns inside the limit (`signoff sim signoff/mikrosettle.toml settle --corner ss_hot --at temp=125 --at vdd=1.62 --samples 5`, extracted core, outside CI; no row judges it).
 - The folding-node clamp lets its node move 0.41 to 0.93 V in a full-scale step, more than the 0.1 V of the design plan. Its recovery is inside the settling figures.
 - Over 20 mismatch samples at tt the settle bench starts up to 6.91 mV off its output common mode (three samples over 5 mV), above the 5 mV that settle_cm_start holds at the nominal corners. The settling and quiet rows hold in every sample.
 - The model settles 44% earlier than the transistors at ff_cold, and its sampled kT/C noise, kT/C of the summing node's 3.68 pF, reads 9% above the whole charge that the noise bench finds frozen in p1 (see Real-number model and doc/model_records.md).

@@ -44,7 +44,7 @@ The reset alone removes the ceiling's memory but not its slow engagement, and a 
 ## Fix
 
 - The CMFB's share of the tail is doubled. Its six devices M3C are W 30 (nf 2) instead of 15. The tail's 32 units M3 are W 48 instead of 60, so the tail keeps its current and the CMFB carries 130 of its 386 uA at tt. The devices keep their current density, so VBCM's replica in the bias cell still stands for them.
-- Each ceiling's tail (MLTN, MLTP) is W 8 at L 2 instead of L 4, about 7.6 uA instead of 3.8 uA.
+- Each ceiling's tail (MLTN, MLTP) is W 8 at L 2 instead of L 4: 6.4 uA instead of 4.2 uA at the tt operating point of the loop bench (CI run, extracted core; device currents from a deck of the single devices at its node voltages, not committed). This is about one and a half times the old tail, not the doubled tail of attempt 3d in the netlist copy; the figures below are from the built one. The CMFB's six devices carry 128 uA and the tail's units 257 uA at the same point.
 - In the drawing, the CMFB devices take two fingers, which widens the input pair's well from 64 to 69 um, and the ceiling's tails are shorter.
 
 The static power is 1.277 mW at tt (power bench, `signoff sim signoff/mikrosettle.toml loop power --samples 0`, extracted core), against 1.269 mW before. The quiescent current at code 6 rises by 9.1 uA, and the trim bench's design target, measured on the schematic with the argument target, is now 662.629 uA.
