@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] measure_loop.tcl]
 
 namespace eval settle {
     variable period 200e-9
-    variable samples {0.6 -0.6 0.05 -0.05}
+    variable samples {0.6 -0.6 -0.6 0.6 0.6 0.05 -0.05}
     variable long_period 1000e-9
     variable long_samples {0.6 -0.6}
     variable p1_end 98e-9
@@ -247,9 +247,10 @@ proc settle::activity {times aux cycles} {
     return [dict create peak $peak counts $counts quiet $quiet sampling $sampling]
 }
 
-# Return the settling time of each long phase and the end error of the 200 ns sample of the same input
+# Return the settling time of each long phase and the end errors of the 200 ns samples of the same input
 #
-# The end error is signed against the settled value, negative when the output falls short of it.
+# Each end error is signed against the settled value, negative when the output falls short of it. The entry of
+# each polarity keeps every sample's error in the bench's order, and as worst the one of largest magnitude.
 proc settle::settling {times vod cycles} {
     variable tolerance
     set result {}
@@ -262,18 +263,23 @@ proc settle::settling {times vod cycles} {
         lassign [settle::p2_window $cycle] from
         set time [settle::settling_time $times $vod $from [settle::p2_end $cycle] $settled $tolerance]
 
-        set short {}
+        set errors {}
+        set worst {}
         foreach other $cycles {
             if {[dict get $other kind] eq "sample" && [dict get $other input] == $input} {
-                set short $other
+                set end [wrdata::at $times $vod [settle::p2_end $other]]
+                set error [expr {($end - $settled) / $settled}]
+                lappend errors $error
+                if {$worst eq "" || abs($error) > abs($worst)} {
+                    set worst $error
+                }
             }
         }
-        if {$short eq ""} {
+        if {$worst eq ""} {
             error "settle: no 200 ns sample of [format %+.2f $input] V beside its long phase"
         }
-        set end [wrdata::at $times $vod [settle::p2_end $short]]
         dict set result [expr {$input > 0 ? "pos" : "neg"}] \
-            [dict create input $input settled $settled time $time error [expr {($end - $settled) / $settled}]]
+            [dict create input $input settled $settled time $time error $worst errors $errors]
     }
     foreach sign {pos neg} {
         if {![dict exists $result $sign]} {
@@ -297,9 +303,9 @@ proc settle::figures {data} {
     # settle against the value that each long phase reaches
     set settling [settle::settling $times $vod $cycles]
     dict for {sign entry} $settling {
-        puts [format "settle: %+.2f V settles to %.5f V in %.2f ns, the 200 ns sample ends %+.4f%% from it" \
-            [dict get $entry input] \
-            [dict get $entry settled] [expr {[dict get $entry time] * 1e9}] [expr {100.0 * [dict get $entry error]}]]
+        puts [format "settle: %+.2f V settles to %.5f V in %.2f ns, the 200 ns samples end %s%% from it" \
+            [dict get $entry input] [dict get $entry settled] [expr {[dict get $entry time] * 1e9}] \
+            [join [lmap error [dict get $entry errors] {format %+.4f [expr {100.0 * $error}]}] {, }]]
     }
 
     # take the auxiliary current as the larger of push and pull, each averaged over the window
@@ -328,6 +334,7 @@ proc settle::figures {data} {
         tsettle_neg_ns [expr {1e9 * [dict get $negative time]}] \
         end_error_pos_pct [expr {100.0 * [dict get $positive error]}] \
         end_error_neg_pct [expr {100.0 * [dict get $negative error]}] \
+        end_error_pct [expr {100.0 * max(abs([dict get $positive error]), abs([dict get $negative error]))}] \
         aux_small_pct [expr {100.0 * [dict get $activity quiet] / $peak}] \
         sre_firings_min [tcl::mathfunc::min {*}$counts] \
         sre_firings_max [tcl::mathfunc::max {*}$counts] \

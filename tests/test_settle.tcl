@@ -3,16 +3,23 @@
 source tcl/measure_settle.tcl
 
 # Bench schedule in ns: start, length and output target of each cycle, the lead-in first and the long phases last
-set ::schedule {{0 200 0.0} {200 200 1.2} {400 200 -1.2} {600 200 0.1} {800 200 -0.1} {1000 1000 1.2} {2000 1000 -1.2}}
+set ::schedule {{0 200 0.0} {200 200 1.2} {400 200 -1.2} {600 200 -1.2} {800 200 1.2} {1000 200 1.2}
+    {1200 200 0.1} {1400 200 -0.1} {1600 1000 1.2} {2600 1000 -1.2}}
+
+# cycle indices of the full-scale 200 ns samples, the small steps and the two long phases
+set ::full_samples {1 2 3 4 5}
+set ::small {6 7}
+set ::long_positive 8
+set ::long_negative 9
 
 # Return the times of a record: a fine step over the 200 ns cycles and a coarser one over the long phases
-proc record_times {fine coarse {last 3000e-9}} {
+proc record_times {fine coarse {last 3600e-9}} {
     set times {}
-    for {set i 0} {$i * $fine < 1000e-9 - $fine / 2 && $i * $fine <= $last} {incr i} {
+    for {set i 0} {$i * $fine < 1600e-9 - $fine / 2 && $i * $fine <= $last} {incr i} {
         lappend times [expr {$i * $fine}]
     }
-    for {set i 0} {1000e-9 + $i * $coarse <= $last + 1e-15} {incr i} {
-        lappend times [expr {1000e-9 + $i * $coarse}]
+    for {set i 0} {1600e-9 + $i * $coarse <= $last + 1e-15} {incr i} {
+        lappend times [expr {1600e-9 + $i * $coarse}]
     }
     return $times
 }
@@ -31,7 +38,7 @@ proc locate {t} {
 # The output of each cycle is zero in p1 and its target times a shape of the time since p2 rose, taken from the
 # dict shapes by cycle index, else an exponential of 5 ns. Each event {column cycle start shape scale} adds scale
 # times a shape of the time since start (s, in that cycle) to ipush or ipull.
-proc bench_table {path shapes events {fine 0.5e-9} {coarse 0.5e-9} {last 3000e-9}} {
+proc bench_table {path shapes events {fine 0.5e-9} {coarse 0.5e-9} {last 3600e-9}} {
     set exponential {{t} {expr {1 - exp(-$t / 5e-9)}}}
     set rows {}
     foreach t [record_times $fine $coarse $last] {
@@ -63,13 +70,13 @@ proc shaped {width} {
 # little current in every sampling phase
 proc plain_enhancer {} {
     set events {}
-    foreach cycle {1 2 5 6} {
+    foreach cycle [concat $::full_samples $::long_positive $::long_negative] {
         lappend events [list ipush $cycle 101e-9 [shaped 4e-9] -0.3e-3] [list ipull $cycle 101e-9 [shaped 4e-9] 0.25e-3]
     }
-    foreach cycle {3 4} {
+    foreach cycle $::small {
         lappend events [list ipush $cycle 100e-9 [shaped 96e-9] 1e-6]
     }
-    foreach cycle {1 2 3 4 5 6} {
+    foreach cycle {1 2 3 4 5 6 7 8 9} {
         lappend events [list ipull $cycle 40e-9 [shaped 19e-9] 2e-6]
     }
     return $events
@@ -88,12 +95,17 @@ set time_constants [expr {log(1000)}]
 
 # Measure a known exponential in every cycle
 puts "known exponential"
-bench_table $path [dict create 1 [step 8e-9] 2 [step 8e-9] 5 [step 8e-9] 6 [step 8e-9]] [plain_enhancer]
+set shapes {}
+foreach cycle [concat $::full_samples $::long_positive $::long_negative] {
+    dict set shapes $cycle [step 8e-9]
+}
+bench_table $path $shapes [plain_enhancer]
 set figures [settle::figures [wrdata::read $path]]
 check_near "tsettle of 8 ns reads 6.91 tau" [dict get $figures tsettle_ns] [expr {8 * $time_constants}] 0.01
 check_near "positive step alike" [dict get $figures tsettle_pos_ns] [expr {8 * $time_constants}] 0.01
 check_near "negative step alike" [dict get $figures tsettle_neg_ns] [expr {8 * $time_constants}] 0.01
 check "end errors within 0.001%" {abs([dict get $figures end_error_pos_pct]) < 1e-3 && abs([dict get $figures end_error_neg_pct]) < 1e-3}
+check "worst end error within 0.001%" {[dict get $figures end_error_pct] < 1e-3}
 check_near "aux_small_pct" [dict get $figures aux_small_pct] [expr {100 * 1e-6 / 0.3e-3}] 0.01
 check_near "aux_p1_pct" [dict get $figures aux_p1_pct] [expr {100 * 2e-6 / 0.3e-3}] 0.01
 check_near "cm_start_mv" [dict get $figures cm_start_mv] 2.0 0.01
@@ -103,24 +115,60 @@ check "one firing in each full-scale step" {[dict get $figures sre_firings_min] 
 # Judge the end errors against the long phases, with their signs
 puts "end errors"
 set short_positive {{t} {expr {0.9985 * (1 - exp(-$t / 5e-9))}}}
-set long_negative {{t} {expr {(1 - exp(-$t / 5e-9)) / 1.0005}}}
-bench_table $path [dict create 1 $short_positive 6 $long_negative] [plain_enhancer]
+set negative_beyond {{t} {expr {(1 - exp(-$t / 5e-9)) / 1.0005}}}
+bench_table $path [dict create 1 $short_positive $::long_negative $negative_beyond] [plain_enhancer]
 set figures [settle::figures [wrdata::read $path]]
 check_near "positive sample 0.15% short reads -0.15%" [dict get $figures end_error_pos_pct] -0.15 0.01
-check_near "negative sample 0.05% beyond reads +0.05%" [dict get $figures end_error_neg_pct] [expr {100 * 0.0005}] 0.02
+check_near "negative samples 0.05% beyond read +0.05%" [dict get $figures end_error_neg_pct] [expr {100 * 0.0005}] 0.02
+check_near "worst end error reads 0.15%" [dict get $figures end_error_pct] 0.15 0.01
 check_near "the 200 ns samples leave tsettle alone" [dict get $figures tsettle_ns] [expr {5 * $time_constants}] 0.01
+
+# Of several samples of one polarity the end error of largest magnitude is kept with its sign, in both orders
+puts "worst of several samples"
+proc scaled {factor} {
+    return [list {t} [format {expr {%.12g * (1 - exp(-$t / 5e-9))}} $factor]]
+}
+bench_table $path [dict create 1 [scaled 0.9988] 5 [scaled 1.0015]] [plain_enhancer]
+set figures [settle::figures [wrdata::read $path]]
+check_near "later sample 0.15% beyond is the worst" [dict get $figures end_error_pos_pct] 0.15 0.01
+bench_table $path [dict create 1 [scaled 1.0015] 5 [scaled 0.9988]] [plain_enhancer]
+set figures [settle::figures [wrdata::read $path]]
+check_near "earlier sample 0.15% beyond is the worst" [dict get $figures end_error_pos_pct] 0.15 0.01
+bench_table $path [dict create 2 [scaled 1.0012] 3 [scaled 0.9985]] [plain_enhancer]
+set figures [settle::figures [wrdata::read $path]]
+check_near "negative sample 0.15% short keeps its sign" [dict get $figures end_error_neg_pct] -0.15 0.01
+bench_table $path [dict create 2 [scaled 0.9985] 3 [scaled 1.0012]] [plain_enhancer]
+set figures [settle::figures [wrdata::read $path]]
+check_near "and in the other order" [dict get $figures end_error_neg_pct] -0.15 0.01
+check "positive samples then within 0.001%" {abs([dict get $figures end_error_pos_pct]) < 1e-3}
+
+# The worst end error over both polarities, in both orders
+bench_table $path [dict create 4 [scaled 1.0008] 3 [scaled 0.9987]] [plain_enhancer]
+set figures [settle::figures [wrdata::read $path]]
+check_near "negative worst of both reads 0.13%" [dict get $figures end_error_pct] 0.13 0.01
+bench_table $path [dict create 4 [scaled 0.9987] 3 [scaled 1.0008]] [plain_enhancer]
+set figures [settle::figures [wrdata::read $path]]
+check_near "positive worst of both reads 0.13%" [dict get $figures end_error_pct] 0.13 0.01
+
+# A sample that follows one of its own sign and ends outside the band while both long phases settle early
+puts "tail after a step of the same sign"
+bench_table $path [dict create 5 [step 5e-9 0.0013]] [plain_enhancer]
+set figures [settle::figures [wrdata::read $path]]
+check "long phases settle within 80 ns" {[dict get $figures tsettle_ns] < 80}
+check_near "the repeated sample ends 0.13% short" [dict get $figures end_error_pct] 0.13 0.01
+check_near "on the positive side" [dict get $figures end_error_pos_pct] -0.13 0.01
 
 # A slow tail that looks settled at 96.5 ns: 0.15% short there, falling with 45 ns
 puts "slow tail"
 set tail [step 5e-9 0.0015]
-bench_table $path [dict create 1 $tail 5 $tail] [plain_enhancer]
+bench_table $path [dict create 1 $tail $::long_positive $tail] [plain_enhancer]
 set figures [settle::figures [wrdata::read $path]]
 set expected [expr {96.5 + 45 * log(1.5)}]
 check "tail reads over 80 ns" {[dict get $figures tsettle_ns] > 80}
 check_near "tail reads 96.5 + 45 ln 1.5 ns" [dict get $figures tsettle_ns] $expected 0.005
 check_near "tail is on the positive step" [dict get $figures tsettle_pos_ns] $expected 0.005
 check_near "and leaves the 200 ns sample 0.15% short" [dict get $figures end_error_pos_pct] -0.15 0.01
-bench_table $path [dict create 2 $tail 6 $tail] [plain_enhancer]
+bench_table $path [dict create 2 $tail $::long_negative $tail] [plain_enhancer]
 set figures [settle::figures [wrdata::read $path]]
 check_near "tail on the negative step reads the same" [dict get $figures tsettle_ns] $expected 0.005
 check_near "negative sample 0.15% short" [dict get $figures end_error_neg_pct] -0.15 0.01
@@ -132,7 +180,7 @@ set ringing {{t} {expr {1 - exp(-$t / 3e-9)
     + 0.003 * max(0.0, 1 - abs($t - 40e-9) / 5e-9)
     - 0.002 * max(0.0, 1 - abs($t - 55e-9) / 5e-9)
     + 0.0015 * max(0.0, 1 - abs($t - 70e-9) / 8e-9)}}}
-bench_table $path [dict create 6 $ringing] [plain_enhancer]
+bench_table $path [dict create $::long_negative $ringing] [plain_enhancer]
 set figures [settle::figures [wrdata::read $path]]
 check_near "last entry after the ringing" [dict get $figures tsettle_ns] [expr {70 + 8 * (1 - 0.1 / 0.15)}] 0.002
 check_near "ringing on the negative step" [dict get $figures tsettle_neg_ns] [expr {70 + 8 * (1 - 0.1 / 0.15)}] 0.002
@@ -140,11 +188,11 @@ check_near "positive step unmoved" [dict get $figures tsettle_pos_ns] [expr {5 *
 
 # Unequal polarities in both orders
 puts "unequal polarities"
-bench_table $path [dict create 5 [step 8e-9] 6 [step 5e-9]] [plain_enhancer]
+bench_table $path [dict create $::long_positive [step 8e-9] $::long_negative [step 5e-9]] [plain_enhancer]
 set figures [settle::figures [wrdata::read $path]]
 check_near "slower positive step is the worst" [dict get $figures tsettle_ns] [expr {8 * $time_constants}] 0.01
 check_near "faster negative step read alone" [dict get $figures tsettle_neg_ns] [expr {5 * $time_constants}] 0.01
-bench_table $path [dict create 5 [step 5e-9] 6 [step 8e-9]] [plain_enhancer]
+bench_table $path [dict create $::long_positive [step 5e-9] $::long_negative [step 8e-9]] [plain_enhancer]
 set figures [settle::figures [wrdata::read $path]]
 check_near "slower negative step is the worst" [dict get $figures tsettle_ns] [expr {8 * $time_constants}] 0.01
 check_near "faster positive step read alone" [dict get $figures tsettle_pos_ns] [expr {5 * $time_constants}] 0.01
@@ -160,10 +208,10 @@ bench_table $path {} [concat [plain_enhancer] {{ipull 2 130e-9 {{t} {expr {$t < 
 set figures [settle::figures [wrdata::read $path]]
 check "second firing in the second step" {[dict get $figures sre_firings_max] == 2}
 check "bump below the threshold not counted" {[dict get $figures sre_firings_min] == 1}
-bench_table $path {} [concat [plain_enhancer] {{ipull 6 600e-9 {{t} {expr {$t < 2e-9 ? 1.0 : 0.0}}} 0.1e-3}}]
+bench_table $path {} [concat [plain_enhancer] {{ipull 9 600e-9 {{t} {expr {$t < 2e-9 ? 1.0 : 0.0}}} 0.1e-3}}]
 set figures [settle::figures [wrdata::read $path]]
 check "second firing late in a long phase" {[dict get $figures sre_firings_max] == 2 && [dict get $figures sre_firings_min] == 1}
-set quiet [lmap event [plain_enhancer] {expr {[lindex $event 1] == 6 && [lindex $event 2] == 101e-9 ? [continue] : $event}}]
+set quiet [lmap event [plain_enhancer] {expr {[lindex $event 1] == $::long_negative && [lindex $event 2] == 101e-9 ? [continue] : $event}}]
 bench_table $path {} $quiet
 set figures [settle::figures [wrdata::read $path]]
 check "no firing in a long phase reads zero" {[dict get $figures sre_firings_min] == 0 && [dict get $figures sre_firings_max] == 1}
@@ -174,20 +222,20 @@ check_error "missing file fails" {settle::figures [wrdata::read [file join $::sc
 check_error "garbled line fails" {settle::figures [wrdata::read tests/cases/settle_garbled.txt]} "*not a number*"
 bench_table $path {} {}
 check_error "no firing fails" {settle::figures [wrdata::read $path]} "*never fired*"
-bench_table $path {} [plain_enhancer] 0.5e-9 0.5e-9 1500e-9
+bench_table $path {} [plain_enhancer] 0.5e-9 0.5e-9 2100e-9
 check_error "record that ends before the long phases fails" {settle::figures [wrdata::read $path]} "*no long phase of +0.60*ends*"
-bench_table $path {} [plain_enhancer] 0.5e-9 0.5e-9 2900e-9
+bench_table $path {} [plain_enhancer] 0.5e-9 0.5e-9 3500e-9
 check_error "record that ends inside the second long phase fails" {settle::figures [wrdata::read $path]} "*no long phase of -0.60*ends*"
 bench_table $path {} [plain_enhancer] 0.5e-9 0.5e-9 500e-9
 check_error "short run fails" {settle::figures [wrdata::read $path]} "*no long phase*ends*"
-bench_table $path [dict create 5 {{t} {expr {0.0}}} 6 {{t} {expr {0.0}}}] [plain_enhancer]
+bench_table $path [dict create $::long_positive {{t} {expr {0.0}}} $::long_negative {{t} {expr {0.0}}}] [plain_enhancer]
 check_error "record with no step in the long phases fails" {settle::figures [wrdata::read $path]} "*no long phase of +0.60*reads*"
-bench_table $path [dict create 5 {{t} {expr {-1.0}}}] [plain_enhancer]
+bench_table $path [dict create $::long_positive {{t} {expr {-1.0}}}] [plain_enhancer]
 check_error "long phase of the wrong sign fails" {settle::figures [wrdata::read $path]} "*no long phase of +0.60*reads*"
 bench_table $path {} [plain_enhancer]
 set lines [split [string trim [read [set chan [open $path]]]] "\n"]
 close $chan
-set rows [lmap line [lrange $lines 1 end] {expr {[lindex $line 0] > 650e-9 && [lindex $line 0] < 850e-9 ? [continue] : $line}}]
+set rows [lmap line [lrange $lines 1 end] {expr {[lindex $line 0] > 1250e-9 && [lindex $line 0] < 1450e-9 ? [continue] : $line}}]
 write_table $path {time vod vocm ipush ipull} $rows
 check_error "gap over a small step fails" {settle::figures [wrdata::read $path]} "*no waveform between*"
 write_table $path {time vocm ipush ipull} [lmap line [lrange $lines 1 end] {lreplace $line 1 1}]
@@ -209,10 +257,14 @@ proc aux_table {path events} {
     bench_table $path {} $events 0.05e-9 0.5e-9
 }
 
-# Full-scale firings with a flat top longer than the window, in both 200 ns steps, and 0.2 mA in the long phases
+# Full-scale firings with a flat top longer than the window, in the first two 200 ns steps, and 0.2 mA in the
+# other full-scale steps
 proc full_firings {first second} {
-    return [list [list ipush 1 101e-9 [shaped 2.5e-9] -$first] [list ipull 2 101e-9 [shaped 2.5e-9] $second] \
-        [list ipush 5 101e-9 [shaped 2.5e-9] -0.2e-3] [list ipull 6 101e-9 [shaped 2.5e-9] 0.2e-3]]
+    set events [list [list ipush 1 101e-9 [shaped 2.5e-9] -$first] [list ipull 2 101e-9 [shaped 2.5e-9] $second]]
+    foreach cycle [concat [lrange $::full_samples 2 end] $::long_positive $::long_negative] {
+        lappend events [list ipull $cycle 101e-9 [shaped 2.5e-9] 0.2e-3]
+    }
+    return $events
 }
 
 # Check the averaging itself on waveforms with known means
@@ -250,7 +302,7 @@ check_near "firing shape keeps 89.25% of its peak" [dict get $figures aux_peak_m
 # Charge-neutral wiring kicks of the size seen on the drawn enhancer: 0.1 V through 8 fF, a raw peak of
 # 12.6 uA, in a sampling phase and at the start of a small step
 puts "averaging removes displacement current"
-set kicks [list [list ipush 2 0.3e-9 $kick 0.8e-15] [list ipull 3 100.3e-9 $kick -0.8e-15] [list ipush 4 97.2e-9 $kick 0.8e-15]]
+set kicks [list [list ipush 2 0.3e-9 $kick 0.8e-15] [list ipull 6 100.3e-9 $kick -0.8e-15] [list ipush 7 97.2e-9 $kick 0.8e-15]]
 aux_table $path [concat [full_firings 0.3e-3 0.3e-3] $kicks]
 set data [wrdata::read $path]
 set raw [lmap a [wrdata::column $data ipush] b [wrdata::column $data ipull] {expr {max(abs($a), abs($b))}}]
@@ -262,10 +314,10 @@ check "kick in a small step below 0.15% after averaging" {[dict get $figures aux
 
 # A real conduction of 2% of the peak stays caught, long or as short as a firing
 puts "averaging keeps real conduction"
-aux_table $path [concat [full_firings 0.3e-3 0.3e-3] $kicks [list [list ipull 3 120e-9 [shaped 30e-9] 6e-6]]]
+aux_table $path [concat [full_firings 0.3e-3 0.3e-3] $kicks [list [list ipull 6 120e-9 [shaped 30e-9] 6e-6]]]
 set figures [settle::figures [wrdata::read $path]]
 check_near "2% for 30 ns in a small step reads 2%" [dict get $figures aux_small_pct] 2.0 0.01
-aux_table $path [concat [full_firings 0.3e-3 0.3e-3] [list [list ipush 4 130e-9 [shaped 4.5e-9] -6e-6]]]
+aux_table $path [concat [full_firings 0.3e-3 0.3e-3] [list [list ipush 7 130e-9 [shaped 4.5e-9] -6e-6]]]
 set figures [settle::figures [wrdata::read $path]]
 check_near "2% for 5 ns in a small step reads 2%" [dict get $figures aux_small_pct] 2.0 0.01
 aux_table $path [concat [full_firings 0.3e-3 0.3e-3] [list [list ipush 2 20e-9 [shaped 50e-9] -6e-6]]]
@@ -274,11 +326,11 @@ check_near "2% for 50 ns in a sampling phase reads 2%" [dict get $figures aux_p1
 
 # Unequal peaks and quiet currents, in both orders
 puts "unequal enhancer currents"
-aux_table $path [concat [full_firings 0.3e-3 0.25e-3] [list [list ipull 3 120e-9 [shaped 30e-9] 3e-6] [list ipull 4 120e-9 [shaped 30e-9] 6e-6]]]
+aux_table $path [concat [full_firings 0.3e-3 0.25e-3] [list [list ipull 6 120e-9 [shaped 30e-9] 3e-6] [list ipull 7 120e-9 [shaped 30e-9] 6e-6]]]
 set figures [settle::figures [wrdata::read $path]]
 check_near "larger peak in the first step" [dict get $figures aux_peak_ma] 0.3 0.005
 check_near "larger quiet current in the last step" [dict get $figures aux_small_pct] 2.0 0.01
-aux_table $path [concat [full_firings 0.25e-3 0.3e-3] [list [list ipull 3 120e-9 [shaped 30e-9] 6e-6] [list ipull 4 120e-9 [shaped 30e-9] 3e-6]]]
+aux_table $path [concat [full_firings 0.25e-3 0.3e-3] [list [list ipull 6 120e-9 [shaped 30e-9] 6e-6] [list ipull 7 120e-9 [shaped 30e-9] 3e-6]]]
 set figures [settle::figures [wrdata::read $path]]
 check_near "larger peak in the second step" [dict get $figures aux_peak_ma] 0.3 0.005
 check_near "larger quiet current in the first small step" [dict get $figures aux_small_pct] 2.0 0.01
@@ -310,9 +362,9 @@ folding_table $path {fp 1 102e-9 130e-9 0.32 fn 2 102e-9 130e-9 0.30}
 check_near "largest rise, first node in the first step" [settle::fold_excursion [wrdata::read $path]] 320.0 1e-6
 folding_table $path {fp 1 102e-9 130e-9 0.30 fn 2 120e-9 160e-9 -0.35}
 check_near "largest fall counts as well" [settle::fold_excursion [wrdata::read $path]] 350.0 1e-6
-folding_table $path {fp 1 102e-9 130e-9 0.30 fp 3 102e-9 130e-9 0.5 fn 4 102e-9 130e-9 -0.5 fn 1 20e-9 60e-9 0.45}
+folding_table $path {fp 1 102e-9 130e-9 0.30 fp 6 102e-9 130e-9 0.5 fn 7 102e-9 130e-9 -0.5 fn 1 20e-9 60e-9 0.45}
 check_near "small steps and the sampling phase left out" [settle::fold_excursion [wrdata::read $path]] 300.0 1e-6
-folding_table $path {fp 1 102e-9 130e-9 0.30 fn 6 400e-9 500e-9 0.33}
+folding_table $path {fp 1 102e-9 130e-9 0.30 fn 9 400e-9 500e-9 0.33}
 check_near "largest rise late in a long phase" [settle::fold_excursion [wrdata::read $path]] 330.0 1e-6
 folding_table $path {}
 check_near "a level that differs between cycles is no excursion" [settle::fold_excursion [wrdata::read $path]] 0.0 1e-6
