@@ -283,6 +283,11 @@ Review of the signed-off stage
      - serious
      - CMFB share doubled, ceiling tails shortened to L 2.
      - ``settling_ff_hot_mismatch`` row
+   * - DR51 end of the 200 ns samples at ff_hot
+     - Over mismatch the 200 ns full-scale samples end up to 0.142% from the settled value, though long phases settle within 66 ns.
+     - serious
+     - None within the limits: three attempts recorded; the row stands unmet.
+     - ``settle_end_error_ff_hot_mismatch`` row
 
 Review of the recovery plan
 ---------------------------

@@ -62,7 +62,7 @@ In p1 (sampling) the summing nodes SP and SN are held at VCMI, the outputs are s
 
 In p2 (amplification) the bottom plates are shorted together. The differential charge of 2 pF times the input moves onto the 1 pF feedback capacitors, so the outputs step to twice the sampled input, starting from zero every period. A full-scale step first puts about 0.4 V across the summing nodes. The enhancer's threshold pairs sense this, and above their threshold (about 105 mV at tt, rising with temperature) push and pull devices on VDDX and VSSX add current to each output, at most 0.30 mA at tt, 0.40 mA at ff_cold and 0.16 mA at ff_hot (the settle bench's aux_peak_ma, a 2 ns average of the VDDX current, extracted core; 0.43 mA without the average at ff_cold). Size the VDDX and VSSX supplies for these pulses. The current falls with the error and stops near the threshold, well before the linear tail, so the stage settles as a single-pole loop from there. A 100 mV output step puts only about 32 mV on the summing nodes, so the enhancer stays off for small signals. The CMFB's refresh capacitors sit across its sense capacitors in p2 and set the output common mode to VCMO.
 
-The next stage should sample the outputs at the end of p2. The settling figures below are measured from the start of p2 to the last entry into the 0.1% band around the settled value, the worse of both step polarities. The settled value is the differential output at the end of an amplification phase of about 0.9 us that follows the same full-scale input in the same run, so a slow tail that is still moving at the end of a normal p2 counts against settling. The settle bench also prints how far a normal p2 ends from that value (end_error_pos_pct and end_error_neg_pct). Nominally it ends within 0.031% at every corner and hot condition that the bench was run at, and within 0.025% over five mismatch samples at ff, 125 C, 1.98 V. At ff_hot, two of five mismatch samples end 0.108% and 0.103% from it, just outside the 0.1% band, although their long phases settle within 65 ns. These figures are from the extracted core (design-failure note Settling over mismatch at ff_hot).
+The next stage should sample the outputs at the end of p2. The settling figures below are measured from the start of p2 to the last entry into the 0.1% band around the settled value, the worse of both step polarities. The settled value is the differential output at the end of an amplification phase of about 0.9 us that follows the same full-scale input in the same run, so a slow tail that is still moving at the end of a normal p2 counts against settling. The settle bench also judges how far each normal p2 of a full-scale sample ends from that value, over samples that follow zero, the other polarity and the same polarity (end_error_pct, rows settle_end_error and settle_end_error_ff_hot_mismatch). Over five mismatch samples at ff, 125 C, 1.98 V they end within 0.026% of it. At ff_hot, over five mismatch samples, they end up to 0.142% from it, outside the 0.1% band, so settling over mismatch at ff_hot fails; see Limits. These figures are from the extracted core (`signoff sim signoff/mikrosettle.toml settle --corner ff_hot --samples 5`; design-failure note Settling over mismatch at ff_hot).
 
 ## Trim
 
@@ -131,7 +131,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot
 | trim_range_bottom | at most 0.875 | 0.8002 | - | - | - | - | 0.07484 | bias schematic, model bench | make signoff |
 <!-- end of results -->
 
-The rows settling_typical_hot, settling_fast_hot, settling_fast_hot_mismatch, settling_ff_hot_mismatch and settling_fast_hot_mid, and those from settle_cm_start down, are the project's own checks of the design, beside the specification's.
+The rows settling_typical_hot, settling_fast_hot, settling_fast_hot_mismatch, settling_ff_hot_mismatch, settling_fast_hot_mid, settle_end_error and settle_end_error_ff_hot_mismatch, and those from settle_cm_start down, are the project's own checks of the design, beside the specification's.
 
 ### Settling
 
@@ -209,10 +209,10 @@ The core (OTA, enhancer and CMFB) is drawn by layout/core.tcl in Magic with the 
 
 ## Limits
 
-Every row of the table holds at every corner of the sign-off run. These are the known limits beyond it:
+Every row of the table but one holds at every corner of the sign-off run: settle_end_error_ff_hot_mismatch is unmet. These are the known limits:
 
 - At ff_hot (fast transistors, 125 C, 1.62 V, low passives) the settled gain error at full scale is 1.58%, inside the function row's 2%; samples below full scale read 0.27% or less there (function bench at ff_hot, extracted core).
-- At ff_hot, two of five mismatch samples end their 200 ns amplification phase 0.108% and 0.103% from the settled value, just outside the 0.1% band, although they settle within 65 ns by the settling row's measure (settle bench of `make signoff`, row settling_ff_hot_mismatch, extracted core; design-failure note Settling over mismatch at ff_hot). At full scale the sampled value can then be about 1.3 mV off there.
+- Settling over mismatch at ff_hot (fast transistors, 125 C, 1.62 V, low passives) fails. Over five fixed-seed mismatch samples the full-scale 200 ns amplification phases end up to 0.142% (sample 2) and 0.123% (sample 4) from the settled value, outside the 0.1% band, while their long phases settle within 66 ns (settle bench, row settle_end_error_ff_hot_mismatch, extracted core; design-failure note Settling over mismatch at ff_hot). At full scale the sampled value can then be up to 1.7 mV off there. Three recorded attempts did not bring every sample inside the band within the specification's power, settling and area.
 - Over five mismatch samples at ss_hot the slowest settles in 78.6 ns, 1.4 ns inside the limit (`signoff sim signoff/mikrosettle.toml settle --corner ss_hot --at temp=125 --at vdd=1.62 --samples 5`, extracted core, outside CI; no row judges it).
 - The folding-node clamp lets its node move 0.41 to 0.93 V in a full-scale step, more than the 0.1 V of the design plan. Its recovery is inside the settling figures.
 - Over 20 mismatch samples at tt the settle bench starts up to 6.91 mV off its output common mode (three samples over 5 mV), above the 5 mV that settle_cm_start holds at the nominal corners. The settling and quiet rows hold in every sample.
@@ -231,4 +231,4 @@ Every row of the table holds at every corner of the sign-off run. These are the 
 | `make logic`, `make flow` | the trim register's benches and its flow |
 | `make model-linearity`, `make model-noise`, `make model-trim` | the model's long records, in doc/model_records.md |
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. This revision's run ends SIGNOFF OPEN. Every row is met, but the loop bench does not count the planted swap of VBP and VBPC as caught, because it finds no operating point for the faulted stage at ff_cold (see signoff/pending).
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. This revision's run ends SIGNOFF OPEN. The row settle_end_error_ff_hot_mismatch is unmet and recorded as out of reach, and the loop bench does not count the planted swap of VBP and VBPC as caught, because it finds no operating point for the faulted stage at ff_cold (see signoff/pending).

@@ -55,7 +55,7 @@ Run the model bench at one corner:
 
     signoff sim signoff/mikrosettle.toml model --corner tt --samples 0 --out build/check/model
 
-It runs the bias deck, the core deck, the loop bench's deck, the capacitor deck and the settle bench's deck, runs the model in Icarus with the settle bench's samples (+0.6, -0.6, +0.05 and -0.05 V after a lead-in cycle at zero), and reads both waveforms with the settle bench's own settling measurement. model.error_pct is the difference of the two settling times over the transistors' time, worst of both full-scale polarities. The row model_agreement holds it to 15% at tt. A run took about 18 minutes at tt on one thread of a machine shared with seven other runs, most of it in the core deck (11.5 minutes) and the settle deck (5 minutes).
+It runs the bias deck, the core deck, the loop bench's deck, the capacitor deck and the settle bench's deck, runs the model in Icarus with the settle bench's samples (+0.6, -0.6, -0.6, +0.6, +0.6, +0.05 and -0.05 V after a lead-in cycle at zero; the records below were made with the bench's earlier samples, +0.6, -0.6, +0.05 and -0.05 V), and reads both waveforms with the settle bench's own settling measurement. model.error_pct is the difference of the two settling times over the transistors' time, worst of both full-scale polarities. The row model_agreement holds it to 15% at tt. A run took about 18 minutes at tt on one thread of a machine shared with seven other runs, most of it in the core deck (11.5 minutes) and the settle deck (5 minutes).
 
 The records run from make, each from a model bench run at tt that the first of them makes in build/model/bench:
 

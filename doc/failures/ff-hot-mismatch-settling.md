@@ -68,7 +68,36 @@ Each row is one run of the settle bench on the extracted core. The mismatch rows
 | ss_cold | 37.0 / 41.7 ns | -0.015 / -0.012% | 51.7 ns |
 | ff_cold | 41.7 / 42.4 ns | +0.003 / +0.001% | 39.2 ns |
 
-The row settling_ff_hot_mismatch is met with 15.3 ns of margin. Two of the five ff_hot samples still end their 200 ns phase just outside the 0.1% band (0.108% and 0.103%), while their long phases settle within 50 to 62 ns. So in those samples something other than the settling time still differs between a 200 ns phase and a long one. No run has yet separated it. The copies of samples 2 and 4 with the reset of attempt 1 read 0.112% and 0.095%. With a bleed of about 0.2 uA on LXN and LXP instead, they read 0.204% and 0.152%. Neither was built. ss_hot is now the slowest nominal corner, 6.7 ns slower than before.
+The row settling_ff_hot_mismatch, which times only the long phases, reads 64.7 ns. But two of the five ff_hot samples end their 200 ns phase outside the 0.1% band (0.108% and 0.103%), so the settling row is not met over mismatch at ff_hot; the next section gives the cause. ss_hot is now the slowest nominal corner, 6.7 ns slower than before.
+
+## The end of the 200 ns samples
+
+### Symptom
+
+The settle bench now holds full-scale 200 ns samples that follow zero, the other polarity and the same polarity, and the row settle_end_error_ff_hot_mismatch judges how far each ends from the settled value, at most 0.1%, over the five samples at ff_hot. On the core as built, sample 2 ends 0.142% from it (the + sample that follows zero) and sample 4 0.123% (a - sample), while every long phase settles within 66 ns (`signoff sim signoff/mikrosettle.toml settle --corner ff_hot --samples 5`, extracted core; the table is in the record of attempt 1). The sample that follows zero is the worst, not the one that follows its own sign. Every end error is positive: the output is larger at the end of the 200 ns phase than at the end of the long one, and keeps shrinking through the long phase.
+
+### Cause
+
+The figures here are from a copy of sample 2's run folder that also saved the bias lines, the cascode gates and the ceilings' nodes (not committed).
+
+- Headroom. At full scale on 1.62 V each output lies 0.21 V from its rail, and there two stacked devices must share it, where at 125 C each needs about four thermal voltages, 0.14 V, to saturate even in weak inversion. So at ff_hot the output devices run in triode at full scale on both sides. The stage's loop gain there is low: the long phase reaches 1.1817 V for 1.2 V at ff_hot nominally, 1.5% short, against 1.1999 V at 1.98 V. Every slow internal state reaches the output divided only by that loop gain of about 67.
+- Slow states. In sample 2 the output drifts 1.7 mV (0.14%) between the end of the first + sample and the end of the long phase. Over the same span the output common mode rises from 0.4 to 12.7 mV above VCMO, VBPC returns by 8 mV from the kick that the step gives it, and the ceiling of the falling side regulates its cascode gate within a few mV of its trip, with its pull-down gate LXN at 0.55 V at the end of the 200 ns sample and 0.37 V at the end of the long one.
+
+Neither part alone accounts for the tail: ideal bias lines remove about 0.03% of it (attempt 2), and a stronger ceiling with a lower trip about 0.04% (attempt 3).
+
+### Attempts
+
+Three attempts are recorded, each in a file of its own under doc/failures/ff-hot-mismatch-settling/:
+
+| attempt | change | worst of the five samples |
+|---|---|---|
+| 1, built | the CMFB's share of the tail and the ceilings' tails (the Fix above) | 0.142% (sample 2) |
+| 2, copies | VBPC, then every bias line, held by 1 uF | 0.151% and 0.115% in sample 2 |
+| 3, copies | the ceilings' tails at L 1, their trip lower, both, and both with 20 pF on VBPC and VBP | 0.095% over all five only with the last, which slows sample 3 to 78.25 ns, needs about 1.30 mW at tt and 40 pF that the core does not hold |
+
+### Status
+
+No change was built after attempt 1. The row settle_end_error_ff_hot_mismatch stays unmet at 0.142% and is listed in signoff/pending; its configuration names the three records as out of reach. Within the structure that the specification names, a fix needs more loop gain at full scale on 1.62 V, which the 0.21 V of headroom at each rail does not give.
 
 ## The planted loop-bench fault
 
