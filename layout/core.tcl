@@ -415,9 +415,13 @@ proc kitcell {generator layer parameters} {
     return $::devices($key)
 }
 
-# Place a MIM capacitor with its capacitor layer centred on x y, mirrored when flip is h
-proc capacitor {name side x y flip} {
-    lassign [kitcell sky130_fd_pr__cap_mim_m3_1 mimcap [list w $side l $side]] cell gx gy
+# Place a MIM capacitor with its capacitor layer centred on x y, mirrored when flip is h; it is square unless a
+# length (along y) is given
+proc capacitor {name side x y flip {length {}}} {
+    if {$length eq ""} {
+        set length $side
+    }
+    lassign [kitcell sky130_fd_pr__cap_mim_m3_1 mimcap [list w $side l $length]] cell gx gy
     getcell $cell {*}$flip child $gx $gy parent [u $x] [u $y]
     identify $name
 }
@@ -651,12 +655,13 @@ proc ota {} {
 
     set middle [expr {$bottom + 5.0}]
     set vss [dict get $welltracks VSS]
-    capacitor XCO 14.14 0.0 $middle {}
+    set side 12.25
+    capacitor XCO $side 0.0 $middle {}
 
     # Bring the top plate out on metal4 to the OUTP column, and the bottom plate on metal3 to the OUTN column.
-    rect m4 $::columns(OUTP) [expr {$middle - 0.25}] -6.0 [expr {$middle + 0.25}]
+    rect m4 $::columns(OUTP) [expr {$middle - 0.25}] [expr {1.07 - $side / 2.0}] [expr {$middle + 0.25}]
     via3 $::columns(OUTP) $middle
-    rect m3 8.5 [expr {$middle - 0.3}] $::columns(OUTN) [expr {$middle + 0.3}]
+    rect m3 [expr {$side / 2.0 + 1.43}] [expr {$middle - 0.3}] $::columns(OUTN) [expr {$middle + 0.3}]
 
     # booster capacitors outside the wells, bottom plates down to the VSS track through their margins
     foreach x {-54.0 54.0} net {GP GN} flip {h {}} {
@@ -678,7 +683,7 @@ proc ota {} {
     set base $::y
     set nhalf 51.0
     set left {
-        {VSS LXP LXP nfet_01v8 0.5 0.5 1} {VSS VBN LTP nfet_01v8_lvt 8 2 1}
+        {VSS LXP LXP nfet_01v8 0.5 0.5 1} {VSS VBN LTP nfet_01v8_lvt 8 1 1}
         {LAP GP LTP nfet_01v8 5 1 1} {LTP VGRP LBP nfet_01v8 5 1 1} {LBP VGRP LTP nfet_01v8 5 1 1}
         {LTP GP LAP nfet_01v8 5 1 1} {VSS LXP GP nfet_01v8 2 0.5 1} {VSS VBN FP nfet_01v8_lvt 7.3 4 1}
         {VGRP VGRP FP nfet_01v8 3.3 0.3 1} 0.6
@@ -848,15 +853,17 @@ proc cmfb {} {
     }
 
     # capacitors, sense pair back to back on CMC in the middle, refresh outside
+    # The refresh capacitors have the sense capacitors' area, drawn taller than wide so that the row keeps its
+    # width.
     set tracks [channel {{RPT RNT} {RPB RNB} {OUTP OUTN}}]
     set ::plates [expr {$::y + 2.0}]
-    foreach name {CRP CSP CSN CRN} side {5.97 8.51 8.51 5.97} x {-16.515 -5.915 5.915 16.515} flip {{} {} h h} \
-            top {RPT OUTP OUTN RNT} low {RPB CMC CMC RNB} {
+    foreach name {CRP CSP CSN CRN} side {5.97 8.51 8.51 5.97} length {11.94 8.51 8.51 11.94} \
+            x {-16.515 -5.915 5.915 16.515} flip {{} {} h h} top {RPT OUTP OUTN RNT} low {RPB CMC CMC RNB} {
         set half [expr {$side / 2.0}]
-        set y [expr {$::plates + 0.2 + $half}]
-        capacitor $name $side $x $y $flip
+        set y [expr {$::plates + 0.2 + $length / 2.0}]
+        capacitor $name $side $x $y $flip $length
         set outer [expr {$flip eq "h" ? 1.0 : -1.0}]
-        plate $top [expr {$x + $outer * ($half - 1.0)}] [expr {$y - $half + 1.0}] $tracks
+        plate $top [expr {$x + $outer * ($half - 1.0)}] [expr {$y - $length / 2.0 + 1.0}] $tracks
         if {$low ne "CMC"} {
             bottom $low [expr {$x - $outer * ($half - 1.0)}] $tracks
         }
@@ -865,7 +872,7 @@ proc cmfb {} {
 
     # Bridge the two sense capacitors' bottom-plate straps, which face each other closer than metal4 spacing.
     rect m4 -0.3 [expr {$::plates + 0.06}] 0.3 [expr {$::plates + 8.85}]
-    set ::y [expr {$::plates + 9.5}]
+    set ::y [expr {$::plates + 12.93}]
 
     finish {VDD VSS OUTP OUTN CMC VCMO VBCM C1 C1B C2 C2B}
 }

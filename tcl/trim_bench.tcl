@@ -8,7 +8,7 @@ source [file join $projectRoot tcl wrdata.tcl]
 # on the schematic by this script with the argument "target", run as the trim bench at corner tt, and
 # must be measured again whenever the stage's bias currents change. At tt the bench fails when the
 # current at code 6 has moved more than target_tolerance_pct from it.
-set target 662.629e-6
+set target 666.746e-6
 set target_tolerance_pct 1.0
 
 # Reference currents, as shares of nominal

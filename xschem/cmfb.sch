@@ -131,13 +131,14 @@ N -520 200 -520 300 {lab=CMC}
 T {Refresh} -860 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -800 0 0 0 {name=CRP
 W=5.97
-L=5.97
+L=11.94
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
-T {75 fF refresh,
-half the sense} -700 -20 0 0 0.2 0.2 {}
+T {150 fF refresh, equal to the sense, so that each
+p2 refreshes half the sense charge and the common
+mode of a full-scale phase forgets the phases before} -700 -20 0 0 0.2 0.2 {}
 N -1020 -250 -580 -250 {lab=RPT}
 C {lab_wire.sym} -700 -250 0 0 {name=l8 lab=RPT}
 N -800 -250 -800 -30 {lab=RPT}
@@ -309,7 +310,7 @@ N 580 200 580 300 {lab=RNB}
 T {Refresh} 740 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CRN
 W=5.97
-L=5.97
+L=11.94
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X

@@ -381,14 +381,15 @@ C {lab_pin.sym} 1040 100 0 1 {name=l31 lab=VBN}
 N 1000 130 1000 900 {lab=VSS}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 50 200 0 0 {name=CO
-W=14.14
-L=14.14
+W=12.25
+L=12.25
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
-T {0.4 pF across the outputs, 0.8 pF a side
-for differential noise; paid in settling} 100 180 0 0 0.2 0.2 {}
+T {0.3 pF across the outputs, 0.6 pF a side, for differential
+noise; 0.4 pF left ss_hot over mismatch too slow once the
+CMFB's refresh capacitors grew, for 1.4 uV more noise} 100 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 50 170 0 0 {name=l32 lab=OUTP}
 C {lab_pin.sym} 50 230 0 0 {name=l33 lab=OUTN}
 
@@ -1193,7 +1194,7 @@ C {lab_pin.sym} -1820 1880 0 0 {name=l250 lab=VGRN}
 C {lab_pin.sym} -1780 1910 0 0 {name=l251 lab=LTN}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -1900 2000 0 0 {name=MLTN
 body=VSS
-L=2
+L=1
 W=8
 nf=1
 mult=1
@@ -1206,7 +1207,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {6.4 uA tail at tt (4.2 uA at L 4), W 8 at L 2, about two thirds of a sink unit: it slews the mirror node 0.6 V within the step through the drawn wiring, and engages the ceiling within the step when the gate only just crosses the trip} -1860 2040 0 0 0.2 0.2 {}
+T {W 8 at L 1, 8.5 uA at tt: a stronger ceiling, so that the cascode gate's slow regulation near the trip leaves no tail past a 200 ns phase at ff_hot; it also slews the mirror node 0.6 V within the step through the drawn wiring} -1860 2040 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1880 1970 0 0 {name=l252 lab=LTN}
 C {lab_pin.sym} -1920 2000 0 0 {name=l253 lab=VBN}
 C {lab_pin.sym} -1880 2030 0 0 {name=l254 lab=VSS}
@@ -1424,7 +1425,7 @@ C {lab_pin.sym} 780 1880 0 0 {name=l286 lab=VGRP}
 C {lab_pin.sym} 820 1910 0 0 {name=l287 lab=LTP}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 700 2000 0 0 {name=MLTP
 body=VSS
-L=2
+L=1
 W=8
 nf=1
 mult=1
