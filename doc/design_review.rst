@@ -284,9 +284,9 @@ Review of the signed-off stage
      - CMFB share doubled, ceiling tails shortened to L 2.
      - ``settling_ff_hot_mismatch`` row
    * - DR51 end of the 200 ns samples at ff_hot
-     - Over mismatch the 200 ns full-scale samples end up to 0.142% from the settled value, though long phases settle within 66 ns.
+     - Over mismatch the 200 ns full-scale samples ended up to 0.142% from the settled value, though long phases settled within 66 ns.
      - serious
-     - None within the limits: three attempts recorded; the row stands unmet.
+     - Refresh capacitors at the sense area, ceiling tails at L 1, output capacitor 0.3 pF.
      - ``settle_end_error_ff_hot_mismatch`` row
 
 Review of the recovery plan
@@ -321,7 +321,7 @@ The recovery plan (doc/recovery_plan.md) was given with the specification, the a
    * - DR44 power budget
      - The additions cost 31 to 50 uA against the 39 uA that 1.3 mW leaves at tt.
      - serious
-     - The clamp comparators run on half a bias unit, the ceilings on a third of one and a 3.8 uA tail (6.4 uA at L 2 since DR50), and VREF on a quarter of one.
+     - The clamp comparators run on half a bias unit, the ceilings on a third of one and a 3.8 uA tail (6.4 uA at L 2 since DR50, about 8.5 uA at L 1 since DR51), and VREF on a quarter of one.
      - ``static_power`` row
    * - DR45 starting common mode at ff_hot
      - The CMFB dummies read 3.94 mV on the schematic, and extraction added 1.3 mV before, against 5 mV.

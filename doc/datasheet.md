@@ -62,7 +62,7 @@ In p1 (sampling) the summing nodes SP and SN are held at VCMI, the outputs are s
 
 In p2 (amplification) the bottom plates are shorted together. The differential charge of 2 pF times the input moves onto the 1 pF feedback capacitors, so the outputs step to twice the sampled input, starting from zero every period. A full-scale step first puts about 0.4 V across the summing nodes. The enhancer's threshold pairs sense this, and above their threshold (about 105 mV at tt, rising with temperature) push and pull devices on VDDX and VSSX add current to each output, at most 0.30 mA at tt, 0.40 mA at ff_cold and 0.16 mA at ff_hot (the settle bench's aux_peak_ma, a 2 ns average of the VDDX current, extracted core; 0.43 mA without the average at ff_cold). Size the VDDX and VSSX supplies for these pulses. The current falls with the error and stops near the threshold, well before the linear tail, so the stage settles as a single-pole loop from there. A 100 mV output step puts only about 32 mV on the summing nodes, so the enhancer stays off for small signals. The CMFB's refresh capacitors sit across its sense capacitors in p2 and set the output common mode to VCMO.
 
-The next stage should sample the outputs at the end of p2. The settling figures below are measured from the start of p2 to the last entry into the 0.1% band around the settled value, the worse of both step polarities. The settled value is the differential output at the end of an amplification phase of about 0.9 us that follows the same full-scale input in the same run, so a slow tail that is still moving at the end of a normal p2 counts against settling. The settle bench also judges how far each normal p2 of a full-scale sample ends from that value, over samples that follow zero, the other polarity and the same polarity (end_error_pct, rows settle_end_error and settle_end_error_ff_hot_mismatch). Over five mismatch samples at ff, 125 C, 1.98 V they end within 0.026% of it. At ff_hot, over five mismatch samples, they end up to 0.142% from it, outside the 0.1% band, so settling over mismatch at ff_hot fails; see Limits. These figures are from the extracted core (`signoff sim signoff/mikrosettle.toml settle --corner ff_hot --samples 5`; design-failure note Settling over mismatch at ff_hot).
+The next stage should sample the outputs at the end of p2. The settling figures below are measured from the start of p2 to the last entry into the 0.1% band around the settled value, the worse of both step polarities. The settled value is the differential output at the end of an amplification phase of about 0.9 us that follows the same full-scale input in the same run, so a slow tail that is still moving at the end of a normal p2 counts against settling. The settle bench also judges how far each normal p2 of a full-scale sample ends from that value, over samples that follow zero, the other polarity and the same polarity (end_error_pct, rows settle_end_error and settle_end_error_ff_hot_mismatch). Over five mismatch samples they end within 0.085% of it at ff_hot and within 0.020% at ff, 125 C, 1.98 V. These figures are from the extracted core (`signoff sim signoff/mikrosettle.toml settle --corner ff_hot --samples 5`; design-failure note Settling over mismatch at ff_hot).
 
 ## Trim
 
@@ -76,9 +76,9 @@ The curves come from `make plots` (the trim_codes bench of benches/outside.toml 
 2. Run the production trim (tcl/trim.tcl, procedure trim::search) with a measurement command that writes a code, waits for the supply to settle and returns the quiescent VDD current with the phases stopped in p1. It makes four bit decisions from the top, then compares the code found with the code above it and keeps the one nearer the target. It can return 0 and 15.
 3. Write the code that it returns, then set the lock. The code then holds until the next reset.
 
-The target is the quiescent VDD current at code 6 and a nominal IREF, 662.6 uA at tt (the trim bench's design target, tcl/trim_bench.tcl, measured on the schematic). The trim row below holds the quiescent VDD current within 5% of that target over the 20% spread of IREF at every sign-off corner, with the code found at 27 C and 1.8 V and then held; the worst is 4.04% at ff_hot (125 C, 1.62 V), where the clock buffers' leakage below already counts.
+The target is the quiescent VDD current at code 6 and a nominal IREF, 666.7 uA at tt (the trim bench's design target, tcl/trim_bench.tcl, measured on the schematic). The trim row below holds the quiescent VDD current within 5% of that target over the 20% spread of IREF at every sign-off corner, with the code found at 27 C and 1.8 V and then held; the worst is 4.04% at ff_hot (125 C, 1.62 V), where the clock buffers' leakage below already counts.
 
-The trim sets the bias currents, and through them the quiescent VDD current, but not the leakage of the clock buffers, which is part of that current. At ff, 125 C and 1.98 V, low passives, with the codes found at 27 C and 1.8 V held, the quiescent VDD current reads 707.8 uA at 10 uA (6.8% above the target), 703.4 uA at 8 uA (6.1% above) and 706.0 uA at 12 uA (6.5% above), from the trim bench at that condition (`signoff sim signoff/mikrosettle.toml trim --corner ff_cold --at temp=125 --at vdd=1.98 --samples 0`, extracted core). The bias cell's own trimmed current moves only 0.4% there at each of the codes that the trim found (1, 6 and 13; the model bench's bias figures ibias_zero_ua and step0_ua to step3_ua at ff, low passives, 125 C, 1.98 V against 27 C, 1.8 V, `signoff sim signoff/mikrosettle.toml model --corner ff_cold --at temp=T --at vdd=V --samples 0`, bias schematic). A production screen on the quiescent current at fast, hot and high-supply conditions must allow for the leakage.
+The trim sets the bias currents, and through them the quiescent VDD current, but not the leakage of the clock buffers, which is part of that current. At ff, 125 C and 1.98 V, low passives, with the codes found at 27 C and 1.8 V held, the quiescent VDD current reads 713.7 uA at 10 uA (7.0% above the target), 709.2 uA at 8 uA (6.4% above) and 711.8 uA at 12 uA (6.8% above), from the trim bench at that condition (`signoff sim signoff/mikrosettle.toml trim --corner ff_cold --at temp=125 --at vdd=1.98 --samples 0`, extracted core). The bias cell's own trimmed current moves only 0.4% there at each of the codes that the trim found (1, 6 and 13; the model bench's bias figures ibias_zero_ua and step0_ua to step3_ua at ff, low passives, 125 C, 1.98 V against 27 C, 1.8 V, `signoff sim signoff/mikrosettle.toml model --corner ff_cold --at temp=T --at vdd=V --samples 0`, bias schematic). A production screen on the quiescent current at fast, hot and high-supply conditions must allow for the leakage.
 
 IREF enters the top of the bias cell's cascoded NMOS diode. At ss, 1.62 V, -40 C the pin sits 161.7 mV below VDD at 8 uA, 139.8 mV at 10 uA and 120.9 mV at 12 uA (trim bench at ss_cold, `signoff sim signoff/mikrosettle.toml trim --corner ss_cold --samples 0`, iref_room_mv, with the stage on its trimmed codes). The trim, done at 27 C and 1.8 V, cannot see how your reference's current moves between those conditions and the slow, cold corner, so that change comes out of the trim row's margin there. The row allows 5% and reads 1.50% at ss_cold in the sign-off run (`make signoff`), whose reference is a current source with 10 Mohm across it, so it leaves your reference about 3.5% for that change. A plain PMOS mirror from VDD loses current at the slow, cold corner not only where its output leaves saturation in that little room, but also through the difference between its output's drain voltage and its diode's, which that room makes large; size it, or cascode it, so that its current moves by less than about 3.5% between the two conditions.
 
@@ -168,7 +168,7 @@ The table places this stage among published fully differential switched-capacito
 | Yavari 2014 | 5 | 1 | 0.01% | 10.7 | 852 | 0.000548 | - |
 <!-- end of fom -->
 
-This stage's power is that of the whole stage (OTA, enhancer, CMFB, bias and clock buffers) at 1.8 V, from the static_power row. Its settling-time figure of merit is more than ten times below the peers'. It spends its current on noise instead: the input pair runs 193 uA a side at tt for its transconductance, and a bleed and a 0.4 pF capacitor between the outputs keep the amplification-phase noise low, which the peers' figures do not weigh.
+This stage's power is that of the whole stage (OTA, enhancer, CMFB, bias and clock buffers) at 1.8 V, from the static_power row. Its settling-time figure of merit is more than ten times below the peers'. It spends its current on noise instead: the input pair runs 193 uA a side at tt for its transconductance, and a bleed and a 0.3 pF capacitor between the outputs keep the amplification-phase noise low, which the peers' figures do not weigh.
 
 ## Real-number model
 
@@ -182,16 +182,16 @@ It simulates the bias cell, the core, the loop and the capacitor units at that c
 
 | figure | value | run |
 |---|---|---|
-| model settling time against the extracted core at tt | 41.1 ns against 43.6 ns, 5.7% early | model bench at tt |
-| the same at ss_hot | 60.8 ns against 66.4 ns, 8.4% early | model bench at ss_hot, outside CI |
-| the same at ff_hot | 55.2 ns against 57.9 ns, 4.6% early | model bench at ff_hot, outside CI |
-| the same at ss_cold | 38.8 ns against 41.7 ns, 6.8% early | model bench at ss_cold, outside CI |
-| the same at ff_cold | 23.8 ns against 42.4 ns, 44.0% early | model bench at ff_cold, outside CI |
+| model settling time against the extracted core at tt | 39.8 ns against 44.2 ns, 9.7% early | model bench at tt |
+| the same at ss_hot | 59.0 ns against 61.7 ns, 4.4% early | model bench at ss_hot, outside CI |
+| the same at ff_hot | 53.5 ns against 58.0 ns, 7.7% early | model bench at ff_hot, outside CI |
+| the same at ss_cold | 36.4 ns against 49.7 ns, 26.8% early | model bench at ss_cold, outside CI |
+| the same at ff_cold | 22.6 ns against 43.0 ns, 47.5% early | model bench at ff_cold, outside CI |
 | gain error over a slow ramp of full-scale samples | -0.052% | `make model-linearity` |
 | sampled kT/C noise, input-referred, 2000 samples at 125 C | 98.3 uV, against 88.5 uV in the noise bench's kT/C part and 90.2 uV in its whole frozen p1 charge at tt, 1.8 V | `make model-noise` |
 | worst error of the production trim against the model's bias, reference 0.8 to 1.2 of nominal | 1.65% | `make model-trim` |
 
-The row model_agreement holds the model to 15% of the extracted core at tt. The model's loop has the crossover and the phase margin that the loop bench measures, but no start delay and no overshoot after the enhancer lets go, so it settles early at every corner, and most at ff_cold, where the transistors overshoot most (34 mV at ff_cold in the previous revision's run). Use the model for function, linearity and noise records at typical, and the transistors for settling margins at the corners. The model carries only the sampled kT/C noise, not the amplifier's, the switches' or the flicker noise.
+The row model_agreement holds the model to 15% of the extracted core at tt. The model's loop has the crossover and the phase margin that the loop bench measures, but no start delay and no overshoot after the enhancer lets go, so it settles early at every corner, and most at ff_cold, where the transistors overshoot most (34 mV at ff_cold in an earlier revision's run), and at ss_cold, where the transistors' common mode and ceilings slow them (41.7 ns before the CMFB's refresh capacitors and the ceilings' tails grew, 49.7 ns now). Use the model for function, linearity and noise records at typical, and the transistors for settling margins at the corners. The model carries only the sampled kT/C noise, not the amplifier's, the switches' or the flicker noise.
 
 ## Trim register
 
@@ -209,14 +209,14 @@ The core (OTA, enhancer and CMFB) is drawn by layout/core.tcl in Magic with the 
 
 ## Limits
 
-Every row of the table but one holds at every corner of the sign-off run: settle_end_error_ff_hot_mismatch is unmet. These are the known limits:
+Every row of the table holds at every corner of the sign-off run. These are the known limits beyond it:
 
 - At ff_hot (fast transistors, 125 C, 1.62 V, low passives) the settled gain error at full scale is 1.58%, inside the function row's 2%; samples below full scale read 0.27% or less there (function bench at ff_hot, extracted core).
-- Settling over mismatch at ff_hot (fast transistors, 125 C, 1.62 V, low passives) fails. Over five fixed-seed mismatch samples the full-scale 200 ns amplification phases end up to 0.142% (sample 2) and 0.123% (sample 4) from the settled value, outside the 0.1% band, while their long phases settle within 66 ns (settle bench, row settle_end_error_ff_hot_mismatch, extracted core; design-failure note Settling over mismatch at ff_hot). At full scale the sampled value can then be up to 1.7 mV off there. Three recorded attempts did not bring every sample inside the band within the specification's power, settling and area.
-- Over five mismatch samples at ss_hot the slowest settles in 78.6 ns, 1.4 ns inside the limit (`signoff sim signoff/mikrosettle.toml settle --corner ss_hot --at temp=125 --at vdd=1.62 --samples 5`, extracted core, outside CI; no row judges it).
+- At ff_hot (fast transistors, 125 C, 1.62 V, low passives) over five mismatch samples, the full-scale 200 ns amplification phases end up to 0.085% from the settled value, 0.015% inside the band (settle bench, row settle_end_error_ff_hot_mismatch, extracted core; design-failure note Settling over mismatch at ff_hot).
+- Over five mismatch samples at ss_hot the slowest settles in 68.9 ns (`signoff sim signoff/mikrosettle.toml settle --corner ss_hot --at temp=125 --at vdd=1.62 --samples 5`, extracted core, outside CI; no row judges it).
 - The folding-node clamp lets its node move 0.41 to 0.93 V in a full-scale step, more than the 0.1 V of the design plan. Its recovery is inside the settling figures.
 - Over 20 mismatch samples at tt the settle bench starts up to 6.91 mV off its output common mode (three samples over 5 mV), above the 5 mV that settle_cm_start holds at the nominal corners. The settling and quiet rows hold in every sample.
-- The model settles 44% earlier than the transistors at ff_cold, and its sampled kT/C noise, kT/C of the summing node's 3.68 pF, reads 9% above the whole charge that the noise bench finds frozen in p1 (see Real-number model and doc/model_records.md).
+- The model settles 47% earlier than the transistors at ff_cold and 27% earlier at ss_cold, and its sampled kT/C noise, kT/C of the summing node's 3.68 pF, reads 9% above the whole charge that the noise bench finds frozen in p1 (see Real-number model and doc/model_records.md).
 
 ## Files and commands
 
@@ -231,4 +231,4 @@ Every row of the table but one holds at every corner of the sign-off run: settle
 | `make logic`, `make flow` | the trim register's benches and its flow |
 | `make model-linearity`, `make model-noise`, `make model-trim` | the model's long records, in doc/model_records.md |
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. This revision's run ends SIGNOFF OPEN. The row settle_end_error_ff_hot_mismatch is unmet and recorded as out of reach, and the loop bench does not count the planted swap of VBP and VBPC as caught, because it finds no operating point for the faulted stage at ff_cold (see signoff/pending).
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. This revision's run ends SIGNOFF PASS: every row is met and every planted fault is caught.

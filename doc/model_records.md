@@ -55,7 +55,7 @@ Run the model bench at one corner:
 
     signoff sim signoff/mikrosettle.toml model --corner tt --samples 0 --out build/check/model
 
-It runs the bias deck, the core deck, the loop bench's deck, the capacitor deck and the settle bench's deck, runs the model in Icarus with the settle bench's samples (+0.6, -0.6, -0.6, +0.6, +0.6, +0.05 and -0.05 V after a lead-in cycle at zero; the records below were made with the bench's earlier samples, +0.6, -0.6, +0.05 and -0.05 V), and reads both waveforms with the settle bench's own settling measurement. model.error_pct is the difference of the two settling times over the transistors' time, worst of both full-scale polarities. The row model_agreement holds it to 15% at tt. A run took about 18 minutes at tt on one thread of a machine shared with seven other runs, most of it in the core deck (11.5 minutes) and the settle deck (5 minutes).
+It runs the bias deck, the core deck, the loop bench's deck, the capacitor deck and the settle bench's deck, runs the model in Icarus with the settle bench's samples (+0.6, -0.6, -0.6, +0.6, +0.6, +0.05 and -0.05 V after a lead-in cycle at zero), and reads both waveforms with the settle bench's own settling measurement. model.error_pct is the difference of the two settling times over the transistors' time, worst of both full-scale polarities. The row model_agreement holds it to 15% at tt. A run took about 18 minutes at tt on one thread of a machine shared with seven other runs, most of it in the core deck (11.5 minutes) and the settle deck (5 minutes).
 
 The records run from make, each from a model bench run at tt that the first of them makes in build/model/bench:
 
@@ -69,32 +69,32 @@ From `signoff sim signoff/mikrosettle.toml model --corner C --samples 0` at tt, 
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| model.error_pct | 5.666 | 8.403 | 6.818 | 43.99 | 4.588 |
-| model.settle_ns (model) | 41.15 | 60.84 | 38.81 | 23.77 | 55.2 |
-| model.transistor_settle_ns (extracted core) | 43.62 | 66.42 | 41.65 | 42.44 | 57.86 |
+| model.error_pct | 9.748 | 4.365 | 26.79 | 47.48 | 7.667 |
+| model.settle_ns (model) | 39.85 | 58.97 | 36.41 | 22.57 | 53.52 |
+| model.transistor_settle_ns (extracted core) | 44.15 | 61.66 | 49.74 | 42.98 | 57.96 |
+| model.gm_ms | 2.001 | 1.679 | 2.404 | 2.456 | 1.617 |
 | model.cs_pf | 2 | 2.268 | 2.268 | 1.75 | 1.75 |
 | model.cf_pf | 0.9999 | 1.134 | 1.134 | 0.8749 | 0.8749 |
-| model.gm_ms | 2.001 | 1.679 | 2.404 | 2.456 | 1.617 |
-| model.gain_db | 76.83 | 75.97 | 75.88 | 77.81 | 74.77 |
-| model.beta | 0.2746 | 0.2756 | 0.2817 | 0.2718 | 0.2616 |
-| model.tau_ns | 8.096 | 10.89 | 6.905 | 5.926 | 10.17 |
-| model.tau2_ns | 1.812 | 2.031 | 1.487 | 1.699 | 2.154 |
-| model.load_pf | 4.447 | 5.043 | 4.676 | 3.956 | 4.299 |
-| model.ota_max_ua | 113.6 | 108.3 | 100.9 | 125 | 103.5 |
+| model.gain_db | 76.83 | 75.97 | 75.89 | 77.81 | 74.77 |
+| model.beta | 0.2745 | 0.2755 | 0.2817 | 0.2717 | 0.2615 |
+| model.tau_ns | 7.84 | 10.5 | 6.569 | 5.751 | 9.878 |
+| model.tau2_ns | 1.75 | 1.92 | 1.466 | 1.671 | 2.107 |
+| model.load_pf | 4.306 | 4.856 | 4.447 | 3.838 | 4.176 |
+| model.ota_max_ua | 113.2 | 107.7 | 100.5 | 124.7 | 102.7 |
 | model.sre_threshold_mv | 99.69 | 114.5 | 86.53 | 87.08 | 114.5 |
 | model.sre_peak_ua | 328.1 | 265.4 | 244.5 | 388.8 | 239.1 |
 | model.sre_knee_mv | 220.4 | 292 | 153.9 | 176.4 | 506.1 |
 | model.sre_turnoff_ns | 1.508 | 1.86 | 1.345 | 1.342 | 1.929 |
 | model.sre_lag_ns | 1.214 | 1.435 | 1.038 | 1.076 | 1.537 |
-| model.gm_exponent | 0.8082 | 0.7347 | 0.8357 | 0.8333 | 0.6095 |
-| model.ota_max_exponent | 0.8292 | 0.7859 | 0.81 | 0.8115 | 0.7169 |
+| model.gm_exponent | 0.8082 | 0.7326 | 0.6772 | 0.8333 | 0.6092 |
+| model.ota_max_exponent | 0.8275 | 0.7774 | 0.7934 | 0.8105 | 0.7088 |
 | model.sre_exponent | 0.6739 | 0.525 | 0.8002 | 0.7194 | 0.3916 |
 | model.ibias_zero_ua | 8.037 | 8.031 | 8.005 | 8.047 | 8.04 |
 | model.step0_ua to step3_ua | 0.3342, 0.6687, 1.3385, 2.6786 | 0.3337, 0.6681, 1.3373, 2.6758 | 0.3325, 0.6656, 1.3326, 2.6676 | 0.3348, 0.6694, 1.3400, 2.6821 | 0.3345, 0.6690, 1.3387, 2.6791 |
 | model.trim_top_ratio | 1.2999 | 1.2999 | 1.2999 | 1.3000 | 1.2999 |
 | model.trim_bottom_ratio | 0.8002 | 0.8002 | 0.8003 | 0.8002 | 0.8002 |
 
-At tt the model settles 2.5 ns early (5.7%). It also settles early at every other corner: 2.7 ns at ff_hot (4.6%), 2.8 ns at ss_cold (6.8%), 5.6 ns at ss_hot (8.4%) and 18.7 ns at ff_cold (44.0%). At ff_cold the transistors start later than the model and overshoot the settled value after the enhancer lets go (34 mV in the previous revision's run, not measured again on this one). The model has no start delay, and its enhancer stops without an overshoot, so it settles within 0.1% at 24 ns while the transistors need 42 ns. The row is judged at tt only, as the specification asks. Use the model's settling time at the corners as a lower bound, and the transistors for the settling margins there.
+At tt the model settles 4.3 ns early (9.7%). It also settles early at every other corner: 2.7 ns at ss_hot (4.4%), 4.4 ns at ff_hot (7.7%), 13.3 ns at ss_cold (26.8%) and 20.4 ns at ff_cold (47.5%). At ff_cold the transistors start later than the model and overshoot the settled value after the enhancer lets go (34 mV in an earlier revision's run, not measured again since). The model has no start delay, and its enhancer stops without an overshoot, so it settles within 0.1% at 23 ns while the transistors need 43 ns. At ss_cold the transistors settled in 41.7 ns before the CMFB's refresh capacitors and the ceilings' tails grew and take 49.7 ns now, which the model, with no ceiling and no common mode, does not follow. The row is judged at tt only, as the specification asks. Use the model's settling time at the corners as a lower bound, and the transistors for the settling margins there.
 
 ## Long records
 
@@ -108,7 +108,7 @@ Each record below comes from the model, with the parameters of the model bench r
 |---|---|
 | gain error against two | -0.0524% |
 | offset | below 1 nV |
-| largest deviation from the line | 4.4 nV (0.002 ppm of the 2.4 V span) |
+| largest deviation from the line | 2.7 nV (0.001 ppm of the 2.4 V span) |
 
 The gain error is the finite loop gain, 2/(1 + 1/(A beta)). The model has no other nonlinearity in its settled output, so this record shows its settling residue, not the transistors' linearity, which the function bench measures.
 
@@ -119,9 +119,9 @@ The gain error is the finite loop gain, 2/(1 + 1/(A beta)). The model has no oth
 | figure | value |
 |---|---|
 | model, sampled kT/C (input-referred, differential) | 98.3 uVrms (statistical uncertainty 1.6%) |
-| noise bench kT/C part, 1.62 / 1.8 / 1.98 V | 89.3 / 88.5 / 87.7 uV |
-| noise bench total, 1.62 / 1.8 / 1.98 V | 128.6 / 127.3 / 126.1 uV |
-| noise bench, the rest of the frozen p1 charge (output short and amplifier), 1.8 V | 17.7 uV |
+| noise bench kT/C part, 1.62 / 1.8 / 1.98 V | 89.3 / 88.4 / 87.7 uV |
+| noise bench total, 1.62 / 1.8 / 1.98 V | 130.1 / 128.7 / 127.4 uV |
+| noise bench, the rest of the frozen p1 charge (output short and amplifier), 1.8 V | 17.9 uV |
 | noise bench, summing-node capacitance in p1, 1.8 V | 3.68 pF |
 
 The model's kT/C noise is 10 to 12% above the noise bench's kT/C part. The model charges kT on Csum = Cf/beta = 3.64 pF, the summing node's whole capacitance taken from the loop's feedback factor. The noise bench measures that node at 3.68 pF in p1 (noise_node.txt of `signoff sim signoff/mikrosettle.toml noise --corner tt --samples 0`, extracted core), so the capacitance is the same in both. The bench's kT/C part counts only the sampling switches and the input; the rest of the charge frozen in p1, from the output short and the amplifier, is 17.7 uV at 1.8 V in the same run, and with it the frozen charge reads 90.2 uV, still 8% below the model's 98.3 uV. The bench integrates each source's .noise spectrum to 10 GHz in the static p1 circuit, where the amplifier is live and its outputs are shorted, while the model takes kT/C of a passive node; no run has yet split the remaining 8% between the two. The model carries no amplifier, switch or flicker noise, so it stays below the bench's total.

@@ -68,37 +68,57 @@ Each row is one run of the settle bench on the extracted core. The mismatch rows
 | ss_cold | 37.0 / 41.7 ns | -0.015 / -0.012% | 51.7 ns |
 | ff_cold | 41.7 / 42.4 ns | +0.003 / +0.001% | 39.2 ns |
 
-The row settling_ff_hot_mismatch, which times only the long phases, reads 64.7 ns. But two of the five ff_hot samples end their 200 ns phase outside the 0.1% band (0.108% and 0.103%), so the settling row is not met over mismatch at ff_hot; the next section gives the cause. ss_hot is now the slowest nominal corner, 6.7 ns slower than before.
+The row settling_ff_hot_mismatch, which times only the long phases, read 64.7 ns. But two of the five ff_hot samples ended their 200 ns phase outside the 0.1% band (0.108% and 0.103%), so the settling row was not met over mismatch at ff_hot; the next section gives the cause and the fix. ss_hot is now the slowest nominal corner, 6.7 ns slower than before.
 
 ## The end of the 200 ns samples
 
 ### Symptom
 
-The settle bench now holds full-scale 200 ns samples that follow zero, the other polarity and the same polarity, and the row settle_end_error_ff_hot_mismatch judges how far each ends from the settled value, at most 0.1%, over the five samples at ff_hot. On the core as built, sample 2 ends 0.142% from it (the + sample that follows zero) and sample 4 0.123% (a - sample), while every long phase settles within 66 ns (`signoff sim signoff/mikrosettle.toml settle --corner ff_hot --samples 5`, extracted core; the table is in the record of attempt 1). The sample that follows zero is the worst, not the one that follows its own sign. Every end error is positive: the output is larger at the end of the 200 ns phase than at the end of the long one, and keeps shrinking through the long phase.
+The settle bench now holds full-scale 200 ns samples that follow zero, the other polarity and the same polarity, and the row settle_end_error_ff_hot_mismatch judges how far each ends from the settled value, at most 0.1%, over the five samples at ff_hot. On the core before the fix below, sample 2 ended 0.142% from it (the + sample that follows zero) and sample 4 0.123% (a - sample), while every long phase settled within 66 ns (`signoff sim signoff/mikrosettle.toml settle --corner ff_hot --samples 5`, extracted core; the table is in the record of attempt 1). The sample that follows zero was the worst, not the one that follows its own sign. Every end error was positive: the output was larger at the end of the 200 ns phase than at the end of the long one, and kept shrinking through the long phase.
 
 ### Cause
 
-The figures here are from a copy of sample 2's run folder that also saved the bias lines, the cascode gates and the ceilings' nodes (not committed).
+The figures here are from a copy of sample 2's run folder, on the core before the fix below, that also saved the bias lines, the cascode gates and the ceilings' nodes (not committed).
 
 - Headroom. At full scale on 1.62 V each output lies 0.21 V from its rail, and there two stacked devices must share it, where at 125 C each needs about four thermal voltages, 0.14 V, to saturate even in weak inversion. So at ff_hot the output devices run in triode at full scale on both sides. The stage's loop gain there is low: the long phase reaches 1.1817 V for 1.2 V at ff_hot nominally, 1.5% short, against 1.1999 V at 1.98 V. Every slow internal state reaches the output divided only by that loop gain of about 67.
 - Slow states. In sample 2 the output drifts 1.7 mV (0.14%) between the end of the first + sample and the end of the long phase. Over the same span the output common mode rises from 0.4 to 12.7 mV above VCMO, VBPC returns by 8 mV from the kick that the step gives it, and the ceiling of the falling side regulates its cascode gate within a few mV of its trip, with its pull-down gate LXN at 0.55 V at the end of the 200 ns sample and 0.37 V at the end of the long one.
+- The common mode. At the end of the full-scale phases of sample 2 the differential output falls about 0.14 mV for each mV of output common mode, and the common mode that a phase ends at depends on the phases before it (0.4 mV after zero, 8.6 mV after a + step), because the switched-capacitor CMFB refreshes only about a third of its sense charge each period.
 
-Neither part alone accounts for the tail: ideal bias lines remove about 0.03% of it (attempt 2), and a stronger ceiling with a lower trip about 0.04% (attempt 3).
+No single part accounts for the tail: ideal bias lines remove about 0.03% of it, an ideal common-mode hold (not a circuit) turns it into -0.06% (attempt 2), and a stronger ceiling with a lower trip removes about 0.04% (attempt 3).
 
 ### Attempts
 
-Three attempts are recorded, each in a file of its own under doc/failures/ff-hot-mismatch-settling/:
+Four attempts are recorded, each in a file of its own under doc/failures/ff-hot-mismatch-settling/, with the run of every copy:
 
-| attempt | change | worst of the five samples |
+| attempt | change | worst of the samples run |
 |---|---|---|
 | 1, built | the CMFB's share of the tail and the ceilings' tails (the Fix above) | 0.142% (sample 2) |
-| 2, copies | VBPC, then every bias line, held by 1 uF | 0.151% and 0.115% in sample 2 |
-| 3, copies | the ceilings' tails at L 1, their trip lower, both, and both with 20 pF on VBPC and VBP | 0.095% over all five only with the last, which slows sample 3 to 78.25 ns, needs about 1.30 mW at tt and 40 pF that the core does not hold |
+| 2, copies | bias lines held by 1 uF, VBPC lower, wider output cascodes, the CMFB's share, capacitors and length, and an ideal common-mode hold | 0.115% in sample 2 at best for a circuit (ideal bias lines), 0.131% for one that could be built |
+| 3, copies | the ceilings' tails at L 1, their trip lower, both, both with 20 pF on VBPC and VBP, and a reset of their pull-down gates in p1 | 0.095% over all five only with the stronger ceiling, the lower trip and the 20 pF together, which slow sample 3 to 78.25 ns and need 40 pF that the core does not hold |
+| 4, copies, then built | the refresh capacitors at the sense capacitors' area, the ceilings' tails at L 1 and the output capacitor at 0.3 pF, each copy run at ff_hot and at ss_hot, where any load slows the slowest sample past 80 ns | 0.079% at ff_hot, 76.9 ns at ss_hot |
 
-### Status
+### Fix
 
-No change was built after attempt 1. The row settle_end_error_ff_hot_mismatch stays unmet at 0.142% and is listed in signoff/pending; its configuration names the three records as out of reach. Within the structure that the specification names, a fix needs more loop gain at full scale on 1.62 V, which the 0.21 V of headroom at each rail does not give.
+- The CMFB's refresh capacitors CRP and CRN have the sense capacitors' area (150 fF, drawn 5.97 by 11.94 um), so that each p2 refreshes half of the sense charge instead of a third.
+- The ceilings' tails MLTN and MLTP are W 8 at L 1 instead of L 2. The quiescent current at code 6 rose 4.1 uA with them, so each tail carries about 8.5 uA at tt.
+- The output capacitor CO is 0.3 pF (12.25 by 12.25 um) instead of 0.4 pF, which pays at ss_hot for the refresh capacitors' load.
+
+The drawn core keeps its area. The trim bench's design target, measured again on the schematic with the argument target, is 666.746 uA.
+
+Figures of the redrawn core, each row one run of the settle bench on the extracted core (`signoff sim signoff/mikrosettle.toml settle --corner ff_hot --samples 5`, which also ran ff_hot's process and passives at 125 C and 1.8 V and 1.98 V, and `signoff sim signoff/mikrosettle.toml settle --corner ss_hot --at temp=125 --at vdd=1.62 --samples 5`). The redrawn core orders its devices differently, so its samples are new draws of the same seeds.
+
+| condition | settling, worst of both steps | worst end error of the 200 ns samples | before the fix |
+|---|---|---|---|
+| ff_hot | 58.0 ns | 0.018% | 58.3 ns, 0.030% |
+| ff_hot, five samples | 58.1 to 62.5 ns | 0.085% (sample 5) | 59.1 to 65.0 ns, 0.142% |
+| ff, 125 C, 1.8 V | 47.5 ns | 0.026% | 47.2 ns, 0.037% |
+| ff, 125 C, 1.98 V | 44.9 ns | 0.005% | 44.2 ns, 0.017% |
+| the same, five samples | 43.2 to 58.2 ns | 0.020% | 50.0 to 72.0 ns, 0.026% |
+| ss_hot | 61.7 ns | 0.033% | 66.4 ns, 0.027% |
+| ss_hot, five samples | 62.3 to 68.9 ns | 0.043% | 63.1 to 78.7 ns, 0.045% |
+
+The figures before the fix are from the same commands on the core before it, with the same bench.
 
 ## The planted loop-bench fault
 
-The planted fault bias_cascode_swap (tests/faults) swaps VBP and VBPC in the stage's netlist. In the clean-clone CI run of this change, the loop bench's saturation margin went negative at tt, ss_cold, ss_hot and ff_hot (-107 to -192 mV). At ff_cold, though, ngspice found no operating point for the faulted stage: gmin stepping, source stepping and the transient operating point all failed. One run without a value makes the row an error rather than a failure, so the fault was not counted as caught. Copies of that deck with itl1 = 1000, with gminsteps and srcsteps at 100, and with itl6 = 500 still failed within 10 minutes. The fault stays in and is listed in signoff/pending. The design is not changed for it.
+The planted fault bias_cascode_swap (tests/faults) swaps VBP and VBPC in the stage's netlist. In the clean-clone CI run of this change, the loop bench's saturation margin went negative at tt, ss_cold, ss_hot and ff_hot (-107 to -192 mV). At ff_cold, though, ngspice found no operating point for the faulted stage: gmin stepping, source stepping and the transient operating point all failed. One run without a value makes the row an error rather than a failure, so the fault was not counted as caught. Copies of that deck with itl1 = 1000, with gminsteps and srcsteps at 100, and with itl6 = 500 still failed within 10 minutes. The fault stayed in and was listed in signoff/pending; the design was not changed for it. With the core of the fix above, the faulted stage has an operating point at ff_cold again, and the loop bench's saturation margin reads -105 mV there and -107 to -192 mV at the other four corners (`signoff sim signoff/mikrosettle.toml loop --corner C --samples 0` in a copy of the project with the patch applied), so the fault is caught at every corner and no longer listed.

@@ -17,7 +17,7 @@ The OTA and CMFB schematics were reworked as follows.
 | part | change |
 |---|---|
 | NMOS cascodes M9, M10 | W 20 um (nf 4) widened to W 60 um (nf 12), so the falling side keeps more of its gain at full scale |
-| ceiling on each cascode gate | a replica of the cascode (MLRN, MLRP) at 1.7 times its current density, an nfet_01v8 pair (L 1, W 10) on a 3.8 uA tail (1.9 uA in the schematic figures below; see The drawn core; 6.4 uA at L 2 since the design-failure note Settling over mismatch at ff_hot) that compares the gate with the replica's gate, a PMOS mirror, a small rectifier and a pull-down of four times the rectified current, off at rest |
+| ceiling on each cascode gate | a replica of the cascode (MLRN, MLRP) at 1.7 times its current density, an nfet_01v8 pair (L 1, W 10) on a 3.8 uA tail (1.9 uA in the schematic figures below; see The drawn core; about 8.5 uA at L 1 since the design-failure note Settling over mismatch at ff_hot) that compares the gate with the replica's gate, a PMOS mirror, a small rectifier and a pull-down of four times the rectified current, off at rest |
 | folding-node clamps | the follower gives way to a pfet_01v8 pair (L 0.35, W 10) on half a bias unit (5.4 uA at tt) that compares the folding node with VREF, and drives a diode (W 0.5) that sets the clamp M19, M20 and its copy M21, M22 at twenty times its current |
 | VREF | a replica of the boosters' rest level at 2.8 uA, each device at the density of the one it stands for, lifted by a res_high_po resistor (W 0.35, L 33) |
 | dead zone of the clamp mirror (M27, M28) | removed, because the clamp's copy is now off at rest (at most 0.4 nA, fold_clamp_copy_rest of the enhancer bench, schematic) |

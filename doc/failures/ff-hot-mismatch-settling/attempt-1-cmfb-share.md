@@ -1,6 +1,6 @@
 # End error over mismatch at ff_hot, attempt 1: the CMFB's share and the ceilings' tails
 
-This is the first of three recorded attempts at the row settle_end_error_ff_hot_mismatch (design-failure note Settling over mismatch at ff_hot).
+This is the first of four recorded attempts at the row settle_end_error_ff_hot_mismatch (design-failure note Settling over mismatch at ff_hot).
 
 ## Change
 
@@ -19,4 +19,4 @@ Settle bench with the full-scale samples that follow zero, the other polarity an
 | sample 4 | 56.52 / 63.28 ns | +0.078, +0.037, +0.031% | +0.123, +0.116% |
 | sample 5 | 63.85 / 59.16 ns | +0.081, +0.057, +0.054% | +0.087, +0.094% |
 
-The row is unmet: sample 2 ends 0.142% and sample 4 0.123% from the settled value, while every long phase settles within 66 ns. The sample that follows zero is the worst, not the one that follows its own sign.
+On that core the row was unmet: sample 2 ended 0.142% and sample 4 0.123% from the settled value, while every long phase settled within 66 ns. The sample that follows zero is the worst, not the one that follows its own sign.
