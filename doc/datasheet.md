@@ -38,7 +38,7 @@ Each sampling capacitor is eight 250 fF cap_mim_m3_1 units and each feedback cap
 | OUTP, OUTN | output | VCMO common mode, 1.2 V differential full scale | each loaded by the next stage's transmission gate and 2 pF |
 | VCMI | reference | 0.30 V | summing-node common mode, through 100 ohm |
 | VCMO | reference | VDD/2 | output common mode, through 100 ohm |
-| IREF | input | 10 uA nominal, plus or minus 20% | into the bias diode, which holds the pin 140 mV below VDD at 10 uA and 121 mV below at 12 uA at ss, 1.62 V, -40 C; the trim row leaves your reference about 3.5% for the change of its current between the trim's conditions (27 C, 1.8 V) and that corner, and a plain PMOS mirror from VDD loses current there through the difference between its output's and its diode's drain voltage as well as through saturation (see Trim) |
+| IREF | input | 10 uA nominal, plus or minus 20% | into the bias diode, which holds the pin 140 mV below VDD at 10 uA and 121 mV below at 12 uA at ss, 1.62 V, -40 C; the trim row leaves your reference about 3.3% for the change of its current between the trim's conditions (27 C, 1.8 V) and that corner, and a plain PMOS mirror from VDD loses current there through the difference between its output's and its diode's drain voltage as well as through saturation (see Trim) |
 | TRIM3 to TRIM0 | input | CMOS | trim code, held static; 6 is nominal |
 | P1, P1D, P2 | input | CMOS | non-overlapping phases, period 200 ns |
 
@@ -76,11 +76,11 @@ The curves come from `make plots` (the trim_codes bench of benches/outside.toml 
 2. Run the production trim (tcl/trim.tcl, procedure trim::search) with a measurement command that writes a code, waits for the supply to settle and returns the quiescent VDD current with the phases stopped in p1. It makes four bit decisions from the top, then compares the code found with the code above it and keeps the one nearer the target. It can return 0 and 15.
 3. Write the code that it returns, then set the lock. The code then holds until the next reset.
 
-The target is the quiescent VDD current at code 6 and a nominal IREF, 666.7 uA at tt (the trim bench's design target, tcl/trim_bench.tcl, measured on the schematic). The trim row below holds the quiescent VDD current within 5% of that target over the 20% spread of IREF at every sign-off corner, with the code found at 27 C and 1.8 V and then held; the worst is 4.04% at ff_hot (125 C, 1.62 V), where the clock buffers' leakage below already counts.
+The target is the quiescent VDD current at code 6 and a nominal IREF, 666.7 uA at tt (the trim bench's design target, tcl/trim_bench.tcl, measured on the schematic). The trim row below holds the quiescent VDD current within 5% of that target over the 20% spread of IREF at every sign-off corner, with the code found at 27 C and 1.8 V and then held; the worst is 4.26% at ff_hot (125 C, 1.62 V), where the clock buffers' leakage below already counts.
 
 The trim sets the bias currents, and through them the quiescent VDD current, but not the leakage of the clock buffers, which is part of that current. At ff, 125 C and 1.98 V, low passives, with the codes found at 27 C and 1.8 V held, the quiescent VDD current reads 713.7 uA at 10 uA (7.0% above the target), 709.2 uA at 8 uA (6.4% above) and 711.8 uA at 12 uA (6.8% above), from the trim bench at that condition (`signoff sim signoff/mikrosettle.toml trim --corner ff_cold --at temp=125 --at vdd=1.98 --samples 0`, extracted core). The bias cell's own trimmed current moves only 0.4% there at each of the codes that the trim found (1, 6 and 13; the model bench's bias figures ibias_zero_ua and step0_ua to step3_ua at ff, low passives, 125 C, 1.98 V against 27 C, 1.8 V, `signoff sim signoff/mikrosettle.toml model --corner ff_cold --at temp=T --at vdd=V --samples 0`, bias schematic). A production screen on the quiescent current at fast, hot and high-supply conditions must allow for the leakage.
 
-IREF enters the top of the bias cell's cascoded NMOS diode. At ss, 1.62 V, -40 C the pin sits 161.7 mV below VDD at 8 uA, 139.8 mV at 10 uA and 120.9 mV at 12 uA (trim bench at ss_cold, `signoff sim signoff/mikrosettle.toml trim --corner ss_cold --samples 0`, iref_room_mv, with the stage on its trimmed codes). The trim, done at 27 C and 1.8 V, cannot see how your reference's current moves between those conditions and the slow, cold corner, so that change comes out of the trim row's margin there. The row allows 5% and reads 1.50% at ss_cold in the sign-off run (`make signoff`), whose reference is a current source with 10 Mohm across it, so it leaves your reference about 3.5% for that change. A plain PMOS mirror from VDD loses current at the slow, cold corner not only where its output leaves saturation in that little room, but also through the difference between its output's drain voltage and its diode's, which that room makes large; size it, or cascode it, so that its current moves by less than about 3.5% between the two conditions.
+IREF enters the top of the bias cell's cascoded NMOS diode. At ss, 1.62 V, -40 C the pin sits 161.7 mV below VDD at 8 uA, 139.8 mV at 10 uA and 120.9 mV at 12 uA (trim bench at ss_cold, `signoff sim signoff/mikrosettle.toml trim --corner ss_cold --samples 0`, iref_room_mv, with the stage on its trimmed codes). The trim, done at 27 C and 1.8 V, cannot see how your reference's current moves between those conditions and the slow, cold corner, so that change comes out of the trim row's margin there. The row allows 5% and reads 1.75% at ss_cold in the sign-off run (`make signoff`), whose reference is a current source with 10 Mohm across it, so it leaves your reference about 3.3% for that change. A plain PMOS mirror from VDD loses current at the slow, cold corner not only where its output leaves saturation in that little room, but also through the difference between its output's drain voltage and its diode's, which that room makes large; size it, or cascode it, so that its current moves by less than about 3.3% between the two conditions.
 
 ## Performance
 
@@ -91,42 +91,44 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot
 <!-- results: generated by tcl/doc_tables.tcl from spec/values.csv of the run named in the table -->
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | margin | view | run |
 |---|---|---|---|---|---|---|---|---|---|
-| settling | at most 80 ns | 43.62 | 41.65 | 66.42 | 42.44 | 57.86 | 13.58 | extracted core | make signoff |
-| settling_mismatch | at most 80 ns | 71.37 | - | - | - | - | 8.632 | extracted core | make signoff |
-| enhancer_quiet | at most 1 % | 0.3356 | 0.4291 | 0.4317 | 0.2682 | 0.4831 | 0.5169 | extracted core | make signoff |
-| enhancer_quiet_mismatch | at most 1 % | 0.3906 | - | - | - | - | 0.6094 | extracted core | make signoff |
-| noise | at most 150 uV | 128.6 | 119.9 | 119.9 | 141.1 | 141.1 | 8.924 | extracted core | make signoff |
-| phase_margin | at least 60 deg | 77.38 | 77.84 | 79.44 | 74 | 78.04 | 14 | extracted core | make signoff |
-| cm_phase_margin | at least 50 deg | 71.53 | 68.36 | 70.73 | 70.96 | 71.64 | 18.36 | extracted core | make signoff |
-| dc_gain | at least 70 dB (stretch) | 76.83 | 75.88 | 75.97 | 77.81 | 74.77 | 4.769 | extracted core | make signoff |
-| static_power | at most 1.3 mW | 1.277 | - | - | - | - | 0.02329 | extracted core | make signoff |
-| trim | at most 5 % | 0.8593 | 1.499 | 0.8678 | 1.1 | 4.036 | 0.9644 | extracted core | make signoff |
-| function_typical | at most 0.5 % | 0.168 | - | - | - | - | 0.332 | extracted core | make signoff |
-| function | at most 2 % | 0.168 | 0.151 | 0.8624 | 0.1603 | 1.58 | 0.4202 | extracted core | make signoff |
-| startup | at most 20 mV | 9.658 | 10.38 | 8.006 | 10.89 | 4.835 | 9.108 | extracted core | make signoff |
-| model_agreement | at most 15 % | 5.666 | - | - | - | - | 9.334 | model against extracted core | make signoff |
+| settling | at most 80 ns | 44.15 | 49.74 | 61.66 | 42.98 | 57.96 | 18.34 | extracted core | make signoff |
+| settling_mismatch | at most 80 ns | 69.41 | - | - | - | - | 10.59 | extracted core | make signoff |
+| enhancer_quiet | at most 1 % | 0.3319 | 0.4301 | 0.429 | 0.2636 | 0.4838 | 0.5162 | extracted core | make signoff |
+| enhancer_quiet_mismatch | at most 1 % | 0.3514 | - | - | - | - | 0.6486 | extracted core | make signoff |
+| noise | at most 150 uV | 130.1 | 121.4 | 121.4 | 142.5 | 142.5 | 7.479 | extracted core | make signoff |
+| phase_margin | at least 60 deg | 77.41 | 77.42 | 79.64 | 73.8 | 77.96 | 13.8 | extracted core | make signoff |
+| cm_phase_margin | at least 50 deg | 68.68 | 65.92 | 66.94 | 68.49 | 68.84 | 15.92 | extracted core | make signoff |
+| dc_gain | at least 70 dB (stretch) | 76.84 | 75.88 | 75.97 | 77.81 | 74.77 | 4.769 | extracted core | make signoff |
+| static_power | at most 1.3 mW | 1.284 | - | - | - | - | 0.01584 | extracted core | make signoff |
+| trim | at most 5 % | 0.8623 | 1.748 | 0.9446 | 1.017 | 4.26 | 0.7396 | extracted core | make signoff |
+| function_typical | at most 0.5 % | 0.1549 | - | - | - | - | 0.3451 | extracted core | make signoff |
+| function | at most 2 % | 0.1549 | 0.1533 | 0.8971 | 0.1524 | 1.638 | 0.3625 | extracted core | make signoff |
+| startup | at most 20 mV | 8.163 | 8.322 | 7.148 | 8.398 | 5.406 | 11.6 | extracted core | make signoff |
+| model_agreement | at most 15 % | 9.748 | - | - | - | - | 5.252 | model against extracted core | make signoff |
 | logic_bench | at most 0 | 0 | - | - | - | - | 0 | RTL in Icarus | make signoff |
 | logic_reset | at most 0 | 0 | - | - | - | - | 0 | RTL in Icarus | make signoff |
 | flow_violations | at most 0 | 0 | - | - | - | - | 0 | routed layout, OpenROAD | make signoff |
 | setup_slack | at least 0 ns | 13.53 | - | - | - | - | 13.53 | routed layout, OpenROAD | make signoff |
 | hold_slack | at least 0 ns | 0.1124 | - | - | - | - | 0.1124 | routed layout, OpenROAD | make signoff |
-| settling_typical_hot | at most 80 ns | 60.05 | - | - | - | - | 19.95 | extracted core | make signoff |
-| settling_fast_hot | at most 80 ns | - | - | - | 43.84 | - | 36.16 | extracted core | make signoff |
-| settling_fast_hot_mismatch | at most 80 ns | - | - | - | 72.11 | - | 7.891 | extracted core | make signoff |
-| settling_ff_hot_mismatch | at most 80 ns | - | - | - | - | 64.7 | 15.3 | extracted core | make signoff |
-| settling_fast_hot_mid | at most 80 ns | - | - | - | 46.95 | - | 33.05 | extracted core | make signoff |
-| settle_cm_start | at most 5 mV | 3.29 | 2.147 | 3.008 | 3.164 | 1.226 | 1.71 | extracted core | make signoff |
+| settling_typical_hot | at most 80 ns | 57.06 | - | - | - | - | 22.94 | extracted core | make signoff |
+| settling_fast_hot | at most 80 ns | - | - | - | 44.94 | - | 35.06 | extracted core | make signoff |
+| settling_fast_hot_mismatch | at most 80 ns | - | - | - | 58.18 | - | 21.82 | extracted core | make signoff |
+| settling_ff_hot_mismatch | at most 80 ns | - | - | - | - | 62.52 | 17.48 | extracted core | make signoff |
+| settling_fast_hot_mid | at most 80 ns | - | - | - | 47.46 | - | 32.54 | extracted core | make signoff |
+| settle_end_error | at most 0.1 % | 0.004123 | 0.01204 | 0.0328 | 0.003261 | 0.01824 | 0.0672 | extracted core | make signoff |
+| settle_end_error_ff_hot_mismatch | at most 0.1 % | - | - | - | - | 0.08518 | 0.01482 | extracted core | make signoff |
+| settle_cm_start | at most 5 mV | 4.353 | 3.526 | 4.003 | 4.019 | 2.167 | 0.6467 | extracted core | make signoff |
 | function_cm_start | at most 5 mV | 0.07303 | 0.07718 | 0.0445 | 0.06169 | 0.1517 | 4.848 | extracted core | make signoff |
 | power_cm_start | at most 5 mV | 0.07303 | - | - | - | - | 4.927 | extracted core | make signoff |
 | sre_firings_min | at least 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted core | make signoff |
 | sre_firings_max | at most 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted core | make signoff |
-| aux_p1 | at most 1 % | 0.1051 | 0.1122 | 0.1022 | 0.07427 | 0.2764 | 0.7236 | extracted core | make signoff |
+| aux_p1 | at most 1 % | 0.09063 | 0.1128 | 0.1085 | 0.07477 | 0.2867 | 0.7133 | extracted core | make signoff |
 | loop_cm_op | at most 10 mV | 7.428 | 7.737 | 6.942 | 6.336 | 5.528 | 2.263 | extracted core | make signoff |
 | loop_saturation | at least 0 mV | 31.22 | 26.55 | 20.94 | 30.4 | 31.72 | 20.94 | extracted core | make signoff |
 | noise_cm_op | at most 10 mV | 3.379 | 6.943 | 6.943 | 5.528 | 5.528 | 3.057 | extracted core | make signoff |
 | noise_saturation | at least 0 mV | 27.38 | 20.94 | 20.94 | 31.72 | 31.72 | 20.94 | extracted core | make signoff |
-| booster_margin | at least 45 deg | 82.26 | 81.28 | 84.51 | 78.99 | 81.42 | 33.99 | extracted core | make signoff |
-| booster_peaking | no limit, largest shown (dB) | 0.04645 | 0 | 2.494e-05 | 0.1409 | 0.0706 | - | extracted core | make signoff |
+| booster_margin | at least 45 deg | 82.57 | 81 | 84.8 | 79.24 | 81.68 | 34.24 | extracted core | make signoff |
+| booster_peaking | no limit, largest shown (dB) | 0.05 | 0 | 0.0001065 | 0.1549 | 0.07581 | - | extracted core | make signoff |
 | trim_range_top | at least 1.1875 | 1.3 | - | - | - | - | 0.1124 | bias schematic, model bench | make signoff |
 | trim_range_bottom | at most 0.875 | 0.8002 | - | - | - | - | 0.07484 | bias schematic, model bench | make signoff |
 <!-- end of results -->
@@ -139,7 +141,7 @@ The differential output through one full-scale sample of each polarity at tt on 
 
 ![Full-scale settling at tt](plots/settle_tt.png)
 
-The folding node of the side that the input pair steers away from rises about 0.7 V before the clamp and the booster bring it back (fold_excursion_mv of the settle bench, 711 mV at tt, extracted core). Its recovery is part of the settling figures.
+The folding node of the side that the input pair steers away from rises about 0.7 V before the clamp and the booster bring it back (fold_excursion_mv of the settle bench, 710 mV at tt, extracted core). Its recovery is part of the settling figures.
 
 ![Folding nodes at tt](plots/folding_tt.png)
 
@@ -162,7 +164,7 @@ The table places this stage among published fully differential switched-capacito
 <!-- fom: generated by tcl/doc_tables.tcl from spec/values.csv of the run named in the table -->
 | stage | CLE (pF) | input step (V) | settling error | settling time (ns) | power (uW) | FOMT (pF/(ns uW)) | FOMN |
 |---|---|---|---|---|---|---|---|
-| mikrosettle, tt, extracted core (make signoff) | 2.67 | 0.6 | 0.1% | 43.6 | 1277 | 4.79e-05 | 0.0517 |
+| mikrosettle, tt, extracted core (make signoff) | 2.67 | 0.6 | 0.1% | 44.1 | 1284 | 4.7e-05 | 0.0508 |
 | Gagliardi 2024 | 8 | 3.6 | 0.1% | 25.5 | 531 | 0.000591 | - |
 | Catania 2020 | 6 | 1.8 | 0.01% | 13 | 792 | 0.000583 | - |
 | Yavari 2014 | 5 | 1 | 0.01% | 10.7 | 852 | 0.000548 | - |
@@ -188,7 +190,7 @@ It simulates the bias cell, the core, the loop and the capacitor units at that c
 | the same at ss_cold | 36.4 ns against 49.7 ns, 26.8% early | model bench at ss_cold, outside CI |
 | the same at ff_cold | 22.6 ns against 43.0 ns, 47.5% early | model bench at ff_cold, outside CI |
 | gain error over a slow ramp of full-scale samples | -0.052% | `make model-linearity` |
-| sampled kT/C noise, input-referred, 2000 samples at 125 C | 98.3 uV, against 88.5 uV in the noise bench's kT/C part and 90.2 uV in its whole frozen p1 charge at tt, 1.8 V | `make model-noise` |
+| sampled kT/C noise, input-referred, 2000 samples at 125 C | 98.3 uV, against 88.4 uV in the noise bench's kT/C part and 90.2 uV in its whole frozen p1 charge at tt, 1.8 V | `make model-noise` |
 | worst error of the production trim against the model's bias, reference 0.8 to 1.2 of nominal | 1.65% | `make model-trim` |
 
 The row model_agreement holds the model to 15% of the extracted core at tt. The model's loop has the crossover and the phase margin that the loop bench measures, but no start delay and no overshoot after the enhancer lets go, so it settles early at every corner, and most at ff_cold, where the transistors overshoot most (34 mV at ff_cold in an earlier revision's run), and at ss_cold, where the transistors' common mode and ceilings slow them (41.7 ns before the CMFB's refresh capacitors and the ceilings' tails grew, 49.7 ns now). Use the model for function, linearity and noise records at typical, and the transistors for settling margins at the corners. The model carries only the sampled kT/C noise, not the amplifier's, the switches' or the flicker noise.
@@ -211,11 +213,11 @@ The core (OTA, enhancer and CMFB) is drawn by layout/core.tcl in Magic with the 
 
 Every row of the table holds at every corner of the sign-off run. These are the known limits beyond it:
 
-- At ff_hot (fast transistors, 125 C, 1.62 V, low passives) the settled gain error at full scale is 1.58%, inside the function row's 2%; samples below full scale read 0.27% or less there (function bench at ff_hot, extracted core).
+- At ff_hot (fast transistors, 125 C, 1.62 V, low passives) the settled gain error at full scale is 1.64%, inside the function row's 2%; samples below full scale read 0.26% or less there (function bench at ff_hot, extracted core).
 - At ff_hot (fast transistors, 125 C, 1.62 V, low passives) over five mismatch samples, the full-scale 200 ns amplification phases end up to 0.085% from the settled value, 0.015% inside the band (settle bench, row settle_end_error_ff_hot_mismatch, extracted core; design-failure note Settling over mismatch at ff_hot).
 - Over five mismatch samples at ss_hot the slowest settles in 68.9 ns (`signoff sim signoff/mikrosettle.toml settle --corner ss_hot --at temp=125 --at vdd=1.62 --samples 5`, extracted core, outside CI; no row judges it).
 - The folding-node clamp lets its node move 0.41 to 0.93 V in a full-scale step, more than the 0.1 V of the design plan. Its recovery is inside the settling figures.
-- Over 20 mismatch samples at tt the settle bench starts up to 6.91 mV off its output common mode (three samples over 5 mV), above the 5 mV that settle_cm_start holds at the nominal corners. The settling and quiet rows hold in every sample.
+- Over 20 mismatch samples at tt the settle bench starts up to 9.76 mV off its output common mode (six samples over 5 mV), above the 5 mV that settle_cm_start holds at the nominal corners. The settling and quiet rows hold in every sample.
 - The model settles 47% earlier than the transistors at ff_cold and 27% earlier at ss_cold, and its sampled kT/C noise, kT/C of the summing node's 3.68 pF, reads 9% above the whole charge that the noise bench finds frozen in p1 (see Real-number model and doc/model_records.md).
 
 ## Files and commands

@@ -124,7 +124,7 @@ The gain error is the finite loop gain, 2/(1 + 1/(A beta)). The model has no oth
 | noise bench, the rest of the frozen p1 charge (output short and amplifier), 1.8 V | 17.9 uV |
 | noise bench, summing-node capacitance in p1, 1.8 V | 3.68 pF |
 
-The model's kT/C noise is 10 to 12% above the noise bench's kT/C part. The model charges kT on Csum = Cf/beta = 3.64 pF, the summing node's whole capacitance taken from the loop's feedback factor. The noise bench measures that node at 3.68 pF in p1 (noise_node.txt of `signoff sim signoff/mikrosettle.toml noise --corner tt --samples 0`, extracted core), so the capacitance is the same in both. The bench's kT/C part counts only the sampling switches and the input; the rest of the charge frozen in p1, from the output short and the amplifier, is 17.7 uV at 1.8 V in the same run, and with it the frozen charge reads 90.2 uV, still 8% below the model's 98.3 uV. The bench integrates each source's .noise spectrum to 10 GHz in the static p1 circuit, where the amplifier is live and its outputs are shorted, while the model takes kT/C of a passive node; no run has yet split the remaining 8% between the two. The model carries no amplifier, switch or flicker noise, so it stays below the bench's total.
+The model's kT/C noise is 10 to 12% above the noise bench's kT/C part. The model charges kT on Csum = Cf/beta = 3.64 pF, the summing node's whole capacitance taken from the loop's feedback factor. The noise bench measures that node at 3.68 pF in p1 (noise_node.txt of `signoff sim signoff/mikrosettle.toml noise --corner tt --samples 0`, extracted core), so the capacitance is the same in both. The bench's kT/C part counts only the sampling switches and the input; the rest of the charge frozen in p1, from the output short and the amplifier, is 17.9 uV at 1.8 V in the same run, and with it the frozen charge reads 90.2 uV, still 8% below the model's 98.3 uV. The bench integrates each source's .noise spectrum to 10 GHz in the static p1 circuit, where the amplifier is live and its outputs are shorted, while the model takes kT/C of a passive node; no run has yet split the remaining 8% between the two. The model carries no amplifier, switch or flicker noise, so it stays below the bench's total.
 
 ### Trim
 

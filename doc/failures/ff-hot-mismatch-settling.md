@@ -95,7 +95,7 @@ Four attempts are recorded, each in a file of its own under doc/failures/ff-hot-
 | 1, built | the CMFB's share of the tail and the ceilings' tails (the Fix above) | 0.142% (sample 2) |
 | 2, copies | bias lines held by 1 uF, VBPC lower, wider output cascodes, the CMFB's share, capacitors and length, and an ideal common-mode hold | 0.115% in sample 2 at best for a circuit (ideal bias lines), 0.131% for one that could be built |
 | 3, copies | the ceilings' tails at L 1, their trip lower, both, both with 20 pF on VBPC and VBP, and a reset of their pull-down gates in p1 | 0.095% over all five only with the stronger ceiling, the lower trip and the 20 pF together, which slow sample 3 to 78.25 ns and need 40 pF that the core does not hold |
-| 4, copies, then built | the refresh capacitors at the sense capacitors' area, the ceilings' tails at L 1 and the output capacitor at 0.3 pF, each copy run at ff_hot and at ss_hot, where any load slows the slowest sample past 80 ns | 0.079% at ff_hot, 76.9 ns at ss_hot |
+| 4, copies, then built | the refresh capacitors at the sense capacitors' area, the ceilings' tails at L 1 and the output capacitor at 0.3 pF, each copy run at ff_hot and at ss_hot, where every change without the smaller output capacitor slowed the slowest sample past 80 ns | 0.079% at ff_hot, 76.9 ns at ss_hot |
 
 ### Fix
 
@@ -118,6 +118,8 @@ Figures of the redrawn core, each row one run of the settle bench on the extract
 | ss_hot, five samples | 62.3 to 68.9 ns | 0.043% | 63.1 to 78.7 ns, 0.045% |
 
 The figures before the fix are from the same commands on the core before it, with the same bench.
+
+What the fix costs elsewhere, from the clean-clone CI run of this revision against the one before (`make signoff`, extracted core): the settle bench's starting common mode rose at every corner, to 4.35 mV at tt from 3.29 mV (row settle_cm_start, at most 5 mV) and to at most 9.76 mV over the 20 samples at tt from 6.91 mV; settling at ss_cold rose from 41.7 to 49.7 ns; the common-mode phase margin fell to 65.9 degrees at ss_cold from 68.4; the static power rose from 1.277 to 1.284 mW and the noise at ff, 125 C from 141.1 to 142.5 uV. No run has yet separated which part of the fix raises the starting common mode.
 
 ## The planted loop-bench fault
 
