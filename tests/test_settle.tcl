@@ -128,27 +128,31 @@ puts "worst of several samples"
 proc scaled {factor} {
     return [list {t} [format {expr {%.12g * (1 - exp(-$t / 5e-9))}} $factor]]
 }
-bench_table $path [dict create 1 [scaled 0.9988] 5 [scaled 1.0015]] [plain_enhancer]
-set figures [settle::figures [wrdata::read $path]]
-check_near "later sample 0.15% beyond is the worst" [dict get $figures end_error_pos_pct] 0.15 0.01
-bench_table $path [dict create 1 [scaled 1.0015] 5 [scaled 0.9988]] [plain_enhancer]
-set figures [settle::figures [wrdata::read $path]]
-check_near "earlier sample 0.15% beyond is the worst" [dict get $figures end_error_pos_pct] 0.15 0.01
-bench_table $path [dict create 2 [scaled 1.0012] 3 [scaled 0.9985]] [plain_enhancer]
-set figures [settle::figures [wrdata::read $path]]
-check_near "negative sample 0.15% short keeps its sign" [dict get $figures end_error_neg_pct] -0.15 0.01
-bench_table $path [dict create 2 [scaled 0.9985] 3 [scaled 1.0012]] [plain_enhancer]
-set figures [settle::figures [wrdata::read $path]]
-check_near "and in the other order" [dict get $figures end_error_neg_pct] -0.15 0.01
-check "positive samples then within 0.001%" {abs([dict get $figures end_error_pos_pct]) < 1e-3}
 
-# The worst end error over both polarities, in both orders
-bench_table $path [dict create 4 [scaled 1.0008] 3 [scaled 0.9987]] [plain_enhancer]
-set figures [settle::figures [wrdata::read $path]]
-check_near "negative worst of both reads 0.13%" [dict get $figures end_error_pct] 0.13 0.01
-bench_table $path [dict create 4 [scaled 0.9987] 3 [scaled 1.0008]] [plain_enhancer]
-set figures [settle::figures [wrdata::read $path]]
-check_near "positive worst of both reads 0.13%" [dict get $figures end_error_pct] 0.13 0.01
+# Write a record whose cycles end at the given factors of their targets, and return its figures
+proc scaled_figures {factors} {
+    set shapes [dict create]
+    dict for {cycle factor} $factors {
+        dict set shapes $cycle [scaled $factor]
+    }
+    bench_table $::path $shapes [plain_enhancer]
+    return [settle::figures [wrdata::read $::path]]
+}
+
+# name, cycles with their factors, figure and expected value
+foreach {name factors figure expected} {
+    "later sample 0.15% beyond is the worst" {1 0.9988 5 1.0015} end_error_pos_pct 0.15
+    "earlier sample 0.15% beyond is the worst" {1 1.0015 5 0.9988} end_error_pos_pct 0.15
+    "negative sample 0.15% short keeps its sign" {2 1.0012 3 0.9985} end_error_neg_pct -0.15
+    "and in the other order" {2 0.9985 3 1.0012} end_error_neg_pct -0.15
+    "negative worst of both reads 0.13%" {4 1.0008 3 0.9987} end_error_pct 0.13
+    "positive worst of both reads 0.13%" {4 0.9987 3 1.0008} end_error_pct 0.13
+} {
+    set figures [scaled_figures $factors]
+    check_near $name [dict get $figures $figure] $expected 0.01
+}
+check "positive samples within 0.001% when only negative ones move" \
+    {abs([dict get [scaled_figures {2 0.9985 3 1.0012}] end_error_pos_pct]) < 1e-3}
 
 # A sample that follows one of its own sign and ends outside the band while both long phases settle early
 puts "tail after a step of the same sign"

@@ -138,7 +138,8 @@ spiceprefix=X
 }
 T {150 fF refresh, equal to the sense, so that each
 p2 refreshes half the sense charge and the common
-mode of a full-scale phase forgets the phases before} -700 -20 0 0 0.2 0.2 {}
+mode of a full-scale phase depends less on the
+phases before} -700 -20 0 0 0.2 0.2 {}
 N -1020 -250 -580 -250 {lab=RPT}
 C {lab_wire.sym} -700 -250 0 0 {name=l8 lab=RPT}
 N -800 -250 -800 -30 {lab=RPT}

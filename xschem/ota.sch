@@ -1207,7 +1207,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {W 8 at L 1, 8.5 uA at tt: a stronger ceiling, so that the cascode gate's slow regulation near the trip leaves no tail past a 200 ns phase at ff_hot; it also slews the mirror node 0.6 V within the step through the drawn wiring} -1860 2040 0 0 0.2 0.2 {}
+T {W 8 at L 1, about 8.5 uA at tt (from the 4.1 uA that both tails add to the quiescent current over L 2): a stronger ceiling, so that the cascode gate's slow regulation near the trip leaves no tail past a 200 ns phase at ff_hot; it also slews the mirror node 0.6 V within the step through the drawn wiring} -1860 2040 0 0 0.2 0.2 {}
 C {lab_pin.sym} -1880 1970 0 0 {name=l252 lab=LTN}
 C {lab_pin.sym} -1920 2000 0 0 {name=l253 lab=VBN}
 C {lab_pin.sym} -1880 2030 0 0 {name=l254 lab=VSS}

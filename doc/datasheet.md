@@ -141,7 +141,7 @@ The differential output through one full-scale sample of each polarity at tt on 
 
 ![Full-scale settling at tt](plots/settle_tt.png)
 
-The folding node of the side that the input pair steers away from rises about 0.7 V before the clamp and the booster bring it back (fold_excursion_mv of the settle bench, 710 mV at tt, extracted core). Its recovery is part of the settling figures.
+The folding node of the side that the input pair steers away from rises about 0.7 V before the clamp and the booster bring it back (fold_excursion_mv of the settle bench of `make signoff`, 710 mV at tt, extracted core). Its recovery is part of the settling figures.
 
 ![Folding nodes at tt](plots/folding_tt.png)
 
@@ -213,11 +213,11 @@ The core (OTA, enhancer and CMFB) is drawn by layout/core.tcl in Magic with the 
 
 Every row of the table holds at every corner of the sign-off run. These are the known limits beyond it:
 
-- At ff_hot (fast transistors, 125 C, 1.62 V, low passives) the settled gain error at full scale is 1.64%, inside the function row's 2%; samples below full scale read 0.26% or less there (function bench at ff_hot, extracted core).
-- At ff_hot (fast transistors, 125 C, 1.62 V, low passives) over five mismatch samples, the full-scale 200 ns amplification phases end up to 0.085% from the settled value, 0.015% inside the band (settle bench, row settle_end_error_ff_hot_mismatch, extracted core; design-failure note Settling over mismatch at ff_hot).
+- At ff_hot (fast transistors, 125 C, 1.62 V, low passives) the settled gain error at full scale is 1.64%, inside the function row's 2%; samples below full scale read 0.26% or less there (function bench of `make signoff` at ff_hot, extracted core).
+- At ff_hot (fast transistors, 125 C, 1.62 V, low passives) over five mismatch samples, the full-scale 200 ns amplification phases end up to 0.085% from the settled value, 0.015% inside the band (settle bench of `make signoff`, row settle_end_error_ff_hot_mismatch, extracted core; design-failure note Settling over mismatch at ff_hot).
 - Over five mismatch samples at ss_hot the slowest settles in 68.9 ns (`signoff sim signoff/mikrosettle.toml settle --corner ss_hot --at temp=125 --at vdd=1.62 --samples 5`, extracted core, outside CI; no row judges it).
 - The folding-node clamp lets its node move 0.41 to 0.93 V in a full-scale step, more than the 0.1 V of the design plan. Its recovery is inside the settling figures.
-- Over 20 mismatch samples at tt the settle bench starts up to 9.76 mV off its output common mode (six samples over 5 mV), above the 5 mV that settle_cm_start holds at the nominal corners. The settling and quiet rows hold in every sample.
+- Over 20 mismatch samples at tt the settle bench of `make signoff` starts up to 9.76 mV off its output common mode (six samples over 5 mV, extracted core), above the 5 mV that settle_cm_start holds at the nominal corners. The settling and quiet rows hold in every sample.
 - The model settles 47% earlier than the transistors at ff_cold and 27% earlier at ss_cold, and its sampled kT/C noise, kT/C of the summing node's 3.68 pF, reads 9% above the whole charge that the noise bench finds frozen in p1 (see Real-number model and doc/model_records.md).
 
 ## Files and commands
