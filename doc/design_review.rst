@@ -288,6 +288,11 @@ Review of the signed-off stage
      - serious
      - Refresh capacitors at the sense area, ceiling tails at L 1, output capacitor 0.3 pF.
      - ``settle_end_error_ff_hot_mismatch`` row
+   * - DR52 step after the other sign
+     - At ff_hot a + step after six - samples settled in 99.3 ns: CMC's gate charge carries earlier common mode.
+     - serious
+     - Sense and refresh capacitors 187 fF, CO 0.27 pF.
+     - ``settling_ff_hot_history_mismatch`` row
 
 Review of the recovery plan
 ---------------------------

@@ -655,7 +655,7 @@ proc ota {} {
 
     set middle [expr {$bottom + 5.0}]
     set vss [dict get $welltracks VSS]
-    set side 12.25
+    set side 11.47
     capacitor XCO $side 0.0 $middle {}
 
     # Bring the top plate out on metal4 to the OUTP column, and the bottom plate on metal3 to the OUTN column.
@@ -853,11 +853,13 @@ proc cmfb {} {
     }
 
     # capacitors, sense pair back to back on CMC in the middle, refresh outside
-    # The refresh capacitors have the sense capacitors' area, drawn taller than wide so that the row keeps its
+    # The sense and refresh capacitors have equal areas, each drawn taller than wide so that the row keeps its
     # width.
     set tracks [channel {{RPT RNT} {RPB RNB} {OUTP OUTN}}]
     set ::plates [expr {$::y + 2.0}]
-    foreach name {CRP CSP CSN CRN} side {5.97 8.51 8.51 5.97} length {11.94 8.51 8.51 11.94} \
+    set sense 10.68
+    set refresh 15.17
+    foreach name {CRP CSP CSN CRN} side {5.97 8.51 8.51 5.97} length [list $refresh $sense $sense $refresh] \
             x {-16.515 -5.915 5.915 16.515} flip {{} {} h h} top {RPT OUTP OUTN RNT} low {RPB CMC CMC RNB} {
         set half [expr {$side / 2.0}]
         set y [expr {$::plates + 0.2 + $length / 2.0}]
@@ -871,8 +873,8 @@ proc cmfb {} {
     rect m3 -0.2 $cmc 0.2 $::plates
 
     # Bridge the two sense capacitors' bottom-plate straps, which face each other closer than metal4 spacing.
-    rect m4 -0.3 [expr {$::plates + 0.06}] 0.3 [expr {$::plates + 8.85}]
-    set ::y [expr {$::plates + 12.93}]
+    rect m4 -0.3 [expr {$::plates + 0.06}] 0.3 [expr {$::plates + $sense + 0.34}]
+    set ::y [expr {$::plates + $refresh + 0.99}]
 
     finish {VDD VSS OUTP OUTN CMC VCMO VBCM C1 C1B C2 C2B}
 }

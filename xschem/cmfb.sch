@@ -26,18 +26,21 @@ T {OUTN side} 700 -640 0 0 0.5 0.5 {}
 T {Sense} -340 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 0 0 0 {name=CSP
 W=8.51
-L=8.51
+L=10.68
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
-T {150 fF sense} -200 -20 0 0 0.2 0.2 {}
+T {187 fF sense: with the refresh, 0.75 pF on CMC
+against the CMFB gates' 0.76 pF, so that CMC's
+charge carries less of the earlier phases'
+common mode into a full-scale step} -200 -20 0 0 0.2 0.2 {}
 N -300 -440 -300 -30 {lab=OUTP}
 C {lab_pin.sym} -300 -440 0 0 {name=l1 lab=OUTP}
 N -300 30 -300 250 {lab=CMC}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CSN
 W=8.51
-L=8.51
+L=10.68
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
@@ -131,12 +134,12 @@ N -520 200 -520 300 {lab=CMC}
 T {Refresh} -860 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -800 0 0 0 {name=CRP
 W=5.97
-L=11.94
+L=15.17
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
-T {150 fF refresh, equal to the sense, so that each
+T {187 fF refresh, equal to the sense, so that each
 p2 refreshes half the sense charge and the common
 mode of a full-scale phase depends less on the
 phases before} -700 -20 0 0 0.2 0.2 {}
@@ -179,7 +182,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 T {Minimum size, ample for
-75 and 150 fF. The PMOS
+187 fF in 97 ns. The PMOS
 is lvt to pass mid-supply
 and VBCM.} -1300 -110 0 0 0.2 0.2 {}
 N -1050 -340 -1050 -370 {lab=C1}
@@ -311,7 +314,7 @@ N 580 200 580 300 {lab=RNB}
 T {Refresh} 740 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CRN
 W=5.97
-L=11.94
+L=15.17
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
@@ -407,8 +410,8 @@ C {lab_pin.sym} 1250 250 0 1 {name=l27 lab=VBCM}
 T {Dummies} -1300 600 0 0 0.4 0.4 {}
 T {The four switches on the CMC and VBCM side are twice the minimum width. Each p2 switch
 has a dummy of each type on CMC, shorted and driven by the opposite clock, which takes back
-the charge that the switch moves at its edges. The dummies are 0.65 um wide, which puts the
-settle bench's starting common mode within 3.6 mV at the five corners. The p1 switches have
+the charge that the switch moves at its edges. The dummies are 0.65 um wide, which keeps the
+settle bench's starting common mode inside its 5 mV row at the five corners. The p1 switches have
 no dummies: half-width dummies on the refresh capacitors left a steady common-mode offset of
 18 mV after start-up at ff, 1.62 V, 125 C (startup bench, schematic).} -1300 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 880 0 0 {name=MND6

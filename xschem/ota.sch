@@ -381,15 +381,16 @@ C {lab_pin.sym} 1040 100 0 1 {name=l31 lab=VBN}
 N 1000 130 1000 900 {lab=VSS}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 50 200 0 0 {name=CO
-W=12.25
-L=12.25
+W=11.47
+L=11.47
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
-T {0.3 pF across the outputs, 0.6 pF a side, for differential
-noise; 0.4 pF left ss_hot over mismatch too slow once the
-CMFB's refresh capacitors grew, for 1.4 uV more noise} 100 180 0 0 0.2 0.2 {}
+T {0.27 pF across the outputs, 0.54 pF a side, for differential
+noise; it gives back what the CMFB's sense and refresh
+capacitors add to the outputs in p2, so that ss_hot over
+mismatch keeps its settling} 100 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 50 170 0 0 {name=l32 lab=OUTP}
 C {lab_pin.sym} 50 230 0 0 {name=l33 lab=OUTN}
 

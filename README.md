@@ -77,11 +77,11 @@ The noise row reads the input-referred integrated noise, differential rms: the s
 
 The currents in this section are the design currents at tt written beside the devices in the schematics, and each other figure names its run and view.
 
-The OTA is a folded cascode with a pfet_01v8_lvt input pair (W = 480 um, L = 0.35 um, 193 uA a side at tt, body on VDD) whose drains are cascoded by pfet_01v8_lvt devices with their gates at VSS, so the folding nodes carry neither the pair's gds nor its drain capacitance. The summing nodes sit at VCMI (0.30 V), which keeps the pair in saturation at 1.62 V. A bleed of 130 uA on each pair drain takes most of the pair's current to ground at 0.35 to 0.7 V, where an NMOS current source runs in strong inversion and is quiet, so the folding sinks carry only 113 uA, at 0.12 to 0.19 V over the corners (schematic, doc/failures/noise-second-ota.md). The loads carry 40 uA. The NMOS cascodes are gain-boosted by NMOS amplifiers that hold each folding node through a level-shift diode, and each amplifier's current is capped 10 uA above its rest, so a steered pair cannot drive its cascode gate to ground. The NMOS cascodes are 60 um wide, and each cascode gate has a ceiling: a comparator against a replica of the cascode at a higher current density pulls the gate down once the cascode falls into triode at full scale, so the booster cannot creep, and it is off at rest, so the boosted gain stays. Its comparator runs on a tail of about 8.5 uA at tt (W 8 at L 1; an estimate from the 4.1 uA that the two tails at L 1 add to the quiescent current at code 6 over tails at L 2, trim bench on the schematic), so that it slews its mirror node through the drawn wiring within the step and regulates the gate quickly where it only just crosses its trip (design-failure notes Booster recovery at 125 C and Settling over mismatch at ff_hot). A comparator clamp holds each folding node near VREF, a replica of the boosters' rest level about 0.1 V above the node, through a diode that sets the clamp at twenty times the comparator's current, and a copy of the clamp current is mirrored back into the same side's output. A 0.3 pF MIM capacitor between the outputs lowers the amplification-phase noise. The common-mode feedback acts on 130 of the tail's 386 uA, a third of it, through short PMOS devices, whose noise is common mode. At full scale on 1.62 V the falling side's NMOS cascode is in triode, and the output common mode, which moves with the current that the output branches need, turns partly into a differential error there. For that case its devices were made twice as wide (it carried 60 uA before). The common mode that a full-scale phase ends at also depends on the phases before it, because the switched-capacitor CMFB carries part of its charge from period to period; the CMFB's refresh capacitors have the sense capacitors' area, so that each period refreshes half of the sense charge and the 200 ns samples at ff_hot end within the 0.1% band over mismatch, and the output capacitor is sized at 0.3 pF so that their load still lets ss_hot settle within its limit over mismatch (design-failure note Settling over mismatch at ff_hot). The plan of this OTA, written before its schematic and reviewed, is doc/ota_plan.md, and the ten largest noise sources before and after it are in doc/failures/noise-second-ota.md.
+The OTA is a folded cascode with a pfet_01v8_lvt input pair (W = 480 um, L = 0.35 um, 193 uA a side at tt, body on VDD) whose drains are cascoded by pfet_01v8_lvt devices with their gates at VSS, so the folding nodes carry neither the pair's gds nor its drain capacitance. The summing nodes sit at VCMI (0.30 V), which keeps the pair in saturation at 1.62 V. A bleed of 130 uA on each pair drain takes most of the pair's current to ground at 0.35 to 0.7 V, where an NMOS current source runs in strong inversion and is quiet, so the folding sinks carry only 113 uA, at 0.12 to 0.19 V over the corners (schematic, doc/failures/noise-second-ota.md). The loads carry 40 uA. The NMOS cascodes are gain-boosted by NMOS amplifiers that hold each folding node through a level-shift diode, and each amplifier's current is capped 10 uA above its rest, so a steered pair cannot drive its cascode gate to ground. The NMOS cascodes are 60 um wide, and each cascode gate has a ceiling: a comparator against a replica of the cascode at a higher current density pulls the gate down once the cascode falls into triode at full scale, so the booster cannot creep, and it is off at rest, so the boosted gain stays. Its comparator runs on a tail of about 8.5 uA at tt (W 8 at L 1; an estimate from the 4.1 uA that the two tails at L 1 add to the quiescent current at code 6 over tails at L 2, trim bench on the schematic), so that it slews its mirror node through the drawn wiring within the step and regulates the gate quickly where it only just crosses its trip (design-failure notes Booster recovery at 125 C and Settling over mismatch at ff_hot). A comparator clamp holds each folding node near VREF, a replica of the boosters' rest level about 0.1 V above the node, through a diode that sets the clamp at twenty times the comparator's current, and a copy of the clamp current is mirrored back into the same side's output. A 0.27 pF MIM capacitor between the outputs lowers the amplification-phase noise. The common-mode feedback acts on 130 of the tail's 386 uA, a third of it, through short PMOS devices, whose noise is common mode. At full scale on 1.62 V the falling side's NMOS cascode is in triode, and the output common mode, which moves with the current that the output branches need, turns partly into a differential error there. For that case its devices were made twice as wide (it carried 60 uA before). The common mode that a full-scale phase ends at also depends on the phases before it, because the switched-capacitor CMFB carries part of its charge from period to period; the CMFB's refresh capacitors have the sense capacitors' area, so that each period refreshes half of the sense charge, and both are 187 fF, so that the CMFB devices' gates on CMC, about 0.76 pF, carry less of the earlier samples' common mode into a full-scale step; the output capacitor is sized at 0.27 pF so that their load still lets ss_hot settle within its limit over mismatch (design-failure note Settling over mismatch at ff_hot). The plan of this OTA, written before its schematic and reviewed, is doc/ota_plan.md, and the ten largest noise sources before and after it are in doc/failures/noise-second-ota.md.
 
 The slew-rate enhancer senses the summing nodes with two pfet_01v8_lvt threshold pairs, one for each sign, whose width ratio and the dead-zone currents behind them set a threshold of about 105 mV at tt that rises with temperature (104 to 110 mV at tt, 119 to 129 mV at ss_hot and 89 to 93 mV at ff_cold, from `signoff sim benches/outside.toml sre`, schematic). Above the threshold the rectified pair current is mirrored up to class-B push devices on VDDX and pull devices on VSSX, so the auxiliary current falls with the error and is zero at rest. The push devices and their mirror are pfet_01v8_hvt, so they leak 1.4 nA instead of 0.64 uA at ff, 125 C with their gates clamped (the settle bench on the schematic, doc/failures/sre-push-leakage.md). The enhancer runs in p2 only, and its output gates are clamped to their rails in p1.
 
-The CMFB is switched-capacitor, with a 150 fF sense capacitor and a 150 fF refresh capacitor per side, so that each p2 refreshes half of the sense charge. Its switches are of minimum size, except the four on the CMC and VBCM side, which are twice as wide, and the two p2 switches among them have dummies on CMC. The refresh capacitors are charged between VCMO and VBCM in p1 and placed across the sense capacitors in p2. Its DC gain is one, so the output common mode sits off VCMO by the difference between the CMFB device's gate at balance and VBCM, and every replica in the bias cell is matched in drain voltage and finger width to the device that it stands for.
+The CMFB is switched-capacitor, with a 187 fF sense capacitor and a 187 fF refresh capacitor per side, so that each p2 refreshes half of the sense charge. Its switches are of minimum size, except the four on the CMC and VBCM side, which are twice as wide, and the two p2 switches among them have dummies on CMC. The refresh capacitors are charged between VCMO and VBCM in p1 and placed across the sense capacitors in p2. Its DC gain is one, so the output common mode sits off VCMO by the difference between the CMFB device's gate at balance and VBCM, and every replica in the bias cell is matched in drain voltage and finger width to the device that it stands for.
 
 The bias mirrors IREF through a cascoded diode of 30 units into a fixed mirror of 24 units and binary-weighted mirrors of 1, 2, 4 and 8 units switched by TRIM3 to TRIM0, so the trimmed current is IREF (24 + code)/30, nominal at code 6. Every bias current of the stage is a copy of the trimmed current, and the production trim sets them through the quiescent VDD current: 667.3 uA at tt and code 6 (trim bench of `make signoff` at tt, extracted core), against the target that the same bench measures on the schematic (666.7 uA). The clock buffers' leakage is part of that current and is not set by the trim: at fast transistors, 125 C and 1.98 V it takes the quiescent VDD current up to 7.0% above the target while the bias cell's trimmed current moves 0.4%, so a production screen on the quiescent current must allow for it (datasheet, Trim). The production trim (tcl/trim.tcl) is a successive-approximation search that measures the supply current at each code it tries, then compares the code found with the code above it and keeps the nearer. It runs at 27 C and 1.8 V, and the code is then held.
 
@@ -107,10 +107,10 @@ These runs were made outside CI:
 |---|---|---|---|
 | settle bench at tt (`make plots`) | extracted core | tsettle 44.2 ns, enhancer peak 0.30 mA, one firing per full-scale step | 80 ns |
 | settle bench at tt on the schematic (`signoff sim signoff/mikrosettle.toml settle --corner tt --samples 0 --schematic`) | schematic | tsettle 48.4 ns, enhancer peak 0.33 mA, one firing per full-scale step | 80 ns |
-| five mismatch samples of the settle bench at ff_hot and at ff, 125 C, 1.98 V, with the full-scale samples that follow zero, the other polarity and the same polarity (`signoff sim signoff/mikrosettle.toml settle --corner ff_hot --samples 5`, which also ran ff_hot's process and passives at 125 C and 1.98 V) | extracted core | tsettle 58.1 to 62.5 ns and 43.2 to 58.2 ns; the 200 ns samples end within 0.085% and 0.020% of the settled value | 80 ns, 0.1% |
-| five mismatch samples of the settle bench at ss_hot (`signoff sim signoff/mikrosettle.toml settle --corner ss_hot --at temp=125 --at vdd=1.62 --samples 5`) | extracted core | tsettle 62.3 to 68.9 ns; the 200 ns samples end within 0.043% of the settled value | 80 ns |
+| five mismatch samples of the settle bench at ff_hot and at ff, 125 C, 1.98 V, with the full-scale samples that follow zero, the other polarity and the same polarity (`signoff sim signoff/mikrosettle.toml settle --corner ff_hot --samples 5`, which also ran ff_hot's process and passives at 125 C and 1.98 V) | extracted core | tsettle 57.7 to 63.9 ns and 41.9 to 54.3 ns; the 200 ns samples end within 0.088% and 0.022% of the settled value | 80 ns, 0.1% |
+| five mismatch samples of the settle bench at ss_hot (`signoff sim signoff/mikrosettle.toml settle --corner ss_hot --at temp=125 --at vdd=1.62 --samples 5`) | extracted core | tsettle 55.4 to 75.5 ns; the 200 ns samples end within 0.047% of the settled value | 80 ns |
 | settle bench at ss_hot with IREF 5% low (`signoff sim benches/outside.toml settle --corner ss_hot_lowbias --samples 0`, as `make crossings` runs it) | extracted core | tsettle 65.4 ns | 80 ns |
-| settle bench at ff, 125 C, 1.98 V with high passives (`signoff sim benches/outside.toml settle --corner ff_cold_highrc --at temp=125 --at vdd=1.98 --samples 0`) | extracted core | tsettle 71.7 and 73.3 ns | 80 ns |
+| settle bench at ff, 125 C, 1.98 V with high passives (`signoff sim benches/outside.toml settle --corner ff_cold_highrc --at temp=125 --at vdd=1.98 --samples 0`) | extracted core | tsettle 71.1 and 72.8 ns | 80 ns |
 | trim bench at ss_cold and at ff, 125 C, 1.98 V (`signoff sim signoff/mikrosettle.toml trim --corner C --samples 0`, with `--at temp=125 --at vdd=1.98` for the latter) | extracted core | the IREF pin's room and the quiescent current in the datasheet's Trim section | |
 | model bench at each corner (`signoff sim signoff/mikrosettle.toml model --corner C --samples 0`) | model against extracted core | doc/model_records.md | |
 | the crossings and leaf-cell benches (`make crossings`, `make cells`), run before the CMFB and ceiling changes of this and the previous revision and not since | extracted core for the stage's benches, schematic for the leaf cells | doc/crossings.md, with the runs made on this revision in its section This revision | |

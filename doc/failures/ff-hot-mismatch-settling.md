@@ -121,6 +121,39 @@ The figures before the fix are from the same commands on the core before it, wit
 
 What the fix costs elsewhere, from the clean-clone CI run of this revision against the one before (`make signoff`, extracted core): the settle bench's starting common mode rose at every corner, to 4.35 mV at tt from 3.29 mV (row settle_cm_start, at most 5 mV) and to at most 9.76 mV over the 20 samples at tt from 6.91 mV; settling at ss_cold rose from 41.7 to 49.7 ns; the common-mode phase margin fell to 65.9 degrees at ss_cold from 68.4; the static power rose from 1.277 to 1.284 mW and the noise at ff, 125 C from 141.1 to 142.5 uV. No run has yet separated which part of the fix raises the starting common mode.
 
+## A full-scale step after six samples of the other sign
+
+### Symptom
+
+The settle-history bench (benches/settle_history.sp) holds a full-scale + step for 900 ns after six full-scale - samples at 5 MS/s, then a - step after six + samples, and the row settling_ff_hot_history_mismatch times each against the value that its own phase reaches, at most 80 ns, over the five samples at ff_hot. On the core before the fix below, sample 5's + step settled in 99.29 ns (`signoff sim signoff/mikrosettle.toml settle_history --corner ff_hot --samples 5`, extracted core), while every other step of the five samples settled within 63.31 ns. The settle bench had not shown it: its long + phase follows a -50 mV sample, and its end-error rows read the 200 ns samples at their end only.
+
+### Cause
+
+In a copy of that run folder the + step's output enters the band, then leaves it again: +0.088% at 80 ns, +0.101% at 90 and 95 ns, +0.099% at 100 ns. Over the same time the output common mode falls from 12.7 mV above VCMO at 50 ns to 6.0 mV at 75 to 80 ns and returns to 11.8 mV at the end of the phase, and at full scale on 1.62 V the triode side of the output turns the common mode's return into a differential error. The CMFB devices' gates load CMC with about 0.76 pF (a hand estimate) against 0.30 pF of sense and 0.30 pF of refresh capacitance, so the charge that CMC carries from period to period holds the gate voltage that the earlier samples needed, and a run of - samples leaves the + step the furthest from its own.
+
+### Attempt
+
+The fifth attempt at settling over mismatch at ff_hot is recorded in doc/failures/ff-hot-mismatch-settling/attempt-5-sense-capacitors.md. In copies of sample 5's run folder, which keep every mismatch draw, the sense and refresh capacitors at 1.25 times their area with CO 0.0375 pF smaller brought the + step to 57.52 ns; the CMFB devices at L 0.35 lost the CMFB's operating point, and moving the refresh to p1 made the step slower (112.7 ns).
+
+### Fix
+
+- The sense capacitors CSP and CSN are 8.51 by 10.68 um and the refresh capacitors CRP and CRN 5.97 by 15.17 um, 187 fF each instead of 150 fF, drawn taller so that the capacitor row keeps its width.
+- CO is 11.47 by 11.47 um, 0.27 pF instead of 0.3 pF, which gives back what the larger capacitors add to the differential load in p2.
+
+The structure is unchanged. The core was redrawn; its DRC and LVS are clean (`signoff run signoff/core.toml`). The trim target stays, as no capacitor sets a DC current. The redrawn core orders its devices differently, so its samples are new draws of the same seeds.
+
+Figures of the redrawn core, each one run on the extracted core: `signoff sim signoff/mikrosettle.toml settle_history --corner ff_hot --samples 5`, `signoff sim signoff/mikrosettle.toml settle --corner ff_hot --samples 5` (which also runs ff_hot's process and passives at 125 C and 1.8 V and 1.98 V) and `signoff sim signoff/mikrosettle.toml settle --corner ss_hot --at temp=125 --at vdd=1.62 --samples 5`.
+
+| condition | figure | redrawn core | core before the fix |
+|---|---|---|---|
+| ff_hot, five samples | settling after six samples of the other sign | 57.45 to 63.37 ns | 57.44 to 99.29 ns |
+| ff_hot, five samples | settling | 57.71 to 63.89 ns | 58.07 to 62.52 ns |
+| ff_hot, five samples | worst end error of the 200 ns samples | 0.088% (sample 2) | 0.085% |
+| ff, 125 C, 1.98 V, five samples | settling | 41.87 to 54.32 ns | 43.25 to 58.19 ns |
+| ss_hot, five samples | settling | 55.38 to 75.54 ns | 62.35 to 68.94 ns |
+
+The step after six samples of the other sign is inside 80 ns in every sample, but its excursion after 80 ns still peaks at 0.094% in sample 2's - step, 0.006% inside the band. At ss_hot the slowest new draw, sample 2, settles in 75.54 ns; a copy of its run folder with the capacitors of the core before the fix settles in 74.71 ns, so the fix costs it 0.8 ns and the rest is the new draw.
+
 ## The planted loop-bench fault
 
 The planted fault bias_cascode_swap (tests/faults) swaps VBP and VBPC in the stage's netlist. In the clean-clone CI run of this change, the loop bench's saturation margin went negative at tt, ss_cold, ss_hot and ff_hot (-107 to -192 mV). At ff_cold, though, ngspice found no operating point for the faulted stage: gmin stepping, source stepping and the transient operating point all failed. One run without a value makes the row an error rather than a failure, so the fault was not counted as caught. Copies of that deck with itl1 = 1000, with gminsteps and srcsteps at 100, and with itl6 = 500 still failed within 10 minutes. The fault stayed in and was listed in signoff/pending; the design was not changed for it. With the core of the fix above, the faulted stage has an operating point at ff_cold again, and the loop bench's saturation margin reads -105 mV there and -107 to -192 mV at the other four corners (`signoff sim signoff/mikrosettle.toml loop --corner C --samples 0` in a copy of the project with the patch applied), so the fault is caught at every corner and no longer listed.
