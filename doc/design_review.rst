@@ -276,7 +276,7 @@ Review of the signed-off stage
    * - DR49 room of the reference
      - The datasheet asked only for a saturation voltage below the IREF pin's room; a plain mirror also loses current through its drain-voltage difference at ss_cold.
      - minor
-     - The datasheet gives the reference its share of the trim row, about 3.3% in the sign-off run.
+     - The datasheet gives the reference its share of the trim row, about 2.1% after half a code step and the stage's own drift.
      - ``trim`` row at ss_cold
    * - DR50 mismatch at ff_hot
      - Sample 4 settled in 109.9 ns: the triode side's cascode gate settles slowly, and the output common mode moves with the CMFB's current.

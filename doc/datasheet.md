@@ -38,7 +38,7 @@ Each sampling capacitor is eight 250 fF cap_mim_m3_1 units and each feedback cap
 | OUTP, OUTN | output | VCMO common mode, 1.2 V differential full scale | each loaded by the next stage's transmission gate and 2 pF |
 | VCMI | reference | 0.30 V | summing-node common mode, through 100 ohm |
 | VCMO | reference | VDD/2 | output common mode, through 100 ohm |
-| IREF | input | 10 uA nominal, plus or minus 20% | into the bias diode, which holds the pin 140 mV below VDD at 10 uA and 121 mV below at 12 uA at ss, 1.62 V, -40 C; the trim row leaves your reference about 3.3% for the change of its current between the trim's conditions (27 C, 1.8 V) and that corner, and a plain PMOS mirror from VDD loses current there through the difference between its output's and its diode's drain voltage as well as through saturation (see Trim) |
+| IREF | input | 10 uA nominal, plus or minus 20% | into the bias diode, which holds the pin 140 mV below VDD at 10 uA and 121 mV below at 12 uA at ss, 1.62 V, -40 C; the trim row leaves your reference about 2.1% for the fall of its current between the trim's conditions (27 C, 1.8 V) and that corner, and a plain PMOS mirror from VDD loses current there through the difference between its output's and its diode's drain voltage as well as through saturation (see Trim) |
 | TRIM3 to TRIM0 | input | CMOS | trim code, held static; 6 is nominal |
 | P1, P1D, P2 | input | CMOS | non-overlapping phases, period 200 ns |
 
@@ -80,7 +80,7 @@ The target is the quiescent VDD current at code 6 and a nominal IREF, 666.7 uA a
 
 The trim sets the bias currents, and through them the quiescent VDD current, but not the leakage of the clock buffers, which is part of that current. At ff, 125 C and 1.98 V, low passives, with the codes found at 27 C and 1.8 V held, the quiescent VDD current reads 713.7 uA at 10 uA (7.0% above the target), 709.2 uA at 8 uA (6.4% above) and 711.8 uA at 12 uA (6.8% above), from the trim bench at that condition (`signoff sim signoff/mikrosettle.toml trim --corner ff_cold --at temp=125 --at vdd=1.98 --samples 0`, extracted core). The bias cell's own trimmed current moves only 0.4% there at each of the codes that the trim found (1, 6 and 13; the model bench's bias figures ibias_zero_ua and step0_ua to step3_ua at ff, low passives, 125 C, 1.98 V against 27 C, 1.8 V, `signoff sim signoff/mikrosettle.toml model --corner ff_cold --at temp=T --at vdd=V --samples 0`, bias schematic). A production screen on the quiescent current at fast, hot and high-supply conditions must allow for the leakage.
 
-IREF enters the top of the bias cell's cascoded NMOS diode. At ss, 1.62 V, -40 C the pin sits 161.7 mV below VDD at 8 uA, 139.8 mV at 10 uA and 120.9 mV at 12 uA (trim bench at ss_cold, `signoff sim signoff/mikrosettle.toml trim --corner ss_cold --samples 0`, iref_room_mv, with the stage on its trimmed codes). The trim, done at 27 C and 1.8 V, cannot see how your reference's current moves between those conditions and the slow, cold corner, so that change comes out of the trim row's margin there. The row allows 5% and reads 1.75% at ss_cold in the sign-off run (`make signoff`), whose reference is a current source with 10 Mohm across it, so it leaves your reference about 3.3% for that change. A plain PMOS mirror from VDD loses current at the slow, cold corner not only where its output leaves saturation in that little room, but also through the difference between its output's drain voltage and its diode's, which that room makes large; size it, or cascode it, so that its current moves by less than about 3.3% between the two conditions.
+IREF enters the top of the bias cell's cascoded NMOS diode. At ss, 1.62 V, -40 C the pin sits 161.7 mV below VDD at 8 uA, 139.8 mV at 10 uA and 120.9 mV at 12 uA (trim bench at ss_cold, `signoff sim signoff/mikrosettle.toml trim --corner ss_cold --samples 0`, iref_room_mv, with the stage on its trimmed codes). The trim, done at 27 C and 1.8 V, cannot see how your reference's current moves between those conditions and the slow, cold corner, so that change comes out of the trim row's margin there. The row allows 5%, and two things take part of it before your reference does. The trim keeps the nearest code, so at 27 C the current can lie up to half a code step from the target, and a step is largest near the top of the spread: at ss process, 27 C and 1.8 V with IREF 12 uA the quiescent current reads 661.1 uA at code 1 and 687.4 uA at code 2, a step of 3.9% of the target, so the trim's own error reaches about 2.0% there. With the code held, the stage's own current then falls from 27 C, 1.8 V to ss, 1.62 V, -40 C: by 0.9% of the target at code 1 and 12 uA, 1.0% at code 6 and 10 uA and 1.3% at code 14 and 8 uA. These are the quiescent currents of the trim bench's search and held decks at ss_cold (`signoff sim signoff/mikrosettle.toml trim --corner ss_cold --samples 0`, extracted core), whose reference is a current source with 10 Mohm across it. The row reads only 1.75% at ss_cold in the sign-off run (`make signoff`) because at its three references the nearest code lies close to the target. Near the top of the spread the trim's error and the stage's fall take about 2.0% and 0.9% of the 5%, so the row leaves your reference about 2.1% for the fall of its current between the two conditions. A plain PMOS mirror from VDD (pfet_01v8, W 200, L 4) delivering 12 uA takes the bias current outside the row at ss, 1.62 V, -40 C: it loses current at the slow, cold corner not only where its output leaves saturation in that little room, but also through the difference between its output's drain voltage and its diode's, which that room makes large. Size your mirror, or cascode it, so that its current falls by less than about 2.1% between the two conditions.
 
 ## Performance
 
