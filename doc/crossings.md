@@ -6,7 +6,7 @@ The stage's benches (settle, function and clkbuf, which runs the whole stage) si
 
 ## This revision
 
-The two tables below were written by `make cells` and `make crossings` before the CMFB's share of the tail was doubled and the ceilings' tails shortened, and before the CMFB's refresh capacitors grew, the ceilings' tails went to L 1 and the output capacitor to 0.3 pF (design-failure note Settling over mismatch at ff_hot). Neither target has been run again since. Two of the crossings' settle runs were made on this revision, extracted core: ff_cold_highrc at 125 C and 1.98 V settles in 71.7 and 73.3 ns (`signoff sim benches/outside.toml settle --corner ff_cold_highrc --at temp=125 --at vdd=1.98 --samples 0`), and ss_hot_lowbias settles in 65.4 ns at 1.62 V and 56.3 ns at 1.98 V (`signoff sim benches/outside.toml settle --corner ss_hot_lowbias --samples 0`). The tgate, clkbuf and sre schematics did not change. The ota bench's schematic did change: it now has the CMFB's doubled share, the ceilings' shorter tails and the smaller output capacitor, and the cmfb schematic has the larger refresh capacitors.
+The two tables below were written by `make cells` and `make crossings` before the CMFB's share of the tail was doubled and the ceilings' tails shortened, before the CMFB's refresh capacitors grew, the ceilings' tails went to L 1 and the output capacitor to 0.3 pF, and before the CMFB's sense and refresh capacitors grew to 187 fF and the output capacitor went to 0.27 pF (design-failure note Settling over mismatch at ff_hot). Neither target has been run again since. Two of the crossings' settle runs were made on this revision, extracted core: ff_cold_highrc at 125 C and 1.98 V settles in 71.1 and 72.8 ns (`signoff sim benches/outside.toml settle --corner ff_cold_highrc --at temp=125 --at vdd=1.98 --samples 0`), and ss_hot_lowbias settles in 66.4 ns at 1.62 V and 57.2 ns at 1.98 V (`signoff sim benches/outside.toml settle --corner ss_hot_lowbias --samples 0`). The tgate, clkbuf and sre schematics did not change. The ota bench's schematic did change: it now has the CMFB's doubled share, the ceilings' shorter tails and the smaller output capacitor, and the cmfb schematic has the larger sense and refresh capacitors.
 
 ## Leaf-cell benches
 

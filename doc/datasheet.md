@@ -62,7 +62,7 @@ In p1 (sampling) the summing nodes SP and SN are held at VCMI, the outputs are s
 
 In p2 (amplification) the bottom plates are shorted together. The differential charge of 2 pF times the input moves onto the 1 pF feedback capacitors, so the outputs step to twice the sampled input, starting from zero every period. A full-scale step first puts about 0.4 V across the summing nodes. The enhancer's threshold pairs sense this, and above their threshold (about 105 mV at tt, rising with temperature) push and pull devices on VDDX and VSSX add current to each output, at most 0.30 mA at tt, 0.40 mA at ff_cold and 0.16 mA at ff_hot (the settle bench's aux_peak_ma, a 2 ns average of the VDDX current, extracted core; 0.43 mA without the average at ff_cold). Size the VDDX and VSSX supplies for these pulses. The current falls with the error and stops near the threshold, well before the linear tail, so the stage settles as a single-pole loop from there. A 100 mV output step puts only about 32 mV on the summing nodes, so the enhancer stays off for small signals. The CMFB's refresh capacitors sit across its sense capacitors in p2 and set the output common mode to VCMO.
 
-The next stage should sample the outputs at the end of p2. The settling figures below are measured from the start of p2 to the last entry into the 0.1% band around the settled value, the worse of both step polarities. The settled value is the differential output at the end of an amplification phase of about 0.9 us that follows the same full-scale input in the same run, so a slow tail that is still moving at the end of a normal p2 counts against settling. The settle bench also judges how far each normal p2 of a full-scale sample ends from that value, over samples that follow zero, the other polarity and the same polarity (end_error_pct, rows settle_end_error and settle_end_error_ff_hot_mismatch). Over five mismatch samples they end within 0.085% of it at ff_hot and within 0.020% at ff, 125 C, 1.98 V. These figures are from the extracted core (`signoff sim signoff/mikrosettle.toml settle --corner ff_hot --samples 5`; design-failure note Settling over mismatch at ff_hot).
+The next stage should sample the outputs at the end of p2. The settling figures below are measured from the start of p2 to the last entry into the 0.1% band around the settled value, the worse of both step polarities. The settled value is the differential output at the end of an amplification phase of about 0.9 us that follows the same full-scale input in the same run, so a slow tail that is still moving at the end of a normal p2 counts against settling. The settle bench also judges how far each normal p2 of a full-scale sample ends from that value, over samples that follow zero, the other polarity and the same polarity (end_error_pct, rows settle_end_error and settle_end_error_ff_hot_mismatch). Over five mismatch samples they end within 0.088% of it at ff_hot and within 0.022% at ff, 125 C, 1.98 V. The value that a long phase reaches moves a little with the samples before it: over the same five samples at ff_hot, a long phase after six samples of the other sign ends up to 0.04% from the settle bench's long phase of the same polarity, so the settle-history bench times its steps against their own long phases (row settling_ff_hot_history_mismatch). These figures are from the extracted core (`signoff sim signoff/mikrosettle.toml settle --corner ff_hot --samples 5` and `signoff sim signoff/mikrosettle.toml settle_history --corner ff_hot --samples 5`; design-failure note Settling over mismatch at ff_hot).
 
 ## Trim
 
@@ -86,54 +86,55 @@ IREF enters the top of the bias cell's cascoded NMOS diode. At ss, 1.62 V, -40 C
 
 Each figure below is the worst at that corner over supplies, temperatures and mismatch samples, as its row asks, from the sign-off run named in the run column, which .ci/run makes. The view column says what was simulated: the extracted core (OTA, enhancer and CMFB drawn in Magic and extracted with capacitance only, with the bias, switches, clock buffers and capacitors from their schematics), the real-number model against the extracted core, the bias cell's schematic in the model bench, the trim register's RTL, or its routed layout. The margin is the distance of the worst corner from the limit in the row's unit, positive when the row is met. A dash means that the row is not run at that corner (the corners column of the configuration gives each row's reason).
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives), ff_cold (1.98 V, -40 C, low passives) and ff_hot (1.62 V, 125 C, low passives). The rows settling_typical_hot, settling_fast_hot and settling_fast_hot_mid run the settle bench at tt, 125 C, 1.62 V and at ff, 125 C, 1.98 V and 1.8 V with low passives; settling_fast_hot_mismatch runs five mismatch samples at ff, 125 C, 1.98 V, and settling_ff_hot_mismatch five at ff_hot. The noise rows run at 125 C and at each supply of 1.62, 1.8 and 1.98 V with each corner's process and passives. The noise is an estimate from .noise of each phase, because ngspice has no periodic noise analysis: the sampled kT/C and switch noise frozen in p1, and the p2 noise of the amplifier, the bottom-plate switch and the flicker noise, referred to the input through the gain of two.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 125 C, high passives), ff_cold (1.98 V, -40 C, low passives) and ff_hot (1.62 V, 125 C, low passives). The rows settling_typical_hot, settling_fast_hot and settling_fast_hot_mid run the settle bench at tt, 125 C, 1.62 V and at ff, 125 C, 1.98 V and 1.8 V with low passives; settling_fast_hot_mismatch runs five mismatch samples at ff, 125 C, 1.98 V, and settling_ff_hot_mismatch five at ff_hot. settling_ff_hot_history_mismatch runs the settle-history bench over the same five samples at ff_hot: a full-scale step after six full-scale samples of the other sign, each polarity, timed against the value that its own long phase reaches. The noise rows run at 125 C and at each supply of 1.62, 1.8 and 1.98 V with each corner's process and passives. The noise is an estimate from .noise of each phase, because ngspice has no periodic noise analysis: the sampled kT/C and switch noise frozen in p1, and the p2 noise of the amplifier, the bottom-plate switch and the flicker noise, referred to the input through the gain of two.
 
 <!-- results: generated by tcl/doc_tables.tcl from spec/values.csv of the run named in the table -->
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | margin | view | run |
 |---|---|---|---|---|---|---|---|---|---|
-| settling | at most 80 ns | 44.15 | 49.74 | 61.66 | 42.98 | 57.96 | 18.34 | extracted core | make signoff |
-| settling_mismatch | at most 80 ns | 69.41 | - | - | - | - | 10.59 | extracted core | make signoff |
-| enhancer_quiet | at most 1 % | 0.3319 | 0.4301 | 0.429 | 0.2636 | 0.4838 | 0.5162 | extracted core | make signoff |
-| enhancer_quiet_mismatch | at most 1 % | 0.3514 | - | - | - | - | 0.6486 | extracted core | make signoff |
-| noise | at most 150 uV | 130.1 | 121.4 | 121.4 | 142.5 | 142.5 | 7.479 | extracted core | make signoff |
-| phase_margin | at least 60 deg | 77.41 | 77.42 | 79.64 | 73.8 | 77.96 | 13.8 | extracted core | make signoff |
-| cm_phase_margin | at least 50 deg | 68.68 | 65.92 | 66.94 | 68.49 | 68.84 | 15.92 | extracted core | make signoff |
+| settling | at most 80 ns | 44.85 | 52.14 | 62.48 | 43.64 | 58.58 | 17.52 | extracted core | make signoff |
+| settling_mismatch | at most 80 ns | 76.4 | - | - | - | - | 3.601 | extracted core | make signoff |
+| enhancer_quiet | at most 1 % | 0.3309 | 0.4322 | 0.4319 | 0.2716 | 0.4865 | 0.5135 | extracted core | make signoff |
+| enhancer_quiet_mismatch | at most 1 % | 0.3966 | - | - | - | - | 0.6034 | extracted core | make signoff |
+| noise | at most 150 uV | 130.3 | 121.7 | 121.7 | 142.7 | 142.7 | 7.34 | extracted core | make signoff |
+| phase_margin | at least 60 deg | 77.7 | 77.34 | 79.91 | 74.01 | 78.19 | 14.01 | extracted core | make signoff |
+| cm_phase_margin | at least 50 deg | 67.56 | 67.06 | 66.07 | 67.27 | 67.51 | 16.07 | extracted core | make signoff |
 | dc_gain | at least 70 dB (stretch) | 76.84 | 75.88 | 75.97 | 77.81 | 74.77 | 4.769 | extracted core | make signoff |
-| static_power | at most 1.3 mW | 1.284 | - | - | - | - | 0.01584 | extracted core | make signoff |
-| trim | at most 5 % | 0.8623 | 1.748 | 0.9446 | 1.017 | 4.26 | 0.7396 | extracted core | make signoff |
-| function_typical | at most 0.5 % | 0.1549 | - | - | - | - | 0.3451 | extracted core | make signoff |
-| function | at most 2 % | 0.1549 | 0.1533 | 0.8971 | 0.1524 | 1.638 | 0.3625 | extracted core | make signoff |
-| startup | at most 20 mV | 8.163 | 8.322 | 7.148 | 8.398 | 5.406 | 11.6 | extracted core | make signoff |
-| model_agreement | at most 15 % | 9.748 | - | - | - | - | 5.252 | model against extracted core | make signoff |
+| static_power | at most 1.3 mW | 1.284 | - | - | - | - | 0.01579 | extracted core | make signoff |
+| trim | at most 5 % | 0.8623 | 1.748 | 0.9446 | 1.017 | 4.26 | 0.7397 | extracted core | make signoff |
+| function_typical | at most 0.5 % | 0.1543 | - | - | - | - | 0.3457 | extracted core | make signoff |
+| function | at most 2 % | 0.1543 | 0.1575 | 0.8966 | 0.1497 | 1.637 | 0.3634 | extracted core | make signoff |
+| startup | at most 20 mV | 7.932 | 8.29 | 7.053 | 7.748 | 5.898 | 11.71 | extracted core | make signoff |
+| model_agreement | at most 15 % | 10.43 | - | - | - | - | 4.567 | model against extracted core | make signoff |
 | logic_bench | at most 0 | 0 | - | - | - | - | 0 | RTL in Icarus | make signoff |
 | logic_reset | at most 0 | 0 | - | - | - | - | 0 | RTL in Icarus | make signoff |
 | flow_violations | at most 0 | 0 | - | - | - | - | 0 | routed layout, OpenROAD | make signoff |
 | setup_slack | at least 0 ns | 13.53 | - | - | - | - | 13.53 | routed layout, OpenROAD | make signoff |
 | hold_slack | at least 0 ns | 0.1124 | - | - | - | - | 0.1124 | routed layout, OpenROAD | make signoff |
-| settling_typical_hot | at most 80 ns | 57.06 | - | - | - | - | 22.94 | extracted core | make signoff |
-| settling_fast_hot | at most 80 ns | - | - | - | 44.94 | - | 35.06 | extracted core | make signoff |
-| settling_fast_hot_mismatch | at most 80 ns | - | - | - | 58.18 | - | 21.82 | extracted core | make signoff |
-| settling_ff_hot_mismatch | at most 80 ns | - | - | - | - | 62.52 | 17.48 | extracted core | make signoff |
-| settling_fast_hot_mid | at most 80 ns | - | - | - | 47.46 | - | 32.54 | extracted core | make signoff |
-| settle_end_error | at most 0.1 % | 0.004123 | 0.01204 | 0.0328 | 0.003261 | 0.01824 | 0.0672 | extracted core | make signoff |
-| settle_end_error_ff_hot_mismatch | at most 0.1 % | - | - | - | - | 0.08518 | 0.01482 | extracted core | make signoff |
-| settle_cm_start | at most 5 mV | 4.353 | 3.526 | 4.003 | 4.019 | 2.167 | 0.6467 | extracted core | make signoff |
-| function_cm_start | at most 5 mV | 0.07303 | 0.07718 | 0.0445 | 0.06169 | 0.1517 | 4.848 | extracted core | make signoff |
-| power_cm_start | at most 5 mV | 0.07303 | - | - | - | - | 4.927 | extracted core | make signoff |
+| settling_typical_hot | at most 80 ns | 57.97 | - | - | - | - | 22.03 | extracted core | make signoff |
+| settling_fast_hot | at most 80 ns | - | - | - | 45.62 | - | 34.38 | extracted core | make signoff |
+| settling_fast_hot_mismatch | at most 80 ns | - | - | - | 54.32 | - | 25.68 | extracted core | make signoff |
+| settling_ff_hot_mismatch | at most 80 ns | - | - | - | - | 63.89 | 16.11 | extracted core | make signoff |
+| settling_fast_hot_mid | at most 80 ns | - | - | - | 47.88 | - | 32.12 | extracted core | make signoff |
+| settle_end_error | at most 0.1 % | 0.003959 | 0.01554 | 0.03301 | 0.00367 | 0.01974 | 0.06699 | extracted core | make signoff |
+| settle_end_error_ff_hot_mismatch | at most 0.1 % | - | - | - | - | 0.08783 | 0.01217 | extracted core | make signoff |
+| settling_ff_hot_history_mismatch | at most 80 ns | - | - | - | - | 63.37 | 16.63 | extracted core | make signoff |
+| settle_cm_start | at most 5 mV | 4.285 | 3.654 | 3.95 | 3.908 | 2.281 | 0.7147 | extracted core | make signoff |
+| function_cm_start | at most 5 mV | 0.07328 | 0.07722 | 0.0493 | 0.06203 | 0.133 | 4.867 | extracted core | make signoff |
+| power_cm_start | at most 5 mV | 0.07328 | - | - | - | - | 4.927 | extracted core | make signoff |
 | sre_firings_min | at least 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted core | make signoff |
 | sre_firings_max | at most 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted core | make signoff |
-| aux_p1 | at most 1 % | 0.09063 | 0.1128 | 0.1085 | 0.07477 | 0.2867 | 0.7133 | extracted core | make signoff |
+| aux_p1 | at most 1 % | 0.08873 | 0.1128 | 0.1045 | 0.07515 | 0.2752 | 0.7248 | extracted core | make signoff |
 | loop_cm_op | at most 10 mV | 7.428 | 7.737 | 6.942 | 6.336 | 5.528 | 2.263 | extracted core | make signoff |
 | loop_saturation | at least 0 mV | 31.22 | 26.55 | 20.94 | 30.4 | 31.72 | 20.94 | extracted core | make signoff |
 | noise_cm_op | at most 10 mV | 3.379 | 6.943 | 6.943 | 5.528 | 5.528 | 3.057 | extracted core | make signoff |
 | noise_saturation | at least 0 mV | 27.38 | 20.94 | 20.94 | 31.72 | 31.72 | 20.94 | extracted core | make signoff |
-| booster_margin | at least 45 deg | 82.57 | 81 | 84.8 | 79.24 | 81.68 | 34.24 | extracted core | make signoff |
-| booster_peaking | no limit, largest shown (dB) | 0.05 | 0 | 0.0001065 | 0.1549 | 0.07581 | - | extracted core | make signoff |
+| booster_margin | at least 45 deg | 82.96 | 81.54 | 85.21 | 79.58 | 82.01 | 34.58 | extracted core | make signoff |
+| booster_peaking | no limit, largest shown (dB) | 0.05333 | 0 | 0.0001042 | 0.1661 | 0.08012 | - | extracted core | make signoff |
 | trim_range_top | at least 1.1875 | 1.3 | - | - | - | - | 0.1124 | bias schematic, model bench | make signoff |
 | trim_range_bottom | at most 0.875 | 0.8002 | - | - | - | - | 0.07484 | bias schematic, model bench | make signoff |
 <!-- end of results -->
 
-The rows settling_typical_hot, settling_fast_hot, settling_fast_hot_mismatch, settling_ff_hot_mismatch, settling_fast_hot_mid, settle_end_error and settle_end_error_ff_hot_mismatch, and those from settle_cm_start down, are the project's own checks of the design, beside the specification's.
+The rows settling_typical_hot, settling_fast_hot, settling_fast_hot_mismatch, settling_ff_hot_mismatch, settling_fast_hot_mid, settle_end_error, settle_end_error_ff_hot_mismatch and settling_ff_hot_history_mismatch, and those from settle_cm_start down, are the project's own checks of the design, beside the specification's.
 
 ### Settling
 
@@ -164,7 +165,7 @@ The table places this stage among published fully differential switched-capacito
 <!-- fom: generated by tcl/doc_tables.tcl from spec/values.csv of the run named in the table -->
 | stage | CLE (pF) | input step (V) | settling error | settling time (ns) | power (uW) | FOMT (pF/(ns uW)) | FOMN |
 |---|---|---|---|---|---|---|---|
-| mikrosettle, tt, extracted core (make signoff) | 2.67 | 0.6 | 0.1% | 44.1 | 1284 | 4.7e-05 | 0.0508 |
+| mikrosettle, tt, extracted core (make signoff) | 2.67 | 0.6 | 0.1% | 44.9 | 1284 | 4.63e-05 | 0.05 |
 | Gagliardi 2024 | 8 | 3.6 | 0.1% | 25.5 | 531 | 0.000591 | - |
 | Catania 2020 | 6 | 1.8 | 0.01% | 13 | 792 | 0.000583 | - |
 | Yavari 2014 | 5 | 1 | 0.01% | 10.7 | 852 | 0.000548 | - |
@@ -184,16 +185,16 @@ It simulates the bias cell, the core, the loop and the capacitor units at that c
 
 | figure | value | run |
 |---|---|---|
-| model settling time against the extracted core at tt | 39.8 ns against 44.2 ns, 9.7% early | model bench at tt |
-| the same at ss_hot | 59.0 ns against 61.7 ns, 4.4% early | model bench at ss_hot, outside CI |
-| the same at ff_hot | 53.5 ns against 58.0 ns, 7.7% early | model bench at ff_hot, outside CI |
-| the same at ss_cold | 36.4 ns against 49.7 ns, 26.8% early | model bench at ss_cold, outside CI |
-| the same at ff_cold | 22.6 ns against 43.0 ns, 47.5% early | model bench at ff_cold, outside CI |
+| model settling time against the extracted core at tt | 40.2 ns against 44.9 ns, 10.4% early | model bench at tt |
+| the same at ss_hot | 59.0 ns against 62.5 ns, 5.6% early | model bench at ss_hot, outside CI |
+| the same at ff_hot | 53.9 ns against 58.6 ns, 8.0% early | model bench at ff_hot, outside CI |
+| the same at ss_cold | 36.0 ns against 52.1 ns, 31.0% early | model bench at ss_cold, outside CI |
+| the same at ff_cold | 22.9 ns against 43.6 ns, 47.5% early | model bench at ff_cold, outside CI |
 | gain error over a slow ramp of full-scale samples | -0.052% | `make model-linearity` |
 | sampled kT/C noise, input-referred, 2000 samples at 125 C | 98.3 uV, against 88.4 uV in the noise bench's kT/C part and 90.2 uV in its whole frozen p1 charge at tt, 1.8 V | `make model-noise` |
 | worst error of the production trim against the model's bias, reference 0.8 to 1.2 of nominal | 1.65% | `make model-trim` |
 
-The row model_agreement holds the model to 15% of the extracted core at tt. The model's loop has the crossover and the phase margin that the loop bench measures, but no start delay and no overshoot after the enhancer lets go, so it settles early at every corner, and most at ff_cold, where the transistors overshoot most (34 mV at ff_cold in an earlier revision's run), and at ss_cold, where the transistors' common mode and ceilings slow them (41.7 ns before the CMFB's refresh capacitors and the ceilings' tails grew, 49.7 ns now). Use the model for function, linearity and noise records at typical, and the transistors for settling margins at the corners. The model carries only the sampled kT/C noise, not the amplifier's, the switches' or the flicker noise.
+The row model_agreement holds the model to 15% of the extracted core at tt. The model's loop has the crossover and the phase margin that the loop bench measures, but no start delay and no overshoot after the enhancer lets go, so it settles early at every corner, and most at ff_cold, where the transistors overshoot most (34 mV at ff_cold in an earlier revision's run), and at ss_cold, where the transistors' common mode and ceilings slow them (41.7 ns before the CMFB's capacitors and the ceilings' tails grew, 52.1 ns now). Use the model for function, linearity and noise records at typical, and the transistors for settling margins at the corners. The model carries only the sampled kT/C noise, not the amplifier's, the switches' or the flicker noise.
 
 ## Trim register
 
@@ -214,11 +215,13 @@ The core (OTA, enhancer and CMFB) is drawn by layout/core.tcl in Magic with the 
 Every row of the table holds at every corner of the sign-off run. These are the known limits beyond it:
 
 - At ff_hot (fast transistors, 125 C, 1.62 V, low passives) the settled gain error at full scale is 1.64%, inside the function row's 2%; samples below full scale read 0.26% or less there (function bench of `make signoff` at ff_hot, extracted core).
-- At ff_hot (fast transistors, 125 C, 1.62 V, low passives) over five mismatch samples, the full-scale 200 ns amplification phases end up to 0.085% from the settled value, 0.015% inside the band (settle bench of `make signoff`, row settle_end_error_ff_hot_mismatch, extracted core; design-failure note Settling over mismatch at ff_hot).
-- Over five mismatch samples at ss_hot the slowest settles in 68.9 ns (`signoff sim signoff/mikrosettle.toml settle --corner ss_hot --at temp=125 --at vdd=1.62 --samples 5`, extracted core, outside CI; no row judges it).
+- At ff_hot (fast transistors, 125 C, 1.62 V, low passives) over five mismatch samples, the full-scale 200 ns amplification phases end up to 0.088% from the settled value, 0.012% inside the band (settle bench of `make signoff`, row settle_end_error_ff_hot_mismatch, extracted core; design-failure note Settling over mismatch at ff_hot).
+- At ff_hot over five mismatch samples a full-scale step that follows six samples of the other sign settles within 63.4 ns (row settling_ff_hot_history_mismatch, extracted core), but after 80 ns, as the output common mode returns, the output lies up to 0.094% from the settled value, 0.006% inside the band (sample 2's - step, read from the waveform of that run by a script that is not committed).
+- Over five mismatch samples at ss_hot the slowest settles in 75.5 ns (`signoff sim signoff/mikrosettle.toml settle --corner ss_hot --at temp=125 --at vdd=1.62 --samples 5`, extracted core, outside CI; no row judges it).
 - The folding-node clamp lets its node move 0.41 to 0.93 V in a full-scale step, more than the 0.1 V of the design plan. Its recovery is inside the settling figures.
-- Over 20 mismatch samples at tt the settle bench of `make signoff` starts up to 9.76 mV off its output common mode (six samples over 5 mV, extracted core), above the 5 mV that settle_cm_start holds at the nominal corners. The settling and quiet rows hold in every sample.
-- The model settles 47% earlier than the transistors at ff_cold and 27% earlier at ss_cold, and its sampled kT/C noise, kT/C of the summing node's 3.68 pF, reads 9% above the whole charge that the noise bench finds frozen in p1 (see Real-number model and doc/model_records.md).
+- Over 20 mismatch samples at tt the settle bench of `make signoff` starts up to 9.70 mV off its output common mode (seven samples over 5 mV, extracted core), above the 5 mV that settle_cm_start holds at the nominal corners. The settling and quiet rows hold in every sample.
+- Over the same 20 samples at tt the slowest settles in 76.4 ns (sample 7's - step), 3.6 ns inside the limit (settle bench of `make signoff`, extracted core).
+- The model settles 47% earlier than the transistors at ff_cold and 31% earlier at ss_cold, and its sampled kT/C noise, kT/C of the summing node's 3.68 pF, reads 9% above the whole charge that the noise bench finds frozen in p1 (see Real-number model and doc/model_records.md).
 
 ## Files and commands
 

@@ -69,17 +69,17 @@ From `signoff sim signoff/mikrosettle.toml model --corner C --samples 0` at tt, 
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| model.error_pct | 9.748 | 4.365 | 26.79 | 47.48 | 7.667 |
-| model.settle_ns (model) | 39.85 | 58.97 | 36.41 | 22.57 | 53.52 |
-| model.transistor_settle_ns (extracted core) | 44.15 | 61.66 | 49.74 | 42.98 | 57.96 |
+| model.error_pct | 10.43 | 5.572 | 31.04 | 47.48 | 7.998 |
+| model.settle_ns (model) | 40.17 | 59.00 | 35.96 | 22.92 | 53.89 |
+| model.transistor_settle_ns (extracted core) | 44.85 | 62.48 | 52.14 | 43.65 | 58.58 |
 | model.gm_ms | 2.001 | 1.679 | 2.404 | 2.456 | 1.617 |
 | model.cs_pf | 2 | 2.268 | 2.268 | 1.75 | 1.75 |
 | model.cf_pf | 0.9999 | 1.134 | 1.134 | 0.8749 | 0.8749 |
 | model.gain_db | 76.83 | 75.97 | 75.89 | 77.81 | 74.77 |
 | model.beta | 0.2745 | 0.2755 | 0.2817 | 0.2717 | 0.2615 |
-| model.tau_ns | 7.84 | 10.5 | 6.569 | 5.751 | 9.878 |
-| model.tau2_ns | 1.75 | 1.92 | 1.466 | 1.671 | 2.107 |
-| model.load_pf | 4.306 | 4.856 | 4.447 | 3.838 | 4.176 |
+| model.tau_ns | 7.819 | 10.42 | 6.506 | 5.746 | 9.868 |
+| model.tau2_ns | 1.705 | 1.855 | 1.461 | 1.646 | 2.063 |
+| model.load_pf | 4.295 | 4.823 | 4.404 | 3.835 | 4.171 |
 | model.ota_max_ua | 113.2 | 107.7 | 100.5 | 124.7 | 102.7 |
 | model.sre_threshold_mv | 99.69 | 114.5 | 86.53 | 87.08 | 114.5 |
 | model.sre_peak_ua | 328.1 | 265.4 | 244.5 | 388.8 | 239.1 |
@@ -94,7 +94,7 @@ From `signoff sim signoff/mikrosettle.toml model --corner C --samples 0` at tt, 
 | model.trim_top_ratio | 1.2999 | 1.2999 | 1.2999 | 1.3000 | 1.2999 |
 | model.trim_bottom_ratio | 0.8002 | 0.8002 | 0.8003 | 0.8002 | 0.8002 |
 
-At tt the model settles 4.3 ns early (9.7%). It also settles early at every other corner: 2.7 ns at ss_hot (4.4%), 4.4 ns at ff_hot (7.7%), 13.3 ns at ss_cold (26.8%) and 20.4 ns at ff_cold (47.5%). At ff_cold the transistors start later than the model and overshoot the settled value after the enhancer lets go (34 mV in an earlier revision's run, not measured again since). The model has no start delay, and its enhancer stops without an overshoot, so it settles within 0.1% at 23 ns while the transistors need 43 ns. At ss_cold the transistors settled in 41.7 ns before the CMFB's refresh capacitors and the ceilings' tails grew and take 49.7 ns now, which the model, with no ceiling and no common mode, does not follow. The row is judged at tt only, as the specification asks. Use the model's settling time at the corners as a lower bound, and the transistors for the settling margins there.
+At tt the model settles 4.7 ns early (10.4%). It also settles early at every other corner: 3.5 ns at ss_hot (5.6%), 4.7 ns at ff_hot (8.0%), 16.2 ns at ss_cold (31.0%) and 20.7 ns at ff_cold (47.5%). At ff_cold the transistors start later than the model and overshoot the settled value after the enhancer lets go (34 mV in an earlier revision's run, not measured again since). The model has no start delay, and its enhancer stops without an overshoot, so it settles within 0.1% at 23 ns while the transistors need 44 ns. At ss_cold the transistors settled in 41.7 ns before the CMFB's capacitors and the ceilings' tails grew and take 52.1 ns now, which the model, with no ceiling and no common mode, does not follow. The row is judged at tt only, as the specification asks. Use the model's settling time at the corners as a lower bound, and the transistors for the settling margins there.
 
 ## Long records
 
@@ -108,7 +108,7 @@ Each record below comes from the model, with the parameters of the model bench r
 |---|---|
 | gain error against two | -0.0524% |
 | offset | below 1 nV |
-| largest deviation from the line | 2.7 nV (0.001 ppm of the 2.4 V span) |
+| largest deviation from the line | 3.6 nV (0.0015 ppm of the 2.4 V span) |
 
 The gain error is the finite loop gain, 2/(1 + 1/(A beta)). The model has no other nonlinearity in its settled output, so this record shows its settling residue, not the transistors' linearity, which the function bench measures.
 
@@ -120,7 +120,7 @@ The gain error is the finite loop gain, 2/(1 + 1/(A beta)). The model has no oth
 |---|---|
 | model, sampled kT/C (input-referred, differential) | 98.3 uVrms (statistical uncertainty 1.6%) |
 | noise bench kT/C part, 1.62 / 1.8 / 1.98 V | 89.3 / 88.4 / 87.7 uV |
-| noise bench total, 1.62 / 1.8 / 1.98 V | 130.1 / 128.7 / 127.4 uV |
+| noise bench total, 1.62 / 1.8 / 1.98 V | 130.3 / 128.9 / 127.6 uV |
 | noise bench, the rest of the frozen p1 charge (output short and amplifier), 1.8 V | 17.9 uV |
 | noise bench, summing-node capacitance in p1, 1.8 V | 3.68 pF |
 

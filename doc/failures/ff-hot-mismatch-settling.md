@@ -154,6 +154,8 @@ Figures of the redrawn core, each one run on the extracted core: `signoff sim si
 
 The step after six samples of the other sign is inside 80 ns in every sample, but its excursion after 80 ns still peaks at 0.094% in sample 2's - step, 0.006% inside the band. At ss_hot the slowest new draw, sample 2, settles in 75.54 ns; a copy of its run folder with the capacitors of the core before the fix settles in 74.71 ns, so the fix costs it 0.8 ns and the rest is the new draw.
 
+What the fix changes elsewhere, from the clean-clone CI run of this revision against the one before (`make signoff`, extracted core): settling at ss_cold from 49.7 to 52.1 ns; over the 20 samples at tt the slowest from 69.4 to 76.4 ns (sample 7's - step, a new draw: a copy of its run folder with the capacitors of the core before the fix reads 75.95 ns); the noise at ff, 125 C from 142.5 to 142.7 uV; the common-mode phase margin's worst from 65.9 degrees (ss_cold) to 66.1 degrees (ss_hot); the settle bench's starting common mode at tt from 4.35 to 4.29 mV, and over the 20 tt samples from at most 9.76 to 9.70 mV; the model's agreement at tt from 9.7% to 10.4%. The static power stays 1.284 mW.
+
 ## The planted loop-bench fault
 
 The planted fault bias_cascode_swap (tests/faults) swaps VBP and VBPC in the stage's netlist. In the clean-clone CI run of this change, the loop bench's saturation margin went negative at tt, ss_cold, ss_hot and ff_hot (-107 to -192 mV). At ff_cold, though, ngspice found no operating point for the faulted stage: gmin stepping, source stepping and the transient operating point all failed. One run without a value makes the row an error rather than a failure, so the fault was not counted as caught. Copies of that deck with itl1 = 1000, with gminsteps and srcsteps at 100, and with itl6 = 500 still failed within 10 minutes. The fault stayed in and was listed in signoff/pending; the design was not changed for it. With the core of the fix above, the faulted stage has an operating point at ff_cold again, and the loop bench's saturation margin reads -105 mV there and -107 to -192 mV at the other four corners (`signoff sim signoff/mikrosettle.toml loop --corner C --samples 0` in a copy of the project with the patch applied), so the fault is caught at every corner and no longer listed.
