@@ -1,8 +1,9 @@
 # settle-history bench measurement
 #
 # Times each long amplification phase of benches/settle_history.sp against the value that the same phase reaches
-# at its end, after six 200 ns samples of the other sign. The band, the window of p2 and the settled value are
-# those of the settle bench.
+# at its end, after six 200 ns samples of the other sign, and reads the largest distance from that value after
+# 80 ns into p2 (late_error_pct), which shows how close a step that settles in time comes to leaving the band
+# again. The band, the window of p2 and the settled value are those of the settle bench.
 
 source [file join [file dirname [info script]] measure_settle.tcl]
 
@@ -19,6 +20,19 @@ namespace eval settle_history {
     }
     # samples of the other sign that must come straight before each long phase
     variable history 6
+    # time into p2 from which the late error is read: the specification's settling time
+    variable late_from 80e-9
+}
+
+# Return the largest distance of vod from settled, as a share of it, from late_from into p2 to the end value
+proc settle_history::late_error {times vod cycle settled} {
+    variable late_from
+    lassign [settle::p2_window $cycle] from
+    set largest 0.0
+    foreach index [settle::window $times [expr {$from + $late_from}] [settle::p2_end $cycle]] {
+        set largest [expr {max($largest, abs([lindex $vod $index] - $settled) / abs($settled))}]
+    }
+    return $largest
 }
 
 # Return the cycles of the bench, each a dict of start, length, input and kind, as settle::cycles gives them
@@ -56,7 +70,8 @@ proc settle_history::settling {times vod cycles} {
             if {[dict exists $result $sign]} {
                 error "settle_history: two long phases of [format %+.2f $input] V"
             }
-            dict set result $sign [dict create input $input settled $settled time $time]
+            dict set result $sign [dict create input $input settled $settled time $time \
+                late [settle_history::late_error $times $vod $cycle $settled]]
         }
         incr index
     }
@@ -74,15 +89,21 @@ proc settle_history::figures {data} {
     set vod [wrdata::column $data vod]
     set settling [settle_history::settling $times $vod [settle_history::cycles]]
     dict for {sign entry} $settling {
-        puts [format "settle_history: %+.2f V after six samples of the other sign settles to %.5f V in %.2f ns" \
-            [dict get $entry input] [dict get $entry settled] [expr {[dict get $entry time] * 1e9}]]
+        puts [format "settle_history: %+.2f V after six samples of the other sign settles to %.5f V in %.2f ns, at most %.4f%% from it after %.0f ns" \
+            [dict get $entry input] [dict get $entry settled] [expr {[dict get $entry time] * 1e9}] \
+            [expr {100.0 * [dict get $entry late]}] [expr {$settle_history::late_from * 1e9}]]
     }
     set positive [dict get [dict get $settling pos] time]
     set negative [dict get [dict get $settling neg] time]
+    set late_positive [dict get [dict get $settling pos] late]
+    set late_negative [dict get [dict get $settling neg] late]
     return [dict create \
         tsettle_ns [expr {1e9 * max($positive, $negative)}] \
         tsettle_pos_ns [expr {1e9 * $positive}] \
-        tsettle_neg_ns [expr {1e9 * $negative}]]
+        tsettle_neg_ns [expr {1e9 * $negative}] \
+        late_error_pct [expr {100.0 * max($late_positive, $late_negative)}] \
+        late_error_pos_pct [expr {100.0 * $late_positive}] \
+        late_error_neg_pct [expr {100.0 * $late_negative}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -47,6 +47,7 @@ set figures [settle_history::figures [wrdata::read $path]]
 check_near "history tsettle of 8 ns reads 6.91 tau" [dict get $figures tsettle_ns] [expr {8 * $time_constants}] 0.01
 check_near "history positive step alike" [dict get $figures tsettle_pos_ns] [expr {8 * $time_constants}] 0.01
 check_near "history negative step alike" [dict get $figures tsettle_neg_ns] [expr {8 * $time_constants}] 0.01
+check_near "history late error of 8 ns reads exp(-10)" [dict get $figures late_error_pct] [expr {100 * exp(-10)}] 0.01
 
 # Unequal polarities in both orders
 puts "settle history: unequal polarities"
@@ -75,10 +76,23 @@ set expected [expr {95 + 20 * (1 - 0.1 / 0.12)}]
 check "history excursion reads over 80 ns" {[dict get $figures tsettle_ns] > 80}
 check_near "history excursion re-enters at 98.33 ns" [dict get $figures tsettle_pos_ns] $expected 0.002
 check_near "history negative step unmoved" [dict get $figures tsettle_neg_ns] [expr {5 * $time_constants}] 0.01
+check_near "history late error reads the 0.12% peak" [dict get $figures late_error_pct] 0.12 0.005
+check_near "on the positive step" [dict get $figures late_error_pos_pct] 0.12 0.005
+check "history negative late error below 0.0001%" {[dict get $figures late_error_neg_pct] < 1e-4}
 history_table $path [dict create $::history_negative $excursion]
 set figures [settle_history::figures [wrdata::read $path]]
 check_near "history excursion on the negative step" [dict get $figures tsettle_neg_ns] $expected 0.002
 check_near "history positive step unmoved" [dict get $figures tsettle_pos_ns] [expr {5 * $time_constants}] 0.01
+check_near "history late error on the negative step" [dict get $figures late_error_neg_pct] 0.12 0.005
+check_near "and worst of both in this order" [dict get $figures late_error_pct] 0.12 0.005
+
+# An excursion that peaks at 0.09% leaves the step inside the band from 34.5 ns, and the late error reads it
+puts "settle history: excursion inside the band"
+set inside {{t} {expr {1 - exp(-$t / 5e-9) + 0.0009 * max(0.0, 1 - abs($t - 95e-9) / 20e-9)}}}
+history_table $path [dict create $::history_negative $inside]
+set figures [settle_history::figures [wrdata::read $path]]
+check_near "history step inside the band settles early" [dict get $figures tsettle_ns] [expr {5 * $time_constants}] 0.01
+check_near "history late error reads 0.09%" [dict get $figures late_error_pct] 0.09 0.005
 
 # A slow tail, 0.15% short at 96.5 ns and falling with 45 ns, reads 96.5 + 45 ln 1.5 ns
 puts "settle history: slow tail"
@@ -86,6 +100,7 @@ set tail {{t} {expr {1 - exp(-$t / 5e-9) - 0.0015 * exp((96.5e-9 - $t) / 45e-9)}
 history_table $path [dict create $::history_negative $tail]
 set figures [settle_history::figures [wrdata::read $path]]
 check_near "history tail reads 96.5 + 45 ln 1.5 ns" [dict get $figures tsettle_ns] [expr {96.5 + 45 * log(1.5)}] 0.005
+check_near "history tail is 0.15% exp(16.5/45) off at 80 ns" [dict get $figures late_error_pct] [expr {0.15 * exp(16.5 / 45.0)}] 0.005
 
 # Missing, garbled, short and wrong records fail
 puts "settle history: bad records"

@@ -119,7 +119,7 @@ These runs were made outside CI:
 ## Known limits
 
 - At ff_hot over five fixed-seed mismatch samples the full-scale 200 ns amplification phases end up to 0.088% from the settled value (sample 2), 0.012% inside the band of the row settle_end_error_ff_hot_mismatch (settle bench of `make signoff`, and the same from `signoff sim signoff/mikrosettle.toml settle --corner ff_hot --samples 5`, extracted core). On the core before the fix the end error followed the output common mode that a full-scale phase ends at, which depends on the phases before it; what sets the residual on this core has not been separated (design-failure note Settling over mismatch at ff_hot).
-- At ff_hot a full-scale step that follows six samples of the other sign settles within 63.4 ns in each of the five fixed-seed samples (row settling_ff_hot_history_mismatch, settle-history bench of `make signoff`, extracted core), but as the output common mode returns after the step the output comes back towards the edge of the band: after 80 ns it lies up to 0.094% from the settled value, in sample 2's - step, 0.006% inside the band (read from the waveform of `signoff sim signoff/mikrosettle.toml settle_history --corner ff_hot --samples 5` by a script that is not committed; design-failure note Settling over mismatch at ff_hot).
+- At ff_hot a full-scale step that follows six samples of the other sign settles within 63.4 ns in each of the five fixed-seed samples (row settling_ff_hot_history_mismatch, settle-history bench of `make signoff`, extracted core), but as the output common mode returns after the step the output comes back towards the edge of the band: after 80 ns it lies up to 0.094% from the settled value, in sample 2's - step, 0.006% inside the band (late_error_pct of `signoff sim signoff/mikrosettle.toml settle_history --corner ff_hot --samples 5`, extracted core; no row judges it; design-failure note Settling over mismatch at ff_hot).
 - Mismatch at ss_hot has no row of its own. Over five fixed-seed samples there the slowest settles in 75.5 ns, sample 2 (`signoff sim signoff/mikrosettle.toml settle --corner ss_hot --at temp=125 --at vdd=1.62 --samples 5`, extracted core, outside CI).
 - At fast transistors, 125 C and 1.62 V (ff_hot) the settled gain error at full scale reads 1.64% (function bench of `make signoff` at ff_hot, extracted core), inside the function row's 2% but above the 1% that the schematic aimed at. Only the two full-scale samples read that high (1.55% and 1.64%, every other sample 0.26% or less), where the falling output's NMOS cascode is in triode; the design-failure note Booster recovery at 125 C records the changes tried against it on the schematic, none of which reached 1%.
 - The folding-node clamp does not hold its node within the 0.1 V of the plan: the node moves 0.41 V (ff_hot) to 0.93 V (ss_cold) in a full-scale step (`fold_excursion_mv` of the settle bench at each corner, extracted core). Its recovery is inside the settling figures.

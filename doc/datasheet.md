@@ -216,7 +216,7 @@ Every row of the table holds at every corner of the sign-off run. These are the 
 
 - At ff_hot (fast transistors, 125 C, 1.62 V, low passives) the settled gain error at full scale is 1.64%, inside the function row's 2%; samples below full scale read 0.26% or less there (function bench of `make signoff` at ff_hot, extracted core).
 - At ff_hot (fast transistors, 125 C, 1.62 V, low passives) over five mismatch samples, the full-scale 200 ns amplification phases end up to 0.088% from the settled value, 0.012% inside the band (settle bench of `make signoff`, row settle_end_error_ff_hot_mismatch, extracted core; design-failure note Settling over mismatch at ff_hot).
-- At ff_hot over five mismatch samples a full-scale step that follows six samples of the other sign settles within 63.4 ns (row settling_ff_hot_history_mismatch, extracted core), but after 80 ns, as the output common mode returns, the output lies up to 0.094% from the settled value, 0.006% inside the band (sample 2's - step, read from the waveform of that run by a script that is not committed).
+- At ff_hot over five mismatch samples a full-scale step that follows six samples of the other sign settles within 63.4 ns (row settling_ff_hot_history_mismatch, extracted core), but after 80 ns, as the output common mode returns, the output lies up to 0.094% from the settled value, 0.006% inside the band (sample 2's - step, late_error_pct of `signoff sim signoff/mikrosettle.toml settle_history --corner ff_hot --samples 5`; no row judges it).
 - Over five mismatch samples at ss_hot the slowest settles in 75.5 ns (`signoff sim signoff/mikrosettle.toml settle --corner ss_hot --at temp=125 --at vdd=1.62 --samples 5`, extracted core, outside CI; no row judges it).
 - The folding-node clamp lets its node move 0.41 to 0.93 V in a full-scale step, more than the 0.1 V of the design plan. Its recovery is inside the settling figures.
 - Over 20 mismatch samples at tt the settle bench of `make signoff` starts up to 9.70 mV off its output common mode (seven samples over 5 mV, extracted core), above the 5 mV that settle_cm_start holds at the nominal corners. The settling and quiet rows hold in every sample.

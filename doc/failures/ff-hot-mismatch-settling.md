@@ -152,7 +152,7 @@ Figures of the redrawn core, each one run on the extracted core: `signoff sim si
 | ff, 125 C, 1.98 V, five samples | settling | 41.87 to 54.32 ns | 43.25 to 58.19 ns |
 | ss_hot, five samples | settling | 55.38 to 75.54 ns | 62.35 to 68.94 ns |
 
-The step after six samples of the other sign is inside 80 ns in every sample, but its excursion after 80 ns still peaks at 0.094% in sample 2's - step, 0.006% inside the band. At ss_hot the slowest new draw, sample 2, settles in 75.54 ns; a copy of its run folder with the capacitors of the core before the fix settles in 74.71 ns, so the fix costs it 0.8 ns and the rest is the new draw.
+The step after six samples of the other sign is inside 80 ns in every sample, but its excursion after 80 ns still peaks at 0.094% in sample 2's - step, 0.006% inside the band (late_error_pct of the settle-history bench, which the measurement prints for each sample). At ss_hot the slowest new draw, sample 2, settles in 75.54 ns; a copy of its run folder with the capacitors of the core before the fix settles in 74.71 ns, so the fix costs it 0.8 ns and the rest is the new draw.
 
 What the fix changes elsewhere, from the clean-clone CI run of this revision against the one before (`make signoff`, extracted core): settling at ss_cold from 49.7 to 52.1 ns; over the 20 samples at tt the slowest from 69.4 to 76.4 ns (sample 7's - step, a new draw: a copy of its run folder with the capacitors of the core before the fix reads 75.95 ns); the noise at ff, 125 C from 142.5 to 142.7 uV; the common-mode phase margin's worst from 65.9 degrees (ss_cold) to 66.1 degrees (ss_hot); the settle bench's starting common mode at tt from 4.35 to 4.29 mV, and over the 20 tt samples from at most 9.76 to 9.70 mV; the model's agreement at tt from 9.7% to 10.4%. The static power stays 1.284 mW.
 

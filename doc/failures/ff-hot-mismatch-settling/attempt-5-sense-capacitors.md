@@ -48,7 +48,7 @@ Settling of sample 5's + and - steps after six samples of the other sign:
 | B4 | 61.34 ns | 63.67 ns |
 | C | 112.67 ns | 61.47 ns |
 
-In copy B3 the + step's excursion after 80 ns peaks at +0.093% (90 ns) instead of +0.101%, and the common mode falls to 5.8 mV from 12.5 mV. Copy B3, the smallest change that brings the step inside 80 ns, was then run on the other samples and benches, each a copy of its run folder on the core before this change (the ss_hot and tt folders made from the ff_hot folders by the kit's corner files), against the same copy without the change:
+The settle-history measurement's late_error_pct, the largest distance from the settled value after 80 ns, read on each copy's record, is 0.101% as built, 0.093% in B3, 0.087% in B and B2, 0.083% in B4 and 0.115% in C. In copy B3 the common mode falls to 5.8 mV from 12.5 mV. Copy B3, the smallest change that brings the step inside 80 ns, was then run on the other samples and benches, each a copy of its run folder on the core before this change (the ss_hot and tt folders made from the ff_hot folders by the kit's corner files), against the same copy without the change:
 
 | condition | copies | with B3 | as built |
 |---|---|---|---|
